@@ -1,0 +1,94 @@
+mux8_cmos at tt
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include build/netlist/mux8_cmos.spice
+.temp 25
+.param vdd_level=1.2 edge=60p period=4n high=1.94n
+
+* supplies
+vvdd vdd 0 {vdd_level}
+vdrain drain 0 1.0
+
+* phases, ph k rises at k x 500 ps, ph k+4 is its complement
+vph0 ph0_src 0 pulse(0 {vdd_level} 0 {edge} {edge} {high} {period})
+vph1 ph1_src 0 pulse(0 {vdd_level} 0.5n {edge} {edge} {high} {period})
+vph2 ph2_src 0 pulse(0 {vdd_level} 1.0n {edge} {edge} {high} {period})
+vph3 ph3_src 0 pulse(0 {vdd_level} 1.5n {edge} {edge} {high} {period})
+vph4 ph4_src 0 pulse({vdd_level} 0 0 {edge} {edge} {high} {period})
+vph5 ph5_src 0 pulse({vdd_level} 0 0.5n {edge} {edge} {high} {period})
+vph6 ph6_src 0 pulse({vdd_level} 0 1.0n {edge} {edge} {high} {period})
+vph7 ph7_src 0 pulse({vdd_level} 0 1.5n {edge} {edge} {high} {period})
+rph0 ph0_src ph0 200
+rph1 ph1_src ph1 200
+rph2 ph2_src ph2 200
+rph3 ph3_src ph3 200
+rph4 ph4_src ph4 200
+rph5 ph5_src ph5 200
+rph6 ph6_src ph6 200
+rph7 ph7_src ph7 200
+
+* register words 00001000, 11110000, 10101010, 01010101, d0 first, 120 ps after ph0 rises
+vd0 d0_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
+vd1 d1_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 8.12n {vdd_level} 8.17n 0 12.12n 0 12.17n {vdd_level})
+vd2 d2_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
+vd3 d3_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 8.12n {vdd_level} 8.17n 0 12.12n 0 12.17n {vdd_level})
+vd4 d4_src 0 pwl(0 0 0.12n 0 0.17n {vdd_level} 4.12n {vdd_level} 4.17n 0 8.12n 0 8.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
+vd5 d5_src 0 pwl(0 0 12.12n 0 12.17n {vdd_level})
+vd6 d6_src 0 pwl(0 0 8.12n 0 8.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
+vd7 d7_src 0 pwl(0 0 12.12n 0 12.17n {vdd_level})
+rd0 d0_src d0 1k
+rd1 d1_src d1 1k
+rd2 d2_src d2 1k
+rd3 d3_src d3 1k
+rd4 d4_src d4 1k
+rd5 d5_src d5 1k
+rd6 d6_src d6 1k
+rd7 d7_src d7 1k
+
+xmux d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 out_p out_n vdd 0 mux8_cmos
+
+* level shifter input pair and wire
+xload_p drain out_p common 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xload_n drain out_n common 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xload_tail common nbias 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=12
+xbias nbias nbias 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
+ibias 0 nbias 100u
+xwire_p out_p 0 cparasitic C=10f
+xwire_n out_n 0 cparasitic C=10f
+
+.tran 5p 16.6n
+
+* delay from the opening phase edge, third word
+.meas tran delay_slot0 trig v(ph0) val=0.6 rise=1 td=11.9n targ v(out_p) val=0.6 rise=1 td=11.9n
+.meas tran delay_slot1 trig v(ph1) val=0.6 rise=1 td=12.4n targ v(out_p) val=0.6 fall=1 td=12.4n
+.meas tran delay_slot2 trig v(ph2) val=0.6 rise=1 td=12.9n targ v(out_p) val=0.6 rise=1 td=12.9n
+.meas tran delay_slot3 trig v(ph3) val=0.6 rise=1 td=13.4n targ v(out_p) val=0.6 fall=1 td=13.4n
+.meas tran delay_slot4 trig v(ph4) val=0.6 rise=1 td=13.9n targ v(out_p) val=0.6 rise=1 td=13.9n
+.meas tran delay_slot5 trig v(ph5) val=0.6 rise=1 td=14.4n targ v(out_p) val=0.6 fall=1 td=14.4n
+.meas tran delay_slot6 trig v(ph6) val=0.6 rise=1 td=14.9n targ v(out_p) val=0.6 rise=1 td=14.9n
+.meas tran delay_slot7 trig v(ph7) val=0.6 rise=1 td=15.4n targ v(out_p) val=0.6 fall=1 td=15.4n
+
+* edges, 20 to 80 percent, and skew
+.meas tran rise_time trig v(out_p) val=0.24 rise=1 td=12.9n targ v(out_p) val=0.96 rise=1 td=12.9n
+.meas tran fall_time trig v(out_p) val=0.96 fall=1 td=13.4n targ v(out_p) val=0.24 fall=1 td=13.4n
+.meas tran rise_time_n trig v(out_n) val=0.24 rise=1 td=13.4n targ v(out_n) val=0.96 rise=1 td=13.4n
+.meas tran fall_time_n trig v(out_n) val=0.96 fall=1 td=12.9n targ v(out_n) val=0.24 fall=1 td=12.9n
+.meas tran skew_rise trig v(out_p) val=0.6 rise=1 td=12.9n targ v(out_n) val=0.6 fall=1 td=12.9n
+.meas tran skew_fall trig v(out_p) val=0.6 fall=1 td=13.4n targ v(out_n) val=0.6 rise=1 td=13.4n
+
+* supply over one word
+.meas tran idd_avg_ua avg par('-i(vvdd)*1e6') from=12n to=16n
+
+* third word at mid-bit, expected 10101010
+.meas tran bit0 find par('v(out_p)-v(out_n)') at=12.6n
+.meas tran bit1 find par('v(out_p)-v(out_n)') at=13.1n
+.meas tran bit2 find par('v(out_p)-v(out_n)') at=13.6n
+.meas tran bit3 find par('v(out_p)-v(out_n)') at=14.1n
+.meas tran bit4 find par('v(out_p)-v(out_n)') at=14.6n
+.meas tran bit5 find par('v(out_p)-v(out_n)') at=15.1n
+.meas tran bit6 find par('v(out_p)-v(out_n)') at=15.6n
+.meas tran bit7 find par('v(out_p)-v(out_n)') at=16.1n
+.meas tran slot_errors param='(bit0<0)+(bit1>0)+(bit2<0)+(bit3>0)+(bit4<0)+(bit5>0)+(bit6<0)+(bit7>0)'
+
+.end

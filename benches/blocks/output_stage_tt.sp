@@ -1,0 +1,121 @@
+output_stage at 16 gb/s into the vcsel, typical corner
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include build/netlist/limiting_amp.spice
+.include build/netlist/output_stage.spice
+
+.param ui=62.5p latency=118p
+.param ibias_nominal=2m imod_nominal=8m
+
+* supplies
+vvcc vcc 0 2.5
+vvcc_drive vcc_drive 0 2.5
+vvanode vanode 0 3.3
+
+* tail bias as bias_gen makes it
+ibias 0 nbias 100u
+xmbias nbias nbias 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
+
+* prbs7 segment from the final mux, 120 ohm per side
+vdata_p source_p 0 pwl(
++ 0p 2.2 146p 2.2 179p 2.5 333.5p 2.5 366.5p 2.2 396p 2.2
++ 429p 2.5 583.5p 2.5 616.5p 2.2 708.5p 2.2 741.5p 2.5 833.5p 2.5
++ 866.5p 2.2 958.5p 2.2 991.5p 2.5 1021p 2.5 1054p 2.2 1083.5p 2.2
++ 1116.5p 2.5 1146p 2.5 1179p 2.2 1208.5p 2.2 1241.5p 2.5 1271p 2.5
++ 1304p 2.2 1333.5p 2.2 1366.5p 2.5 1771p 2.5 1804p 2.2 2146p 2.2
++ 2179p 2.5 2208.5p 2.5 2241.5p 2.2 2521p 2.2 2554p 2.5 2646p 2.5
++ 2679p 2.2 2896p 2.2 2929p 2.5 2958.5p 2.5 2991.5p 2.2 3021p 2.2
++ 3054p 2.5)
+vdata_n source_n 0 pwl(
++ 0p 2.5 146p 2.5 179p 2.2 333.5p 2.2 366.5p 2.5 396p 2.5
++ 429p 2.2 583.5p 2.2 616.5p 2.5 708.5p 2.5 741.5p 2.2 833.5p 2.2
++ 866.5p 2.5 958.5p 2.5 991.5p 2.2 1021p 2.2 1054p 2.5 1083.5p 2.5
++ 1116.5p 2.2 1146p 2.2 1179p 2.5 1208.5p 2.5 1241.5p 2.2 1271p 2.2
++ 1304p 2.5 1333.5p 2.5 1366.5p 2.2 1771p 2.2 1804p 2.5 2146p 2.5
++ 2179p 2.2 2208.5p 2.2 2241.5p 2.5 2521p 2.5 2554p 2.2 2646p 2.2
++ 2679p 2.5 2896p 2.5 2929p 2.2 2958.5p 2.2 2991.5p 2.5 3021p 2.5
++ 3054p 2.2)
+rsource_p source_p data_p 120
+rsource_n source_n data_n 120
+
+* driver and wires
+xdrive data_p data_n base_p base_n nbias vcc_drive 0 limiting_amp
+xwire_p base_p 0 cparasitic c=20f
+xwire_n base_n 0 cparasitic c=20f
+
+* device under test
+xdut base_p base_n pad tail vcc vanode 0 output_stage
+
+* modulation sink, gate trimmed for 8 ma at the working tail voltage
+vmod_gate mod_gate 0 0.433
+vtail_sense tail tail_sink 0
+xmod_sink tail_sink mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160
+xwire_tail tail 0 cparasitic c=20f
+
+* bias sink, 2 ma
+vbias_base bias_base 0 1.16
+xbias_sink pad bias_base bias_emit 0 npn13G2v Nx=1 El=2.5
+xbias_degen bias_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
+
+* pad remainder after esd and collector, package trace, vcsel
+xpad pad 0 cparasitic c=97f
+ttrace pad 0 far 0 z0=50 td=100p
+rvcsel far junction 50
+cvcsel vanode junction 250f
+vsense vanode anode 0
+dvcsel anode junction vcsel
+.model vcsel d is=4e-29 n=1
+
+* bit-centre strobe on the delayed pattern
+* outside a strobe the samples read 1 a or -1 a, so the min and max below skip them
+tpattern source_p 0 pattern 0 z0=50 td={latency}
+rpattern pattern 0 50
+vstrobe strobe 0 pulse(0 1 {100p+latency+ui/2-1p} 0.1p 0.1p 2p {ui})
+bone sample_one 0 v = (v(strobe) > 0.5 && v(pattern) > 2.35) ? i(vsense) : 1
+bzero sample_zero 0 v = (v(strobe) > 0.5 && v(pattern) < 2.35) ? i(vsense) : -1
+
+* pad capacitance near 1.5 v from a slow ramp, stage held with q1 off
+vvcc_probe vcc_probe 0 2.5
+vramp_esd esd_pad 0 pwl(0 1.45 3.3n 1.55)
+xesd_low vanode esd_pad 0 diodevss_2kv
+xesd_high vanode esd_pad 0 diodevdd_2kv
+vramp_stage stage_pad 0 pwl(0 1.45 3.3n 1.55)
+xstage base_low base_high stage_pad stage_tail vcc_probe vanode 0 output_stage
+vbase_low base_low 0 1.12
+vbase_high base_high 0 1.56
+istage_tail stage_tail 0 8m
+
+.tran 2p 3.3n 0 2p
+
+.meas tran esd_current avg i(vramp_esd) from=1n to=3n
+.meas tran stage_current avg i(vramp_stage) from=1n to=3n
+.meas tran pad_esd_ff param='-esd_current*3.3n/0.1*1e15'
+.meas tran pad_collector_ff param='-(stage_current-esd_current)*3.3n/0.1*1e15'
+.meas tran ivcsel_high avg i(vsense) from={100p+latency+26.25*ui} to={100p+latency+26.75*ui}
+.meas tran ivcsel_low avg i(vsense) from={100p+latency+32.25*ui} to={100p+latency+32.75*ui}
+.meas tran imod param='ivcsel_high-ivcsel_low'
+.meas tran rise_20_80 trig i(vsense) val={ibias_nominal+0.2*imod_nominal} rise=1 td={100p+latency+19.5*ui}
++ targ i(vsense) val={ibias_nominal+0.8*imod_nominal} rise=1 td={100p+latency+19.5*ui}
+.meas tran fall_20_80 trig i(vsense) val={ibias_nominal+0.8*imod_nominal} fall=1 td={100p+latency+26.5*ui}
++ targ i(vsense) val={ibias_nominal+0.2*imod_nominal} fall=1 td={100p+latency+26.5*ui}
+.meas tran one_min min v(sample_one) from={100p+latency+3*ui} to={100p+latency+48*ui}
+.meas tran zero_max max v(sample_zero) from={100p+latency+3*ui} to={100p+latency+48*ui}
+.meas tran eye_ratio param='(one_min-zero_max)/imod'
+.meas tran pad_min min v(pad) from=300p to=3.3n
+.meas tran pad_max max v(pad) from=300p to=3.3n
+.meas tran vce_q1_max max par('v(pad)-v(tail)') from=300p to=3.3n
+.meas tran vce_q1_min min par('v(pad)-v(tail)') from=300p to=3.3n
+.meas tran vce_q2_max max par('v(xdut.casc)-v(tail)') from=300p to=3.3n
+.meas tran vce_q3_max max par('v(xdut.dump)-v(xdut.casc)') from=300p to=3.3n
+.meas tran tail_min min v(tail) from=300p to=3.3n
+.meas tran i_tail avg i(vtail_sense) from=300p to=3.3n
+.meas tran i_vcc_stage avg i(vvcc) from=300p to=3.3n
+.meas tran i_vcc_drive avg i(vvcc_drive) from=300p to=3.3n
+.meas tran i_vanode avg i(vvanode) from=300p to=3.3n
+
+
+.end

@@ -1,0 +1,111 @@
+Design notes
+============
+
+Failures met while the lane was brought up, each with its cause and fix. Figures are
+from the block decks in ``benches/blocks`` at tt unless a corner is named.
+
+Lane and bench
+--------------
+
+Supplies disconnected inside the lane
+   The first lane deck named its supply nets ``vdd``, ``vcc`` and ``vanode``, as the
+   corner header also defines parameters of those names. ngspice then left every
+   supply port of the lane instance unconnected, and the operating point came out with
+   no current in any supply. The bench now names its supply nets ``supply_vdd``,
+   ``supply_vcc`` and ``supply_vanode``.
+
+Floating replica outputs stop the transient at its first point
+   The replica outputs ``irep_mod`` and ``irep_bias`` were left open in the lane. The
+   operating point then needed gmin stepping, and the transient stopped at its initial
+   time point on a converge failure reported in whichever HBT was evaluated first. The
+   bench now holds each replica output through 1 kOhm at the level the calibration
+   comparator will hold it (0.4 V and 1.5 V).
+
+Nodesets on the latches
+   Forcing every latch output to one state by ``.nodeset`` made the operating point
+   fail outright, since half the latches are transparent at t = 0 and their outputs
+   must follow their inputs. The nodesets were taken out.
+
+Raw file of an interpolated run
+   ``.options interp`` wrote a raw file whose time vector repeats and ends early. The
+   deck now runs the transient from a control block, linearises it to 2 ps and writes
+   that, and the bench refuses a run whose last point falls short of the stop time.
+
+Instance multiplier
+   ngspice 45 sets the ``m`` of every device inside a subcircuit to the ``m`` of the
+   instance instead of multiplying the two. A latch tail written as ``m=5`` became one
+   finger at ``m=1`` and ten at ``m=10``. Every device inside a leaf that is placed with
+   a multiplier now has ``m=1`` (the tail is ``ng=5``), and ``final_mux`` is never placed
+   with one.
+
+Blocks
+------
+
+mux8_cmos
+   Bus edges of about 300 ps and 0.48 ns of delay came from three PMOS in series and
+   eight drains on the output bus. The device shared by two slots now sits at the bus
+   end, which halves the drains on the bus, and the legs are wider. out_p and out_n were
+   70 to 90 ps apart because out_n was one stage from the slow bus and out_p two; the
+   bus is now sharpened once and split into an inverter path and a matched pass-gate
+   path to identical drivers. Flop outputs swung to -0.4 V and 1.6 V when the data
+   device sat mid-stack; the data device now has its source on the rail. Floating nodes
+   between series slot devices still overshoot the rails by up to 0.3 V on clock edges,
+   which the lane's stress figure reads.
+
+lvl_cmos2cml
+   A 4 um input pair needed 0.86 V of gate drive at 0.6 mA and left 0.34 V on the tail;
+   the pair is now 10 um. The turning-on cascode emitter was kicked to 1.41 V at
+   ff_cold through the gate-drain capacitance, past the 1.32 V limit of the NMOS below
+   it; 30 fF on each emitter holds it to 1.27 V. A 10 uA bleed on each cascode emitter
+   stops the off side from drifting up.
+
+bias_gen
+   The first PMOS mirror at 10/1 um needed 0.84 V of gate drive and gave 94.8 uA; it is
+   now 40/1 um. The copy pair sat at 0.60 V of drain voltage against 0.44 V on the
+   diode and gave 106 uA; a 1.6 kOhm rppd equalises them at tt.
+
+cml_latch and cml_sel
+   The tail fingers carry 0.27 to 0.28 mA per unit instead of 0.25 mA, because they sit
+   at 0.6 to 0.75 V of drain voltage while the bias diode sits at 0.44 V. The swing is
+   therefore 0.33 to 0.36 V instead of 0.30 V. This is left as it is for now.
+
+clkbuf_2g, clkbuf_4g and clkbuf_8g
+   A 50 uA finger carries about 60 uA at 1 V of drain voltage, so the first loads gave
+   370 mV; the loads are now sized from the real tail current. The tail drain sat at the
+   pair emitter (1.32 V at ff); an rppd between them drops 0.6 to 0.7 V. The duty trim
+   was non-monotonic at code 31 to 32 because fixed switches gave the large cells less
+   drain voltage; the switches now scale with the cell weight. At code 0 one cascode
+   carried no current and its emitter floated to 1.34 V; a fixed unit on each side now
+   keeps both cascodes on.
+
+limiting_amp and output_stage
+   An npn13G2v on the pad quasi-saturated at 0.8 V of Vce (its rci is 153 Ohm) and gave
+   an eye of 0.40; the pair is an npn13G2 Nx=4, which gives 0.89 in the block deck.
+   Followers feeding the second stage put the 400 um tail drain capacitance on the
+   emitters and gave 0.5 V spikes; the second stage is fed from the first stage's
+   collectors, with 150 Ohm between the emitters and the tail. The cascode base on a
+   2 kOhm divider bounced through Cbc and took the cascode emitter to 2.3 V; 1 pF on the
+   base and a 0.5 mA bleed hold it.
+
+dac_mod and dac_bias
+   The trim mirror drain sat at 0.55 V against 0.22 V on the reference diode and gave
+   +23% gain; the reference is now stacked and the trim mirrors cascoded at the same
+   current density. The bias reference resistor in rhigh drifted by -4% at ss_cold; it is
+   rppd. An npn13G2v above Nx = 8 has a negative substrate capacitance in the kit model
+   and the transient diverged, so no cell exceeds Nx = 8. dac_mod moves by -4.5% and
+   +9.4% as its drain moves from 0.4 V to 0.25 V and 0.8 V, from the output conductance
+   of the lv NMOS cells; this is open.
+
+Bench parts
+-----------
+
+VCSEL model
+   ngspice raises any diode ``is`` below 1e-28 to 1e-28, which put the threshold at
+   1.479 V; the model uses ``is=1e-28`` with ``area=0.44``. Silicon temperature defaults
+   made the threshold rise with heat; ``eg=1.6 xti=0`` gives the falling threshold of a
+   GaAs junction.
+
+Channel check
+   The transient pulse response differed from the inverse FFT of S21 by 4.7% with 10 ps
+   edges, because the .ac stops at 40 GHz; the check uses 20 ps edges and agrees to
+   1.5%.

@@ -1,0 +1,33 @@
+import pytest
+
+from suilo.netlist import devices
+
+CELLS = """
+.subckt pair a b tail vcc gnd
+XQ1 vcc a tail gnd npn13G2 Nx=1
+XQ2 out b tail gnd npn13G2v Nx=4 El=2.5
+.ends
+.subckt top in_p in_n vcc gnd
+x1 in_p in_n mid vcc gnd pair
+XM1 mid bias gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1
+.ends
+"""
+
+
+def test_devices_resolve_ports_and_inner_nets():
+    found = devices(CELLS, "xlane p n supply 0 top")
+    assert found["xlane.x1.xq1"] == ("npn13g2", {"c": "supply", "b": "p", "e": "xlane.mid", "s": "0"})
+    assert found["xlane.x1.xq2"][1]["c"] == "xlane.x1.out"
+    assert "xlane.xr1" not in found
+    assert found["xlane.xm1"] == ("sg13_lv_nmos", {"d": "xlane.mid", "g": "xlane.bias", "s": "0", "b": "0"})
+
+
+def test_devices_refuse_a_port_count_mismatch():
+    with pytest.raises(ValueError):
+        devices(CELLS, "xlane p n supply top")
+
+
+def test_devices_refuse_an_unknown_cell():
+    with pytest.raises(ValueError):
+        devices(CELLS, "xlane p n supply 0 nokit_top")
