@@ -182,8 +182,10 @@ def deck(header, cells, data, vdd, vcc, stop, saved, start):
     lines += [""] + sources(data, vdd, vcc, stop)
     lines += ["", "* lane", lane_instance(), "", "* pad, channel and vcsel", "xpad pad 0 pad",
               "xtrace pad far 0 channel", "xvcsel supply_vanode far vcsel", ""]
-    # linearize before writing, since the raw file of every accepted step would run to a gigabyte
-    lines += start + [".save " + " ".join(saved), "", ".control", "set filetype=binary", f"tran {STEP:.3e} {stop:.6e}", "linearize",
+    # the operating point comes from 2 us of transient with the sources held, since Newton, gmin and
+    # source stepping stall on the bistable latches; the raw file is linearised before it is written,
+    # since one of every accepted step would run to a gigabyte
+    lines += start + [".save " + " ".join(saved), "", ".control", "set filetype=binary", "optran 0 0 0 1n 2u 0", f"tran {STEP:.3e} {stop:.6e}", "linearize",
                       "write lane.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -91,4 +91,42 @@ xwire_n out_n 0 cparasitic C=10f
 .meas tran bit7 find par('v(out_p)-v(out_n)') at=16.1n
 .meas tran slot_errors param='(bit0<0)+(bit1>0)+(bit2<0)+(bit3>0)+(bit4<0)+(bit5>0)+(bit6<0)+(bit7>0)'
 
+* highest and lowest voltage of every internal node and output, against 0 and vdd
+.meas tran high_master max par('max(max(max(max(max(max(max(v(xmux.master0),
++ v(xmux.master1)),v(xmux.master2)),v(xmux.master3)),v(xmux.master4)),v(xmux.master5)),
++ v(xmux.master6)),v(xmux.master7))')
+.meas tran low_master min par('min(min(min(min(min(min(min(v(xmux.master0),
++ v(xmux.master1)),v(xmux.master2)),v(xmux.master3)),v(xmux.master4)),v(xmux.master5)),
++ v(xmux.master6)),v(xmux.master7))')
+.meas tran high_master_b max par('max(max(max(max(max(max(max(v(xmux.master0_b),
++ v(xmux.master1_b)),v(xmux.master2_b)),v(xmux.master3_b)),v(xmux.master4_b)),
++ v(xmux.master5_b)),v(xmux.master6_b)),v(xmux.master7_b))')
+.meas tran low_master_b min par('min(min(min(min(min(min(min(v(xmux.master0_b),
++ v(xmux.master1_b)),v(xmux.master2_b)),v(xmux.master3_b)),v(xmux.master4_b)),
++ v(xmux.master5_b)),v(xmux.master6_b)),v(xmux.master7_b))')
+.meas tran high_slave max par('max(max(max(max(max(max(max(v(xmux.slave0),v(xmux.slave1)),
++ v(xmux.slave2)),v(xmux.slave3)),v(xmux.slave4)),v(xmux.slave5)),v(xmux.slave6)),
++ v(xmux.slave7))')
+.meas tran low_slave min par('min(min(min(min(min(min(min(v(xmux.slave0),v(xmux.slave1)),
++ v(xmux.slave2)),v(xmux.slave3)),v(xmux.slave4)),v(xmux.slave5)),v(xmux.slave6)),
++ v(xmux.slave7))')
+.meas tran high_q max par('max(max(max(max(max(max(max(v(xmux.q0),v(xmux.q1)),v(xmux.q2)),
++ v(xmux.q3)),v(xmux.q4)),v(xmux.q5)),v(xmux.q6)),v(xmux.q7))')
+.meas tran low_q min par('min(min(min(min(min(min(min(v(xmux.q0),v(xmux.q1)),v(xmux.q2)),
++ v(xmux.q3)),v(xmux.q4)),v(xmux.q5)),v(xmux.q6)),v(xmux.q7))')
+.meas tran high_tree max par('max(max(max(max(max(max(v(xmux.pair01),v(xmux.pair23)),
++ v(xmux.pair45)),v(xmux.pair67)),v(xmux.early)),v(xmux.late)),v(xmux.selected))')
+.meas tran low_tree min par('min(min(min(min(min(min(v(xmux.pair01),v(xmux.pair23)),
++ v(xmux.pair45)),v(xmux.pair67)),v(xmux.early)),v(xmux.late)),v(xmux.selected))')
+.meas tran high_driver max par('max(max(max(max(max(max(v(xmux.pick_early),
++ v(xmux.pick_late)),v(xmux.selected_b)),v(xmux.split_p)),v(xmux.split_n)),v(out_p)),
++ v(out_n))')
+.meas tran low_driver min par('min(min(min(min(min(min(v(xmux.pick_early),
++ v(xmux.pick_late)),v(xmux.selected_b)),v(xmux.split_p)),v(xmux.split_n)),v(out_p)),
++ v(out_n))')
+.meas tran stress_high_v param='max(max(max(max(max(high_master,high_master_b),
++ high_slave),high_q),high_tree),high_driver)'
+.meas tran stress_low_v param='min(min(min(min(min(low_master,low_master_b),low_slave),
++ low_q),low_tree),low_driver)'
+
 .end

@@ -1,5 +1,5 @@
-* pad_extra is what the esd diodes and the collector leave of the 150f pad load
+* pad_extra is what output_stage and dac_bias leave of the 150f pad load; tests/test_pad.py checks the sum
 
-.subckt pad pad gnd pad_extra=90f
+.subckt pad pad gnd pad_extra=78f
 xcpad pad gnd cparasitic c={pad_extra}
 .ends pad
