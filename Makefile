@@ -41,7 +41,7 @@ clean:
 # the transistor lane at tt, its figures and its eye
 lane: netlists
 	signoff sim signoff/suilo.toml lane --corner tt
-	$(PYTHON) -m suilo.eyeplot build/signoff/suilo/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

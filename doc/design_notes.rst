@@ -7,6 +7,14 @@ from the block decks in ``benches/blocks`` at tt unless a corner is named.
 Lane and bench
 --------------
 
+Behavioural stand-ins
+   The lane bench takes ``--behavioural CELLS`` to replace leaf cells by the stand-ins of
+   ``benches/behavioural/blocks.spice``. With every cell replaced, the run stalled at
+   85 ps, where the time step collapsed on the switch model of the stand-in latch, and
+   that run was not closed. The transistor blocks were ready by then, so the lane was
+   brought up on transistors directly, and the stand-ins served to replace one block or
+   a group at a time while the operating-point failures below were hunted down.
+
 Supplies disconnected inside the lane
    The first lane deck named its supply nets ``vdd``, ``vcc`` and ``vanode``, as the
    corner header also defines parameters of those names. ngspice then left every

@@ -19,7 +19,7 @@ def main(source, target, bits=256):
 
     data = np.load(source)
     offsets, traces = eye_traces(data["time"], data["current"], float(data["centre"]), float(data["unit_interval"]), bits)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     axes.plot(1e12 * offsets, 1e3 * traces.T, color="tab:blue", alpha=0.15, linewidth=0.8)
     axes.set_xlabel("time from bit centre (ps)")
     axes.set_ylabel("VCSEL current (mA)")
@@ -27,6 +27,10 @@ def main(source, target, bits=256):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
+
+    # a 64-colour palette keeps the committed plot small
+    from PIL import Image
+    Image.open(target).convert("RGB").quantize(64).save(target, optimize=True)
 
 
 if __name__ == "__main__":

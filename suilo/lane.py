@@ -10,6 +10,7 @@ import numpy as np
 from . import measure
 from .netlist import instances, subcircuits, TERMINALS
 from .prbs import prbs, words
+from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
@@ -30,6 +31,8 @@ CLOCK_PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
 CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
 CML_SWING = 0.3
 STEP = 2e-12
+# held-source transients for the operating point, the second for a corner where 1 ns steps stall
+SETTLE = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
 SEARCH = (4.5e-9, 6.5e-9)
 
@@ -166,17 +169,7 @@ def cells_text(netlist, behavioural):
     return "\n".join(kept + models + blocks) + "\n"
 
 
-def nodesets(found, vcc):
-    """Start every latch and selector in one state, since a bistable cell leaves the operating point
-    at its balance point, from which the first time step cannot converge."""
-    lines = []
-    for path, cell, ports in found:
-        if cell in ("cml_latch", "cml_sel"):
-            lines.append(f".nodeset v({ports['q_p']})={vcc} v({ports['q_n']})={vcc - CML_SWING:.3f}")
-    return lines
-
-
-def deck(header, cells, data, vdd, vcc, stop, saved, start):
+def deck(header, cells, data, vdd, vcc, stop, saved, settle):
     lines = ["suilo lane, prbs7 words at 16 gb/s through pad, channel and vcsel", f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT / name}" for name in IP_FILES + PART_FILES]
     lines += [""] + sources(data, vdd, vcc, stop)
@@ -185,7 +178,7 @@ def deck(header, cells, data, vdd, vcc, stop, saved, start):
     # the operating point comes from 2 us of transient with the sources held, since Newton, gmin and
     # source stepping stall on the bistable latches; the raw file is linearised before it is written,
     # since one of every accepted step would run to a gigabyte
-    lines += start + [".save " + " ".join(saved), "", ".control", "set filetype=binary", "optran 0 0 0 1n 2u 0", f"tran {STEP:.3e} {stop:.6e}", "linearize",
+    lines += [".save " + " ".join(saved), "", ".control", "set filetype=binary", settle, f"tran {STEP:.3e} {stop:.6e}", "linearize",
                       "write lane.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -241,7 +234,7 @@ def main(argv=None):
     parser.add_argument("--clock-fall", default="", help="while designing: falling-edge offsets in ps, as 2=700,4=860,8=930")
     args = parser.parse_args(argv)
 
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC") if not os.environ.get(name)]
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_VANODE") if not os.environ.get(name)]
     if missing:
         sys.exit(f"lane: {', '.join(missing)} not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -263,21 +256,23 @@ def main(argv=None):
         sys.exit("lane: no kit device in the lane, so no stress can be read")
     nodes = sorted({node for _, terminals in found.values() for node in terminals.values() if node != "0"})
     saved = ["v(xvcsel.jn)", "v(far)", "v(pad)", "i(vvdd)", "i(vvcc)", "i(vvanode)"] + [f"v({node})" for node in nodes]
-    (folder / "lane.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], cells, data, vdd, vcc, stop, saved, []))
-
     log = folder / "lane.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")],
-                              cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    for settle in SETTLE:
+        (folder / "lane.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], cells, data, vdd, vcc, stop, saved, settle))
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if not re.search(r"operating point could not be simulated|initial timepoint", text):
+            break
+        print(f"operating point not found with '{settle}'")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
         sys.exit(f"lane: ngspice failed (exit {done.returncode}); see {log}")
+    print(f"operating point from '{settle}'")
 
-    from .raw import read_raw
     raw = read_raw(folder / "lane.raw")
     if raw["time"][-1] < stop - 2 * STEP:
         sys.exit(f"lane: the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
-    vanode = float(os.environ.get("SIGNOFF_VANODE", 3.3))
+    vanode = float(os.environ["SIGNOFF_VANODE"])
     stressed = {"supplies": {"vdd": vdd, "vcc": vcc, "vanode": vanode}, "devices": found}
     figures, worst, (time, current, centre) = analyse(raw, data, stressed)
     np.savez_compressed(folder / "eye.npz", time=time, current=current, centre=centre, unit_interval=UI)

@@ -50,4 +50,32 @@ matplotlib, pytest) are installed by `.ci/run`.
 
 ## Blocks
 
-BLOCK_TABLE
+Every block of the data path is transistors in the lane: leaf cells are xschem schematics
+netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
+1410 lv MOS and 218 HBTs. The figures in the last column are printed by the block's own
+deck at tt (`make blocks`), on the schematic.
+
+| block | supply | function | lv MOS | HBT | block deck at tt |
+|---|---|---|---|---|---|
+| mux8_cmos (x8) | vdd | two static retiming banks (slots 0 to 3 on ph4, 4 to 7 on ph0), pass-gate slot tree, true and complement outputs | 138 | 0 | 318 to 329 ps from ph to output, 14 to 20 ps skew, no wrong slot |
+| lvl_cmos2cml (x8) | vdd, vcc | lv NMOS pair with npn13G2 cascodes, 0.6 mA | 3 | 2 | 297 mV swing, 43 ps edges |
+| cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
+| cml_sel | vcc | 2:1 selector, 0.25 mA unit scaled by m | 1 | 6 | |
+| mux2_cml (x6) | vcc | three latches and a selector, m=3 at 2 GHz and m=5 at 4 GHz | | | |
+| final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
+| clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
+| clkbuf_8g | vdd, vcc | as above with a 6-bit duty trim ahead of the limiting stage | 36 | 8 | -21.5 to +16.5 ps of duty over the code, 4.8 mA |
+| limiting_amp | vcc | two CML stages, emitter followers to the output pair | 2 | 6 | 442 mV swing, 7 ps edges, 12.9 mA |
+| output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
+| dac_mod | vdd | 6-bit lv NMOS DAC, gain trim and replica trim, replica | 100 | 0 | 7.99 mA at code 47 with the drain at 0.4 V |
+| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, trims and replica | 109 | 9 | 2.03 mA at code 16, 18.6 fF on the pad |
+| bias_gen | vdd | tail bias from iref, 100 uA to each DAC | 5 | 0 | 50 uA a tail finger, 100.1 uA to each DAC |
+
+The pad's 150 fF counts the output stage's ESD diodes and collector and the bias sink's
+collector (72 fF in all, from `tests/test_pad.py`); the bench adds the remaining 78 fF with
+the kit's cparasitic.
+
+Known limits of this first cut: dac_mod moves by -4.5% and +9.4% as its drain moves from
+0.4 V to 0.25 V and 0.8 V, which calibration must absorb; the CML tails run about 10%
+above their 50 uA unit, so latch swings are 0.33 to 0.36 V; the pad-side switch is an
+npn13G2, whose Vce at power-up with vcc down is not yet checked by the powerup bench.
