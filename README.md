@@ -17,7 +17,39 @@ clkbuf_2g, clkbuf_4g, clkbuf_8g (duty trim) <─ bench clocks      dac_mod, dac_
 
 ## Results
 
-RESULTS_TABLE
+The lane bench runs the whole transistor lane in ngspice: 64-bit PRBS7 words enter
+through 500 Ohm register drivers with 50 ps edges, the phases through 100 Ohm and the CML
+clocks from 50 Ohm sources, with one set of clock phases at every corner. After one word of
+start-up, 256 bits are compared at the VCSEL current. The figures below are from the
+schematic (no block is drawn yet), printed by `signoff run signoff/suilo.toml` at each
+corner of the specification; a short run proves no low error rate.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 256 | 256 | 256 | 256 | at least 254 |
+| eye height over low-frequency Imod | 0.573 | 0.557 | 0.570 | 0.584 | at least 0.5 |
+| low-frequency Imod (mA) | 8.28 | 7.31 | 6.52 | 9.28 | |
+| latency (ns) | 12.98 | 12.99 | 12.98 | 12.97 | at most 24 |
+| energy per bit (pJ) | 12.7 | 11.2 | 10.5 | 14.6 | at most 20 at tt |
+| least stress margin (V) | 0.078 | 0.132 | 0.126 | 0.019 | at least 0 |
+
+Latency counts the two ph0 cycles of the logic from the word-capture edge to its 64-bit
+register (8 ns, the logic's planned depth, not yet simulated) plus the transistor delay
+from the register edge to the mid-level crossing of bit 0 in the VCSEL current. Energy
+counts vdd, vcc and vanode, clock buffers and VCSEL current included, but not the logic.
+The stress margin is the least margin of any lv MOS (1.32 V on every terminal pair) or HBT
+(Vce 1.6 V for npn13G2, 2.2 V for npn13G2v) in the lane over the run.
+
+The whole `signoff run` took 23 minutes of wall time on 8 cores (1378 s in its spec
+check, the four lane corners running side by side), as `.ci/run` on a fresh clone.
+Every other row of the specification is open and listed with its reason in
+`signoff/pending`: the DAC, duty, model, powerup, logic, flow and IBIS-AMI benches are
+not built yet.
+
+![eye at tt](doc/plots/eye_tt.png)
+
+The package trace's loss is plotted in `doc/plots/channel_loss.png` (4.0 dB at 8 GHz).
 
 ## Use
 
