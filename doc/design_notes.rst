@@ -36,7 +36,9 @@ Operating point of the whole lane
    bistable, and the DAC reference loops settle slowly. The deck now takes its operating
    point from 2 us of transient with every source held at its t = 0 value
    (``optran 0 0 0 1n 2u 0``), which settles the bias lines fully: the vcc current
-   matches the one from gmin stepping to 0.1 mA, where 50 ns left it 20 mA short.
+   matches the one from gmin stepping to 0.1 mA, where 50 ns left it 20 mA short. At
+   ss_hot the 1 ns steps of that transient stall as well, so the bench then repeats the
+   run with 100 ps steps, which settle there.
 
 Nodesets on the latches
    Forcing every latch output to one state by ``.nodeset`` made the operating point
