@@ -41,7 +41,7 @@ counts vdd, vcc and vanode, clock buffers and VCSEL current included, but not th
 The stress margin is the least margin of any lv MOS (1.32 V on every terminal pair) or HBT
 (Vce 1.6 V for npn13G2, 2.2 V for npn13G2v) in the lane over the run.
 
-The whole `signoff run` took 23 minutes of wall time on 8 cores (1378 s in its spec
+The whole `.ci/run` took 22.7 minutes of wall time on 8 cores (1353 s in the spec
 check, the four lane corners running side by side), as `.ci/run` on a fresh clone.
 Every other row of the specification is open and listed with its reason in
 `signoff/pending`: the DAC, duty, model, powerup, logic, flow and IBIS-AMI benches are
