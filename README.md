@@ -41,8 +41,9 @@ counts vdd, vcc and vanode, clock buffers and VCSEL current included, but not th
 The stress margin is the least margin of any lv MOS (1.32 V on every terminal pair) or HBT
 (Vce 1.6 V for npn13G2, 2.2 V for npn13G2v) in the lane over the run.
 
-The whole `.ci/run` took 22.7 minutes of wall time on 8 cores (1353 s in the spec
-check, the four lane corners running side by side), as `.ci/run` on a fresh clone.
+On a fresh clone with an empty HOME, `.ci/run` took 22.7 minutes of wall time on 8 cores,
+of which `signoff run` spent 1353 s in its spec check, with the four lane corners running
+side by side.
 Every other row of the specification is open and listed with its reason in
 `signoff/pending`: the DAC, duty, model, powerup, logic, flow and IBIS-AMI benches are
 not built yet.
