@@ -258,6 +258,7 @@ def main(argv=None):
     saved = ["v(xvcsel.jn)", "v(far)", "v(pad)", "i(vvdd)", "i(vvcc)", "i(vvanode)"] + [f"v({node})" for node in nodes]
     log = folder / "lane.log"
     for settle in SETTLE:
+        (folder / "lane.raw").unlink(missing_ok=True)
         (folder / "lane.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], cells, data, vdd, vcc, stop, saved, settle))
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
