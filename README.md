@@ -41,8 +41,8 @@ counts vdd, vcc and vanode, clock buffers and VCSEL current included, but not th
 The stress margin is the least margin of any lv MOS (1.32 V on every terminal pair) or HBT
 (Vce 1.6 V for npn13G2, 2.2 V for npn13G2v) in the lane over the run.
 
-On a fresh clone with an empty HOME, `.ci/run` took 22.7 minutes of wall time on 8 cores,
-of which `signoff run` spent 1353 s in its spec check, with the four lane corners running
+On a fresh clone with an empty HOME, `.ci/run` took 26.4 minutes of wall time on 8 cores,
+of which `signoff run` spent 1579 s in its spec check, with the four lane corners running
 side by side.
 Every other row of the specification is open and listed with its reason in
 `signoff/pending`: the DAC, duty, model, powerup, logic, flow and IBIS-AMI benches are
