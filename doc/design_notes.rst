@@ -140,3 +140,21 @@ Channel check
    The transient pulse response differed from the inverse FFT of S21 by 4.7% with 10 ps
    edges, because the .ac stops at 40 GHz; the check uses 20 ps edges and agrees to
    1.5%.
+
+Logic
+-----
+
+Model
+-----
+
+Currents and calibration
+------------------------
+
+Duty correction
+---------------
+
+CMOS serialiser and clock window
+--------------------------------
+
+Crossed corners
+---------------
