@@ -25,26 +25,30 @@ $(SPICEINIT):
 		"setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(CURDIR) )" \
 		$(foreach f,$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi),"osdi $(f)") > $@
 
-# block decks at tt
-BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+# block decks at tt; a deck fails on an error or on a figure that is missing or failed
+BLOCK_DECKS ?= $(wildcard benches/blocks/*.sp)
 blocks: netlists
-	@mkdir -p build/blocks
-	@for deck in $(BLOCK_DECKS); do \
-		name=$$(basename $$deck .sp); \
-		ngspice -b $$deck > build/blocks/$$name.log 2>&1 || { echo "$$name failed"; exit 1; }; \
-		grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name.log | sed "s/^/$$name: /"; \
-	done
+	$(PYTHON) -m suilo.blocks $(BLOCK_DECKS)
 
 clean:
 	rm -rf build
 
-# the transistor lane at tt, its figures and its eye
-# signoff sim exits non-zero while rows of the lane bench wait for the model, so its status is
-# not taken; a lane run that fails leaves no eye.npz and the plot step fails instead
+# the transistor lane at tt, its figures and its eye plot in build/lane; the committed plot is
+# replaced only from a run that signoff passes
+SIGNOFF ?= signoff
+LANE_OUT ?= build/lane
+LANE_RUN := build/signoff/suilo.sim.lane/spec/lane/tt
 lane: netlists
-	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
-	-signoff sim signoff/suilo.toml lane --corner tt
-	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+	@mkdir -p $(LANE_OUT)
+	@rm -f $(LANE_OUT)/eye_tt.png $(LANE_OUT)/status
+	@touch $(LANE_OUT)/started
+	@{ $(SIGNOFF) sim signoff/suilo.toml lane --corner tt 2>&1; echo $$? > $(LANE_OUT)/status; } | tee $(LANE_OUT)/tt.txt
+	@status=$$(cat $(LANE_OUT)/status); \
+	if [ $(LANE_RUN)/eye.npz -nt $(LANE_OUT)/started ]; then \
+		$(PYTHON) -m suilo.eyeplot $(LANE_RUN)/eye.npz $(LANE_OUT)/eye_tt.png || status=1; \
+	else echo "the run left no eye"; status=1; fi; \
+	if [ "$$status" != 0 ]; then echo "lane failed, doc/plots/eye_tt.png left as it was"; exit 1; fi; \
+	cp $(LANE_OUT)/eye_tt.png doc/plots/eye_tt.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -8,19 +9,23 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import instances, subcircuits, TERMINALS
-from .prbs import prbs, words
+from .netlist import instances, logical_lines, subcircuits, TERMINALS
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/lane.sp"
+BIAS_DECK = ROOT / "benches/lane_bias.sp"
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 WORD = 4e-9
 SLOT = 0.5e-9
-LOGIC_CYCLES = 2
+WORDS = 5
 
 # first rising edge of ph0, the launch of word 1; word 0 sits in the register from the start
 FIRST_LAUNCH = 2.25e-9
+
+# register launch, a stimulus assumption until the flow gives it: slots 0 to 3 leave on the rising
+# edge of ph0 and slots 4 to 7 on its falling edge, each 120 ps after the edge
 REGISTER_DELAY = 120e-12
 DATA_EDGE = 50e-12
 PHASE_EDGE = 60e-12
@@ -30,27 +35,31 @@ CLOCK_FALL = {2: 0.632e-9, 4: 0.7705e-9, 8: 0.8365e-9}
 CLOCK_PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
 CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
 CML_SWING = 0.3
+
+# transient grid and held-source settling of the operating point
 STEP = 2e-12
-# held-source transients for the operating point, the second for a corner where 1 ns steps stall
-SETTLE = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]
+MAX_STEP = 4e-12
+SETTLE_STEP = 1e-9
+SETTLE_TIME = 2e-6
+
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
 SEARCH = (4.5e-9, 6.5e-9)
+# bias and dac nodes must lie this close to their dc solution before the first compared bit
+SETTLE_LIMIT_PCT = 0.5
+SETTLE_WINDOW = 1e-9
+# below this a node's deviation is taken against it, since a relative figure near 0 v means nothing
+SETTLE_FLOOR = 0.1
+# a node that moves more than this while the held tail and pad move is data-dependent
+FOLLOW_LIMIT = 1e-3
+BIAS_CELLS = ("xbias", "xdac_mod", "xdac_bias")
 
-DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5),
-            "biastrim": (16, 5), "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1)}
+CODE_WIDTHS = {"mod": 6, "bias": 5, "modtrim": 5, "modrtrim": 5, "biastrim": 5, "biasrtrim": 5, "duty": 6, "en": 1}
+RESET_CODES = {"mod": 47, "bias": 16, "en": 1}
+TRAINED = {"modtrim": "mod_trim", "modrtrim": "mod_rtrim", "biastrim": "bias_trim", "biasrtrim": "bias_rtrim",
+           "duty": "duty_code"}
 
-IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice", "spice/suilo_lane.spice"]
-PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
-BEHAVIOURAL = "benches/behavioural/blocks.spice"
 SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
-
-
-def lane_words(count):
-    """PRBS7 words, started at the first phase that gives word 1 a transition into its bit 0,
-    where latency is read."""
-    sequence = prbs(7, 64 * count + 127)
-    offset = next(k for k in range(127) if sequence[63 + k] != sequence[64 + k])
-    return words(sequence[offset:offset + 64 * count])
+IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice", "spice/suilo_lane.spice"]
 
 
 def pwl(points):
@@ -78,11 +87,19 @@ def square(period, first_rise, high_time, edge, low, high, stop):
     return points
 
 
-def data_points(levels, vdd, stop):
-    """Register output of one word bit: level of word j from launch j plus the register delay."""
+def launch_time(word, bit):
+    """Time at which the register moves word bit `bit` of word `word` (word 1 is launched first)."""
+    edge = FIRST_LAUNCH + (word - 1) * WORD
+    if bit // 8 >= 4:
+        edge += WORD / 2
+    return edge + REGISTER_DELAY
+
+
+def data_points(levels, bit, vdd, stop):
+    """Register output of one word bit: the level of word j from its launch on."""
     points = [(0.0, vdd * levels[0])]
     for index in range(1, len(levels)):
-        start = FIRST_LAUNCH + (index - 1) * WORD + REGISTER_DELAY
+        start = launch_time(index, bit)
         if start > stop:
             break
         if levels[index] != levels[index - 1]:
@@ -90,8 +107,20 @@ def data_points(levels, vdd, stop):
     return points
 
 
-def sources(data, vdd, vcc, stop):
-    """Bench sources: supplies, reference, phases, cml clocks, word bits and codes."""
+def code_levels(codes):
+    """Pin name and level (0 or 1) of every code bit."""
+    pins = {}
+    for name, width in CODE_WIDTHS.items():
+        value = codes[name]
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"code {name} = {value} does not fit in {width} bits")
+        for bit in range(width):
+            pins[name if width == 1 else f"{name}{bit}"] = value >> bit & 1
+    return pins
+
+
+def stimulus(data, codes, vdd, vcc, stop):
+    """Text of the run's stimulus include: supplies, reference, phases, clocks, words and codes."""
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", "vvanode supply_vanode 0 {vanode}",
              f"vbench bench 0 {vcc}", "", "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", ""]
 
@@ -111,7 +140,7 @@ def sources(data, vdd, vcc, stop):
 
     lines += ["", "* word bits from the output register"]
     for bit in range(data.shape[1]):
-        points = data_points(data[:, bit], vdd, stop)
+        points = data_points(data[:, bit], bit, vdd, stop)
         points.append((stop, points[-1][1]))
         lines += [f"vw{bit} w{bit}_src 0 pwl({pwl(points)})", f"rw{bit} w{bit}_src w{bit} 500"]
 
@@ -120,77 +149,100 @@ def sources(data, vdd, vcc, stop):
               "vrep_bias rep_bias_src 0 1.5", "rrep_bias rep_bias_src irep_bias 1k"]
 
     lines += ["", "* codes through tie resistors"]
-    for name, (value, width) in DEFAULTS.items():
-        for bit in range(width):
-            pin = name if name == "en" else f"{name}{bit}"
-            level = "supply_vdd" if value >> bit & 1 else "0"
-            lines.append(f"rt_{pin} {pin} {level} 10k")
-    return lines
+    for pin, level in code_levels(codes).items():
+        lines.append(f"rt_{pin} {pin} {'supply_vdd' if level else '0'} 10k")
 
-
-def lane_instance():
-    """The suilo_lane instance line, with every port on the bench net of the same name."""
-    text = (ROOT / "spice/suilo_lane.spice").read_text()
-    ports = subcircuits(text)["suilo_lane"]["ports"]
-    # ngspice puts the corner's .param value in place of a node named vdd, vcc or vanode on an X line
-    nets = ["0" if port == "gnd" else SUPPLIES.get(port, port) for port in ports]
-    return "xlane " + " ".join(nets) + " suilo_lane"
-
-
-def cells_text(netlist, behavioural):
-    """The leaf cells: signoff's netlist, with the named cells replaced by behavioural stand-ins."""
-    text = Path(netlist).read_text()
-    if not behavioural:
-        return text
-    stand_ins = (ROOT / BEHAVIOURAL).read_text()
-    names = set(subcircuits(stand_ins)) if behavioural == ["all"] else set(behavioural)
-    kept = []
-    skipping = False
-    for line in text.splitlines():
-        words_ = line.lower().split()
-        if words_[:1] == [".subckt"] and words_[1] in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if words_[:1] == [".ends"] and skipping:
-            skipping = False
-    blocks, models = [], []
-    current = None
-    for line in stand_ins.splitlines():
-        words_ = line.lower().split()
-        if words_[:1] == [".subckt"]:
-            current = words_[1]
-        if current is None:
-            models.append(line)
-        elif current in names:
-            blocks.append(line)
-        if words_[:1] == [".ends"]:
-            current = None
-    return "\n".join(kept + models + blocks) + "\n"
-
-
-def deck(header, cells, data, vdd, vcc, stop, saved, settle):
-    lines = ["suilo lane, prbs7 words at 16 gb/s through pad, channel and vcsel", f".include {header}", f".include {cells}"]
-    lines += [f".include {ROOT / name}" for name in IP_FILES + PART_FILES]
-    lines += [""] + sources(data, vdd, vcc, stop)
-    lines += ["", "* lane", lane_instance(), "", "* pad, channel and vcsel", "xpad pad 0 pad",
-              "xtrace pad far 0 channel", "xvcsel supply_vanode far vcsel", ""]
-    # the operating point comes from 2 us of transient with the sources held, since Newton, gmin and
-    # source stepping stall on the bistable latches; the raw file is linearised before it is written,
-    # since one of every accepted step would run to a gigabyte
-    lines += [".save " + " ".join(saved), "", ".control", "set filetype=binary", settle, f"tran {STEP:.3e} {stop:.6e}", "linearize",
-                      "write lane.raw", ".endc", ".end"]
+    lines += ["", "* transient grid and settling", f".csparam step={STEP:.4e}", f".csparam stop={stop:.6e}", f".csparam max_step={MAX_STEP:.4e}",
+              f".csparam settle_step={SETTLE_STEP:.4e}", f".csparam settle_time={SETTLE_TIME:.4e}"]
     return "\n".join(lines) + "\n"
 
 
-def analyse(raw, data, stressed):
-    """Figures of the lane from the raw file: bits, eye, latency, energy and stress."""
-    time = raw["time"]
-    current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+def deck_instance(deck=DECK):
+    """The lane's instance line in the deck."""
+    for line in logical_lines(deck.read_text()):
+        if line.split()[0] == "xlane":
+            return line
+    raise ValueError(f"{deck}: no xlane line")
+
+
+def lane_codes(training):
+    """Codes that the lane runs with: reset values and what training found."""
+    codes = dict(RESET_CODES)
+    for pin, key in TRAINED.items():
+        if key not in training:
+            raise ValueError(f"training returned no {key}")
+        codes[pin] = int(training[key])
+    return codes
+
+
+def block_tables(header, netlist, folder):
+    """Model parameters from the dac and duty blocks on transistors at this corner."""
+    from .dac import replica_tables
+    from .duty import duty_tables
+
+    parameters = {"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"}
+    parameters.update(replica_tables(header, netlist, folder / "dac"))
+    parameters.update(duty_tables(header, netlist, folder / "duty"))
+    return parameters
+
+
+def bias_solution(folder):
+    """DC solution of the bias and dac part alone, and the nodes that follow the held tail and pad."""
+    log = run_ngspice(BIAS_DECK, folder, "lane_bias")
+    solution, moved = read_raw(folder / "lane_bias.raw"), read_raw(folder / "lane_bias_moved.raw")
+    nodes, following = {}, []
+    for name, values in solution.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if not bias_node(node):
+            continue
+        if abs(moved[name][0] - values[0]) > FOLLOW_LIMIT:
+            following.append(node)
+        else:
+            nodes[node] = float(values[0])
+    if not nodes:
+        sys.exit(f"lane: the bias operating point gave no node to check; see {log}")
+    return nodes, following
+
+
+def bias_node(node):
+    """True for a node of the bias and dac cells or a net between them, not a device's own inner node."""
+    if "#" in node or ":" in node or "branch" in node:
+        return False
+    if "." in node:
+        return node.split(".")[0] in BIAS_CELLS
+    return node in ("iref", "nbias", "imod_ref", "ibias_ref", "irep_mod", "irep_bias", "tail", "pad")
+
+
+def lane_node(node, ports):
+    """Name in the lane run of a node of the bias deck."""
+    return node if node in ports else f"xlane.{node}"
+
+
+def settling(time, waveforms, solution, end):
+    """Worst deviation in percent of a node's mean over the window before `end` from its dc value."""
+    if not solution:
+        raise ValueError("no node to check")
+    worst = None
+    for node, value in solution.items():
+        if node not in waveforms:
+            raise ValueError(f"node {node} was not saved")
+        inside = (time >= end - SETTLE_WINDOW) & (time <= end)
+        if inside.sum() < 2:
+            raise ValueError("the settling window holds no points")
+        mean = float(np.mean(waveforms[node][inside]))
+        deviation = 100 * abs(mean - value) / max(abs(value), SETTLE_FLOOR)
+        if worst is None or deviation > worst[0]:
+            worst = (deviation, node, mean, value)
+    return worst
+
+
+def analyse(time, current, phase, data, vdd):
+    """Bits, eye, levels and delay of the VCSEL current against the words sent.
+
+    Word 0 is not compared. The delay runs from the rising ph0 edge that launches the first word
+    whose bit 0 follows a different bit to the mid-level crossing of that bit."""
     bits = data[1:].reshape(-1)
-    first_launch = FIRST_LAUNCH
-    # the first compared bit is bit 0 of word 1; its centre lies some nanoseconds after its launch
-    centre = measure.align(time, current, bits, UI, first_launch + SEARCH[0], first_launch + SEARCH[1])
+    centre = measure.align(time, current, bits, UI, FIRST_LAUNCH + SEARCH[0], FIRST_LAUNCH + SEARCH[1])
     instants = centre + UI * np.arange(len(bits))
     samples = measure.sample(time, current, instants)
     high, low = measure.settled_levels(samples, bits)
@@ -199,87 +251,134 @@ def analyse(raw, data, stressed):
                "eye_height_ratio": measure.eye_opening(samples, bits) / (high - low),
                "imod_lf_ma": 1e3 * (high - low), "ibias_ma": 1e3 * low}
 
-    # latency at the first word whose bit 0 follows a different bit
     for index in range(1, len(data)):
         if data[index, 0] != data[index - 1, -1]:
             start = centre + (index - 1) * 64 * UI
             edge = measure.crossing(time, current, threshold, start - UI, start)
-            launch = FIRST_LAUNCH + (index - 1) * WORD
-            figures["latency_ns"] = 1e9 * (LOGIC_CYCLES * WORD + edge - launch)
+            nominal = FIRST_LAUNCH + (index - 1) * WORD
+            launch = measure.crossing(time, phase, vdd / 2, nominal - PHASE_EDGE, nominal + WORD / 4)
+            figures["transistor_delay_ns"] = 1e9 * (edge - launch)
             break
     else:
-        raise ValueError("no word starts with a transition, so latency cannot be read")
+        raise ValueError("no word starts with a transition, so the delay cannot be read")
+    return figures, instants
 
-    stop = instants[-1] + UI / 2
-    powers = {name: measure.average_power(time, volts, raw[f"i(v{name})"], instants[0] - UI / 2, stop)
-              for name, volts in stressed["supplies"].items()}
+
+def energy(time, supplies, start, stop):
+    """Mean power of each supply over the compared bits, and the energy per bit."""
+    powers = {name: measure.average_power(time, volts, current, start, stop) for name, (volts, current) in supplies.items()}
+    figures = {f"power_{name}_mw": 1e3 * power for name, power in powers.items()}
     figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(powers, BIT_RATE)
-    for name, power in powers.items():
-        figures[f"power_{name}_mw"] = 1e3 * power
+    return figures
 
-    if not stressed["devices"]:
-        return figures, None, (time, current, centre)
-    waveforms = {}
-    for name, (model, terminals) in stressed["devices"].items():
-        waveforms[name] = (model, {pin: np.zeros_like(time) if node == "0" else raw[f"v({node})"] for pin, node in terminals.items()})
-    margin, worst = measure.soa_margin(waveforms)
-    figures["soa_margin_v"] = margin
-    return figures, worst, (time, current, centre)
+
+def cpu_seconds():
+    """CPU time of this process and every finished child."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_ngspice(deck, folder, name):
+    """ngspice on a deck in the run folder; exits on any failure."""
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
+                                    r"|operating point could not be simulated|initial timepoint", text):
+        sys.exit(f"lane: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
+    return log
+
+
+def transistor_lane(folder, header, netlist, volts, codes, data):
+    """The whole transistor lane on the given words and codes, and its figures."""
+    vdd, vcc, vanode = volts
+    stop = FIRST_LAUNCH + (len(data) - 1) * WORD + SEARCH[1] + 0.5e-9
+
+    # run files
+    (folder / "lane_corner.spice").write_text(f".include {header}\n.include {netlist}\n")
+    (folder / "lane_stimulus.spice").write_text(stimulus(data, codes, vdd, vcc, stop))
+
+    # dc solution of the bias and dacs, where their nodes start
+    solution, following = bias_solution(folder)
+    lane_line = deck_instance()
+    ports = set(subcircuits((ROOT / "spice/suilo_lane.spice").read_text())["suilo_lane"]["ports"])
+    settle_nodes = {lane_node(node, ports): value for node, value in solution.items()}
+    (folder / "lane_start.spice").write_text("".join(f".ic v({node})={value:.9g}\n" for node, value in settle_nodes.items()))
+
+    # probes
+    text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES)
+    found = {path: (cell, pins) for path, cell, pins in instances(text, lane_line) if cell in TERMINALS}
+    if not found:
+        sys.exit("lane: no kit device in the lane, so no stress can be read")
+    nodes = sorted({node for _, pins in found.values() for node in pins.values() if node != "0"} | set(settle_nodes))
+    saved = ["i(vsense)", "v(ph0)", "v(pad)", "i(vvdd)", "i(vvcc)", "i(vvanode)"] + [f"v({node})" for node in nodes]
+    (folder / "lane_probes.spice").write_text("".join(f".save {name}\n" for name in saved))
+
+    # transistor lane
+    (folder / "lane.raw").unlink(missing_ok=True)
+    log = run_ngspice(DECK, folder, "lane")
+    raw = read_raw(folder / "lane.raw")
+    time = raw["time"]
+    if time[-1] < stop - 2 * STEP:
+        sys.exit(f"lane: the run stopped at {time[-1]:.4g} s of {stop:.4g} s; see {log}")
+    current = raw["i(vsense)"]
+    figures, instants = analyse(time, current, raw["v(ph0)"], data, vdd)
+
+    supplies = {"vdd": (vdd, raw["i(vvdd)"]), "vcc": (vcc, raw["i(vvcc)"]), "vanode": (vanode, raw["i(vvanode)"])}
+    figures.update(energy(time, supplies, instants[0] - UI / 2, instants[-1] + UI / 2))
+
+    waveforms = {node: raw[f"v({node})"] for node in settle_nodes}
+    deviation, worst_node, mean, value = settling(time, waveforms, settle_nodes, instants[0])
+    figures["settle_error_pct"] = deviation
+    figures["settle_nodes"] = len(settle_nodes)
+    figures["settle_nodes_following_output"] = len(following)
+    notes = [f"worst settling node: {worst_node} at {mean:.6g} V against {value:.6g} V"]
+
+    terminals = {}
+    for name, (model, pins) in found.items():
+        terminals[name] = (model, {pin: np.zeros_like(time) if node == "0" else raw[f"v({node})"] for pin, node in pins.items()})
+    figures["soa_margin_v"], worst_device = measure.soa_margin(terminals)
+    notes.append(f"most stressed device: {worst_device}")
+
+    np.savez_compressed(folder / "eye.npz", time=time, current=current, centre=instants[0], unit_interval=UI)
+    return figures, notes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suilo.lane")
-    parser.add_argument("--behavioural", default="", help="cells to replace by stand-ins, comma separated, or all")
-    parser.add_argument("--words", type=int, default=5, help="words sent; the first is not compared")
+    parser.add_argument("--words", type=int, default=WORDS, help="words sent; the first is not compared")
     parser.add_argument("--clock-fall", default="", help="while designing: falling-edge offsets in ps, as 2=700,4=860,8=930")
     args = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_VANODE") if not os.environ.get(name)]
     if missing:
         sys.exit(f"lane: {', '.join(missing)} not set")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
-    behavioural = [name for name in args.behavioural.split(",") if name]
+    volts = tuple(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VCC", "VANODE"))
     for item in filter(None, args.clock_fall.split(",")):
         rate, offset = item.split("=")
         CLOCK_FALL[int(rate)] = float(offset) * 1e-12
 
-    cells = folder / "lane_cells.spice"
-    cells.write_text(cells_text(os.environ["SIGNOFF_NETLIST"], behavioural))
-    data = lane_words(args.words)
-    stop = FIRST_LAUNCH + (args.words - 1) * WORD + SEARCH[1] + 0.5e-9
+    # block tables and training on the model
+    from .logic import output_words, train
+    parameters = block_tables(header, netlist, folder)
+    training = train(parameters, folder / "train")
+    codes = lane_codes(training)
+    words, latency_cycles = output_words("prbs7", args.words, folder / "words")
+    data = np.asarray(words, dtype=int)[:args.words]
 
-    text = cells.read_text() + "".join((ROOT / name).read_text() for name in IP_FILES)
-    tree = instances(text, lane_instance())
-    found = {path: (cell, ports) for path, cell, ports in tree if cell in TERMINALS}
-    if not found and not behavioural:
-        sys.exit("lane: no kit device in the lane, so no stress can be read")
-    nodes = sorted({node for _, terminals in found.values() for node in terminals.values() if node != "0"})
-    saved = ["v(xvcsel.jn)", "v(far)", "v(pad)", "i(vvdd)", "i(vvcc)", "i(vvanode)"] + [f"v({node})" for node in nodes]
-    log = folder / "lane.log"
-    for settle in SETTLE:
-        (folder / "lane.raw").unlink(missing_ok=True)
-        (folder / "lane.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], cells, data, vdd, vcc, stop, saved, settle))
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if not re.search(r"operating point could not be simulated|initial timepoint", text):
-            break
-        print(f"operating point not found with '{settle}'")
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
-        sys.exit(f"lane: ngspice failed (exit {done.returncode}); see {log}")
-    print(f"operating point from '{settle}'")
-
-    raw = read_raw(folder / "lane.raw")
-    if raw["time"][-1] < stop - 2 * STEP:
-        sys.exit(f"lane: the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
-    vanode = float(os.environ["SIGNOFF_VANODE"])
-    stressed = {"supplies": {"vdd": vdd, "vcc": vcc, "vanode": vanode}, "devices": found}
-    figures, worst, (time, current, centre) = analyse(raw, data, stressed)
-    np.savez_compressed(folder / "eye.npz", time=time, current=current, centre=centre, unit_interval=UI)
+    figures, notes = transistor_lane(folder, header, netlist, volts, codes, data)
+    figures["latency_cycles"] = latency_cycles
+    figures["latency_ns"] = 1e9 * latency_cycles * WORD + figures["transistor_delay_ns"]
+    for name, value in codes.items():
+        figures[f"code_{name}"] = value
+    figures["cpu_seconds"] = cpu_seconds()
+    figures["cpu_seconds_per_bit"] = figures["cpu_seconds"] / figures["bits_compared"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"most stressed device: {worst}")
+    print("\n".join(notes))
 
 
 if __name__ == "__main__":

@@ -59,7 +59,10 @@ def settled_levels(samples, bits, run=4):
 
 def bit_errors(samples, bits, threshold):
     """Sampled bits on the wrong side of the threshold."""
-    return int(np.count_nonzero((np.asarray(samples) > threshold) != np.asarray(bits).astype(bool)))
+    samples, bits = np.asarray(samples), np.asarray(bits)
+    if not len(bits) or len(samples) != len(bits):
+        raise ValueError(f"{len(samples)} samples for {len(bits)} bits")
+    return int(np.count_nonzero((samples > threshold) != bits.astype(bool)))
 
 
 def crossing(time, signal, level, earliest, latest):

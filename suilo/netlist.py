@@ -22,17 +22,19 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """Each .subckt's ports and instance lines."""
+    """Each .subckt's ports, instance lines and other element lines."""
     cells, current = {}, None
     for line in logical_lines(text):
         words = line.split()
         if words[0] == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
-            current = cells[words[1]] = {"ports": ports, "lines": []}
+            current = cells[words[1]] = {"ports": ports, "lines": [], "others": []}
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] == "x":
             current["lines"].append(words)
+        elif current is not None and words[0] != ".param":
+            current["others"].append(words)
     return cells
 
 
@@ -46,8 +48,10 @@ def instance(words, cells):
     raise ValueError(f"{words[0]}: no known subcircuit on the line")
 
 
-def instances(text, top_line):
-    """Every instance below one instance line: (path, cell, {port: saved node name})."""
+def instances(text, top_line, opaque=()):
+    """Every instance below one instance line: (path, cell, {port: saved node name}).
+
+    Cells named in opaque are listed but not entered."""
     cells = subcircuits(text)
     found = []
 
@@ -67,6 +71,10 @@ def instances(text, top_line):
             raise ValueError(f"{here}: {len(resolved)} nodes for the {len(cell['ports'])} ports of {name}")
         inner = dict(zip(cell["ports"], resolved))
         found.append((here, name, inner))
+        if name in opaque:
+            return
+        if cell["others"]:
+            raise ValueError(f"{here}: {name} holds a line the walk cannot read: {' '.join(cell['others'][0])}")
         for line in cell["lines"]:
             walk(line, here, inner)
 
@@ -74,6 +82,6 @@ def instances(text, top_line):
     return found
 
 
-def devices(text, top_line):
+def devices(text, top_line, opaque=()):
     """Every kit MOS and HBT below one instance line, with the saved node name of each terminal."""
-    return {path: (name, nodes) for path, name, nodes in instances(text, top_line) if name in TERMINALS}
+    return {path: (name, nodes) for path, name, nodes in instances(text, top_line, opaque) if name in TERMINALS}

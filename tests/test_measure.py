@@ -108,3 +108,26 @@ def test_soa_margin_refuses_unknown_models():
         measure.soa_margin({"x": ("nokit_nmos", {"d": np.zeros(2), "s": np.zeros(2)})})
     with pytest.raises(ValueError):
         measure.soa_margin({})
+
+
+def test_crossing_returns_the_first_of_two():
+    time = np.linspace(0, 2e-9, 2001)
+    pulse = np.where((time > 0.4e-9) & (time < 1.4e-9), 1.0, 0.0)
+    assert measure.crossing(time, pulse, 0.5, 0, 2e-9) == pytest.approx(0.4e-9, abs=1.5e-12)
+    assert measure.crossing(time, pulse, 0.5, 0.8e-9, 2e-9) == pytest.approx(1.4e-9, abs=1.5e-12)
+
+
+def test_power_of_a_step_inside_the_window():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.average_power(time, 2.0, current, 4e-9, 8e-9) == pytest.approx(2.0 * 2.5e-3, rel=1e-3)
+    assert measure.average_power(time, 2.0, current, 2e-9, 6e-9) == pytest.approx(2.0 * 1.5e-3, rel=1e-3)
+
+
+def test_bit_errors_refuse_empty_or_unequal_inputs():
+    with pytest.raises(ValueError):
+        measure.bit_errors(np.array([]), np.array([]), 5e-3)
+    with pytest.raises(ValueError):
+        measure.bit_errors(np.array([8e-3, 2e-3]), np.array([1, 0, 1]), 5e-3)
+    with pytest.raises(ValueError):
+        measure.bit_errors(np.array([8e-3, 2e-3, 8e-3]), np.array([1, 0]), 5e-3)

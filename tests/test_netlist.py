@@ -31,3 +31,15 @@ def test_devices_refuse_a_port_count_mismatch():
 def test_devices_refuse_an_unknown_cell():
     with pytest.raises(ValueError):
         devices(CELLS, "xlane p n supply 0 nokit_top")
+
+
+def test_devices_refuse_an_unhandled_device_line():
+    plain = CELLS.replace("XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1", "Q9 vcc mid gnd npn13G2")
+    with pytest.raises(ValueError, match="q9"):
+        devices(plain, "xlane p n supply 0 top")
+
+
+def test_devices_do_not_enter_an_opaque_cell():
+    stand_in = CELLS.replace("XQ1 vcc a tail gnd npn13G2 Nx=1", "B1 tail 0 i = v(a) - v(b)")
+    found = devices(stand_in, "xlane p n supply 0 top", opaque={"pair"})
+    assert set(found) == {"xlane.xm1"}

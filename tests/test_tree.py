@@ -67,3 +67,17 @@ def test_slots_of_places_bits():
     table = slots_of(word)
     assert table[3, 2] == 19
     assert table[7, 7] == 63
+
+
+# first 32 bits from the all-ones seed, worked by hand from y(n) = y(n-7) xor y(n-6) and
+# y(n) = y(n-31) xor y(n-28), with y before bit 0 all ones
+PRBS7_FIRST = "00000010000011000010100011110010"
+PRBS31_FIRST = "00000000000000000000000000001110"
+
+
+def test_prbs7_first_bits_from_the_all_ones_seed():
+    assert "".join(map(str, prbs(7, 32))) == PRBS7_FIRST
+
+
+def test_prbs31_first_bits_from_the_all_ones_seed():
+    assert "".join(map(str, prbs(31, 32))) == PRBS31_FIRST
