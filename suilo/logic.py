@@ -1,0 +1,381 @@
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .prbs import prbs
+from .tree import serialise
+from .training import Model, load_parameters, mod_target_ma, bias_target_ma
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "tx_logic"
+WORD_BITS = 64
+MARKER = 0x8796A5B4C3D2E1F0_13579BDF2468ACE0
+CAP_MA = 12.6
+DCD_PS = 1.875
+RESETS = 100
+SEED = 20261220
+RESULT_KEYS = ("mod_trim", "mod_rtrim", "bias_trim", "bias_rtrim", "duty_code", "la_trim", "cal_done",
+               "cal_fail", "duty_done", "duty_fail", "ready", "cycles", "trace")
+
+
+def runner():
+    from cocotb_tools.runner import get_runner
+    return get_runner("icarus")
+
+
+def build(folder):
+    """Compile tx_logic for Icarus in folder/sim and return that folder."""
+    if not RTL:
+        raise FileNotFoundError(f"no SystemVerilog under {ROOT / 'rtl'}")
+    target = Path(folder).resolve() / "sim"
+    target.mkdir(parents=True, exist_ok=True)
+    log = target / "build.log"
+    try:
+        runner().build(sources=RTL, hdl_toplevel=TOP, build_dir=target, timescale=("1ns", "1ps"),
+                       log_file=log)
+    except (Exception, SystemExit) as error:
+        raise RuntimeError(f"Icarus build of {TOP} failed, see {log}") from error
+    return target
+
+
+def run_job(kind, settings, folder, name, built=None):
+    """One cocotb test of suilo.logic_testbench in its own folder; returns what it wrote."""
+    from cocotb_tools.runner import get_results
+    built = built or build(folder)
+    place = Path(folder).resolve() / name
+    place.mkdir(parents=True, exist_ok=True)
+    job_file = place / "job.json"
+    result_file = place / "result.json"
+    results_xml = place / "results.xml"
+    job_file.write_text(json.dumps(settings))
+    result_file.unlink(missing_ok=True)
+    environment = {
+        "SUILO_JOB": str(job_file),
+        "SUILO_RESULT": str(result_file),
+        "PYTHONPATH": os.pathsep.join([str(ROOT)] + [p for p in [os.environ.get("PYTHONPATH")] if p]),
+        "COCOTB_LOG_LEVEL": "WARNING",
+    }
+    try:
+        runner().test(test_module="suilo.logic_testbench", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase=kind,
+                      build_dir=built, test_dir=place, extra_env=environment, results_xml=str(results_xml),
+                      log_file=place / "sim.log", seed=SEED)
+    except (Exception, SystemExit) as error:
+        raise RuntimeError(f"{name}: Icarus or cocotb failed, see {place / 'sim.log'}") from error
+    tests, failed = get_results(results_xml)
+    if tests != 1 or failed:
+        raise RuntimeError(f"{name}: cocotb ran {tests} tests with {failed} failed, see {place / 'sim.log'}")
+    if not result_file.exists():
+        raise RuntimeError(f"{name}: the cocotb test wrote no result")
+    return json.loads(result_file.read_text())
+
+
+def per_cycle(trace, cycles):
+    """Expand the trace, recorded where a value changed, to one entry per cycle."""
+    changes = np.asarray(trace["cycle"], dtype=int)
+    if len(changes) == 0:
+        raise ValueError("the trace is empty")
+    index = np.searchsorted(changes, np.arange(1, cycles + 1), side="right") - 1
+    if index[0] < 0:
+        raise ValueError("the trace starts after the first cycle")
+    expanded = {"cycle": np.arange(1, cycles + 1)}
+    for name, values in trace.items():
+        if name != "cycle":
+            expanded[name] = np.asarray(values)[index]
+    return expanded
+
+
+def train(parameters, folder, writes=(), restarts=(), built=None, name="train"):
+    """tx_logic from reset to ready in Icarus, its loops closed around the model of parameters."""
+    Model(parameters)
+    result = run_job("train_job", {"parameters": parameters, "writes": list(writes),
+                                   "restarts": list(restarts)}, folder, name, built)
+    result["trace"] = per_cycle(result["trace"], result["cycles"])
+    for key in ("cal_done", "cal_fail", "duty_done", "duty_fail", "ready"):
+        result[key] = bool(result[key])
+    return result
+
+
+def word_bits(value):
+    value = int(value)
+    return np.array([(value >> bit) & 1 for bit in range(WORD_BITS)], dtype=np.uint8)
+
+
+def output_words(source, count, folder, built=None):
+    """Output-register words of the RTL's pattern source, bit 0 sent first, and the logic's
+    cycles from word capture to the ph0 edge that launches it."""
+    result = run_job("words_job", {"source": source, "count": int(count), "marker": str(MARKER)},
+                     folder, f"words_{source}", built)
+    if result["latency_cycles"] is None:
+        raise RuntimeError("the marker word never reached the output register")
+    words = np.array([word_bits(word) for word in result["words"]], dtype=np.uint8)
+    return words.reshape(int(count), WORD_BITS), int(result["latency_cycles"])
+
+
+def serial_ones(words):
+    """Serial positions of the ones that leave the bit-level tree model."""
+    output, _ = serialise(list(words) + [np.zeros(WORD_BITS, np.uint8)])
+    centres = (437 + 31 + 62.5 * np.arange(len(words) * WORD_BITS)).astype(int)
+    return np.flatnonzero(output[centres])
+
+
+def check_walking(words):
+    """Each 128-bit word i holds a one at bit i; it must leave at serial position 129 i."""
+    words = [int(word) for word in words]
+    start = next((n for n, word in enumerate(words) if word), None)
+    if start is None:
+        return ["walking one: no one left the output register"]
+    stream = np.array([word_bits(word) for word in words[start:start + 256]], dtype=np.uint8)
+    if len(stream) < 256:
+        return ["walking one: output ended early"]
+    found = serial_ones(stream)
+    expected = 129 * np.arange(128)
+    if len(found) != 128 or not np.array_equal(found, expected):
+        wrong = sorted(set(found.tolist()) ^ set(expected.tolist()))[:4]
+        return [f"walking one: ones at the wrong serial positions, first differences {wrong}"]
+    return []
+
+
+def check_prbs(order, words):
+    expected = prbs(order, 256)
+    sent = np.asarray(words).reshape(-1)[:256]
+    if not np.array_equal(sent, expected):
+        return [f"prbs{order}: first difference at bit {int(np.flatnonzero(sent != expected)[0])}"]
+    return []
+
+
+def calibrated(replica, trim, iref_ua, offset_ua):
+    """A successful search ends on the highest trim whose replica does not exceed the reference."""
+    reference = iref_ua + offset_ua
+    if replica.current_ua(trim) > reference:
+        return False
+    return trim == 31 or replica.current_ua(trim + 1) > reference
+
+
+def check_calibration(label, parameters, result, expected):
+    model = Model(parameters)
+    failed = []
+    if expected == "fail":
+        if not result["cal_fail"] or result["cal_done"]:
+            failed.append(f"{label}: expected cal_fail, got cal_done {result['cal_done']} cal_fail {result['cal_fail']}")
+        for dac in ("mod", "bias"):
+            replica = getattr(model, dac)
+            if result[f"{dac}_trim"] != 0 and not calibrated(replica, result[f"{dac}_trim"], model.iref_ua,
+                                                            model.comparator.offset_ua):
+                failed.append(f"{label}: {dac}_trim {result[f'{dac}_trim']} after a failed calibration")
+    else:
+        if not result["cal_done"] or result["cal_fail"]:
+            failed.append(f"{label}: expected cal_done, got cal_done {result['cal_done']} cal_fail {result['cal_fail']}")
+        for dac in ("mod", "bias"):
+            trim = result[f"{dac}_trim"]
+            if not calibrated(getattr(model, dac), trim, model.iref_ua, model.comparator.offset_ua):
+                failed.append(f"{label}: {dac}_trim {trim} is not the search's answer")
+            if trim != result[f"{dac}_rtrim"]:
+                failed.append(f"{label}: {dac}_trim {trim} differs from {dac}_rtrim {result[f'{dac}_rtrim']}")
+    return failed
+
+
+def check_failed_trims(label, result, dacs):
+    return [f"{label}: {dac}_trim {result[f'{dac}_trim']}, expected 0" for dac in dacs
+            if result[f"{dac}_trim"] != 0]
+
+
+def check_cap(label, result, mod_code, bias_code):
+    trace = result["trace"]
+    failed = []
+    peak = float(np.max(trace["vcsel_ma"]))
+    if peak > CAP_MA:
+        cycle = int(trace["cycle"][np.argmax(trace["vcsel_ma"])])
+        failed.append(f"{label}: model VCSEL current {peak:.2f} mA at cycle {cycle}")
+    # codes go live as the sequencer leaves the bias calibration for the first time
+    ended = np.flatnonzero(trace["state"] > 3)
+    first_live = ended[0] if len(ended) else len(trace["state"])
+    if np.any(trace["mod_code"][:first_live] != 47) or np.any(trace["bias_code"][:first_live] != 16):
+        failed.append(f"{label}: written codes reached the DACs before calibration ended")
+    if not len(ended) or trace["mod_code"][-1] != mod_code or trace["bias_code"][-1] != bias_code:
+        failed.append(f"{label}: written codes {mod_code} and {bias_code} never reached the DACs")
+    return failed
+
+
+def residual_ps(parameters, result):
+    model = Model(parameters)
+    return model.detector.width_ps("1010", result["duty_code"], result["la_trim"])
+
+
+def check_duty(label, parameters, result):
+    failed = []
+    if not result["duty_done"] or result["duty_fail"]:
+        failed.append(f"{label}: expected duty_done, got duty_done {result['duty_done']} "
+                      f"duty_fail {result['duty_fail']} at duty_code {result['duty_code']} la_trim {result['la_trim']}")
+    width = residual_ps(parameters, result)
+    if abs(width) > DCD_PS:
+        failed.append(f"{label}: residual 1010 width {width:.2f} ps")
+    return failed
+
+
+def check_run(label, result):
+    failed = []
+    if not result["ready"]:
+        failed.append(f"{label}: not ready after {result['cycles']} cycles")
+    if result["unknown_patterns"]:
+        failed.append(f"{label}: the detector was clocked on {result['unknown_patterns']} words that are not 1010 or 0101")
+    if result["restarts_left"]:
+        failed.append(f"{label}: {result['restarts_left']} restarts did not end in ready")
+    return failed
+
+
+def variant(parameters, **changes):
+    changed = dict(parameters)
+    changed.update(changes)
+    return changed
+
+
+def cases(parameters):
+    """(label, job, settings, check) for every case of the bench."""
+    listed = []
+
+    def training(label, changes, check, writes=(), restarts=()):
+        settings = variant(parameters, **changes)
+        listed.append((label, "train", {"parameters": settings, "writes": list(writes),
+                                        "restarts": list(restarts)},
+                       lambda result: check_run(label, result) + check(settings, result)))
+
+    for gain, expected in ((-0.25, "fail"), (-0.15, "done"), (0.20, "done"), (0.40, "fail")):
+        label = f"calibration gain {gain:+.0%}"
+        training(label, {"mod_gain_error": gain, "bias_gain_error": gain},
+                 lambda settings, result, label=label, expected=expected:
+                 check_calibration(label, settings, result, expected))
+    training("open mod replica", {"open_replica": "mod"},
+             lambda settings, result: (check_calibration("open mod replica", settings, result, "fail")
+                                       + check_failed_trims("open mod replica", result, ["mod"])))
+    for mode in ("stuck_high", "stuck_low"):
+        label = f"comparator {mode.replace('_', ' ')}"
+        training(label, {"comparator": mode},
+                 lambda settings, result, label=label: (check_calibration(label, settings, result, "fail")
+                                                         + check_failed_trims(label, result, ["mod", "bias"])))
+
+    # codes written during power-up, R25 and R5
+    full = [{"cycle": 10, "register": "bias_code", "value": 15}, {"cycle": 12, "register": "mod_code", "value": 63}]
+    for gain in (-0.01, 0.18):
+        label = f"mod 63 bias 15 at gain {gain:+.0%}"
+        training(label, {"mod_gain_error": gain, "bias_gain_error": gain},
+                 lambda settings, result, label=label: check_cap(label, result, 63, 15), writes=full)
+    label = "mod 63 bias 15 at gain +17% with the comparator stuck high"
+    training(label, {"mod_gain_error": 0.17, "bias_gain_error": 0.17, "comparator": "stuck_high"},
+             lambda settings, result, label=label: (check_cap(label, result, 63, 15)
+                                                     + check_failed_trims(label, result, ["mod", "bias"])),
+             writes=full)
+    label = "start_cal and start_duty mid-run at mod 63 bias 15 and gain +18%"
+    training(label, {"mod_gain_error": 0.18, "bias_gain_error": 0.18},
+             lambda settings, result, label=label: (check_cap(label, result, 63, 15)
+                                                     + check_calibration(label, settings, result, "done")
+                                                     + check_duty(label, settings, result)),
+             writes=full, restarts=["cal", "duty"])
+
+    for offset in (-15.0, 0.0, 15.0):
+        label = f"detector offset {offset:+.0f} mV"
+        training(label, {"detector_offset_mv": offset},
+                 lambda settings, result, label=label: (check_duty(label, settings, result)
+                                                         + check_calibration(label, settings, result, "done")))
+    return listed
+
+
+def run_bench(folder, parameters, workers=2):
+    built = build(folder)
+    figures = {}
+    failed = []
+
+    def train_case(index, label, settings, check):
+        result = train(settings["parameters"], folder, settings["writes"], settings["restarts"], built,
+                       name=f"case{index:02d}")
+        return label, result, check(result)
+
+    listed = cases(parameters)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        trainings = [pool.submit(train_case, index, label, settings, check)
+                     for index, (label, _, settings, check) in enumerate(listed)]
+        resets = pool.submit(run_job, "resets_job", {"seed": SEED, "resets": RESETS, "marker": str(MARKER)},
+                             folder, "resets", built)
+        walking = pool.submit(run_job, "walking_job", {}, folder, "walking", built)
+        registers = pool.submit(run_job, "registers_job", {}, folder, "registers", built)
+        prbs7 = pool.submit(output_words, "prbs7", 4, folder, built)
+        prbs31 = pool.submit(output_words, "prbs31", 4, folder, built)
+
+        unknown = set()
+        results = {}
+        for future in trainings:
+            label, result, problems = future.result()
+            results[label] = result
+            failed += problems
+            unknown.update(result["unknown_outputs"])
+
+        reset_result = resets.result()
+        unknown.update(reset_result["unknown_outputs"])
+        latencies = reset_result["latencies"]
+        if reset_result["lost"]:
+            failed.append(f"resets: the marker was lost after {reset_result['lost']} resets")
+        walking_result = walking.result()
+        unknown.update(walking_result["unknown_outputs"])
+        failed += check_walking(walking_result["words"])
+        register_result = registers.result()
+        unknown.update(register_result["unknown_outputs"])
+        failed += [f"registers: {problem}" for problem in register_result["failed"]]
+        words7, latency = prbs7.result()
+        words31, _ = prbs31.result()
+        failed += check_prbs(7, words7) + check_prbs(31, words31)
+
+    if unknown:
+        failed.append(f"unknown outputs: {', '.join(sorted(unknown))}")
+    spread = max(latencies) - min(latencies) if latencies else None
+    if spread is None:
+        failed.append("resets: no latency measured")
+    elif len(set(latencies + [latency])) != 1:
+        failed.append(f"latency differs between the reset test and the pattern run: {sorted(set(latencies + [latency]))}")
+
+    baseline = results["detector offset +0 mV"]
+    figures.update({
+        "failures": len(failed),
+        "unknown_outputs": len(unknown),
+        "resets": len(latencies) + reset_result["lost"],
+        "latency_spread_cycles": spread if spread is not None else 999,
+        "latency_cycles": latency,
+        "train_cycles": baseline["cycles"],
+        "mod_trim": baseline["mod_trim"],
+        "bias_trim": baseline["bias_trim"],
+        "duty_code": baseline["duty_code"],
+        "la_trim": baseline["la_trim"],
+        "residual_width_ps": round(residual_ps(variant(parameters, detector_offset_mv=0.0), baseline), 3),
+        "peak_vcsel_ma": round(max(float(np.max(result["trace"]["vcsel_ma"])) for label, result in results.items()
+                                   if "mod 63 bias 15" in label), 3),
+    })
+    return figures, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suilo.logic")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--parameters", default=None, help="training parameters (TOML)")
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = load_parameters(arguments.parameters) if arguments.parameters else load_parameters()
+    try:
+        figures, failed = run_bench(folder, parameters, arguments.workers)
+    except Exception as error:
+        print(f"logic bench did not run: {error}")
+        return 1
+    for problem in failed:
+        print(f"FAILED {problem}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

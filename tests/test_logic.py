@@ -1,0 +1,145 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from suilo import logic
+from suilo.prbs import prbs, words
+from suilo.training import Model
+
+ROOT = Path(__file__).resolve().parents[1]
+from tests.test_training import flat_parameters  # noqa: E402
+
+
+def walking_stream(swap_halves=False):
+    stream = []
+    for bit in range(128):
+        value = 1 << bit
+        low, high = value & (2**64 - 1), value >> 64
+        stream += [high, low] if swap_halves else [low, high]
+    return [0, 0, 0] + stream + [0, 0]
+
+
+def test_word_bits_sends_bit_0_first():
+    bits = logic.word_bits(0b1011)
+    assert bits[:5].tolist() == [1, 1, 0, 1, 0]
+    assert len(bits) == 64
+
+
+def test_walking_one_known_answer():
+    assert logic.check_walking(walking_stream()) == []
+
+
+def test_walking_one_catches_swapped_halves_and_silence():
+    assert logic.check_walking(walking_stream(swap_halves=True))
+    assert logic.check_walking([0] * 300)
+    assert logic.check_walking(walking_stream()[:100])
+
+
+def test_walking_one_catches_reversed_bits():
+    reversed_stream = [int(f"{word:064b}"[::-1], 2) for word in walking_stream()]
+    assert logic.check_walking(reversed_stream)
+
+
+def test_prbs_check():
+    assert logic.check_prbs(7, words(prbs(7, 256))) == []
+    assert logic.check_prbs(31, words(prbs(31, 256))) == []
+    broken = words(prbs(31, 256)).copy()
+    broken[2, 5] ^= 1
+    assert logic.check_prbs(31, broken) == ["prbs31: first difference at bit 133"]
+    assert logic.check_prbs(7, words(prbs(31, 256)))
+
+
+def test_per_cycle_expands_changes():
+    trace = {"cycle": [1, 4, 6], "state": [0, 1, 2], "vcsel_ma": [1.0, 2.0, 3.0]}
+    expanded = logic.per_cycle(trace, 7)
+    assert expanded["state"].tolist() == [0, 0, 0, 1, 1, 2, 2]
+    assert expanded["cycle"].tolist() == list(range(1, 8))
+    with pytest.raises(ValueError):
+        logic.per_cycle({"cycle": [], "state": []}, 3)
+    with pytest.raises(ValueError):
+        logic.per_cycle({"cycle": [2], "state": [1]}, 3)
+
+
+def test_calibrated_picks_the_highest_trim_under_the_reference():
+    model = Model(flat_parameters())
+    # replica is 80 + code ua: code 20 gives 100 ua, code 21 gives 101 ua
+    assert logic.calibrated(model.mod, 20, 100.0, 0.0)
+    assert not logic.calibrated(model.mod, 21, 100.0, 0.0)
+    assert not logic.calibrated(model.mod, 19, 100.0, 0.0)
+    assert logic.calibrated(model.mod, 22, 100.0, 2.0)
+
+
+def result(**changes):
+    values = {"cal_done": True, "cal_fail": False, "mod_trim": 20, "mod_rtrim": 20, "bias_trim": 31,
+              "bias_rtrim": 31, "duty_code": 20, "la_trim": 8, "duty_done": True, "duty_fail": False}
+    values.update(changes)
+    return values
+
+
+def test_check_calibration_in_both_outcomes():
+    parameters = flat_parameters()
+    assert logic.check_calibration("case", parameters, result(), "done") == []
+    assert logic.check_calibration("case", parameters, result(mod_trim=19, mod_rtrim=19), "done")
+    assert logic.check_calibration("case", parameters, result(mod_rtrim=21), "done")
+    assert logic.check_calibration("case", parameters, result(), "fail")
+    failed = result(cal_done=False, cal_fail=True, mod_trim=0, bias_trim=0)
+    assert logic.check_calibration("case", parameters, failed, "fail") == []
+    assert logic.check_calibration("case", parameters, failed, "done")
+    assert logic.check_failed_trims("case", result(mod_trim=0, bias_trim=4), ["mod", "bias"]) == [
+        "case: bias_trim 4, expected 0"]
+
+
+def cap_result(peak_cycle=None, early_code=47):
+    cycles = 10
+    trace = {"cycle": np.arange(1, cycles + 1), "state": np.array([0, 1, 1, 2, 3, 4, 5, 2, 3, 5]),
+             "vcsel_ma": np.full(cycles, 10.0), "mod_code": np.array([47] * 5 + [63] * 5),
+             "bias_code": np.array([16] * 5 + [15] * 5)}
+    trace["mod_code"][2] = early_code
+    if peak_cycle is not None:
+        trace["vcsel_ma"][peak_cycle] = 12.7
+    return {"trace": trace}
+
+
+def test_check_cap():
+    assert logic.check_cap("case", cap_result(), 63, 15) == []
+    assert logic.check_cap("case", cap_result(peak_cycle=0), 63, 15) == ["case: model VCSEL current 12.70 mA at cycle 1"]
+    assert logic.check_cap("case", cap_result(peak_cycle=9), 63, 15)
+    assert logic.check_cap("case", cap_result(early_code=63), 63, 15)
+    assert logic.check_cap("case", cap_result(), 62, 15)
+
+
+def test_residual_width_and_duty_check():
+    parameters = flat_parameters()
+    # duty_ps is 10 - 0.5 code, la_ps 0.7 per code from 8
+    assert logic.residual_ps(parameters, result(duty_code=20, la_trim=8)) == pytest.approx(0.0)
+    assert logic.residual_ps(parameters, result(duty_code=16, la_trim=10)) == pytest.approx(3.4)
+    assert logic.check_duty("case", parameters, result(duty_code=20)) == []
+    assert logic.check_duty("case", parameters, result(duty_code=24)) == ["case: residual 1010 width -2.00 ps"]
+    assert logic.check_duty("case", parameters, result(duty_done=False, duty_fail=True))
+
+
+def test_bench_cases_cover_the_required_ones():
+    labels = [label for label, _, _, _ in logic.cases(flat_parameters())]
+    for label in ("calibration gain -25%", "calibration gain -15%", "calibration gain +20%",
+                  "calibration gain +40%", "open mod replica", "comparator stuck high", "comparator stuck low",
+                  "detector offset -15 mV", "detector offset +0 mV", "detector offset +15 mV"):
+        assert label in labels
+
+
+def test_rtl_synthesises_with_yosys(tmp_path):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    sources = " ".join(str(path) for path in logic.RTL)
+    run = subprocess.run(["yosys", "-p", f"read_slang {sources} --top tx_logic; synth -top tx_logic"],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    assert "Build succeeded: 0 errors" in run.stdout
+
+
+def test_rtl_prbs_in_icarus(tmp_path):
+    sent, latency = logic.output_words("prbs7", 4, tmp_path)
+    assert logic.check_prbs(7, sent) == []
+    assert latency == 1

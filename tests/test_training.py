@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from suilo.training import (Comparator, DutyDetector, Model, Replica, load_parameters, read_figures,
+                            seed_parameters, write_parameters, mod_target_ma, bias_target_ma)
+
+
+def flat_parameters(**changes):
+    parameters = {
+        "replica_mod_ua": [80 + code for code in range(32)],
+        "replica_bias_ua": [100.0] * 32,
+        "iref_ua": 100.0,
+        "comparator_offset_ua": 0.0,
+        "comparator": "normal",
+        "duty_ps": [10 - 0.5 * code for code in range(64)],
+        "la_ps": [0.7 * (code - 8) for code in range(16)],
+        "detector_mv_per_ps": 4.0,
+        "detector_offset_mv": 0.0,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def test_targets_follow_the_code_table():
+    assert mod_target_ma(0) == 2 and mod_target_ma(63) == pytest.approx(10)
+    assert mod_target_ma(47) == pytest.approx(7.968, abs=1e-3)
+    assert bias_target_ma(16) == pytest.approx(2.032, abs=1e-3)
+    assert bias_target_ma(31) == pytest.approx(3)
+
+
+def test_replica_gain_error_and_open_circuit():
+    replica = Replica([80 + code for code in range(32)], 100.0, gain_error=0.25)
+    assert replica.current_ua(20) == pytest.approx(125.0)
+    assert replica.gain(20) == pytest.approx(1.25)
+    assert Replica([100.0] * 32, 100.0, open_circuit=True).current_ua(5) == 0.0
+    assert Replica([100.0] * 32, 100.0, open_circuit=True).gain(5) == pytest.approx(1.0)
+
+
+def test_replica_rejects_bad_tables_and_codes():
+    with pytest.raises(ValueError):
+        Replica([100.0] * 31, 100.0)
+    with pytest.raises(ValueError):
+        Replica([100.0] * 31 + [float("nan")], 100.0)
+    with pytest.raises(ValueError):
+        Replica([100.0] * 32, 100.0).current_ua(32)
+    with pytest.raises(ValueError):
+        Replica([100.0] * 32, 0.0)
+
+
+def test_comparator_offset_in_both_directions():
+    assert Comparator(0.0).high(100.5, 100.0)
+    assert not Comparator(0.0).high(99.5, 100.0)
+    assert not Comparator(1.0).high(100.5, 100.0)
+    assert Comparator(-1.0).high(99.5, 100.0)
+    assert Comparator(0.0, "stuck_high").high(0.0, 100.0)
+    assert not Comparator(0.0, "stuck_low").high(500.0, 100.0)
+    with pytest.raises(ValueError):
+        Comparator(0.0, "stuck")
+
+
+def test_detector_width_by_pattern_with_amplifier_offset():
+    detector = DutyDetector([4.0] * 64, [0.5 * (code - 8) for code in range(16)], 4.0, 0.0, la_offset_ps=1.0)
+    assert detector.width_ps("1010", 10, 8) == pytest.approx(4.0)
+    assert detector.width_ps("0101", 10, 8) == pytest.approx(-3.0 + 1.0)
+    assert detector.width_ps("1010", 10, 10) == pytest.approx(5.0)
+    assert detector.width_ps("0101", 10, 10) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        detector.width_ps("1100", 10, 8)
+
+
+def test_detector_chop_flips_the_signal_but_not_the_offset():
+    duty = [2.0] * 64
+    la = [0.0] * 16
+    assert DutyDetector(duty, la, 4.0, 0.0).high("1010", 0, 0, 8)
+    assert not DutyDetector(duty, la, 4.0, 0.0).high("1010", 1, 0, 8)
+    # 8 mV of signal against 10 mV of offset: the offset wins in both chop states
+    assert DutyDetector(duty, la, 4.0, 10.0).high("1010", 1, 0, 8)
+    assert not DutyDetector(duty, la, 4.0, -10.0).high("1010", 0, 0, 8)
+
+
+def test_detector_rejects_a_trim_table_not_zero_at_the_middle():
+    with pytest.raises(ValueError):
+        DutyDetector([0.0] * 64, [0.1] * 16, 4.0, 0.0)
+    with pytest.raises(ValueError):
+        DutyDetector([0.0] * 64, [0.0] * 16, 0.0, 0.0)
+
+
+def test_model_vcsel_current_known_answer():
+    model = Model(flat_parameters(mod_gain_error=0.17))
+    # trim 20 gives 100 ua, so the main dac runs at 1.17 of target
+    assert model.vcsel_ma(63, 20, 31, 3) == pytest.approx(10 * 1.17 + 3)
+    assert model.vcsel_ma(63, 0, 0, 0) == pytest.approx(10 * 0.8 * 1.17 + 1)
+    assert model.vcsel_ma(63, 20, 31, 3, enable=0) == 0.0
+
+
+def test_model_comparator_reads_the_selected_replica():
+    model = Model(flat_parameters(bias_gain_error=-0.5))
+    assert model.cal_high(0, 21, 0)
+    assert not model.cal_high(0, 20, 31)
+    assert not model.cal_high(1, 31, 31)
+
+
+def test_model_needs_every_parameter():
+    parameters = flat_parameters()
+    del parameters["la_ps"]
+    with pytest.raises(KeyError):
+        Model(parameters)
+    with pytest.raises(ValueError):
+        Model(flat_parameters(open_replica="both"))
+
+
+def test_read_figures_marks_failed_measures():
+    figures = read_figures("irep_nominal        =  1.001228e-04\nerror_pct =   failed\nnoise line\nx = text\n")
+    assert figures["irep_nominal"] == pytest.approx(1.001228e-4)
+    assert figures["error_pct"] is None
+    assert "x" not in figures
+
+
+def block_figures():
+    return {"dac_mod.irep_nominal": 100e-6, "dac_bias.irep_nominal": 80e-6,
+            "duty_code0": -20e-12, "duty_code32": 0.0, "duty_code63": 31e-12}
+
+
+def test_seed_parameters_from_block_figures():
+    parameters = seed_parameters(block_figures())
+    assert parameters["replica_mod_ua"][16] == pytest.approx(100.0)
+    assert parameters["replica_mod_ua"][0] == pytest.approx(80.0)
+    assert parameters["replica_bias_ua"][31] == pytest.approx(80 * 95 / 80)
+    # 1010 width is the clock's low minus high, with the 45% input 12.5 ps short of high
+    assert parameters["duty_ps"][0] == pytest.approx(32.5)
+    assert parameters["duty_ps"][32] == pytest.approx(12.5)
+    assert parameters["duty_ps"][63] == pytest.approx(-18.5)
+    assert parameters["duty_ps"][16] == pytest.approx(22.5)
+    assert parameters["la_ps"][8] == 0.0
+    Model(parameters)
+
+
+def test_seed_parameters_refuse_missing_or_failed_figures():
+    figures = block_figures()
+    del figures["duty_code32"]
+    with pytest.raises(KeyError):
+        seed_parameters(figures)
+    figures = block_figures()
+    figures["dac_mod.irep_nominal"] = None
+    with pytest.raises(ValueError):
+        seed_parameters(figures)
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.toml"
+    write_parameters(flat_parameters(), path, "a test")
+    assert path.read_text().startswith("# generated by a test")
+    assert load_parameters(path)["replica_mod_ua"][3] == pytest.approx(83.0)
+    path.write_text("replica_mod_ua = [1.0]\n")
+    with pytest.raises((KeyError, ValueError)):
+        load_parameters(path)
+
+
+def test_committed_parameters_load():
+    parameters = load_parameters()
+    assert len(parameters["duty_ps"]) == 64
+    assert np.all(np.diff(parameters["replica_mod_ua"]) > 0)
