@@ -19,6 +19,8 @@ MARKER = 0x8796A5B4C3D2E1F0_13579BDF2468ACE0
 CAP_MA = 12.6
 DCD_PS = 1.875
 RESETS = 100
+# a marker not seen within this many cycles counts as this latency
+MARKER_LIMIT = 16
 SEED = 20261220
 RESULT_KEYS = ("mod_trim", "mod_rtrim", "bias_trim", "bias_rtrim", "duty_code", "la_trim", "cal_done",
                "cal_fail", "duty_done", "duty_fail", "ready", "cycles", "trace")
@@ -55,12 +57,10 @@ def run_job(kind, settings, folder, name, built=None):
     results_xml = place / "results.xml"
     job_file.write_text(json.dumps(settings))
     result_file.unlink(missing_ok=True)
-    environment = {
-        "SUILO_JOB": str(job_file),
-        "SUILO_RESULT": str(result_file),
-        "PYTHONPATH": os.pathsep.join([str(ROOT)] + [p for p in [os.environ.get("PYTHONPATH")] if p]),
-        "COCOTB_LOG_LEVEL": "WARNING",
-    }
+    environment = {"SUILO_JOB": str(job_file), "SUILO_RESULT": str(result_file), "COCOTB_LOG_LEVEL": "WARNING"}
+    # the runner hands the simulator this interpreter's sys.path as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     try:
         runner().test(test_module="suilo.logic_testbench", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase=kind,
                       build_dir=built, test_dir=place, extra_env=environment, results_xml=str(results_xml),
@@ -229,6 +229,21 @@ def check_run(label, result):
     return failed
 
 
+def reset_latencies(result):
+    """Latency after each reset, a lost marker counted as the search limit, and the problems."""
+    measured = result["latencies"]
+    if not measured:
+        raise ValueError("the reset test measured no latency")
+    latencies = [MARKER_LIMIT if latency is None else latency for latency in measured]
+    problems = []
+    lost = sum(latency is None for latency in measured)
+    if lost:
+        problems.append(f"resets: the marker was lost after {lost} resets")
+    if result["split"]:
+        problems.append(f"resets: the marker's halves were split after {result['split']} resets")
+    return latencies, problems
+
+
 def variant(parameters, **changes):
     changed = dict(parameters)
     changed.update(changes)
@@ -277,8 +292,8 @@ def cases(parameters):
                                                      + check_duty(label, settings, result)),
              writes=full, restarts=["cal", "duty"])
 
-    for offset in (-15.0, 0.0, 15.0):
-        label = f"detector offset {offset:+.0f} mV"
+    for offset in (-15.0, -6.0, -0.3, 0.0, 0.4, 6.0, 15.0):
+        label = f"detector offset {offset:+g} mV"
         training(label, {"detector_offset_mv": offset},
                  lambda settings, result, label=label: (check_duty(label, settings, result)
                                                          + check_calibration(label, settings, result, "done")))
@@ -299,8 +314,8 @@ def run_bench(folder, parameters, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         trainings = [pool.submit(train_case, index, label, settings, check)
                      for index, (label, _, settings, check) in enumerate(listed)]
-        resets = pool.submit(run_job, "resets_job", {"seed": SEED, "resets": RESETS, "marker": str(MARKER)},
-                             folder, "resets", built)
+        resets = pool.submit(run_job, "resets_job", {"seed": SEED, "resets": RESETS, "marker": str(MARKER),
+                                                     "limit": MARKER_LIMIT}, folder, "resets", built)
         walking = pool.submit(run_job, "walking_job", {}, folder, "walking", built)
         registers = pool.submit(run_job, "registers_job", {}, folder, "registers", built)
         prbs7 = pool.submit(output_words, "prbs7", 4, folder, built)
@@ -316,9 +331,8 @@ def run_bench(folder, parameters, workers=2):
 
         reset_result = resets.result()
         unknown.update(reset_result["unknown_outputs"])
-        latencies = reset_result["latencies"]
-        if reset_result["lost"]:
-            failed.append(f"resets: the marker was lost after {reset_result['lost']} resets")
+        latencies, problems = reset_latencies(reset_result)
+        failed += problems
         walking_result = walking.result()
         unknown.update(walking_result["unknown_outputs"])
         failed += check_walking(walking_result["words"])
@@ -331,18 +345,16 @@ def run_bench(folder, parameters, workers=2):
 
     if unknown:
         failed.append(f"unknown outputs: {', '.join(sorted(unknown))}")
-    spread = max(latencies) - min(latencies) if latencies else None
-    if spread is None:
-        failed.append("resets: no latency measured")
-    elif len(set(latencies + [latency])) != 1:
+    spread = max(latencies) - min(latencies)
+    if len(set(latencies + [latency])) != 1:
         failed.append(f"latency differs between the reset test and the pattern run: {sorted(set(latencies + [latency]))}")
 
     baseline = results["detector offset +0 mV"]
     figures.update({
         "failures": len(failed),
         "unknown_outputs": len(unknown),
-        "resets": len(latencies) + reset_result["lost"],
-        "latency_spread_cycles": spread if spread is not None else 999,
+        "resets": len(latencies),
+        "latency_spread_cycles": spread,
         "latency_cycles": latency,
         "train_cycles": baseline["cycles"],
         "mod_trim": baseline["mod_trim"],

@@ -267,7 +267,7 @@ async def resets_job(dut):
     bench = Bench(dut)
     await bench.start()
     latencies = []
-    lost = 0
+    split = 0
     for _ in range(settings["resets"]):
         await Timer(generator.randint(1, 16000), unit="ps")
         dut.rst_n.value = 0
@@ -280,12 +280,10 @@ async def resets_job(dut):
             await FallingEdge(dut.ph0)
             await ReadOnly()
             bench.check_unknown()
-        latency, upper_follows = await marker_latency(bench, settings["marker"])
-        if latency is None or not upper_follows:
-            lost += 1
-        else:
-            latencies.append(latency)
-    finish({"latencies": latencies, "lost": lost, "unknown_outputs": sorted(bench.unknown)})
+        latency, upper_follows = await marker_latency(bench, settings["marker"], settings["limit"])
+        latencies.append(latency)
+        split += latency is not None and not upper_follows
+    finish({"latencies": latencies, "split": split, "unknown_outputs": sorted(bench.unknown)})
 
 
 @cocotb.test()

@@ -143,3 +143,16 @@ def test_rtl_prbs_in_icarus(tmp_path):
     sent, latency = logic.output_words("prbs7", 4, tmp_path)
     assert logic.check_prbs(7, sent) == []
     assert latency == 1
+
+
+def test_reset_latencies_count_a_lost_marker_as_the_limit():
+    latencies, problems = logic.reset_latencies({"latencies": [1, 1, None], "split": 0})
+    assert latencies == [1, 1, logic.MARKER_LIMIT]
+    assert problems == ["resets: the marker was lost after 1 resets"]
+    latencies, problems = logic.reset_latencies({"latencies": [2, 1], "split": 1})
+    assert max(latencies) - min(latencies) == 1
+    assert problems == ["resets: the marker's halves were split after 1 resets"]
+    with pytest.raises(ValueError):
+        logic.reset_latencies({"latencies": [], "split": 0})
+    with pytest.raises(KeyError):
+        logic.reset_latencies({"latencies": [1]})
