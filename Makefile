@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean
+.PHONY: all netlists blocks lane logic check test clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ lane: netlists
 	else echo "the run left no eye"; status=1; fi; \
 	if [ "$$status" != 0 ]; then echo "lane failed, doc/plots/eye_tt.png left as it was"; exit 1; fi; \
 	cp $(LANE_OUT)/eye_tt.png doc/plots/eye_tt.png
+
+# tx_logic in icarus with its loops closed around the model
+logic:
+	$(PYTHON) -m suilo.logic build/logic
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
