@@ -193,23 +193,25 @@ def bias_solution(folder):
     nodes, following = {}, []
     for name, values in solution.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if not bias_node(node):
+        if not bias_node(node, inner=True):
             continue
         if abs(moved[name][0] - values[0]) > FOLLOW_LIMIT:
             following.append(node)
         else:
             nodes[node] = float(values[0])
-    if not nodes:
+    if not any(bias_node(node) for node in nodes):
         sys.exit(f"lane: the bias operating point gave no node to check; see {log}")
     return nodes, following
 
 
-def bias_node(node):
-    """True for a node of the bias and dac cells or a net between them, not a device's own inner node."""
-    if "#" in node or ":" in node or "branch" in node:
+def bias_node(node, inner=False):
+    """True for a net of the bias and dac cells or a net between them, and with inner also for
+    the inner nodes of their kit devices."""
+    if "#" in node or ":" in node:
         return False
     if "." in node:
-        return node.split(".")[0] in BIAS_CELLS
+        cell, _, net = node.partition(".")
+        return cell in BIAS_CELLS and (inner or "." not in net)
     return node in ("iref", "nbias", "imod_ref", "ibias_ref", "irep_mod", "irep_bias", "tail", "pad")
 
 
@@ -218,7 +220,7 @@ def lane_node(node, ports):
     return node if node in ports else f"xlane.{node}"
 
 
-def settling(time, waveforms, solution, end):
+def settling(time, waveforms, solution, end, window=SETTLE_WINDOW):
     """Worst deviation in percent of a node's mean over the window before `end` from its dc value."""
     if not solution:
         raise ValueError("no node to check")
@@ -226,8 +228,8 @@ def settling(time, waveforms, solution, end):
     for node, value in solution.items():
         if node not in waveforms:
             raise ValueError(f"node {node} was not saved")
-        inside = (time >= end - SETTLE_WINDOW) & (time <= end)
-        if inside.sum() < 2:
+        inside = (time >= end - window) & (time <= end)
+        if not inside.any():
             raise ValueError("the settling window holds no points")
         mean = float(np.mean(waveforms[node][inside]))
         deviation = 100 * abs(mean - value) / max(abs(value), SETTLE_FLOOR)
@@ -239,8 +241,8 @@ def settling(time, waveforms, solution, end):
 def analyse(time, current, phase, data, vdd):
     """Bits, eye, levels and delay of the VCSEL current against the words sent.
 
-    Word 0 is not compared. The delay runs from the rising ph0 edge that launches the first word
-    whose bit 0 follows a different bit to the mid-level crossing of that bit."""
+    Word 0 is not compared. The delay runs from the rising ph0 edge that launches word 1 to the
+    mid-level crossing of its bit 0."""
     bits = data[1:].reshape(-1)
     centre = measure.align(time, current, bits, UI, FIRST_LAUNCH + SEARCH[0], FIRST_LAUNCH + SEARCH[1])
     instants = centre + UI * np.arange(len(bits))
@@ -251,16 +253,18 @@ def analyse(time, current, phase, data, vdd):
                "eye_height_ratio": measure.eye_opening(samples, bits) / (high - low),
                "imod_lf_ma": 1e3 * (high - low), "ibias_ma": 1e3 * low}
 
-    for index in range(1, len(data)):
-        if data[index, 0] != data[index - 1, -1]:
-            start = centre + (index - 1) * 64 * UI
-            edge = measure.crossing(time, current, threshold, start - UI, start)
-            nominal = FIRST_LAUNCH + (index - 1) * WORD
-            launch = measure.crossing(time, phase, vdd / 2, nominal - PHASE_EDGE, nominal + WORD / 4)
-            figures["transistor_delay_ns"] = 1e9 * (edge - launch)
-            break
-    else:
-        raise ValueError("no word starts with a transition, so the delay cannot be read")
+    # bit 0 of word 1 is read at the first transition from there on, stepped back by whole bits,
+    # since the words of the logic need not change at a word boundary
+    serial = data.reshape(-1)
+    changes = np.flatnonzero(serial[64:] != serial[63:-1])
+    if not len(changes):
+        raise ValueError("the compared bits hold no transition, so the delay cannot be read")
+    first = int(changes[0])
+    start = centre + first * UI
+    edge = measure.crossing(time, current, threshold, start - UI, start)
+    launch = measure.crossing(time, phase, vdd / 2, FIRST_LAUNCH - PHASE_EDGE, FIRST_LAUNCH + WORD / 4)
+    figures["transistor_delay_ns"] = 1e9 * (edge - first * UI - launch)
+    figures["delay_bit"] = first
     return figures, instants
 
 
@@ -303,8 +307,9 @@ def transistor_lane(folder, header, netlist, volts, codes, data):
     solution, following = bias_solution(folder)
     lane_line = deck_instance()
     ports = set(subcircuits((ROOT / "spice/suilo_lane.spice").read_text())["suilo_lane"]["ports"])
-    settle_nodes = {lane_node(node, ports): value for node, value in solution.items()}
-    (folder / "lane_start.spice").write_text("".join(f".ic v({node})={value:.9g}\n" for node, value in settle_nodes.items()))
+    start = {lane_node(node, ports): value for node, value in solution.items()}
+    settle_nodes = {lane_node(node, ports): value for node, value in solution.items() if bias_node(node)}
+    (folder / "lane_start.spice").write_text("".join(f".ic v({node})={value:.9g}\n" for node, value in start.items()))
 
     # probes
     text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES)
@@ -329,11 +334,14 @@ def transistor_lane(folder, header, netlist, volts, codes, data):
     figures.update(energy(time, supplies, instants[0] - UI / 2, instants[-1] + UI / 2))
 
     waveforms = {node: raw[f"v({node})"] for node in settle_nodes}
+    deviation, worst_node, mean, value = settling(time, waveforms, settle_nodes, time[0], window=0)
+    figures["settle_start_error_pct"] = deviation
+    notes = [f"worst node at the start: {worst_node} at {mean:.6g} V against {value:.6g} V"]
     deviation, worst_node, mean, value = settling(time, waveforms, settle_nodes, instants[0])
     figures["settle_error_pct"] = deviation
     figures["settle_nodes"] = len(settle_nodes)
     figures["settle_nodes_following_output"] = len(following)
-    notes = [f"worst settling node: {worst_node} at {mean:.6g} V against {value:.6g} V"]
+    notes.append(f"worst node before the first compared bit: {worst_node} at {mean:.6g} V against {value:.6g} V")
 
     terminals = {}
     for name, (model, pins) in found.items():

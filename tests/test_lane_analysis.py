@@ -37,15 +37,17 @@ def test_a_clean_waveform_gives_its_levels_and_delay():
     assert figures["ibias_ma"] == pytest.approx(2.0, rel=1e-3)
     assert figures["eye_height_ratio"] == pytest.approx(1.0, abs=0.01)
     assert figures["transistor_delay_ns"] == pytest.approx(5.2, abs=1e-3)
+    assert figures["delay_bit"] == 0
     assert instants[0] == pytest.approx(lane.FIRST_LAUNCH + 5.2e-9 + UI / 2, abs=3e-12)
 
 
-def test_the_delay_is_read_at_the_first_word_with_a_transition():
+def test_the_delay_is_read_back_from_the_first_transition():
     data = transition_words()
-    data[1, 0] = data[0, -1]
-    data[2, 0] = 1 - data[1, -1]
+    data[1, :6] = data[0, -1]
+    data[1, 6] = 1 - data[0, -1]
     time, current, phase = made_up(data, 5.6e-9)
     figures, _ = lane.analyse(time, current, phase, data, VDD)
+    assert figures["delay_bit"] == 6
     assert figures["transistor_delay_ns"] == pytest.approx(5.6, abs=1e-3)
 
 
@@ -60,10 +62,8 @@ def test_flipped_bits_are_counted():
     assert figures["eye_height_ratio"] <= 0
 
 
-def test_no_transition_into_any_word_fails():
+def test_a_run_without_a_transition_fails():
     data = np.zeros((5, 64), dtype=int)
-    data[:, 10:20] = 1
-    data[:, 30:40] = 1
     time, current, phase = made_up(data, 5.2e-9)
     with pytest.raises(ValueError):
         lane.analyse(time, current, phase, data, VDD)
@@ -112,5 +112,14 @@ def test_bias_nodes_map_into_the_lane():
     assert lane.lane_node("xdac_mod.biasmain", ports) == "xlane.xdac_mod.biasmain"
     assert lane.lane_node("nbias", ports) == "xlane.nbias"
     assert lane.lane_node("irep_mod", ports) == "irep_mod"
-    assert lane.bias_node("xdac_bias.xqk.t") and lane.bias_node("nbias")
+    assert lane.bias_node("xdac_bias.refline") and lane.bias_node("nbias")
+    assert not lane.bias_node("xdac_bias.xqk.t") and not lane.bias_node("xdac_bias.xqs.s1")
+    assert lane.bias_node("xdac_bias.xqk.t", inner=True)
     assert not lane.bias_node("supply_vdd") and not lane.bias_node("vtail#branch") and not lane.bias_node("mod3")
+
+
+def test_settling_at_a_single_instant():
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"a": 1.0 + 0.01 * time / 10e-9}
+    assert lane.settling(time, waves, {"a": 1.0}, 0.0, window=0)[0] == pytest.approx(0.0)
+    assert lane.settling(time, waves, {"a": 1.0}, 10e-9, window=0)[0] == pytest.approx(1.0)
