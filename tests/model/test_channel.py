@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 import skrf
 
-from suilo import channel
+from suilo.model import channel
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PARTS = ROOT / "benches" / "parts"
 NETLIST = PARTS / "channel.spice"
 SPICE_INIT = ROOT / "build" / "ngspice"
