@@ -53,13 +53,26 @@ SETTLE_FLOOR = 0.1
 FOLLOW_LIMIT = 1e-3
 BIAS_CELLS = ("xbias", "xdac_mod", "xdac_bias")
 
-CODE_WIDTHS = {"mod": 6, "bias": 5, "modtrim": 5, "modrtrim": 5, "biastrim": 5, "biasrtrim": 5, "duty": 6, "en": 1}
-RESET_CODES = {"mod": 47, "bias": 16, "en": 1}
+# reset value and width of every code
+DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5), "biastrim": (16, 5),
+            "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1)}
+CODE_WIDTHS = {name: width for name, (_, width) in DEFAULTS.items()}
 TRAINED = {"modtrim": "mod_trim", "modrtrim": "mod_rtrim", "biastrim": "bias_trim", "biasrtrim": "bias_rtrim",
            "duty": "duty_code"}
 
 SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
 IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice", "spice/suilo_lane.spice"]
+
+
+def lane_words(count=WORDS, folder=None):
+    """PRBS7 words of the logic's pattern source, as the lane sends them."""
+    import tempfile
+    from .logic import output_words
+
+    if folder is not None:
+        return output_words("prbs7", count, folder)[0]
+    with tempfile.TemporaryDirectory() as place:
+        return output_words("prbs7", count, place)[0]
 
 
 def pwl(points):
@@ -167,7 +180,7 @@ def deck_instance(deck=DECK):
 
 def lane_codes(training):
     """Codes that the lane runs with: reset values and what training found."""
-    codes = dict(RESET_CODES)
+    codes = {name: value for name, (value, _) in DEFAULTS.items()}
     for pin, key in TRAINED.items():
         if key not in training:
             raise ValueError(f"training returned no {key}")
