@@ -22,7 +22,7 @@ SLOT = 0.5e-9
 WORDS = 5
 
 # first rising edge of ph0, the launch of word 1; word 0 sits in the register from the start
-FIRST_LAUNCH = 2.25e-9
+FIRST_LAUNCH = 0.25e-9
 
 # register launch, a stimulus assumption until the flow gives it: slots 0 to 3 leave on the rising
 # edge of ph0 and slots 4 to 7 on its falling edge, each 120 ps after the edge
@@ -43,7 +43,9 @@ SETTLE_STEP = 1e-9
 SETTLE_TIME = 2e-6
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
-SEARCH = (4.5e-9, 6.5e-9)
+SEARCH = (4.5e-9, 5.7e-9)
+# run past the last compared bit, enough for the eye plot's last trace
+TAIL = 0.1e-9
 # bias and dac nodes must lie this close to their dc solution before the first compared bit
 SETTLE_LIMIT_PCT = 0.5
 SETTLE_WINDOW = 1e-9
@@ -310,7 +312,7 @@ def run_ngspice(deck, folder, name):
 def transistor_lane(folder, header, netlist, volts, codes, data):
     """The whole transistor lane on the given words and codes, and its figures."""
     vdd, vcc, vanode = volts
-    stop = FIRST_LAUNCH + (len(data) - 1) * WORD + SEARCH[1] + 0.5e-9
+    stop = FIRST_LAUNCH + (len(data) - 1) * WORD + SEARCH[1] + TAIL
 
     # run files
     (folder / "lane_corner.spice").write_text(f".include {header}\n.include {netlist}\n")
@@ -390,7 +392,15 @@ def main(argv=None):
     words, latency_cycles = output_words("prbs7", args.words, folder / "words")
     data = np.asarray(words, dtype=int)[:args.words]
 
+    # model eye on the same bits
+    from .model import eye, pulse
+    (folder / "model").mkdir(exist_ok=True)
+    response = pulse.driver_pulse(header, netlist, folder / "model", volts[0], volts[1])
+    model_ratio = eye.prbs_eye_ratio(response, data.reshape(-1), first=64)
+
     figures, notes = transistor_lane(folder, header, netlist, volts, codes, data)
+    figures["model_eye_height_ratio"] = model_ratio
+    figures["eye_agreement_pct"] = 100 * abs(model_ratio - figures["eye_height_ratio"]) / figures["eye_height_ratio"]
     figures["latency_cycles"] = latency_cycles
     figures["latency_ns"] = 1e9 * latency_cycles * WORD + figures["transistor_delay_ns"]
     for name, value in codes.items():

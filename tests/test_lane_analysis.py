@@ -12,7 +12,7 @@ def made_up(data, delay, word=1, high=9e-3, low=2e-3, edge=15e-12, step=0.5e-12)
     """VCSEL current whose bit 0 of `word` crosses mid-level `delay` after its launching ph0 edge."""
     bits = np.asarray(data, dtype=int).reshape(-1)
     start = lane.FIRST_LAUNCH + (word - 1) * lane.WORD + delay - word * 64 * UI
-    time = np.arange(0, lane.FIRST_LAUNCH + (len(data) - 1) * lane.WORD + lane.SEARCH[1] + 0.5e-9, step)
+    time = np.arange(0, lane.FIRST_LAUNCH + (len(data) - 1) * lane.WORD + lane.SEARCH[1] + lane.TAIL, step)
     level = np.full_like(time, float(bits[0]))
     for n in range(1, len(bits)):
         level += (bits[n] - bits[n - 1]) * np.clip((time - start - n * UI) / edge + 0.5, 0, 1)
