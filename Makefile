@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean
+.PHONY: all netlists blocks lane dac check test clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ lane: netlists
 	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
 	-signoff sim signoff/suilo.toml lane --corner tt
 	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+
+# the dac bench at tt, calibration by the logic included
+dac: netlists
+	signoff sim signoff/suilo.toml dac --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

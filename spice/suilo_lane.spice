@@ -4,11 +4,11 @@
 + ph7 ck2_p ck2_n ck4_p ck4_n ck8_p ck8_n duty0 duty1 duty2 duty3 duty4 duty5 mod0 mod1 mod2 mod3
 + mod4 mod5 bias0 bias1 bias2 bias3 bias4 modtrim0 modtrim1 modtrim2 modtrim3 modtrim4 modrtrim0
 + modrtrim1 modrtrim2 modrtrim3 modrtrim4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4
-+ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en iref pad irep_mod irep_bias vdd vcc
++ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en cal_sel cal_clk cal_high iref pad vdd vcc
 + vanode gnd
 
 * bias
-xbias iref nbias imod_ref ibias_ref vdd vcc gnd bias_gen
+xbias iref nbias imod_ref ibias_ref sense_mod sense_bias vdd vcc gnd bias_gen
 
 * cmos 8:1 slices, word bit 8 x slot + stream
 xmux8_0 w0 w8 w16 w24 w32 w40 w48 w56 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m0_p m0_n vdd gnd mux8_cmos
@@ -45,9 +45,10 @@ xout la_p la_n pad tail vcc vanode gnd output_stage
 
 * current dacs
 xdac_mod mod0 mod1 mod2 mod3 mod4 mod5 modtrim0 modtrim1 modtrim2 modtrim3 modtrim4 modrtrim0
-+ modrtrim1 modrtrim2 modrtrim3 modrtrim4 en imod_ref tail irep_mod vdd gnd dac_mod
++ modrtrim1 modrtrim2 modrtrim3 modrtrim4 en imod_ref tail sense_mod vdd gnd dac_mod
 xdac_bias bias0 bias1 bias2 bias3 bias4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4 biasrtrim0
-+ biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en ibias_ref pad irep_bias vdd vcc gnd dac_bias
++ biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en ibias_ref pad sense_bias vdd vcc gnd dac_bias
+xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high vdd gnd cal_comparator
 
 * wires
 xwm0p m0_p gnd cparasitic C=15f

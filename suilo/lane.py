@@ -37,7 +37,8 @@ SETTLE = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]
 SEARCH = (4.5e-9, 6.5e-9)
 
 DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5),
-            "biastrim": (16, 5), "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1)}
+            "biastrim": (16, 5), "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1), "cal_sel": (0, 1),
+            "cal_clk": (0, 1)}
 
 IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice", "spice/suilo_lane.spice"]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
@@ -115,14 +116,10 @@ def sources(data, vdd, vcc, stop):
         points.append((stop, points[-1][1]))
         lines += [f"vw{bit} w{bit}_src 0 pwl({pwl(points)})", f"rw{bit} w{bit}_src w{bit} 500"]
 
-    lines += ["", "* replica outputs held where the calibration comparator holds them",
-              "vrep_mod rep_mod_src 0 0.4", "rrep_mod rep_mod_src irep_mod 1k",
-              "vrep_bias rep_bias_src 0 1.5", "rrep_bias rep_bias_src irep_bias 1k"]
-
     lines += ["", "* codes through tie resistors"]
     for name, (value, width) in DEFAULTS.items():
         for bit in range(width):
-            pin = name if name == "en" else f"{name}{bit}"
+            pin = name if width == 1 else f"{name}{bit}"
             level = "supply_vdd" if value >> bit & 1 else "0"
             lines.append(f"rt_{pin} {pin} {level} 10k")
     return lines

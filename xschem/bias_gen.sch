@@ -8,6 +8,8 @@ C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -200 -400 0 0 {name=p2 lab=nbias}
 C {devices/opin.sym} -200 -370 0 0 {name=p3 lab=imod_ref}
 C {devices/opin.sym} -200 -340 0 0 {name=p4 lab=ibias_ref}
+C {devices/opin.sym} -200 -220 0 0 {name=p8 lab=ical_mod}
+C {devices/opin.sym} -200 -190 0 0 {name=p9 lab=ical_bias}
 C {devices/iopin.sym} -200 -310 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -280 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -200 -250 0 0 {name=p7 lab=gnd}
@@ -69,3 +71,15 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=C4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l29 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l30 sig_type=std_logic lab=gnd}
 T {wire across the block} 1120 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l42 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l43 sig_type=std_logic lab=ical_mod}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {1:1, reference of the dac_mod compare} 940 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l46 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l47 sig_type=std_logic lab=ical_bias}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {1:1, reference of the dac_bias compare} 1140 -260 0 0 0.2 0.2 {}

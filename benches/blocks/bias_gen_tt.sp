@@ -15,7 +15,7 @@ vvcc vcc 0 {vcc_level}
 iiref 0 iref 100u
 rsource iref 0 10meg
 
-xbias iref nbias imod_ref ibias_ref vdd vcc 0 bias_gen
+xbias iref nbias imod_ref ibias_ref ical_mod ical_bias vdd vcc 0 bias_gen
 
 * lane tail fingers on nbias
 vfinger finger_drain 0 0.3
@@ -26,6 +26,10 @@ cwire nbias 0 200f
 vmod imod_ref 0 0.6
 vbias ibias_ref 0 0.6
 
+* calibration sense nodes at their thresholds
+vcal_mod ical_mod 0 0.6
+vcal_bias ical_bias 0 0.9
+
 .dc vfinger 0.2 0.8 0.05
 
 .meas dc nbias find v(nbias) at=0.3
@@ -34,6 +38,8 @@ vbias ibias_ref 0 0.6
 .meas dc finger_ua_at_0v6 find par('-i(vfinger)/400*1e6') at=0.6
 .meas dc imod_ref_ua find par('i(vmod)*1e6') at=0.3
 .meas dc ibias_ref_ua find par('i(vbias)*1e6') at=0.3
+.meas dc ical_mod_ua find par('i(vcal_mod)*1e6') at=0.3
+.meas dc ical_bias_ua find par('i(vcal_bias)*1e6') at=0.3
 .meas dc idd_ua find par('-i(vvdd)*1e6') at=0.3
 .meas dc icc_ua find par('-i(vvcc)*1e6') at=0.3
 

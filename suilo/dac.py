@@ -1,0 +1,542 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .netlist import instances, logical_lines, TERMINALS
+from .raw import read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
+SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
+
+MOD_BITS, BIAS_BITS, TRIM_BITS = 6, 5, 5
+MOD_DEFAULT, BIAS_DEFAULT, TRIM_DEFAULT = 47, 16, 16
+IREF_UA = 100.0
+CAP_MA = 12.0
+CML_SWING = 0.3
+# injected current that moves a sense node through its threshold, in uA
+SWEEP_UA = (-40.0, 40.0, 0.5)
+
+DUT = """* bias and calibration references
+xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen
+
+* driver
+xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp
+xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage
+xwtail tail 0 cparasitic C=20f
+
+* current dacs and the calibration comparator
+xdac_mod mod0 mod1 mod2 mod3 mod4 mod5 modtrim0 modtrim1 modtrim2 modtrim3 modtrim4 modrtrim0
++ modrtrim1 modrtrim2 modrtrim3 modrtrim4 en imod_ref tail sense_mod supply_vdd 0 dac_mod
+xdac_bias bias0 bias1 bias2 bias3 bias4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4 biasrtrim0
++ biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en ibias_ref pad sense_bias supply_vdd supply_vcc 0 dac_bias
+xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high supply_vdd 0 cal_comparator
+"""
+
+LOAD = """* pad, channel and vcsel
+xpad pad 0 pad
+xtrace pad far 0 channel
+xvcsel supply_vanode far vcsel
+"""
+
+STRESSED = ("xout", "xdac_mod", "xdac_bias")
+
+
+def mod_target_ma(code):
+    return 2 + code * 8 / 63
+
+
+def bias_target_ma(code):
+    return 1 + code * 2 / 31
+
+
+def pins():
+    """Every digital input of the bench with its width."""
+    groups = [("mod", MOD_BITS), ("bias", BIAS_BITS), ("modtrim", TRIM_BITS), ("modrtrim", TRIM_BITS),
+              ("biastrim", TRIM_BITS), ("biasrtrim", TRIM_BITS)]
+    names = [f"{group}{bit}" for group, width in groups for bit in range(width)]
+    return names + ["en", "cal_sel", "cal_clk"]
+
+
+def code_levels(codes, vdd):
+    """Pin levels of a set of codes: mod, bias, modtrim, modrtrim, biastrim, biasrtrim, en, cal_sel, cal_clk."""
+    levels = {}
+    for group, width in (("mod", MOD_BITS), ("bias", BIAS_BITS), ("modtrim", TRIM_BITS), ("modrtrim", TRIM_BITS),
+                         ("biastrim", TRIM_BITS), ("biasrtrim", TRIM_BITS)):
+        for bit in range(width):
+            levels[f"{group}{bit}"] = vdd * (codes[group] >> bit & 1)
+    for name in ("en", "cal_sel", "cal_clk"):
+        levels[name] = vdd * codes.get(name, 0)
+    return levels
+
+
+def default_codes(**changes):
+    codes = {"mod": MOD_DEFAULT, "bias": BIAS_DEFAULT, "modtrim": TRIM_DEFAULT, "modrtrim": TRIM_DEFAULT,
+             "biastrim": TRIM_DEFAULT, "biasrtrim": TRIM_DEFAULT, "en": 1, "cal_sel": 0, "cal_clk": 0}
+    codes.update(changes)
+    return codes
+
+
+def sources(vdd, vcc, codes, one=True):
+    """Supplies, reference, driver input in one data state, code pins and the sense-node test currents."""
+    high, low = (vcc, vcc - CML_SWING) if one else (vcc - CML_SWING, vcc)
+    lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", "vvanode supply_vanode 0 {vanode}",
+             f"vbench bench 0 {vcc}", "", "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", "",
+             "* data state from the final mux, 120 ohm a side", f"vser_p ser_p_src 0 {high}", "rser_p ser_p_src ser_p 120",
+             f"vser_n ser_n_src 0 {low}", "rser_n ser_n_src ser_n 120", "", "* codes through 1k"]
+    for name, level in code_levels(codes, vdd).items():
+        lines += [f"v{name} {name}_src 0 {level:g}", f"r{name} {name}_src {name} 1k"]
+    # the clamps are open unless a run closes them to read a replica at its threshold
+    lines += ["", "* sense-node clamps", "vclamp_mod clamp_mod 0 0.5", "rclamp_mod sense_mod clamp_mod 1e12",
+              "vclamp_bias clamp_bias 0 0.9", "rclamp_bias sense_bias clamp_bias 1e12"]
+    return lines
+
+
+def deck(header, netlist, title, body, vdd, vcc, codes, one=True, waveforms=None):
+    """A deck of the whole bench; waveforms maps a code pin to pwl points in place of its level."""
+    lines = [title, f".include {header}", f".include {netlist}"] + [f".include {ROOT / name}" for name in PART_FILES]
+    lines += [""] + sources(vdd, vcc, codes, one)
+    for pin, points in (waveforms or {}).items():
+        text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        lines = [f"v{pin} {pin}_src 0 pwl({text})" if line.startswith(f"v{pin} {pin}_src ") else line for line in lines]
+    lines += ["", DUT, LOAD, ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += body + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def alter(codes, vdd, previous=None):
+    """alter lines that move the code pins from previous to codes."""
+    now = code_levels(codes, vdd)
+    before = code_levels(previous, vdd) if previous else {}
+    return [f"alter v{name} dc={level:g}" for name, level in now.items() if before.get(name) != level]
+
+
+def run(folder, name, text):
+    """Runs one deck in folder, and fails on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                                    r"no convergence|singular matrix|could not be simulated", output):
+        raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
+    return output
+
+
+def read_columns(path):
+    """wrdata columns with a single scale, by lower-case name."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape} values under {len(names)} names")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def replica_body(vdd):
+    """Control lines: clamp each sense node at its comparator threshold and read the replica at every trim."""
+    body = ["alter rclamp_mod = 1", "alter rclamp_bias = 1", "op",
+            "let threshold_mod = v(xcmp.tailfilt)", "let threshold_bias = v(xcmp.levelbias)",
+            "alter vclamp_mod dc = threshold_mod", "alter vclamp_bias dc = threshold_bias"]
+    previous = default_codes()
+    for trim in range(2 ** TRIM_BITS):
+        codes = default_codes(modrtrim=trim, biasrtrim=trim)
+        body += alter(codes, vdd, previous)
+        previous = codes
+        body += ["op", f"echo replica {trim}", "print i(vclamp_mod) i(vclamp_bias) v(xcmp.tailfilt) v(sense_mod) v(xcmp.levelbias) v(sense_bias)"]
+    return body
+
+
+def printed(text, names):
+    """Values of print lines after each echo marker: {marker: {name: value}}."""
+    blocks, current = {}, None
+    for line in text.splitlines():
+        found = re.match(r"^(replica|state) (.+)$", line.strip())
+        if found:
+            current = blocks.setdefault(line.strip(), {})
+            continue
+        found = re.match(r"^([a-z_().:0-9]+) = ([-+0-9.eE]+)$", line.strip().lower())
+        if found and current is not None:
+            current[found[1]] = float(found[2])
+    for marker, values in blocks.items():
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError(f"{marker}: {', '.join(missing)} not printed")
+    return blocks
+
+
+def replica_tables(header, netlist, folder):
+    """Replica current of each dac at each replica trim code, in uA, as the calibration comparator
+    sees it: each sense node is held at the level its comparator input switches at, so the reference
+    copy's error is included."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, vcc = header_supplies(header)
+    text = deck(header, netlist, "replica currents at every replica trim", replica_body(vdd), vdd, vcc, default_codes())
+    output = run(folder, "replica", text)
+    blocks = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)", "v(xcmp.tailfilt)", "v(sense_mod)"])
+    tables = {"replica_mod_ua": [], "replica_bias_ua": []}
+    for trim in range(2 ** TRIM_BITS):
+        values = blocks.get(f"replica {trim}")
+        if values is None:
+            raise ValueError(f"replica run printed nothing for trim {trim}")
+        # the clamp takes what the reference copy gives beyond the replica
+        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"])
+        tables["replica_bias_ua"].append(IREF_UA - 1e6 * values["i(vclamp_bias)"])
+    return tables
+
+
+def header_supplies(header):
+    """vdd and vcc of the corner, from the .param lines of its header."""
+    text = Path(header).read_text().lower()
+    values = {}
+    for name in ("vdd", "vcc"):
+        found = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not found:
+            raise ValueError(f"{header}: no .param {name}")
+        values[name] = float(found[1])
+    return values["vdd"], values["vcc"]
+
+
+def state_levels(vcc, one):
+    high, low = (vcc, vcc - CML_SWING) if one else (vcc - CML_SWING, vcc)
+    return [f"alter vser_p dc={high:g}", f"alter vser_n dc={low:g}"]
+
+
+def allowed_bias(mod):
+    """Highest bias code whose target, with the mod code's, stays within the cap."""
+    fits = [bias for bias in range(2 ** BIAS_BITS) if mod_target_ma(mod) + bias_target_ma(bias) <= CAP_MA + 1e-9]
+    if not fits:
+        raise ValueError(f"no bias code fits the cap beside mod code {mod}")
+    return max(fits)
+
+
+def sweep_cases(trims):
+    """(label, codes, one) for each mod and bias code in both data states with the trims found."""
+    cases = []
+    calibrated = default_codes(**trims)
+    for one in (True, False):
+        for mod in range(2 ** MOD_BITS):
+            cases.append((f"mod {mod} {int(one)}", dict(calibrated, mod=mod), one))
+        for bias in range(2 ** BIAS_BITS):
+            cases.append((f"bias {bias} {int(one)}", dict(calibrated, bias=bias), one))
+    return cases
+
+
+def pair_cases(trims, imod, ibias, tables, count=6):
+    """The allowed code pairs most likely to give the highest vcsel current, after calibration and
+    after a failed one (main trims at 0), and the defaults with mid-scale trims.
+
+    Each pair is estimated from the sweep's currents, scaled by the replica's gain at trim 0 for a
+    failed calibration, and the highest few of each kind are run."""
+    cases = [("default", default_codes(), True)]
+    gains = {"calibrated": (1.0, 1.0),
+             "failed": (tables["replica_mod_ua"][0] / tables["replica_mod_ua"][trims["modrtrim"]],
+                        tables["replica_bias_ua"][0] / tables["replica_bias_ua"][trims["biasrtrim"]])}
+    for kind, (mod_gain, bias_gain) in gains.items():
+        codes = default_codes(**trims) if kind == "calibrated" else default_codes(**dict(trims, modtrim=0, biastrim=0))
+        estimates = sorted(((mod_gain * imod[mod] + bias_gain * ibias[allowed_bias(mod)], mod) for mod in range(len(imod))),
+                           reverse=True)
+        for _, mod in estimates[:count]:
+            cases.append((f"pair {mod} {kind}", dict(codes, mod=mod, bias=allowed_bias(mod)), True))
+    return cases
+
+
+def sweep_body(cases, vdd, vcc, prefix):
+    body, previous, state = [], None, None
+    for index, (label, codes, one) in enumerate(cases):
+        body += alter(codes, vdd, previous)
+        if one != state:
+            body += state_levels(vcc, one)
+        previous, state = codes, one
+        body += ["op", f"echo state {index}", "print v(xvcsel.jn) v(far) v(tail) v(pad)", f"write {prefix}_{index}.raw"]
+    return body
+
+
+def vcsel_ma(values):
+    return 1e3 * (values["v(xvcsel.jn)"] - values["v(far)"]) / 50.0
+
+
+def code_errors(currents, target):
+    """Percent error of each code's current against its target, and the worst by magnitude."""
+    errors = [100.0 * (current / target(code) - 1.0) for code, current in enumerate(currents)]
+    if not errors:
+        raise ValueError("no code current was given")
+    worst = max(errors, key=abs)
+    return errors, worst
+
+
+def nonmonotonic(currents):
+    """Codes whose current does not exceed the previous code's."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2:
+        raise ValueError("monotonicity needs two or more codes")
+    return int(np.sum(np.diff(currents) <= 0))
+
+
+def settle_time(time, signal, start, stop, band):
+    """Time after start at which signal last leaves a band of the given fraction around its value at stop."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise ValueError("settling needs matching time and signal")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the settling window lies outside the run")
+    final = float(np.interp(stop, time, signal))
+    window = (time >= start) & (time <= stop)
+    outside = np.nonzero(np.abs(signal[window] - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    settled = float(time[window][min(outside[-1] + 1, np.sum(window) - 1)] - start)
+    # a signal that settles only in the last fifth of its window is taken as still moving
+    if settled > 0.8 * (stop - start):
+        raise ValueError("the signal has not settled inside its window")
+    return settled
+
+
+def stressed_devices(netlist_text):
+    """Every kit MOS and HBT of the output stage and the dacs, with the saved names of their terminals."""
+    found = {}
+    for line in logical_lines(DUT):
+        if line.split()[0] in STRESSED:
+            found.update({path: (cell, ports) for path, cell, ports in instances(netlist_text, line) if cell in TERMINALS})
+    if not found:
+        raise ValueError("no kit device in the output stage or the dacs")
+    return found
+
+
+def soa_over_states(paths, devices):
+    """Least stress margin over every written operating point, and where it was."""
+    worst = None
+    if not paths:
+        raise ValueError("no operating point was written")
+    for index, path in enumerate(paths):
+        raw = read_raw(path)
+        voltages = {}
+        for name, values in raw.items():
+            voltages[name[2:-1] if name.startswith("v(") else name] = values
+        waveforms = {}
+        for path, (model, terminals) in devices.items():
+            nodes = {}
+            for pin, node in terminals.items():
+                if node == "0":
+                    nodes[pin] = np.zeros(1)
+                elif node in voltages:
+                    nodes[pin] = voltages[node]
+                else:
+                    raise ValueError(f"state {index}: no voltage of {node} for {path}")
+            waveforms[path] = (model, nodes)
+        margin, device = measure.soa_margin(waveforms)
+        if worst is None or margin < worst[0]:
+            worst = (margin, device, index)
+    return worst
+
+
+def crossing_time(time, difference, start, stop, rising):
+    """Time after start at which difference last crosses zero towards its final sign, inside stop."""
+    time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise ValueError("the decision window lies outside the run")
+    values, instants = difference[window], time[window]
+    wrong = np.nonzero(values <= 0 if rising else values >= 0)[0]
+    if wrong.size and wrong[-1] == values.size - 1:
+        raise ValueError("the sense node never reached its final side")
+    return 0.0 if not wrong.size else float(instants[wrong[-1] + 1] - start)
+
+
+def trip_codes(table):
+    """The two replica trims either side of the reference: the highest below and the one above it."""
+    below = [trim for trim, current in enumerate(table) if current < IREF_UA]
+    if not below or below[-1] == len(table) - 1:
+        raise ValueError("the replica does not cross the reference inside its trim range")
+    return below[-1], below[-1] + 1
+
+
+def settle_run(header, netlist, folder, trims, tables):
+    """Transient of code steps at the vcsel, and of replica trim steps at the comparator."""
+    vdd, vcc = header_supplies(header)
+    edge = 1e-9
+
+    def steps(levels):
+        points, level = [], levels[0][1]
+        for time, value in levels:
+            if time > 0:
+                points += [(time, level), (time + edge, value)]
+            else:
+                points.append((0.0, value))
+            level = value
+        return points
+
+    def pins_of(group, width, changes):
+        return {f"{group}{bit}": steps([(time, vdd * (code >> bit & 1)) for time, code in changes]) for bit in range(width)}
+
+    mod_low, mod_high = trip_codes(tables["replica_mod_ua"])
+    bias_low, bias_high = trip_codes(tables["replica_bias_ua"])
+    code_windows = {"mod_rise": (0.2e-6, 1.7e-6), "mod_fall": (1.7e-6, 3.2e-6), "bias_rise": (3.4e-6, 4.9e-6),
+                    "bias_fall": (4.9e-6, 6.4e-6)}
+    compare_windows = [("mod", True, 6.6e-6, 8.1e-6), ("mod", False, 8.3e-6, 9.8e-6), ("bias", True, 9.9e-6, 11.4e-6),
+                       ("bias", False, 11.6e-6, 13.1e-6)]
+    stop = 13.1e-6
+    waveforms = {}
+    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.2e-6, MOD_DEFAULT)]))
+    waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
+                                                 (6.4e-6, BIAS_DEFAULT)]))
+    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.2e-6, 31), (6.6e-6, mod_low),
+                                                     (8.1e-6, 0), (8.3e-6, mod_high)]))
+    waveforms.update(pins_of("biasrtrim", TRIM_BITS, [(0, trims["biasrtrim"]), (9.6e-6, 31), (9.9e-6, bias_low),
+                                                      (11.4e-6, 0), (11.6e-6, bias_high)]))
+    waveforms["cal_sel"] = steps([(0, 0), (9.8e-6, vdd)])
+    period = 32e-9
+    clock = [(0.0, 0.0)]
+    for k in range(int(stop / period)):
+        clock += [(k * period + period / 2, 0.0), (k * period + period / 2 + 0.2e-9, vdd),
+                  (k * period + period, vdd), (k * period + period + 0.2e-9, 0.0)]
+    waveforms["cal_clk"] = clock
+    body = [f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
+            "v(xcmp.levelbias) v(cal_high)"]
+    codes = default_codes(**trims)
+    run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
+    columns = read_columns(folder / "settle.txt")
+    time = columns[next(iter(columns))]
+    current = (columns["v(xvcsel.jn)"] - columns["v(far)"]) / 50.0
+    figures = {f"settle_{name}_us": 1e6 * settle_time(time, current, begin + edge, end, 0.005)
+               for name, (begin, end) in code_windows.items()}
+    figures["settle_us"] = max(figures.values())
+
+    # after a trim step that leaves the replica one step from balance, the sense node has to cross
+    # its threshold, and the comparator has to report the right side before the next step
+    differences = {"mod": columns["v(sense_mod)"] - columns["v(xcmp.tailfilt)"],
+                   "bias": columns["v(sense_bias)"] - columns["v(xcmp.levelbias)"]}
+    waits, wrong = [], 0
+    for dac, rising, begin, end in compare_windows:
+        waits.append(crossing_time(time, differences[dac], begin + edge, end - period, rising))
+        decision = np.interp(end - 0.05e-6, time, columns["v(cal_high)"]) > vdd / 2
+        wrong += int(decision != (not rising))
+    figures["compare_settle_us"] = 1e6 * max(waits)
+    figures["comparator_wrong_decisions"] = wrong
+    return figures
+
+
+# the duty loop's figures are not read by this bench; a linear stand-in lets the power-up
+# sequence of the logic run through to ready
+DUTY_STAND_IN = {"duty_ps": [-24.0 + 48.0 * code / 63 for code in range(64)],
+                 "la_ps": [1.5 * (code - 8) for code in range(16)], "detector_mv_per_ps": 3.7,
+                 "detector_offset_mv": 0.0}
+
+
+def calibrate(tables, folder):
+    """Trims that the logic finds on the model of the replicas and the comparator."""
+    from .logic import train
+
+    parameters = dict(DUTY_STAND_IN, replica_mod_ua=list(tables["replica_mod_ua"]),
+                      replica_bias_ua=list(tables["replica_bias_ua"]), iref_ua=IREF_UA, comparator_offset_ua=0.0,
+                      comparator="normal")
+    result = train(parameters, folder)
+    for name in ("mod_trim", "mod_rtrim", "bias_trim", "bias_rtrim", "cal_done", "cal_fail"):
+        if name not in result:
+            raise ValueError(f"the logic's training returned no {name}")
+    return result
+
+
+def operating_points(header, netlist, folder, name, cases):
+    """vcsel current of each case in mA, and the raw files of its operating points."""
+    vdd, vcc = header_supplies(header)
+    text = deck(header, netlist, "codes through pad, channel and vcsel", sweep_body(cases, vdd, vcc, name), vdd, vcc,
+                cases[0][1], cases[0][2])
+    output = run(folder, name, text)
+    blocks = printed(output, ["v(xvcsel.jn)", "v(far)"])
+    currents = {}
+    for index, (label, _, _) in enumerate(cases):
+        values = blocks.get(f"state {index}")
+        if values is None:
+            raise ValueError(f"{name} printed nothing for {label}")
+        currents[label] = vcsel_ma(values)
+    return currents, [folder / f"{name}_{index}.raw" for index in range(len(cases))]
+
+
+def sweep(header, netlist, folder, trims, tables):
+    """Every code in both data states, the allowed pairs and the defaults, on transistors."""
+    cases = sweep_cases(trims)
+    currents, paths = operating_points(header, netlist, folder, "sweep", cases)
+    imod = [currents[f"mod {code} 1"] - currents[f"mod {code} 0"] for code in range(2 ** MOD_BITS)]
+    ibias = [currents[f"bias {code} 0"] for code in range(2 ** BIAS_BITS)]
+    mod_errors, mod_worst = code_errors(imod, mod_target_ma)
+    bias_errors, bias_worst = code_errors(ibias, bias_target_ma)
+
+    pairs = pair_cases(trims, imod, ibias, tables)
+    pair_currents, pair_paths = operating_points(header, netlist, folder, "pairs", pairs)
+    peaks = {kind: max(value for label, value in pair_currents.items() if label.endswith(kind))
+             for kind in ("calibrated", "failed", "default")}
+    devices = stressed_devices(Path(netlist).read_text())
+    margin, device, index = soa_over_states(paths + pair_paths, devices)
+    labels = [label for label, _, _ in cases + pairs]
+    figures = {"imod_error_pct": abs(mod_worst), "imod_worst_signed_pct": mod_worst,
+               "ibias_error_pct": abs(bias_worst), "ibias_worst_signed_pct": bias_worst,
+               "imod_nonmonotonic": nonmonotonic(imod), "ibias_nonmonotonic": nonmonotonic(ibias),
+               "imod_code0_ma": imod[0], "imod_code47_ma": imod[MOD_DEFAULT], "imod_code63_ma": imod[-1],
+               "ibias_code0_ma": ibias[0], "ibias_code16_ma": ibias[BIAS_DEFAULT], "ibias_code31_ma": ibias[-1],
+               "peak_current_ma": max(peaks.values()), "peak_calibrated_ma": peaks["calibrated"],
+               "peak_failed_ma": peaks["failed"], "peak_default_ma": peaks["default"], "soa_margin_v": margin}
+    details = {"imod_ma": imod, "ibias_ma": ibias, "imod_error_pct": mod_errors, "ibias_error_pct": bias_errors,
+               "pairs_ma": pair_currents, "soa_device": device, "soa_case": labels[index]}
+    return figures, details
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suilo.dac")
+    parser.add_argument("--trims", default="", help="while designing: trims in place of the logic's, as mod=16,bias=16")
+    args = parser.parse_args(argv)
+
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"dac: {', '.join(missing)} not set")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    try:
+        tables = replica_tables(header, netlist, folder)
+        for dac in ("mod", "bias"):
+            table = tables[f"replica_{dac}_ua"]
+            print(f"replica_{dac}_trim0_ua = {table[0]:.4g}")
+            print(f"replica_{dac}_trim16_ua = {table[TRIM_DEFAULT]:.4g}")
+            print(f"replica_{dac}_trim31_ua = {table[-1]:.4g}")
+
+        if args.trims:
+            given = dict(item.split("=") for item in args.trims.split(","))
+            trims = {"modtrim": int(given["mod"]), "modrtrim": int(given["mod"]),
+                     "biastrim": int(given["bias"]), "biasrtrim": int(given["bias"])}
+            print("trims given on the command line, not found by the logic")
+        else:
+            result = calibrate(tables, folder / "logic")
+            trims = {"modtrim": int(result["mod_trim"]), "modrtrim": int(result["mod_rtrim"]),
+                     "biastrim": int(result["bias_trim"]), "biasrtrim": int(result["bias_rtrim"])}
+            print(f"cal_done = {int(result['cal_done'])}")
+            print(f"cal_fail = {int(result['cal_fail'])}")
+        for name, value in trims.items():
+            print(f"{name} = {value}")
+        print(f"trim_rail_distance = {min(min(value, 31 - value) for value in trims.values())}")
+
+        figures, details = sweep(header, netlist, folder, trims, tables)
+        figures.update(settle_run(header, netlist, folder, trims, tables))
+    except (RuntimeError, ValueError, KeyError, ImportError) as error:
+        sys.exit(f"dac: {error}")
+
+    (folder / "dac.json").write_text(json.dumps(dict(figures, **details, **tables), indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"most stressed device: {details['soa_device']} at {details['soa_case']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from suilo import dac
+
+
+def test_targets_at_the_ends_and_the_defaults():
+    assert dac.mod_target_ma(0) == pytest.approx(2.0)
+    assert dac.mod_target_ma(63) == pytest.approx(10.0)
+    assert dac.mod_target_ma(47) == pytest.approx(7.968, abs=1e-3)
+    assert dac.bias_target_ma(0) == pytest.approx(1.0)
+    assert dac.bias_target_ma(31) == pytest.approx(3.0)
+    assert dac.bias_target_ma(16) == pytest.approx(2.032, abs=1e-3)
+
+
+def test_code_errors_picks_the_worst_by_magnitude_in_both_orders():
+    target = lambda code: 1.0
+    errors, worst = dac.code_errors([1.02, 0.95, 1.01], target)
+    assert errors == pytest.approx([2.0, -5.0, 1.0])
+    assert worst == pytest.approx(-5.0)
+    _, worst = dac.code_errors([0.95, 1.02], target)
+    assert worst == pytest.approx(-5.0)
+    _, worst = dac.code_errors([1.06, 0.97], target)
+    assert worst == pytest.approx(6.0)
+    with pytest.raises(ValueError):
+        dac.code_errors([], target)
+
+
+def test_code_errors_uses_the_code_as_index():
+    _, worst = dac.code_errors([2.0, 2.0 + 8 / 63], dac.mod_target_ma)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    _, worst = dac.code_errors([2.0 + 8 / 63, 2.0], dac.mod_target_ma)
+    assert abs(worst) > 5
+
+
+def test_nonmonotonic_counts_equal_and_falling_steps():
+    assert dac.nonmonotonic([1, 2, 3, 4]) == 0
+    assert dac.nonmonotonic([1, 2, 2, 4]) == 1
+    assert dac.nonmonotonic([4, 3, 2, 1]) == 3
+    with pytest.raises(ValueError):
+        dac.nonmonotonic([1])
+
+
+def test_allowed_bias_keeps_the_sum_of_targets_within_the_cap():
+    assert dac.allowed_bias(0) == 31
+    assert dac.allowed_bias(63) == 15
+    for mod in range(64):
+        bias = dac.allowed_bias(mod)
+        assert dac.mod_target_ma(mod) + dac.bias_target_ma(bias) <= 12 + 1e-9
+        if bias < 31:
+            assert dac.mod_target_ma(mod) + dac.bias_target_ma(bias + 1) > 12
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 2e-6, 20001)
+    tau = 0.1e-6
+    signal = np.where(time < 0.5e-6, 1.0, 2.0 - np.exp(-(time - 0.5e-6) / tau))
+    settled = dac.settle_time(time, signal, 0.5e-6, 2e-6, 0.005)
+    # 2 - exp(-t/tau) within 0.5 % of 2 once exp(-t/tau) < 0.01
+    assert settled == pytest.approx(tau * np.log(100), rel=0.01)
+    falling = dac.settle_time(time, 3.0 - signal, 0.5e-6, 2e-6, 0.005)
+    assert falling == pytest.approx(tau * np.log(1 / 0.005), rel=0.01)
+    with pytest.raises(ValueError):
+        dac.settle_time(time, signal, 0.5e-6, 3e-6, 0.005)
+    with pytest.raises(ValueError):
+        dac.settle_time(time, signal[:-1], 0.5e-6, 2e-6, 0.005)
+
+
+def test_settle_time_refuses_a_signal_still_moving_at_the_end():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(ValueError):
+        dac.settle_time(time, time, 0.1, 1.0, 0.005)
+
+
+def test_crossing_time_in_both_directions():
+    time = np.linspace(0, 1e-6, 1001)
+    difference = time - 0.3e-6
+    assert dac.crossing_time(time, difference, 0.1e-6, 1e-6, True) == pytest.approx(0.2e-6, abs=2e-9)
+    assert dac.crossing_time(time, -difference, 0.1e-6, 1e-6, False) == pytest.approx(0.2e-6, abs=2e-9)
+    with pytest.raises(ValueError):
+        dac.crossing_time(time, difference, 0.1e-6, 1e-6, False)
+
+
+def test_trip_codes_either_side_of_the_reference():
+    table = [90.0 + trim for trim in range(32)]
+    assert dac.trip_codes(table) == (9, 10)
+    with pytest.raises(ValueError):
+        dac.trip_codes([101.0 + trim for trim in range(32)])
+    with pytest.raises(ValueError):
+        dac.trip_codes([50.0 + trim for trim in range(32)])
+
+
+def test_code_levels_put_bit_0_on_pin_0():
+    levels = dac.code_levels(dac.default_codes(mod=5, modrtrim=16), 1.2)
+    assert [levels[f"mod{bit}"] for bit in range(6)] == pytest.approx([1.2, 0, 1.2, 0, 0, 0])
+    assert [levels[f"modrtrim{bit}"] for bit in range(5)] == pytest.approx([0, 0, 0, 0, 1.2])
+    assert levels["en"] == pytest.approx(1.2)
+    assert set(levels) == set(dac.pins())
+
+
+def test_alter_moves_only_the_pins_that_change():
+    before = dac.default_codes()
+    lines = dac.alter(dac.default_codes(mod=46), 1.2, before)
+    assert lines == ["alter vmod0 dc=0"]
+
+
+def test_header_supplies_read_and_refuse(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.14\n.param vcc=2.375\n.param vanode=3.135\n")
+    assert dac.header_supplies(header) == pytest.approx((1.14, 2.375))
+    header.write_text(".param vdd=1.14\n")
+    with pytest.raises(ValueError):
+        dac.header_supplies(header)
+
+
+def test_printed_reads_values_after_each_marker_and_refuses_missing_ones():
+    text = "state 0\nv(far) = 1.0e+00\nv(xvcsel.jn) = 1.25e+00\nstate 1\nv(far) = 1.1e+00\nv(xvcsel.jn) = 1.5e+00\n"
+    blocks = dac.printed(text, ["v(far)", "v(xvcsel.jn)"])
+    assert dac.vcsel_ma(blocks["state 0"]) == pytest.approx(5.0)
+    assert dac.vcsel_ma(blocks["state 1"]) == pytest.approx(8.0)
+    with pytest.raises(ValueError):
+        dac.printed("state 0\nv(far) = 1.0\n", ["v(far)", "v(xvcsel.jn)"])
+
+
+def test_read_columns_refuses_a_garbled_file(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 1\n 1 2\n")
+    assert dac.read_columns(good)["v(a)"] == pytest.approx([1, 2])
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(a)\n 0 1 5\n")
+    with pytest.raises(ValueError):
+        dac.read_columns(bad)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        dac.read_columns(empty)
