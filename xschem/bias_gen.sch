@@ -36,19 +36,19 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
 T {copies 100 ua to the pmos side} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {vsg 0.6 v, output near 0.6 v} 340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long pmos, copies hold 1 % from 0.3 to 0.6 v of vsd} 340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l19 sig_type=std_logic lab=imod_ref}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {1:1, 100 ua to dac_mod} 540 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l23 sig_type=std_logic lab=ibias_ref}
@@ -71,15 +71,15 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=C4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l29 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l30 sig_type=std_logic lab=gnd}
 T {wire across the block} 1120 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l43 sig_type=std_logic lab=ical_mod}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {1:1, reference of the dac_mod compare} 940 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=4u w=162.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l47 sig_type=std_logic lab=ical_bias}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {1:1, reference of the dac_bias compare} 1140 -260 0 0 0.2 0.2 {}
+T {1.5 % wide for its 0.3 v lower drain} 1140 -260 0 0 0.2 0.2 {}
