@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane logic check test clean
+.PHONY: all netlists blocks lane logic training-plot check test clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ lane: netlists
 # tx_logic in icarus with its loops closed around the model
 logic:
 	$(PYTHON) -m suilo.logic build/logic
+
+# one power-up training at tt on the committed parameters
+training-plot:
+	$(PYTHON) -m suilo.trainplot doc/plots/training_trace.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

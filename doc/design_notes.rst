@@ -144,6 +144,50 @@ Channel check
 Logic
 -----
 
+Figures in this section are from ``python3 -m suilo.logic`` in Icarus, on the model with
+the training parameters in ``tests/cases/training_tt.toml``.
+
+Duty searches that never trip at the tt parameters
+   The training parameters are taken from the first-cut clkbuf_8g deck at tt: with the
+   45% bench clock, the 1010 high-minus-low width runs from +34.0 ps at code 0 to
+   -3.95 ps at code 63. A detector offset of 15 mV moves the trip points by 4.05 ps at
+   3.7 mV/ps, so the 1010 search with the chopper straight at -15 mV, and the one with it
+   crossed at +15 mV, reach code 63 without a trip. The loop then sets duty_fail and keeps
+   code 63, and 3.95 ps of width is left. Offsets of -6 to +6 mV end within 0.3 ps. The
+   logic is not at fault here. clkbuf_8g's trim must reach at least 8 ps beyond the 45%
+   case on both sides, and the two cases stay failed in the bench until its tables do.
+
+Codes written before the bias code
+   Right after reset, mod_code 63 was written while bias_code still held 16, a sum of
+   12.03 mA, and the clamp cut it to 62. The clamp judges each write against the other
+   code as it stands, so the lower code must be written first. The bench writes bias_code
+   15 and then mod_code 63.
+
+Abort and start in the same cycle
+   As first written, the sequencer raised the abort of an expired dac_mod search and the
+   start of the dac_bias search in the same cycle, and the calibration engine, which
+   serves both, would have taken the abort and dropped the start. This was found by
+   reading the sequence, since no bench case lets a search expire. The dac_bias search now
+   starts one cycle after the abort.
+
+Latency counted from a cycle counter
+   The first reset test read a latency of 2 cycles, since the coroutine that counted ph0
+   edges resumed after the one that read the count at the capture edge. Latency is now
+   taken from simulation time, and it is 1 cycle from the capture edge to the ph0 edge
+   that launches bits 0 to 31, at every one of the 100 resets.
+
+Simulator path
+   The cocotb runner hands the simulator its own interpreter's ``sys.path`` as
+   ``PYTHONPATH`` and overwrites any given one, so the test module was not found when the
+   bench ran from another folder. The bench puts the project's root on ``sys.path`` first.
+
+Failed calibration at a very high gain
+   At +35% gain, trim 0 still leaves the replica at 1.08 of its reference on the tt
+   tables (trim 0 is 0.80 of the code-16 current), so mod 63 and bias 15 give 12.9 mA and
+   no logic action short of lower codes can hold 12.6 mA. The cap cases of the bench are
+   at -1, +17 and +18% gain, which a DAC runs at up to ff_cold. A DAC that calibration
+   cannot bring down sets cal_fail.
+
 Model
 -----
 
