@@ -52,7 +52,7 @@ module tx_calibration #(
         end else begin
             finished <= 1'b0;
 
-            // time-out: lowest gain, so a failed search never raises the current
+            // a time-out loads the lowest gain, so a failed search never raises the current
             if (abort && phase != IDLE) begin
                 phase <= IDLE;
                 cal_clk <= 1'b0;
@@ -90,7 +90,7 @@ module tx_calibration #(
                     DECIDING: begin
                         count <= '0;
                         if (rail) begin
-                            // one more compare at a rail; an outward decision fails
+                            // one more compare at a rail, failed if it still points outward
                             failed <= outward;
                             finished <= 1'b1;
                             phase <= IDLE;

@@ -1,7 +1,7 @@
 module tx_duty #(
     parameter int SETTLE = 1024,
     // 1 when a higher code lengthens the high time of 1010 at the
-    // limiting_amp output; clkbuf_8g's duty trim shortens it
+    // limiting_amp output, 0 for clkbuf_8g's duty trim, which shortens it
     parameter bit DUTY_RISING = 1'b0,
     parameter bit LA_RISING = 1'b1
 ) (

@@ -29,7 +29,7 @@ module tx_logic #(
     input  logic         duty_high
 );
 
-    // a compare takes its settling wait and three cycles; six compares at most
+    // six compares at most, each its settling wait and three cycles
     localparam int CAL_TIMEOUT = 8 * (CAL_SETTLE + 4);
     // 4 x 64 duty_code decisions and 2 x 16 la_trim decisions at most
     localparam int DUTY_TIMEOUT = 320 * (DUTY_SETTLE + 4);

@@ -21,7 +21,7 @@ module tx_prbs #(
 
     assign bits = next_bits(state);
 
-    // the last ORDER bits sent are the next state; reseed while idle
+    // the last ORDER bits sent form the next state, reseeded while idle
     always_ff @(posedge ph0 or negedge reset_n)
         if (!reset_n) state <= '1;
         else if (!run) state <= '1;

@@ -32,8 +32,8 @@ module tx_registers (
     localparam logic [3:0] ADDRESS_STATE = 4'd7;
     localparam logic [3:0] ADDRESS_LA_TRIM = 4'd8;
 
-    // targets in units of 1/1953 mA above the 3 mA floor: Imod 248 a code,
-    // Ibias 126 a code, so the 12 mA cap is 17577 units
+    // targets in units of 1/1953 mA above the 3 mA floor, 248 a mod code and
+    // 126 a bias code, so the 12 mA cap is 17577 units
     localparam int MOD_UNITS = 248;
     localparam int BIAS_UNITS = 126;
     localparam int CAP_UNITS = 17577;

@@ -32,7 +32,6 @@ def runner():
 
 
 def build(folder):
-    """Compile tx_logic for Icarus in folder/sim and return that folder."""
     if not RTL:
         raise FileNotFoundError(f"no SystemVerilog under {ROOT / 'rtl'}")
     target = Path(folder).resolve() / "sim"
@@ -46,8 +45,15 @@ def build(folder):
     return target
 
 
+def plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} cannot be passed to the simulator")
+
+
 def run_job(kind, settings, folder, name, built=None):
-    """One cocotb test of suilo.logic_testbench in its own folder; returns what it wrote."""
     from cocotb_tools.runner import get_results
     built = built or build(folder)
     place = Path(folder).resolve() / name
@@ -55,7 +61,7 @@ def run_job(kind, settings, folder, name, built=None):
     job_file = place / "job.json"
     result_file = place / "result.json"
     results_xml = place / "results.xml"
-    job_file.write_text(json.dumps(settings))
+    job_file.write_text(json.dumps(settings, default=plain))
     result_file.unlink(missing_ok=True)
     environment = {"SUILO_JOB": str(job_file), "SUILO_RESULT": str(result_file), "COCOTB_LOG_LEVEL": "WARNING"}
     # the runner hands the simulator this interpreter's sys.path as PYTHONPATH
@@ -76,7 +82,7 @@ def run_job(kind, settings, folder, name, built=None):
 
 
 def per_cycle(trace, cycles):
-    """Expand the trace, recorded where a value changed, to one entry per cycle."""
+    # the trace holds the cycles where a value changed
     changes = np.asarray(trace["cycle"], dtype=int)
     if len(changes) == 0:
         raise ValueError("the trace is empty")
@@ -91,7 +97,12 @@ def per_cycle(trace, cycles):
 
 
 def train(parameters, folder, writes=(), restarts=(), built=None, name="train"):
-    """tx_logic from reset to ready in Icarus, its loops closed around the model of parameters."""
+    """tx_logic from reset to ready in Icarus, its loops closed around the model of parameters.
+
+    Besides the table keys, parameters may hold mod_gain_error and bias_gain_error (fractions),
+    open_replica ("mod" or "bias") and la_offset_ps. writes are register writes at given cycles
+    after reset ({"cycle", "register", "value"}), restarts "cal" or "duty" requests after ready.
+    """
     Model(parameters)
     result = run_job("train_job", {"parameters": parameters, "writes": list(writes),
                                    "restarts": list(restarts)}, folder, name, built)
@@ -118,14 +129,13 @@ def output_words(source, count, folder, built=None):
 
 
 def serial_ones(words):
-    """Serial positions of the ones that leave the bit-level tree model."""
     output, _ = serialise(list(words) + [np.zeros(WORD_BITS, np.uint8)])
     centres = (437 + 31 + 62.5 * np.arange(len(words) * WORD_BITS)).astype(int)
     return np.flatnonzero(output[centres])
 
 
 def check_walking(words):
-    """Each 128-bit word i holds a one at bit i; it must leave at serial position 129 i."""
+    # 128-bit word i holds a one at bit i, which must leave at serial position 129 i
     words = [int(word) for word in words]
     start = next((n for n, word in enumerate(words) if word), None)
     if start is None:
@@ -150,7 +160,7 @@ def check_prbs(order, words):
 
 
 def calibrated(replica, trim, iref_ua, offset_ua):
-    """A successful search ends on the highest trim whose replica does not exceed the reference."""
+    # a search ends on the highest trim whose replica does not exceed the reference
     reference = iref_ua + offset_ua
     if replica.current_ua(trim) > reference:
         return False
@@ -230,7 +240,6 @@ def check_run(label, result):
 
 
 def reset_latencies(result):
-    """Latency after each reset, a lost marker counted as the search limit, and the problems."""
     measured = result["latencies"]
     if not measured:
         raise ValueError("the reset test measured no latency")
@@ -251,7 +260,6 @@ def variant(parameters, **changes):
 
 
 def cases(parameters):
-    """(label, job, settings, check) for every case of the bench."""
     listed = []
 
     def training(label, changes, check, writes=(), restarts=()):
@@ -274,7 +282,7 @@ def cases(parameters):
                  lambda settings, result, label=label: (check_calibration(label, settings, result, "fail")
                                                          + check_failed_trims(label, result, ["mod", "bias"])))
 
-    # codes written during power-up, R25 and R5
+    # codes written during power-up
     full = [{"cycle": 10, "register": "bias_code", "value": 15}, {"cycle": 12, "register": "mod_code", "value": 63}]
     for gain in (-0.01, 0.18):
         label = f"mod 63 bias 15 at gain {gain:+.0%}"

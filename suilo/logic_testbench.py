@@ -101,7 +101,6 @@ class Bench:
 
 
 class Loops:
-    """The model's comparator and detector answering the logic's clocks."""
 
     def __init__(self, dut, model):
         self.dut = dut
@@ -231,7 +230,7 @@ async def words_job(dut):
 
 
 async def marker_latency(bench, marker, limit=16):
-    """Rising edges of ph0 from the capture of the marker to the edge that launches its low half."""
+    # cycles of ph0 from the capture of the marker to the edge that launches its low half
     dut = bench.dut
     marker = int(marker)
     await RisingEdge(dut.clk_word)

@@ -28,7 +28,8 @@ TRIM_MIDDLE_UNITS = 80
 # the bench clock enters at 45% duty, 12.5 ps short of high at 8 GHz
 INPUT_DUTY_PS = -12.5
 
-# limiting_amp offset trim and detector gain of the plan while neither cell exists
+# while neither cell exists: a limiting_amp offset trim step wide enough for 15 mV of
+# detector offset, and the detector gain the design aims at
 LA_STEP_PS = 0.7
 DETECTOR_MV_PER_PS = 3.7
 
@@ -57,7 +58,6 @@ def code_index(code, length, name):
 
 
 class Replica:
-    """Replica current against its trim code; the main DAC follows the same table."""
 
     def __init__(self, table_ua, iref_ua, gain_error=0.0, open_circuit=False):
         self.table_ua = table(table_ua, TRIM_CODES, "replica table")
@@ -73,7 +73,7 @@ class Replica:
         return self.table_ua[code_index(code, TRIM_CODES, "trim")] * (1 + self.gain_error)
 
     def gain(self, trim):
-        """Main DAC current over its target at this main trim."""
+        # the main dac follows its replica
         return self.table_ua[code_index(trim, TRIM_CODES, "trim")] * (1 + self.gain_error) / self.iref_ua
 
 
@@ -126,7 +126,6 @@ class DutyDetector:
 
 
 class Model:
-    """Replicas, comparator, detector and the VCSEL current that the logic's codes give."""
 
     def __init__(self, parameters):
         missing = [key for key in REQUIRED if key not in parameters]
@@ -154,7 +153,6 @@ class Model:
         return self.detector.high(pattern, chop, duty_code, la_trim)
 
     def vcsel_ma(self, mod_code, mod_trim, bias_code, bias_trim, enable=1):
-        """VCSEL current with a 1 sent."""
         if not enable:
             return 0.0
         return (mod_target_ma(mod_code) * self.mod.gain(mod_trim)
@@ -166,7 +164,6 @@ REQUIRED = ("replica_mod_ua", "replica_bias_ua", "iref_ua", "comparator_offset_u
 
 
 def read_figures(text):
-    """name = value lines of an ngspice log; a failed measure reads None."""
     figures = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([a-z][a-z_0-9]*)\s*=\s*(\S+)", line)

@@ -156,3 +156,24 @@ def test_reset_latencies_count_a_lost_marker_as_the_limit():
         logic.reset_latencies({"latencies": [], "split": 0})
     with pytest.raises(KeyError):
         logic.reset_latencies({"latencies": [1]})
+
+
+def test_parameters_with_numpy_tables_reach_the_simulator():
+    assert logic.plain(np.arange(3.0)) == [0.0, 1.0, 2.0]
+    assert logic.plain(np.int64(4)) == 4
+    with pytest.raises(TypeError):
+        logic.plain(object())
+
+
+def test_bench_exits_non_zero_when_it_cannot_run(monkeypatch, tmp_path, capsys):
+    def broken(folder, parameters, workers):
+        raise RuntimeError("icarus is missing")
+    monkeypatch.setattr(logic, "run_bench", broken)
+    assert logic.main([str(tmp_path)]) == 1
+    assert "did not run" in capsys.readouterr().out
+
+
+def test_a_job_whose_test_does_not_exist_fails(tmp_path):
+    built = logic.build(tmp_path)
+    with pytest.raises(RuntimeError):
+        logic.run_job("no_such_job", {}, tmp_path, "missing", built)
