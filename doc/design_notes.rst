@@ -153,8 +153,10 @@ Duty searches that never trip at the tt parameters
    -3.95 ps at code 63. A detector offset of 15 mV moves the trip points by 4.05 ps at
    3.7 mV/ps, so the 1010 search with the chopper straight at -15 mV, and the one with it
    crossed at +15 mV, reach code 63 without a trip. The loop then sets duty_fail and keeps
-   code 63, and 3.95 ps of width is left. Offsets of -6 to +6 mV end within 0.3 ps. The
-   logic is not at fault here. clkbuf_8g's trim must reach at least 8 ps beyond the 45%
+   code 63, and 3.95 ps of width is left. With -1.2 ps of amplifier offset and -6 mV of
+   detector offset, the 0101 search with the chopper straight needs -4.0 ps and fails the
+   same way. Offsets of -6 to +6 mV alone end within 0.3 ps. The logic is not at fault
+   here. clkbuf_8g's trim must reach at least 8 ps beyond the 45%
    case on both sides, and the two cases stay failed in the bench until its tables do.
 
 Codes written before the bias code

@@ -300,6 +300,16 @@ def cases(parameters):
                                                      + check_duty(label, settings, result)),
              writes=full, restarts=["cal", "duty"])
 
+    for offset in (-3.0, 3.0):
+        label = f"comparator offset {offset:+g} uA"
+        training(label, {"comparator_offset_ua": offset},
+                 lambda settings, result, label=label: check_calibration(label, settings, result, "done"))
+
+    for amplifier, offset in ((1.2, 6.0), (-1.2, -6.0)):
+        label = f"amplifier offset {amplifier:+g} ps with detector offset {offset:+g} mV"
+        training(label, {"la_offset_ps": amplifier, "detector_offset_mv": offset},
+                 lambda settings, result, label=label: check_duty(label, settings, result))
+
     for offset in (-15.0, -6.0, -0.3, 0.0, 0.4, 6.0, 15.0):
         label = f"detector offset {offset:+g} mV"
         training(label, {"detector_offset_mv": offset},
