@@ -250,14 +250,37 @@ def run_block_decks():
     return figures
 
 
+def corner_parameters(header, netlist, folder):
+    """Training parameters from the dac and duty benches' transistor runs at one corner."""
+    from .dac import replica_tables
+    from .duty import duty_tables
+    folder = Path(folder)
+    parameters = {"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"}
+    for tables in (replica_tables(header, netlist, folder / "dac"), duty_tables(header, netlist, folder / "duty")):
+        parameters.update({key: value for key, value in tables.items() if key in REQUIRED})
+    Model(parameters)
+    return {key: parameters[key] for key in REQUIRED}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suilo.training")
     parser.add_argument("--output", default=str(SEED_FILE))
+    parser.add_argument("--header", help="corner header of a signoff run; with --netlist, the tables "
+                                         "come from the dac and duty benches instead of the block decks")
+    parser.add_argument("--netlist")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "training"))
     arguments = parser.parse_args(argv)
-    parameters = seed_parameters(run_block_decks())
+    if bool(arguments.header) != bool(arguments.netlist):
+        parser.error("--header and --netlist go together")
+    if arguments.header:
+        parameters = corner_parameters(arguments.header, arguments.netlist, arguments.folder)
+        corner = Path(arguments.header).read_text().splitlines()[0].lstrip("* ").strip()
+        origin = f"python3 -m suilo.training from the dac and duty tables of transistor runs at {corner}"
+    else:
+        parameters = seed_parameters(run_block_decks())
+        origin = "python3 -m suilo.training from the tt decks of dac_mod, dac_bias and clkbuf_8g"
     Model(parameters)
-    write_parameters(parameters, arguments.output,
-                     "python3 -m suilo.training from the tt decks of dac_mod, dac_bias and clkbuf_8g")
+    write_parameters(parameters, arguments.output, origin)
     print(f"wrote {arguments.output}")
     return 0
 

@@ -160,3 +160,25 @@ def test_committed_parameters_load():
     parameters = load_parameters()
     assert len(parameters["duty_ps"]) == 64
     assert np.all(np.diff(parameters["replica_mod_ua"]) > 0)
+
+
+def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
+    import sys
+    import types
+    from suilo import training
+    tables = flat_parameters()
+    dac = types.ModuleType("suilo.dac")
+    dac.replica_tables = lambda header, netlist, folder: {
+        "replica_mod_ua": tables["replica_mod_ua"], "replica_bias_ua": tables["replica_bias_ua"], "settle_us": 0.4}
+    duty = types.ModuleType("suilo.duty")
+    duty.duty_tables = lambda header, netlist, folder: {
+        key: tables[key] for key in ("duty_ps", "la_ps", "detector_mv_per_ps", "detector_offset_mv")}
+    monkeypatch.setitem(sys.modules, "suilo.dac", dac)
+    monkeypatch.setitem(sys.modules, "suilo.duty", duty)
+    parameters = training.corner_parameters("header", "netlist", tmp_path)
+    assert set(parameters) == set(training.REQUIRED)
+    assert parameters["replica_mod_ua"][0] == 80
+    assert parameters["comparator"] == "normal"
+    duty.duty_tables = lambda header, netlist, folder: {"duty_ps": tables["duty_ps"]}
+    with pytest.raises(KeyError):
+        training.corner_parameters("header", "netlist", tmp_path)
