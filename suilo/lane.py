@@ -57,7 +57,7 @@ BIAS_CELLS = ("xbias", "xdac_mod", "xdac_bias")
 
 # reset value and width of every code
 DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5), "biastrim": (16, 5),
-            "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1)}
+            "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1), "cal_sel": (0, 1), "cal_clk": (0, 1)}
 CODE_WIDTHS = {name: width for name, (_, width) in DEFAULTS.items()}
 TRAINED = {"modtrim": "mod_trim", "modrtrim": "mod_rtrim", "biastrim": "bias_trim", "biasrtrim": "bias_rtrim",
            "duty": "duty_code"}
@@ -159,10 +159,6 @@ def stimulus(data, codes, vdd, vcc, stop):
         points.append((stop, points[-1][1]))
         lines += [f"vw{bit} w{bit}_src 0 pwl({pwl(points)})", f"rw{bit} w{bit}_src w{bit} 500"]
 
-    lines += ["", "* replica outputs held where the calibration comparator holds them",
-              "vrep_mod rep_mod_src 0 0.4", "rrep_mod rep_mod_src irep_mod 1k",
-              "vrep_bias rep_bias_src 0 1.5", "rrep_bias rep_bias_src irep_bias 1k"]
-
     lines += ["", "* codes through tie resistors"]
     for pin, level in code_levels(codes).items():
         lines.append(f"rt_{pin} {pin} {'supply_vdd' if level else '0'} 10k")
@@ -227,7 +223,7 @@ def bias_node(node, inner=False):
     if "." in node:
         cell, _, net = node.partition(".")
         return cell in BIAS_CELLS and (inner or "." not in net)
-    return node in ("iref", "nbias", "imod_ref", "ibias_ref", "irep_mod", "irep_bias", "tail", "pad")
+    return node in ("iref", "nbias", "imod_ref", "ibias_ref", "sense_mod", "sense_bias", "tail", "pad")
 
 
 def lane_node(node, ports):

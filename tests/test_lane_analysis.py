@@ -108,10 +108,11 @@ def test_settling_refuses_a_missing_node():
 
 
 def test_bias_nodes_map_into_the_lane():
-    ports = {"pad", "iref", "irep_mod"}
+    ports = {"pad", "iref"}
     assert lane.lane_node("xdac_mod.biasmain", ports) == "xlane.xdac_mod.biasmain"
     assert lane.lane_node("nbias", ports) == "xlane.nbias"
-    assert lane.lane_node("irep_mod", ports) == "irep_mod"
+    assert lane.lane_node("iref", ports) == "iref"
+    assert lane.lane_node("sense_mod", ports) == "xlane.sense_mod"
     assert lane.bias_node("xdac_bias.refline") and lane.bias_node("nbias")
     assert not lane.bias_node("xdac_bias.xqk.t") and not lane.bias_node("xdac_bias.xqs.s1")
     assert lane.bias_node("xdac_bias.xqk.t", inner=True)
