@@ -28,15 +28,16 @@ rph5 ph5_src ph5 200
 rph6 ph6_src ph6 200
 rph7 ph7_src ph7 200
 
-* register words 00001000, 11110000, 10101010, 01010101, d0 first, 120 ps after ph0 rises
+* register words 00001000, 11110000, 10101010, 01010101, d0 first, 120 ps after ph0 rises for slots 0 to 3
+* and 120 ps after it falls for slots 4 to 7
 vd0 d0_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
 vd1 d1_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 8.12n {vdd_level} 8.17n 0 12.12n 0 12.17n {vdd_level})
 vd2 d2_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
 vd3 d3_src 0 pwl(0 0 4.12n 0 4.17n {vdd_level} 8.12n {vdd_level} 8.17n 0 12.12n 0 12.17n {vdd_level})
-vd4 d4_src 0 pwl(0 0 0.12n 0 0.17n {vdd_level} 4.12n {vdd_level} 4.17n 0 8.12n 0 8.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
-vd5 d5_src 0 pwl(0 0 12.12n 0 12.17n {vdd_level})
-vd6 d6_src 0 pwl(0 0 8.12n 0 8.17n {vdd_level} 12.12n {vdd_level} 12.17n 0)
-vd7 d7_src 0 pwl(0 0 12.12n 0 12.17n {vdd_level})
+vd4 d4_src 0 pwl(0 0 2.12n 0 2.17n {vdd_level} 6.12n {vdd_level} 6.17n 0 10.12n 0 10.17n {vdd_level} 14.12n {vdd_level} 14.17n 0)
+vd5 d5_src 0 pwl(0 0 14.12n 0 14.17n {vdd_level})
+vd6 d6_src 0 pwl(0 0 10.12n 0 10.17n {vdd_level} 14.12n {vdd_level} 14.17n 0)
+vd7 d7_src 0 pwl(0 0 14.12n 0 14.17n {vdd_level})
 rd0 d0_src d0 1k
 rd1 d1_src d1 1k
 rd2 d2_src d2 1k
@@ -92,24 +93,14 @@ xwire_n out_n 0 cparasitic C=10f
 .meas tran slot_errors param='(bit0<0)+(bit1>0)+(bit2<0)+(bit3>0)+(bit4<0)+(bit5>0)+(bit6<0)+(bit7>0)'
 
 * highest and lowest voltage of every internal node and output, against 0 and vdd
-.meas tran high_master max par('max(max(max(max(max(max(max(v(xmux.master0),
-+ v(xmux.master1)),v(xmux.master2)),v(xmux.master3)),v(xmux.master4)),v(xmux.master5)),
-+ v(xmux.master6)),v(xmux.master7))')
-.meas tran low_master min par('min(min(min(min(min(min(min(v(xmux.master0),
-+ v(xmux.master1)),v(xmux.master2)),v(xmux.master3)),v(xmux.master4)),v(xmux.master5)),
-+ v(xmux.master6)),v(xmux.master7))')
-.meas tran high_master_b max par('max(max(max(max(max(max(max(v(xmux.master0_b),
-+ v(xmux.master1_b)),v(xmux.master2_b)),v(xmux.master3_b)),v(xmux.master4_b)),
-+ v(xmux.master5_b)),v(xmux.master6_b)),v(xmux.master7_b))')
-.meas tran low_master_b min par('min(min(min(min(min(min(min(v(xmux.master0_b),
-+ v(xmux.master1_b)),v(xmux.master2_b)),v(xmux.master3_b)),v(xmux.master4_b)),
-+ v(xmux.master5_b)),v(xmux.master6_b)),v(xmux.master7_b))')
-.meas tran high_slave max par('max(max(max(max(max(max(max(v(xmux.slave0),v(xmux.slave1)),
-+ v(xmux.slave2)),v(xmux.slave3)),v(xmux.slave4)),v(xmux.slave5)),v(xmux.slave6)),
-+ v(xmux.slave7))')
-.meas tran low_slave min par('min(min(min(min(min(min(min(v(xmux.slave0),v(xmux.slave1)),
-+ v(xmux.slave2)),v(xmux.slave3)),v(xmux.slave4)),v(xmux.slave5)),v(xmux.slave6)),
-+ v(xmux.slave7))')
+.meas tran high_store max par('max(max(max(max(max(v(xmux.store0),v(xmux.store1)),v(xmux.store2)),
++ v(xmux.store4)),v(xmux.store5)),v(xmux.store6))')
+.meas tran low_store min par('min(min(min(min(min(v(xmux.store0),v(xmux.store1)),v(xmux.store2)),
++ v(xmux.store4)),v(xmux.store5)),v(xmux.store6))')
+.meas tran high_flop max par('max(max(max(max(max(max(max(v(xmux.master3),v(xmux.master7)),
++ v(xmux.master3_b)),v(xmux.master7_b)),v(xmux.slave3)),v(xmux.slave7)),v(xmux.slave3_b)),v(xmux.slave7_b))')
+.meas tran low_flop min par('min(min(min(min(min(min(min(v(xmux.master3),v(xmux.master7)),
++ v(xmux.master3_b)),v(xmux.master7_b)),v(xmux.slave3)),v(xmux.slave7)),v(xmux.slave3_b)),v(xmux.slave7_b))')
 .meas tran high_q max par('max(max(max(max(max(max(max(v(xmux.q0),v(xmux.q1)),v(xmux.q2)),
 + v(xmux.q3)),v(xmux.q4)),v(xmux.q5)),v(xmux.q6)),v(xmux.q7))')
 .meas tran low_q min par('min(min(min(min(min(min(min(v(xmux.q0),v(xmux.q1)),v(xmux.q2)),
@@ -124,9 +115,7 @@ xwire_n out_n 0 cparasitic C=10f
 .meas tran low_driver min par('min(min(min(min(min(min(v(xmux.pick_early),
 + v(xmux.pick_late)),v(xmux.selected_b)),v(xmux.split_p)),v(xmux.split_n)),v(out_p)),
 + v(out_n))')
-.meas tran stress_high_v param='max(max(max(max(max(high_master,high_master_b),
-+ high_slave),high_q),high_tree),high_driver)'
-.meas tran stress_low_v param='min(min(min(min(min(low_master,low_master_b),low_slave),
-+ low_q),low_tree),low_driver)'
+.meas tran stress_high_v param='max(max(max(max(high_store,high_flop),high_q),high_tree),high_driver)'
+.meas tran stress_low_v param='min(min(min(min(low_store,low_flop),low_q),low_tree),low_driver)'
 
 .end
