@@ -13,9 +13,6 @@ suilo lane, prbs7 words at 16 gb/s through pad, channel and vcsel
 .include lane_stimulus.spice
 .include lane_probes.spice
 
-* bias and dac nodes start from the dc solution of that part alone
-.include lane_start.spice
-
 * lane
 xlane w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25
 + w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46 w47 w48 w49

@@ -36,11 +36,13 @@ CLOCK_PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
 CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
 CML_SWING = 0.3
 
-# transient grid and held-source settling of the operating point
+# transient grid
 STEP = 2e-12
 MAX_STEP = 4e-12
-SETTLE_STEP = 1e-9
-SETTLE_TIME = 2e-6
+
+# held-source transient for the operating point, step and length; clkbuf_8g takes every step of
+# 250 ps or more at ss_hot to a nan in an hbt's self-heating, so that corner falls back to 100 ps
+SETTLE = [(1e-9, 2e-6), (100e-12, 2e-6)]
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
 SEARCH = (4.5e-9, 5.7e-9)
@@ -134,7 +136,7 @@ def code_levels(codes):
     return pins
 
 
-def stimulus(data, codes, vdd, vcc, stop):
+def stimulus(data, codes, vdd, vcc, stop, settle=SETTLE[0]):
     """Text of the run's stimulus include: supplies, reference, phases, clocks, words and codes."""
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", "vvanode supply_vanode 0 {vanode}",
              f"vbench bench 0 {vcc}", "", "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", ""]
@@ -164,7 +166,7 @@ def stimulus(data, codes, vdd, vcc, stop):
         lines.append(f"rt_{pin} {pin} {'supply_vdd' if level else '0'} 10k")
 
     lines += ["", "* transient grid and settling", f".csparam step={STEP:.4e}", f".csparam stop={stop:.6e}", f".csparam max_step={MAX_STEP:.4e}",
-              f".csparam settle_step={SETTLE_STEP:.4e}", f".csparam settle_time={SETTLE_TIME:.4e}"]
+              f".csparam settle_step={settle[0]:.4e}", f".csparam settle_time={settle[1]:.4e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -186,17 +188,6 @@ def lane_codes(training):
     return codes
 
 
-def block_tables(header, netlist, folder):
-    """Model parameters from the dac and duty blocks on transistors at this corner."""
-    from .dac import replica_tables
-    from .duty import duty_tables
-
-    parameters = {"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"}
-    parameters.update(replica_tables(header, netlist, folder / "dac"))
-    parameters.update(duty_tables(header, netlist, folder / "duty"))
-    return parameters
-
-
 def bias_solution(folder):
     """DC solution of the bias and dac part alone, and the nodes that follow the held tail and pad."""
     log = run_ngspice(BIAS_DECK, folder, "lane_bias")
@@ -204,25 +195,24 @@ def bias_solution(folder):
     nodes, following = {}, []
     for name, values in solution.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if not bias_node(node, inner=True):
+        if not bias_node(node):
             continue
         if abs(moved[name][0] - values[0]) > FOLLOW_LIMIT:
             following.append(node)
         else:
             nodes[node] = float(values[0])
-    if not any(bias_node(node) for node in nodes):
+    if not nodes:
         sys.exit(f"lane: the bias operating point gave no node to check; see {log}")
     return nodes, following
 
 
-def bias_node(node, inner=False):
-    """True for a net of the bias and dac cells or a net between them, and with inner also for
-    the inner nodes of their kit devices."""
+def bias_node(node):
+    """True for a net of the bias and dac cells or a net between them, not a kit device's inner node."""
     if "#" in node or ":" in node:
         return False
     if "." in node:
         cell, _, net = node.partition(".")
-        return cell in BIAS_CELLS and (inner or "." not in net)
+        return cell in BIAS_CELLS and "." not in net
     return node in ("iref", "nbias", "imod_ref", "ibias_ref", "sense_mod", "sense_bias", "tail", "pad")
 
 
@@ -293,14 +283,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_ngspice(deck, folder, name):
-    """ngspice on a deck in the run folder; exits on any failure."""
+OPERATING_POINT_FAILED = r"operating point could not be simulated|transient op failed"
+FAILED = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|initial timepoint"
+
+
+def run_ngspice(deck, folder, name, retry=False):
+    """ngspice on a deck in the run folder; exits on any failure, except that with retry a failed
+    operating point returns None."""
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
-                                    r"|operating point could not be simulated|initial timepoint", text):
+    if retry and re.search(OPERATING_POINT_FAILED, text, re.I):
+        return None
+    if done.returncode or re.search(FAILED, text) or re.search(OPERATING_POINT_FAILED, text, re.I):
         sys.exit(f"lane: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
     return log
 
@@ -314,13 +310,11 @@ def transistor_lane(folder, header, netlist, volts, codes, data):
     (folder / "lane_corner.spice").write_text(f".include {header}\n.include {netlist}\n")
     (folder / "lane_stimulus.spice").write_text(stimulus(data, codes, vdd, vcc, stop))
 
-    # dc solution of the bias and dacs, where their nodes start
+    # dc solution of the bias and dacs
     solution, following = bias_solution(folder)
     lane_line = deck_instance()
     ports = set(subcircuits((ROOT / "spice/suilo_lane.spice").read_text())["suilo_lane"]["ports"])
-    start = {lane_node(node, ports): value for node, value in solution.items()}
-    settle_nodes = {lane_node(node, ports): value for node, value in solution.items() if bias_node(node)}
-    (folder / "lane_start.spice").write_text("".join(f".ic v({node})={value:.9g}\n" for node, value in start.items()))
+    settle_nodes = {lane_node(node, ports): value for node, value in solution.items()}
 
     # probes
     text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES)
@@ -331,15 +325,21 @@ def transistor_lane(folder, header, netlist, volts, codes, data):
     saved = ["i(vsense)", "v(ph0)", "v(pad)", "i(vvdd)", "i(vvcc)", "i(vvanode)"] + [f"v({node})" for node in nodes]
     (folder / "lane_probes.spice").write_text("".join(f".save {name}\n" for name in saved))
 
-    # transistor lane
-    (folder / "lane.raw").unlink(missing_ok=True)
-    log = run_ngspice(DECK, folder, "lane")
+    # transistor lane, with a finer held transient where the first one fails
+    for attempt, settle in enumerate(SETTLE):
+        (folder / "lane.raw").unlink(missing_ok=True)
+        (folder / "lane_stimulus.spice").write_text(stimulus(data, codes, vdd, vcc, stop, settle))
+        log = run_ngspice(DECK, folder, "lane", retry=attempt < len(SETTLE) - 1)
+        if log:
+            break
+        print(f"operating point failed with {1e12 * settle[0]:.0f} ps steps over {1e6 * settle[1]:.1f} us")
     raw = read_raw(folder / "lane.raw")
     time = raw["time"]
     if time[-1] < stop - 2 * STEP:
         sys.exit(f"lane: the run stopped at {time[-1]:.4g} s of {stop:.4g} s; see {log}")
     current = raw["i(vsense)"]
     figures, instants = analyse(time, current, raw["v(ph0)"], data, vdd)
+    figures["settle_step_ps"], figures["settle_time_us"] = 1e12 * settle[0], 1e6 * settle[1]
 
     supplies = {"vdd": (vdd, raw["i(vvdd)"]), "vcc": (vcc, raw["i(vvcc)"]), "vanode": (vanode, raw["i(vvanode)"])}
     figures.update(energy(time, supplies, instants[0] - UI / 2, instants[-1] + UI / 2))
@@ -382,7 +382,8 @@ def main(argv=None):
 
     # block tables and training on the model
     from .logic import output_words, train
-    parameters = block_tables(header, netlist, folder)
+    from .training import corner_parameters
+    parameters = corner_parameters(header, netlist, folder)
     training = train(parameters, folder / "train")
     codes = lane_codes(training)
     words, latency_cycles = output_words("prbs7", args.words, folder / "words")

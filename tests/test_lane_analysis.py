@@ -115,7 +115,6 @@ def test_bias_nodes_map_into_the_lane():
     assert lane.lane_node("sense_mod", ports) == "xlane.sense_mod"
     assert lane.bias_node("xdac_bias.refline") and lane.bias_node("nbias")
     assert not lane.bias_node("xdac_bias.xqk.t") and not lane.bias_node("xdac_bias.xqs.s1")
-    assert lane.bias_node("xdac_bias.xqk.t", inner=True)
     assert not lane.bias_node("supply_vdd") and not lane.bias_node("vtail#branch") and not lane.bias_node("mod3")
 
 
