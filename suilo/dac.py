@@ -392,7 +392,7 @@ def settle_run(header, netlist, folder, trims, tables):
     waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.2e-6, MOD_DEFAULT)]))
     waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
                                                  (6.4e-6, BIAS_DEFAULT)]))
-    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.2e-6, 31), (6.6e-6, mod_low),
+    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.45e-6, 31), (6.6e-6, mod_low),
                                                      (8.1e-6, 0), (8.3e-6, mod_high)]))
     waveforms.update(pins_of("biasrtrim", TRIM_BITS, [(0, trims["biasrtrim"]), (9.6e-6, 31), (9.9e-6, bias_low),
                                                       (11.4e-6, 0), (11.6e-6, bias_high)]))
@@ -449,12 +449,23 @@ def calibrate(tables, folder):
     return result
 
 
-def operating_points(header, netlist, folder, name, cases):
-    """vcsel current of each case in mA, and the raw files of its operating points."""
+def operating_points(header, netlist, folder, name, cases, repeat=None):
+    """vcsel current of each case in mA, and the raw files of its operating points.
+
+    With repeat (a set of codes), the run first reads both replicas at those codes as the replica
+    run does, so that the caller can check that both runs drew the same mismatch."""
     vdd, vcc = header_supplies(header)
-    text = deck(header, netlist, "codes through pad, channel and vcsel", sweep_body(cases, vdd, vcc, name), vdd, vcc,
-                cases[0][1], cases[0][2])
+    body = sweep_body(cases, vdd, vcc, name)
+    if repeat:
+        body = alter(repeat, vdd, cases[0][1]) + replica_body(vdd)[:7] + ["op", "echo replica repeat", "print i(vclamp_mod) i(vclamp_bias)",
+                                        "alter rclamp_mod = 1e12", "alter rclamp_bias = 1e12"] + body
+    text = deck(header, netlist, "codes through pad, channel and vcsel", body, vdd, vcc, cases[0][1], cases[0][2])
     output = run(folder, name, text)
+    if repeat:
+        values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"]).get("replica repeat")
+        if values is None:
+            raise ValueError(f"{name} printed no replica repeat")
+        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"], "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
     blocks = printed(output, ["v(xvcsel.jn)", "v(far)"])
     currents = {}
     for index, (label, _, _) in enumerate(cases):
@@ -462,13 +473,20 @@ def operating_points(header, netlist, folder, name, cases):
         if values is None:
             raise ValueError(f"{name} printed nothing for {label}")
         currents[label] = vcsel_ma(values)
-    return currents, [folder / f"{name}_{index}.raw" for index in range(len(cases))]
+    paths = [folder / f"{name}_{index}.raw" for index in range(len(cases))]
+    return (currents, paths, repeated) if repeat else (currents, paths)
 
 
 def sweep(header, netlist, folder, trims, tables):
     """Every code in both data states, the allowed pairs and the defaults, on transistors."""
     cases = sweep_cases(trims)
-    currents, paths = operating_points(header, netlist, folder, "sweep", cases)
+    currents, paths, repeated = operating_points(header, netlist, folder, "sweep", cases,
+                                                 default_codes(modrtrim=trims["modrtrim"], biasrtrim=trims["biasrtrim"]))
+    # a mismatch sample must be the same circuit in every run of the bench
+    for dac in ("mod", "bias"):
+        difference = repeated[dac] - tables[f"replica_{dac}_ua"][trims[f"{dac}rtrim"]]
+        if abs(difference) > 0.01:
+            raise ValueError(f"the {dac} replica reads {difference:+.3f} uA apart in the sweep and the replica run")
     imod = [currents[f"mod {code} 1"] - currents[f"mod {code} 0"] for code in range(2 ** MOD_BITS)]
     ibias = [currents[f"bias {code} 0"] for code in range(2 ** BIAS_BITS)]
     mod_errors, mod_worst = code_errors(imod, mod_target_ma)

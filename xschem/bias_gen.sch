@@ -14,10 +14,12 @@ C {devices/iopin.sym} -200 -310 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -280 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -200 -250 0 0 {name=p7 lab=gnd}
 
-C {sg13g2_pr/rppd.sym} 20 -150 0 0 {name=R1 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MD l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l2 sig_type=std_logic lab=nbias}
-T {1 k, keeps pin off the mirror} 40 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l49 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l50 sig_type=std_logic lab=gnd}
+T {one vgs above nbias, biases the cascode of m2} 40 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=nbias}
@@ -36,28 +38,30 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
 T {copies 100 ua to the pmos side} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {long pmos, copies hold 1 % from 0.3 to 0.6 v of vsd} 340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide and long, copies hold 1 % from 0.3 to 0.6 v of vsd at every corner} 340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l19 sig_type=std_logic lab=imod_ref}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {1:1, 100 ua to dac_mod} 540 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l23 sig_type=std_logic lab=ibias_ref}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {1:1, 100 ua to dac_bias} 740 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -100 0 0 {name=R2 w=1e-6 l=5.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l31 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l51 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l32 sig_type=std_logic lab=sink}
-T {drops m2 drain to the m1 vds} 440 -130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l52 sig_type=std_logic lab=gnd}
+T {matches md, holds the m2 drain at nbias} 440 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=pbias}
@@ -71,13 +75,13 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=C4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l29 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l30 sig_type=std_logic lab=gnd}
 T {wire across the block} 1120 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=4u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l43 sig_type=std_logic lab=ical_mod}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {1:1, reference of the dac_mod compare} 940 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=4u w=162.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=4u w=487.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l47 sig_type=std_logic lab=ical_bias}

@@ -1,6 +1,7 @@
-dac_mod at tt, codes 0 47 63 at the default trims
+dac_mod at tt, codes 0 47 63 at the default trims, replica drain at the tail
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/netlist/dac_mod.spice
 
@@ -32,12 +33,12 @@ xmod47 one one one one zero one zero zero zero zero one zero zero zero zero one 
 xmod63 one one one one one one zero zero zero zero one zero zero zero zero one one ref63 out63 rep63 vdd 0 dac_mod
 xmodoff one one one one zero one zero zero zero zero one zero zero zero zero one zero refoff outoff repoff vdd 0 dac_mod
 
-* output stage tail and calibration hold
+* output stage tail, and the replica drain where the comparator switches
 vsense0 tail out0 0
 vsense47 tail out47 0
 vsense63 tail out63 0
 vsenseoff tail outoff 0
-vsenserep hold rep47 0
+vsenserep tail rep47 0
 vrep0 hold rep0 0
 vrep63 hold rep63 0
 vrepoff hold repoff 0
@@ -66,5 +67,15 @@ xwire63 out63 0 cparasitic C=50f
 .meas dc error_code47_tail_high_pct param='100*(imod_code47_tail_high/7.96825m - 1)'
 .meas dc error_irep_pct param='100*(irep_nominal/100u - 1)'
 .meas dc supply_current_code47 find i(vsupply47) at=0.4
+.meas dc irep_tail_low find i(vsenserep) at=0.25
+.meas dc irep_tail_high find i(vsenserep) at=0.8
+.meas dc imod_code0_tail_high find i(vsense0) at=0.8
+.meas dc imod_code63_tail_high find i(vsense63) at=0.8
+.meas dc calibrated_code0_tail_low_pct param='100*(imod_code0_tail_low/irep_tail_low*100u/2m - 1)'
+.meas dc calibrated_code63_tail_low_pct param='100*(imod_code63_tail_low/irep_tail_low*100u/10m - 1)'
+.meas dc calibrated_code0_pct param='100*(imod_code0/irep_nominal*100u/2m - 1)'
+.meas dc calibrated_code63_pct param='100*(imod_code63/irep_nominal*100u/10m - 1)'
+.meas dc calibrated_code0_tail_high_pct param='100*(imod_code0_tail_high/irep_tail_high*100u/2m - 1)'
+.meas dc calibrated_code63_tail_high_pct param='100*(imod_code63_tail_high/irep_tail_high*100u/10m - 1)'
 
 .end
