@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean
+.PHONY: all netlists blocks lane duty check test clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ lane: netlists
 	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
 	-signoff sim signoff/suilo.toml lane --corner tt
 	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+
+# the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
+duty: netlists
+	signoff sim signoff/suilo.toml duty --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -37,7 +37,7 @@ SETTLE = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]
 SEARCH = (4.5e-9, 6.5e-9)
 
 DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5),
-            "biastrim": (16, 5), "biasrtrim": (16, 5), "duty": (32, 6), "en": (1, 1)}
+            "biastrim": (16, 5), "biasrtrim": (16, 5), "duty": (32, 6), "la": (8, 4), "en": (1, 1)}
 
 IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice", "spice/suilo_lane.spice"]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]

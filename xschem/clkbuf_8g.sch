@@ -133,19 +133,19 @@ C {devices/lab_pin.sym} 920 1030 0 1 {name=l81 sig_type=std_logic lab=fixed_p}
 C {devices/lab_pin.sym} 880 1060 0 0 {name=l82 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 920 1090 0 1 {name=l83 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 920 1060 0 1 {name=l84 sig_type=std_logic lab=gnd}
-T {two units balance code 32} 860 1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units keep Q8 on at code 63} 860 1108 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 870 0 1 {name=l85 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 1080 900 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 930 0 1 {name=l87 sig_type=std_logic lab=fixed_n}
 C {devices/lab_pin.sym} 1120 900 0 1 {name=l88 sig_type=std_logic lab=gnd}
 T {always on, matches bit switches} 1060 948 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=M36 l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=M36 l=2u w=0.7u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1030 0 1 {name=l89 sig_type=std_logic lab=fixed_n}
 C {devices/lab_pin.sym} 1080 1060 0 0 {name=l90 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1120 1090 0 1 {name=l91 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1120 1060 0 1 {name=l92 sig_type=std_logic lab=gnd}
-T {keeps Q7 on at code 0} 1060 1108 0 0 0.2 0.2 {}
+T {41 units centre the trim on a 45% clock} 1060 1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 870 0 1 {name=l93 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l94 sig_type=std_logic lab=duty0}

@@ -99,9 +99,10 @@ cp out_p gnd 30f
 cn out_n gnd 30f
 .ends clkbuf_8g
 
-.subckt limiting_amp in_p in_n out_p out_n nbias vcc gnd
-bp op gnd v=1.5+0.3*tanh((v(in_p)-v(in_n))/0.05)
-bn on gnd v=1.5-0.3*tanh((v(in_p)-v(in_n))/0.05)
+.subckt limiting_amp in_p in_n out_p out_n la0 la1 la2 la3 vdd nbias vcc gnd
+bcode code gnd v=u(v(la0)-0.6)+2*u(v(la1)-0.6)+4*u(v(la2)-0.6)+8*u(v(la3)-0.6)
+bp op gnd v=1.5+0.3*tanh((v(in_p)-v(in_n)+2m*(v(code)-8))/0.05)
+bn on gnd v=1.5-0.3*tanh((v(in_p)-v(in_n)+2m*(v(code)-8))/0.05)
 rp op out_p 100
 rn on out_n 100
 cp out_p gnd 60f

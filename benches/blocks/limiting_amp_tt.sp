@@ -10,8 +10,9 @@ limiting_amp at 16 gb/s driving the output stage, typical corner
 
 .param out_high=1.56 out_low=1.12 swing=0.44
 
-* supplies
+* supplies, offset trim at code 8
 vvcc vcc 0 2.5
+vvdd vdd 0 1.2
 vvcc_drive vcc_drive 0 2.5
 vvanode vanode 0 3.3
 
@@ -42,7 +43,7 @@ rsource_p source_p data_p 120
 rsource_n source_n data_n 120
 
 * device under test
-xdut data_p data_n base_p base_n nbias vcc_drive 0 limiting_amp
+xdut data_p data_n base_p base_n 0 0 0 vdd vdd nbias vcc_drive 0 limiting_amp
 
 * output stage and wires
 xwire_p base_p 0 cparasitic c=20f

@@ -11,8 +11,9 @@ output_stage at 16 gb/s into the vcsel, typical corner
 .param ui=62.5p latency=118p
 .param ibias_nominal=2m imod_nominal=8m
 
-* supplies
+* supplies, offset trim at code 8
 vvcc vcc 0 2.5
+vvdd vdd 0 1.2
 vvcc_drive vcc_drive 0 2.5
 vvanode vanode 0 3.3
 
@@ -43,7 +44,7 @@ rsource_p source_p data_p 120
 rsource_n source_n data_n 120
 
 * driver and wires
-xdrive data_p data_n base_p base_n nbias vcc_drive 0 limiting_amp
+xdrive data_p data_n base_p base_n 0 0 0 vdd vdd nbias vcc_drive 0 limiting_amp
 xwire_p base_p 0 cparasitic c=20f
 xwire_n base_n 0 cparasitic c=20f
 

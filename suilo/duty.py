@@ -1,0 +1,523 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .lane import pwl, square
+from .netlist import instances, subcircuits
+from .raw import read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 125e-12
+CLOCK_DUTY = 0.45
+CLOCK_EDGE = 25e-12
+CML_SWING = 0.3
+
+STEP = 2e-12
+
+# the clock buffer and the final mux settle within a few periods; widths are read over the next four
+SETTLE_TIME = 0.75e-9
+MEASURED_PERIODS = 4
+SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 0.5) * PERIOD
+
+# the pad, trace and vcsel need longer before the current settles
+FINAL_SETTLE = 2e-9
+FINAL_PERIODS = 8
+FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 0.5) * PERIOD
+
+# thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
+# product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power
+# itself changes with temperature, so three passes are extrapolated to their limit
+THERMAL_PASSES = 3
+THERMAL_WINDOW = (0.5e-9, 1.5e-9)
+THERMAL_STOP = 1.6e-9
+THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
+
+# the comparator decides right after t = 0, while its inputs still hold their initial values
+DECISION_EDGE = 30e-12
+DECISION_STOP = 0.6e-9
+
+DUTY_BITS = 6
+LA_BITS = 4
+LA_MIDDLE = 8
+DUTY_MIDDLE = 32
+WORKERS = 2
+
+IP_FILES = ["spice/final_mux.spice"]
+PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
+DAC_DEFAULTS = {"mod": 47, "bias": 16, "trim": 16, "rtrim": 16}
+SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
+               "v(xdetector.average_p)", "v(xdetector.average_n)"]
+FINAL_SAVED = ["v(la_p)", "v(la_n)", "v(xvcsel.jn)", "v(far)"]
+
+
+def code_bits(prefix, value, width):
+    """{pin: 0 or 1} of a binary code, bit 0 first."""
+    if not 0 <= value < 1 << width:
+        raise ValueError(f"{prefix} code {value} does not fit {width} bits")
+    return {f"{prefix}{bit}": value >> bit & 1 for bit in range(width)}
+
+
+def crossings(time, signal, level=0.0):
+    """Interpolated times at which the signal crosses the level, and whether each is rising."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float) - level
+    if len(time) < 2 or len(time) != len(signal):
+        raise ValueError("the waveform is empty or its time and value lengths differ")
+    above = signal > 0
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
+def width_difference(time, signal, start, periods, level=0.0):
+    """Mean high width less mean low width over whole periods after start, for a 1010 pattern."""
+    times, rising = crossings(time, signal, level)
+    keep = times >= start
+    times, rising = times[keep], rising[keep]
+    if len(times) < 2 * periods + 1:
+        raise ValueError(f"{len(times)} crossings after {start:.4g} s, fewer than {2 * periods + 1} for {periods} periods")
+    if np.any(rising[1:] == rising[:-1]):
+        raise ValueError("two crossings in the same direction: the signal is not a clean 1010")
+    times, rising = times[:2 * periods + 1], rising[:2 * periods + 1]
+    spans = np.diff(times)
+    high, low = spans[rising[:-1]], spans[~rising[:-1]]
+    return float(np.mean(high) - np.mean(low))
+
+
+def period_average(time, signal, start, periods, period=PERIOD):
+    """Mean of a signal over whole periods from start."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    stop = start + periods * period
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the averaging window lies outside the run")
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    values = np.interp(grid, time, signal)
+    return float(np.sum(values[1:] + values[:-1]) / 2 / (len(grid) - 1))
+
+
+def instance_line(name, cell, cells, nets):
+    """An X line for a cell, with each port on the net that `nets` gives it by port name."""
+    if cell not in cells:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    ports = cells[cell]["ports"]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"{cell}: no bench net for ports {', '.join(missing)}")
+    return f"{name} " + " ".join(str(nets[port]) for port in ports) + f" {cell}"
+
+
+def dac_nets(width, code, extra):
+    nets = {f"code{bit}": "supply_vdd" if code >> bit & 1 else "0" for bit in range(width)}
+    for trim in ("trim", "rtrim"):
+        nets.update({f"{trim}{bit}": "supply_vdd" if DAC_DEFAULTS[trim] >> bit & 1 else "0" for bit in range(5)})
+    nets.update({"en": "supply_vdd", "vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"})
+    nets.update(extra)
+    return nets
+
+
+def clock_sources(vcc, stop):
+    """8 GHz clock at 45% duty from two 50 ohm sources, edges of 25 ps."""
+    high = square(PERIOD, PERIOD / 2, CLOCK_DUTY * PERIOD, CLOCK_EDGE, vcc - CML_SWING, vcc, stop)
+    low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
+    return [f"vck8p ck8p_source 0 pwl({pwl(high)})", "rck8p ck8p_source ck8_p 50",
+            f"vck8n ck8n_source 0 pwl({pwl(low)})", "rck8n ck8n_source ck8_n 50"]
+
+
+def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None):
+    """The 1010 (or 0101) path from the bench clock through final_mux, limiting_amp and output_stage
+    to the vcsel, with the duty detector on the driver output.
+
+    pins gives the level (0 or 1) of every code pin and of chop; control is the body of the
+    control block. Every block draws the same mismatch whatever the pins, sinks, initial values
+    and control, since those change no instance ahead of the sinks."""
+    vdd, vcc = supplies["vdd"], supplies["vcc"]
+    cells = subcircuits(Path(netlist).read_text())
+    rails = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
+    lines = [f"suilo duty path, {pattern} from the 8 ghz clock to the vcsel", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / name}" for name in IP_FILES + PART_FILES]
+
+    lines += ["", "* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}",
+              f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
+    lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
+
+    one, zero = {"1010": ("d0", "d1"), "0101": ("d1", "d0")}[pattern]
+    lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
+    for name, high in ((one, True), (zero, False)):
+        for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
+            lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
+
+    lines += ["", "* code pins and chop through 1 kOhm"]
+    for pin, level in pins.items():
+        lines += [f"v{pin} {pin}_source 0 {level * vdd:g}", f"r{pin} {pin}_source {pin} 1k"]
+    lines += ["", "* comparator clock from the logic", f"vduty_clk duty_clk_source 0 pwl(0 0 {DECISION_EDGE:.3e} 0 "
+              f"{DECISION_EDGE + 20e-12:.3e} {vdd})", "rduty_clk duty_clk_source duty_clk 100"]
+
+    lines += ["", "* bias and clock buffer",
+              instance_line("xbias", "bias_gen", cells, {"iref": "iref", "nbias": "nbias", "imod_ref": "imod_ref",
+                                                        "ibias_ref": "ibias_ref", **rails}),
+              instance_line("xck8", "clkbuf_8g", cells, {"in_p": "ck8_p", "in_n": "ck8_n", "out_p": "c8_p", "out_n": "c8_n",
+                                                        "nbias": "nbias", **rails, **{f"duty{bit}": f"duty{bit}" for bit in range(DUTY_BITS)}})]
+    lines += ["", "* final mux, driver and detector", "xmux d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",
+              instance_line("xla", "limiting_amp", cells, {"in_p": "ser_p", "in_n": "ser_n", "out_p": "la_p", "out_n": "la_n",
+                                                          "nbias": "nbias", **rails, **{f"la{bit}": f"la{bit}" for bit in range(LA_BITS)}}),
+              instance_line("xout", "output_stage", cells, {"in_p": "la_p", "in_n": "la_n", "pad": "pad", "tail": "tail",
+                                                           "vanode": "supply_vanode", **rails}),
+              instance_line("xdetector", "duty_detector", cells, {"in_p": "la_p", "in_n": "la_n", "chop": "chop",
+                                                                  "duty_clk": "duty_clk", "duty_high": "duty_high",
+                                                                  "nbias": "nbias", **rails})]
+    lines += ["", "* wires", "xwc8_p c8_p 0 cparasitic C=30f", "xwc8_n c8_n 0 cparasitic C=30f",
+              "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
+              "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f", "xwtail tail 0 cparasitic C=20f",
+              "xwnbias nbias 0 cparasitic C=200f", "xwduty_high duty_high 0 cparasitic C=5f"]
+    lines += ["", "* pad, trace and vcsel", "xpad pad 0 pad", "xtrace pad far 0 channel", "xvcsel supply_vanode far vcsel"]
+
+    # the sinks come last, so that the blocks above draw the same mismatch with either
+    if dacs:
+        lines += ["", "* current dacs at their power-up codes",
+                  instance_line("xdac_mod", "dac_mod", cells, dac_nets(6, DAC_DEFAULTS["mod"], {"iref": "imod_ref", "iout": "tail", "irep": "irep_mod"})),
+                  instance_line("xdac_bias", "dac_bias", cells, dac_nets(5, DAC_DEFAULTS["bias"], {"iref": "ibias_ref", "iout": "pad", "irep": "irep_bias"})),
+                  "vrep_mod rep_mod_source 0 0.4", "rrep_mod rep_mod_source irep_mod 1k",
+                  "vrep_bias rep_bias_source 0 1.5", "rrep_bias rep_bias_source irep_bias 1k"]
+    else:
+        # the dacs' 230 lv MOS would cost three quarters of every sweep run and change no width
+        lines += ["", "* mirror sink and resistor in place of the dacs, 8 ma and about 2 ma",
+                  "xmod_reference imod_ref imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
+                  "xmod_sink tail imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160",
+                  "xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
+                  "xbias_load pad 0 0 rppd w=2e-6 l=6e-6 m=1 b=0"]
+
+    if initial:
+        lines += ["", "* temperatures and averages started at their values in steady operation"]
+        lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+    lines += ["", ".control", "set filetype=binary"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_control(runs, saved, vdd, stop=SWEEP_STOP):
+    """Control lines: for each (name, {pin: level}) alter the pins, run the transient and keep a raw file."""
+    lines = []
+    for name, changes in runs:
+        lines += [f"alter v{pin} dc = {level * vdd:g}" for pin, level in changes.items()]
+        lines += [f"tran {STEP:.3e} {stop:.4e}", "linearize " + " ".join(saved), f"write {name}.raw " + " ".join(saved)]
+    return lines
+
+
+def header_supplies(header):
+    """vdd, vcc and vanode from the .param lines of a corner header."""
+    found = dict(re.findall(r"(?im)^\s*\.param\s+(vdd|vcc|vanode)\s*=\s*([0-9.eE+-]+)", Path(header).read_text()))
+    missing = {"vdd", "vcc", "vanode"} - {name.lower() for name in found}
+    if missing:
+        raise ValueError(f"{header}: no .param for {', '.join(sorted(missing))}")
+    return {name.lower(): float(value) for name, value in found.items()}
+
+
+def run_deck(folder, name, text):
+    """Run one deck in the folder; raise on any failure of ngspice."""
+    deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
+    if done.returncode or trouble:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
+    return output
+
+
+def read_run(folder, name, stop):
+    raw = read_raw(Path(folder) / f"{name}.raw")
+    if raw["time"][-1] < stop - 2 * STEP:
+        raise RuntimeError(f"run {name} stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s")
+    return raw
+
+
+def sweep_figures(raw):
+    """Width at the driver output and the detector's settled average difference, from one sweep run."""
+    time = raw["time"]
+    width = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], SETTLE_TIME, MEASURED_PERIODS)
+    averages = {}
+    for side in ("p", "n"):
+        # the divider's ratio at the operating point gives the average's dc value from the follower's mean
+        ratio = raw[f"v(xdetector.average_{side})"][0] / raw[f"v(xdetector.shift_{side})"][0]
+        averages[side] = ratio * period_average(time, raw[f"v(xdetector.shift_{side})"], SETTLE_TIME, MEASURED_PERIODS)
+    return width, averages
+
+
+def linear_fit(x, y):
+    slope, intercept = np.polyfit(np.asarray(x, dtype=float), np.asarray(y, dtype=float), 1)
+    return float(slope), float(intercept)
+
+
+def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False):
+    """Temperature of every HBT's thermal node in steady operation of the pattern.
+
+    The kit's HBTs heat by up to 30 K with a time constant near 5 ns, and the operating point puts
+    half of each pair at full current, so a short run from it reads widths several ps off. A node
+    obeys cth dT/dt = P - T / rth, so its steady temperature rth x mean(P) is its mean over a
+    window plus rth cth times its slope there."""
+    models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
+    temperatures, passes = {}, []
+    for attempt in range(THERMAL_PASSES):
+        control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
+        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs,
+                                                         initial=temperatures))
+        raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
+        nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
+        if set(nodes) != set(models):
+            raise RuntimeError(f"thermal nodes of the run and HBTs of the netlist differ: {sorted(set(nodes) ^ set(models))[:4]}")
+        temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
+                        for node, key in nodes.items()}
+        passes.append(temperatures)
+        Path(folder, f"{name}_{attempt}.raw").unlink()
+    return {node: extrapolate(*(found[node] for found in passes[-3:])) for node in temperatures}
+
+
+def steady_temperature(time, temperature, window, thermal_time, period=PERIOD):
+    """Steady value of a first-order thermal node from its mean and slope over whole periods."""
+    start, stop = window
+    periods = int(round((stop - start) / period))
+    if periods < 2:
+        raise ValueError("the thermal window holds fewer than two periods")
+    mean = period_average(time, temperature, start, periods, period)
+    slope = (period_average(time, temperature, start + (periods - 1) * period, 1, period)
+             - period_average(time, temperature, start, 1, period)) / ((periods - 1) * period)
+    return mean + thermal_time * slope
+
+
+def extrapolate(first, second, third):
+    """Limit of a geometric sequence from three of its terms (Aitken's extrapolation), or the last
+    term where the steps do not shrink."""
+    step = second - first
+    if abs(step) < 1e-4:
+        return third
+    ratio = (third - second) / step
+    if not 0 < ratio < 0.9:
+        return third
+    return third + (third - second) * ratio / (1 - ratio)
+
+
+def hbt_models(netlist, deck):
+    """{thermal node: model} for every HBT below the deck's instance lines."""
+    text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES + PART_FILES)
+    models = {}
+    for line in deck.splitlines():
+        if not line.lower().startswith("x"):
+            continue
+        for path, cell, _ in instances(text, line):
+            if cell in THERMAL_TIME:
+                models[f"{path}.t"] = cell
+    if not models:
+        raise RuntimeError("no HBT in the deck")
+    return models
+
+
+def pins_at(duty_code, la_trim, chop):
+    return {**code_bits("duty", duty_code, DUTY_BITS), **code_bits("la", la_trim, LA_BITS), "chop": chop}
+
+
+def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
+    """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
+    Returns [(width_ps, {side: average_volts})] in order."""
+    first = pins_at(*points[0])
+    runs, current = [], dict(first)
+    for index, point in enumerate(points):
+        wanted = pins_at(*point)
+        runs.append((f"{name}_{index}", {pin: level for pin, level in wanted.items() if current[pin] != level or not index}))
+        current = wanted
+    control = sweep_control(runs, SWEEP_SAVED, supplies["vdd"])
+    run_deck(folder, name, path_deck(header, netlist, supplies, first, pattern, control, initial=temperatures))
+    results = []
+    for run_name, _ in runs:
+        width, averages = sweep_figures(read_run(folder, run_name, SWEEP_STOP))
+        results.append((1e12 * width, averages))
+    return results
+
+
+def decision(header, netlist, supplies, folder, name, pins, averages, temperatures):
+    """The comparator's decision with the averages started at the given values, and the difference
+    of the averages that it saw over its evaluation window, in volts.
+
+    The averages drift slowly from their initial values, since the path starts from a static state,
+    so the difference is read from the run rather than taken from the initial values."""
+    initial = {**temperatures, **{f"xdetector.average_{side}": value for side, value in averages.items()}}
+    window = (DECISION_EDGE, DECISION_EDGE + 120e-12)
+    control = [f"tran {STEP:.3e} {DECISION_STOP:.4e}",
+               "let difference = v(xdetector.average_p) - v(xdetector.average_n)",
+               f"meas tran seen avg difference from={window[0]:.4e} to={window[1]:.4e}",
+               "let decided = v(duty_high)[length(v(duty_high)) - 1]", "print decided",
+               "let split = v(xdetector.decide_p)[length(v(duty_high)) - 1] - v(xdetector.decide_n)[length(v(duty_high)) - 1]",
+               "print split"]
+    output = run_deck(folder, name, path_deck(header, netlist, supplies, pins, "1010", control, initial=initial))
+    split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
+    if not split or abs(float(split[1])) < supplies["vdd"] / 2:
+        raise RuntimeError(f"the comparator had not decided by the end of run {name}")
+    found = re.search(r"(?m)^decided\s*=\s*(\S+)", output)
+    seen = re.search(r"(?m)^seen\s*=\s*(\S+)", output)
+    if not found or not seen:
+        raise RuntimeError(f"decision run {name} printed no decision or no input difference")
+    level = float(found[1])
+    if supplies["vdd"] * 0.2 < level < supplies["vdd"] * 0.8:
+        raise RuntimeError(f"decision run {name} ended at {level:.3g} V, between the logic levels")
+    return level > supplies["vdd"] / 2, float(seen[1])
+
+
+def comparator_offset(header, netlist, supplies, folder, pins, common, temperatures, steps=8, span=0.03):
+    """Input offset of the detector's comparator in volts, by bisection on the initial difference of
+    its inputs around their common level: it decides high when the difference exceeds minus this."""
+    def decide(difference, step):
+        return decision(header, netlist, supplies, folder, f"decision_{step}", pins,
+                        {"p": common + difference / 2, "n": common - difference / 2}, temperatures)
+
+    (low_high, low_seen), (high_high, high_seen) = decide(-span, "low"), decide(span, "high")
+    if low_high or not high_high:
+        raise RuntimeError(f"the comparator does not change its decision within +-{1e3 * span:.0f} mV")
+    low, high = -span, span
+    for step in range(steps):
+        middle = (low + high) / 2
+        decided, seen = decide(middle, step)
+        if decided:
+            high, high_seen = middle, seen
+        else:
+            low, low_seen = middle, seen
+    return -(low_seen + high_seen) / 2
+
+
+def duty_tables(header, netlist, folder):
+    """Transistor tables of the duty loop at the header's corner and mismatch sample.
+
+    duty_ps: 1010 high-minus-low width at the driver output for each duty_code, la_trim 8, 45% clock.
+    la_ps: its change for each la_trim, 0 at code 8, at the duty code nearest zero width.
+    detector_mv_per_ps, detector_offset_mv: the detector's settled average difference at the
+    comparator for a width (chop straight) and its offset after the chopper, comparator included,
+    so that it decides high when +-mv_per_ps x (width + detector_input_offset_ps) + offset_mv > 0."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    supplies = header_supplies(header)
+    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0))
+    codes = list(range(1 << DUTY_BITS))
+    halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = list(pool.map(lambda part: sweep(header, netlist, supplies, folder, f"duty_{part[0]}", "1010",
+                                                 [(code, LA_MIDDLE, 0) for code in part[1]], temperatures), enumerate(halves)))
+    straight = [result for part in parts for result in part]
+    duty_ps = [width for width, _ in straight]
+    zero = int(np.argmin(np.abs(duty_ps)))
+
+    near = [code for code in (zero - 4, zero, zero + 4) if 0 <= code < len(codes)]
+    la_points = [(zero, la, 0) for la in range(1 << LA_BITS)] + [(code, LA_MIDDLE, 1) for code in near]
+    def flipped_sweep():
+        # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
+        flipped_temperatures = thermal_state(header, netlist, supplies, folder, "flipped_thermal", pins_at(zero, LA_MIDDLE, 0), "0101")
+        return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        la_job = pool.submit(sweep, header, netlist, supplies, folder, "la", "1010", la_points, temperatures)
+        flipped_job = pool.submit(flipped_sweep)
+        la_results, flipped = la_job.result(), flipped_job.result()
+    la_widths = [width for width, _ in la_results[:1 << LA_BITS]]
+    crossed = la_results[1 << LA_BITS:]
+
+    # detector gain and offsets from the straight sweep near zero width and the crossed runs
+    difference = lambda averages: 1e3 * (averages["p"] - averages["n"])
+    used = [code for code in codes if abs(duty_ps[code]) <= 12]
+    if len(used) < 4:
+        raise RuntimeError(f"only {len(used)} duty codes give a width within 12 ps, too few for the detector's gain")
+    gain, straight_intercept = linear_fit([duty_ps[code] for code in used], [difference(straight[code][1]) for code in used])
+    if gain <= 0:
+        raise RuntimeError(f"the detector's gain came out as {gain:.3g} mV/ps, not positive")
+    crossed_intercept = float(np.mean([difference(averages) + gain * width for width, averages in crossed]))
+    input_offset_ps = (straight_intercept - crossed_intercept) / (2 * gain)
+    shift_offset_mv = (straight_intercept + crossed_intercept) / 2
+
+    common = (straight[zero][1]["p"] + straight[zero][1]["n"]) / 2
+    comparator_mv = 1e3 * comparator_offset(header, netlist, supplies, folder, pins_at(zero, LA_MIDDLE, 0), common, temperatures)
+
+    return {"duty_ps": duty_ps, "la_ps": [width - la_widths[LA_MIDDLE] for width in la_widths],
+            "detector_mv_per_ps": gain, "detector_offset_mv": shift_offset_mv + comparator_mv,
+            "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
+            "pattern_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
+            "detector_common_v": common}
+
+
+def final_run(header, netlist, folder, duty_code, la_trim):
+    """The 1010 path with the dacs at their defaults and the codes found: DCD at the driver output
+    and at the mid-level crossing of the VCSEL current, high width less low width, in ps."""
+    supplies = header_supplies(header)
+    pins = pins_at(duty_code, la_trim, 0)
+    # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
+    temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
+    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
+    run_deck(folder, "final", path_deck(header, netlist, supplies, pins, "1010", control, dacs=True, initial=temperatures))
+    raw = read_run(folder, "final", FINAL_STOP)
+    time = raw["time"]
+    driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
+    current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
+    middle = 0.5 * (current[window].max() + current[window].min())
+    vcsel = width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
+    return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
+            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()), "vcsel_middle_ma": 1e3 * middle}
+
+
+def training_parameters(tables):
+    """Parameters of the logic's models for a duty run. The calibration models get a nominal replica
+    whose trim spans 85% to 115% of the reference, since the dacs stay at their power-up codes here."""
+    replica = [100.0 * (0.85 + 0.3 * code / 31) for code in range(32)]
+    return {"replica_mod_ua": replica, "replica_bias_ua": list(replica), "iref_ua": 100.0, "comparator_offset_ua": 0.0,
+            "comparator": "normal", "duty_ps": tables["duty_ps"], "la_ps": tables["la_ps"],
+            "detector_mv_per_ps": tables["detector_mv_per_ps"], "detector_offset_mv": tables["detector_offset_mv"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suilo.duty")
+    parser.parse_args(argv)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"duty: {', '.join(missing)} not set")
+    header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    try:
+        from .logic import train
+    except ImportError as error:
+        sys.exit(f"duty: the logic's training is not available ({error})")
+
+    try:
+        tables = duty_tables(header, netlist, folder / "tables")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"duty: {error}")
+    duty_ps, la_ps = tables["duty_ps"], tables["la_ps"]
+    print(f"duty_range_low_ps = {min(duty_ps):.4g}")
+    print(f"duty_range_high_ps = {max(duty_ps):.4g}")
+    print(f"duty_step_max_ps = {max(abs(b - a) for a, b in zip(duty_ps, duty_ps[1:])):.4g}")
+    print(f"duty_nonmonotonic = {sum(b >= a for a, b in zip(duty_ps, duty_ps[1:]))}")
+    print(f"la_range_low_ps = {min(la_ps):.4g}")
+    print(f"la_range_high_ps = {max(la_ps):.4g}")
+    print(f"la_nonmonotonic = {sum(b <= a for a, b in zip(la_ps, la_ps[1:]))}")
+    for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
+                 "pattern_offset_ps", "zero_code", "detector_common_v"):
+        print(f"{name} = {tables[name]:.4g}")
+
+    trained = train(training_parameters(tables), folder / "logic")
+    for name in ("duty_code", "la_trim", "duty_done", "duty_fail", "cycles"):
+        print(f"{name} = {trained[name]}")
+    for name, value in trained.items():
+        if "trip" in name and np.ndim(value) == 1:
+            for index, code in enumerate(value):
+                print(f"{name}_{index} = {code}")
+
+    try:
+        figures = final_run(header, netlist, folder, int(trained["duty_code"]), int(trained["la_trim"]))
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"duty: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"dcd_la_ps = {abs(figures['dcd_la_signed_ps']):.4g}")
+    print(f"dcd_ps = {abs(figures['dcd_signed_ps']):.4g}")
+
+
+if __name__ == "__main__":
+    main()
