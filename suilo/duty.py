@@ -440,7 +440,7 @@ def duty_tables(header, netlist, folder):
     return {"duty_ps": duty_ps, "la_ps": [width - la_widths[LA_MIDDLE] for width in la_widths],
             "detector_mv_per_ps": gain, "detector_offset_mv": shift_offset_mv + comparator_mv,
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
-            "pattern_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
+            "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
             "detector_common_v": common}
 
 
@@ -465,12 +465,18 @@ def final_run(header, netlist, folder, duty_code, la_trim):
 
 
 def training_parameters(tables):
-    """Parameters of the logic's models for a duty run. The calibration models get a nominal replica
-    whose trim spans 85% to 115% of the reference, since the dacs stay at their power-up codes here."""
+    """Parameters of the logic's models for a duty run.
+
+    The detector reads every width with its input offset added, ahead of the chopper and of either
+    pattern, so the widths and the amplifier's share are passed as the detector sees them. The
+    calibration models get a nominal replica whose trim spans 85% to 115% of the reference, since
+    the dacs stay at their power-up codes here."""
     replica = [100.0 * (0.85 + 0.3 * code / 31) for code in range(32)]
+    seen = tables["detector_input_offset_ps"]
     return {"replica_mod_ua": replica, "replica_bias_ua": list(replica), "iref_ua": 100.0, "comparator_offset_ua": 0.0,
-            "comparator": "normal", "duty_ps": tables["duty_ps"], "la_ps": tables["la_ps"],
-            "detector_mv_per_ps": tables["detector_mv_per_ps"], "detector_offset_mv": tables["detector_offset_mv"]}
+            "comparator": "normal", "duty_ps": [width + seen for width in tables["duty_ps"]], "la_ps": tables["la_ps"],
+            "detector_mv_per_ps": tables["detector_mv_per_ps"], "detector_offset_mv": tables["detector_offset_mv"],
+            "la_offset_ps": tables["la_offset_ps"] + seen}
 
 
 def main(argv=None):
@@ -498,7 +504,7 @@ def main(argv=None):
     print(f"la_range_high_ps = {max(la_ps):.4g}")
     print(f"la_nonmonotonic = {sum(b <= a for a, b in zip(la_ps, la_ps[1:]))}")
     for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
-                 "pattern_offset_ps", "zero_code", "detector_common_v"):
+                 "la_offset_ps", "zero_code", "detector_common_v"):
         print(f"{name} = {tables[name]:.4g}")
 
     trained = train(training_parameters(tables), folder / "logic")
