@@ -20,8 +20,9 @@ CML_SWING = 0.3
 
 STEP = 2e-12
 
-# the clock buffer and the final mux settle within a few periods; widths are read over the next four
-SETTLE_TIME = 0.75e-9
+# with the temperatures started at their steady values the path settles within three periods;
+# widths are read over the next four
+SETTLE_TIME = 0.4e-9
 MEASURED_PERIODS = 4
 SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 0.5) * PERIOD
 
@@ -479,6 +480,30 @@ def training_parameters(tables):
             "la_offset_ps": tables["la_offset_ps"] + seen}
 
 
+def trip_codes(parameters, duty_code):
+    """Where the model's detector changes its decision in each search: the four duty searches
+    (1010 and 0101, chop straight and crossed) at la_trim 8 and the two la_trim searches at the
+    duty code found, as half codes, or None where a search never trips."""
+    from .training import Model
+
+    model = Model(parameters)
+
+    def boundary(decide, count):
+        for code in range(count - 1):
+            if decide(code) != decide(code + 1):
+                return code + 0.5
+        return None
+
+    trips = {}
+    for pattern in ("1010", "0101"):
+        for chop, label in ((0, "straight"), (1, "crossed")):
+            trips[f"duty_trip_{pattern}_{label}"] = boundary(
+                lambda code: model.duty_high(pattern, chop, code, LA_MIDDLE), 1 << DUTY_BITS)
+    for chop, label in ((0, "straight"), (1, "crossed")):
+        trips[f"la_trip_{label}"] = boundary(lambda code: model.duty_high("1010", chop, duty_code, code), 1 << LA_BITS)
+    return trips
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suilo.duty")
     parser.parse_args(argv)
@@ -508,12 +533,13 @@ def main(argv=None):
         print(f"{name} = {tables[name]:.4g}")
 
     trained = train(training_parameters(tables), folder / "logic")
+    if not trained["duty_done"] or trained["duty_fail"]:
+        print("duty training did not end in duty_done")
     for name in ("duty_code", "la_trim", "duty_done", "duty_fail", "cycles"):
-        print(f"{name} = {trained[name]}")
-    for name, value in trained.items():
-        if "trip" in name and np.ndim(value) == 1:
-            for index, code in enumerate(value):
-                print(f"{name}_{index} = {code}")
+        print(f"{name} = {int(trained[name])}")
+    parameters = training_parameters(tables)
+    for name, value in trip_codes(parameters, int(trained["duty_code"])).items():
+        print(f"{name} = {value}" if value is not None else f"{name}: the model's search never trips")
 
     try:
         figures = final_run(header, netlist, folder, int(trained["duty_code"]), int(trained["la_trim"]))
