@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac logic training-plot check test clean
+.PHONY: all netlists blocks lane dac duty logic training-plot check test clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ lane: netlists
 # the dac bench at tt, calibration by the logic included
 dac: netlists
 	signoff sim signoff/suilo.toml dac --corner tt
+
+# the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
+duty: netlists
+	signoff sim signoff/suilo.toml duty --corner tt
 
 # tx_logic in icarus with its loops closed around the model
 logic:
