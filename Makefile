@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac duty logic training-plot check test clean
+.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters check test clean
 
 all: netlists
 
@@ -57,6 +57,17 @@ duty: netlists
 # tx_logic in icarus with its loops closed around the model
 logic:
 	$(PYTHON) -m suilo.logic build/logic
+
+# training parameters from the dac and duty tables at tt, through a bench of a scratch copy of
+# the configuration, so that sign-off never runs it
+TRAINING_CELLS := "bias_gen", "clkbuf_8g", "cml_latch", "cml_sel", "limiting_amp", "output_stage", "duty_detector", "dac_mod", "dac_bias", "cal_comparator"
+training-parameters: netlists
+	@mkdir -p build/training
+	cp signoff/suilo.toml build/training/suilo.toml
+	printf '%s\n' '' '[[bench]]' 'name = "training"' \
+		'command = "python3 -m suilo.training --header $$SIGNOFF_HEADER --netlist $$SIGNOFF_NETLIST --folder $$SIGNOFF_DIR"' \
+		'cell = [$(TRAINING_CELLS)]' 'minutes = 60' >> build/training/suilo.toml
+	signoff sim build/training/suilo.toml training --corner tt
 
 # one power-up training at tt on the committed parameters
 training-plot:

@@ -251,15 +251,21 @@ def run_block_decks():
 
 
 def corner_parameters(header, netlist, folder):
-    """Training parameters from the dac and duty benches' transistor runs at one corner."""
+    """Training parameters from the dac and duty benches' transistor runs at one corner.
+
+    The duty part is the one the duty bench trains on, with the detector's input offset folded
+    into the widths and the amplifier's share.
+    """
     from .dac import replica_tables
-    from .duty import duty_tables
+    from .duty import duty_tables, training_parameters
     folder = Path(folder)
-    parameters = {"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"}
-    for tables in (replica_tables(header, netlist, folder / "dac"), duty_tables(header, netlist, folder / "duty")):
-        parameters.update({key: value for key, value in tables.items() if key in REQUIRED})
+    replicas = replica_tables(header, netlist, folder / "dac")
+    duty = training_parameters(duty_tables(header, netlist, folder / "duty"))
+    parameters = {key: duty[key] for key in REQUIRED + ("la_offset_ps",) if key in duty}
+    parameters.update({key: replicas[key] for key in ("replica_mod_ua", "replica_bias_ua")})
+    parameters.update({"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"})
     Model(parameters)
-    return {key: parameters[key] for key in REQUIRED}
+    return parameters
 
 
 def main(argv=None):
@@ -282,6 +288,12 @@ def main(argv=None):
     Model(parameters)
     write_parameters(parameters, arguments.output, origin)
     print(f"wrote {arguments.output}")
+    for name in ("replica_mod_ua", "replica_bias_ua"):
+        print(f"{name}_0 = {parameters[name][0]:.3f}")
+        print(f"{name}_31 = {parameters[name][31]:.3f}")
+    print(f"duty_ps_0 = {parameters['duty_ps'][0]:.3f}")
+    print(f"duty_ps_63 = {parameters['duty_ps'][63]:.3f}")
+    print(f"detector_mv_per_ps = {parameters['detector_mv_per_ps']:.3f}")
     return 0
 
 

@@ -171,14 +171,17 @@ def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
     dac.replica_tables = lambda header, netlist, folder: {
         "replica_mod_ua": tables["replica_mod_ua"], "replica_bias_ua": tables["replica_bias_ua"], "settle_us": 0.4}
     duty = types.ModuleType("suilo.duty")
-    duty.duty_tables = lambda header, netlist, folder: {
-        key: tables[key] for key in ("duty_ps", "la_ps", "detector_mv_per_ps", "detector_offset_mv")}
+    duty.duty_tables = lambda header, netlist, folder: {"offset": 0.5}
+    duty.training_parameters = lambda found: dict(
+        {key: tables[key] for key in ("duty_ps", "la_ps", "detector_mv_per_ps", "detector_offset_mv")},
+        replica_mod_ua=[1.0] * 32, la_offset_ps=found["offset"])
     monkeypatch.setitem(sys.modules, "suilo.dac", dac)
     monkeypatch.setitem(sys.modules, "suilo.duty", duty)
     parameters = training.corner_parameters("header", "netlist", tmp_path)
-    assert set(parameters) == set(training.REQUIRED)
+    assert set(parameters) == set(training.REQUIRED) | {"la_offset_ps"}
     assert parameters["replica_mod_ua"][0] == 80
+    assert parameters["la_offset_ps"] == 0.5
     assert parameters["comparator"] == "normal"
-    duty.duty_tables = lambda header, netlist, folder: {"duty_ps": tables["duty_ps"]}
+    duty.training_parameters = lambda found: {"duty_ps": tables["duty_ps"]}
     with pytest.raises(KeyError):
         training.corner_parameters("header", "netlist", tmp_path)
