@@ -158,8 +158,9 @@ def replica_body(vdd):
     return body
 
 
-def printed(text, names):
-    """Values of print lines after each echo marker: {marker: {name: value}}."""
+def printed(text, names, kind=None):
+    """Values of print lines after each echo marker: {marker: {name: value}}; every marker of the
+    given kind (all when None) must carry every name."""
     blocks, current = {}, None
     for line in text.splitlines():
         found = re.match(r"^(replica|state) (.+)$", line.strip())
@@ -170,6 +171,8 @@ def printed(text, names):
         if found and current is not None:
             current[found[1]] = float(found[2])
     for marker, values in blocks.items():
+        if kind is not None and not marker.startswith(kind):
+            continue
         missing = [name for name in names if name not in values]
         if missing:
             raise ValueError(f"{marker}: {', '.join(missing)} not printed")
@@ -397,11 +400,12 @@ def settle_run(header, netlist, folder, trims, tables):
     waveforms.update(pins_of("biasrtrim", TRIM_BITS, [(0, trims["biasrtrim"]), (9.6e-6, 31), (9.9e-6, bias_low),
                                                       (11.4e-6, 0), (11.6e-6, bias_high)]))
     waveforms["cal_sel"] = steps([(0, 0), (9.8e-6, vdd)])
-    period = 32e-9
+    # the logic raises cal_clk for one 4 ns cycle of ph0 at each compare
+    period, high = 32e-9, 4e-9
     clock = [(0.0, 0.0)]
     for k in range(int(stop / period)):
-        clock += [(k * period + period / 2, 0.0), (k * period + period / 2 + 0.2e-9, vdd),
-                  (k * period + period, vdd), (k * period + period + 0.2e-9, 0.0)]
+        rise = k * period + period / 2
+        clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
     body = [f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
             "v(xcmp.levelbias) v(cal_high)"]
@@ -462,11 +466,11 @@ def operating_points(header, netlist, folder, name, cases, repeat=None):
     text = deck(header, netlist, "codes through pad, channel and vcsel", body, vdd, vcc, cases[0][1], cases[0][2])
     output = run(folder, name, text)
     if repeat:
-        values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"]).get("replica repeat")
+        values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica").get("replica repeat")
         if values is None:
             raise ValueError(f"{name} printed no replica repeat")
         repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"], "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
-    blocks = printed(output, ["v(xvcsel.jn)", "v(far)"])
+    blocks = printed(output, ["v(xvcsel.jn)", "v(far)"], "state")
     currents = {}
     for index, (label, _, _) in enumerate(cases):
         values = blocks.get(f"state {index}")

@@ -134,3 +134,11 @@ def test_read_columns_refuses_a_garbled_file(tmp_path):
     empty.write_text("")
     with pytest.raises(ValueError):
         dac.read_columns(empty)
+
+
+def test_printed_checks_only_the_markers_of_its_kind():
+    text = "replica repeat\ni(vclamp_mod) = -1e-06\nstate 0\nv(far) = 1.0\nv(xvcsel.jn) = 1.25\n"
+    blocks = dac.printed(text, ["v(far)", "v(xvcsel.jn)"], "state")
+    assert blocks["replica repeat"]["i(vclamp_mod)"] == pytest.approx(-1e-6)
+    with pytest.raises(ValueError):
+        dac.printed(text, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica")
