@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean
+.PHONY: all netlists blocks lane model check test clean
 
 all: netlists
 
@@ -45,6 +45,14 @@ lane: netlists
 	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
 	-signoff sim signoff/suilo.toml lane --corner tt
 	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+
+# the model bench at tt and its bathtub; the plot is drawn into build/ and copied only when the run and the plot pass
+MODEL_RUN := build/signoff/suilo.sim.model/spec/model/tt
+model: netlists
+	rm -f $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png
+	signoff sim signoff/suilo.toml model --corner tt
+	$(PYTHON) -m suilo.model.bathtub $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png tt
+	cp build/bathtub_tt.png doc/plots/bathtub_tt.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -147,6 +147,65 @@ Logic
 Model
 -----
 
+The model bench (``python3 -m suilo.model.bench``) runs limiting_amp and output_stage on
+transistors at the corner, with bias_gen, dac_mod and dac_bias at the default codes. The
+driver is fed from the final mux's 120 Ohm loads with a 364 mV swing and 16 ps edges (20
+to 80%), into the pad, the trace and the VCSEL, with the lane's wire loads. One run holds a
+rising and a falling edge for 4 ns each. Two .noise runs and one short transient of
+final_mux with clkbuf_8g give the random jitter. Figures are from ``signoff sim`` on the
+schematic.
+
+One pulse response for both edges
+   The VCSEL current does not answer a falling edge as it answers a rising one. At tt the
+   falling step has covered 53% of Imod at the instant the rising step has covered 40%,
+   and the two differ by up to 13.5% of Imod. A single pulse superposed with both signs
+   would give every edge one shape. The model places the measured rising step at each
+   0 to 1 transition and the measured falling step at each 1 to 0 transition. This holds
+   where the answer to an edge depends only on the level it leaves. The statistical eye
+   sums the same edges bit by bit, carrying the last bit as its state.
+
+Settling error over a long sequence
+   The stored steps end 0.1% of Imod short of equal and opposite. Held at their last
+   values, the 160 transitions of the lane's bits would move the waveform by up to 9% of
+   Imod, so past its 4 ns of memory an edge counts exactly plus or minus Imod.
+
+Superposition against the driver's own PRBS run
+   The driver deck was run once at tt with the lane's 320 bits in place of the two edges,
+   outside the bench. Its PRBS7 eye over the same 256 bits was 0.581 of Imod, where
+   superposition of the edge run gave 0.560. The waveforms differ by 3.6% of Imod rms and
+   9.9% at most. Most of the difference is a rise of both levels by about 3% of Imod that
+   builds up over the first 4 ns of data and then holds, with a small part that follows
+   the local transition density. Steps taken from a quiet line do not contain it, and its
+   cause in the circuit was not found. The model therefore reads about 0.02 below the
+   transistors, on the safe side of the eye row.
+
+Noise in transient
+   Transient devices are silent, so the jitter comes from .noise at the crossing. The
+   driver is held with its input at balance and the VCSEL current noise is divided by
+   the mean slew of the two steps at mid level. The final mux with clkbuf_8g is held with
+   the clock at its crossing and d0 and d1 at opposite levels, and its differential
+   output noise is divided by the slew of its own transient at 16 Gb/s. Noise is
+   integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
+   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for the
+   bench are made noiseless (``noisy=0``), so nothing is counted twice between the two
+   runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with its
+   input held high and low.
+
+Statistical eye run time
+   The first statistical eye shifted its distributions with gathered indices and took
+   30 s at tt. Each row is now shifted by slicing, and the average over the
+   sampling-time spread is one matrix product over the phases, which brings the eye to
+   about 6 s.
+
+Lines that ngspice ignores
+   ngspice drops an instance line that it cannot read with a warning and exits with
+   status 0. Every model run now fails on such a warning, as on an error.
+
+Planted fault
+   ``tests/faults/circuit_pad_switch_nx1.patch`` draws the pad switch of output_stage
+   with one emitter instead of four. On a patched copy the model bench read an eye ratio
+   of 0.222 at tt and -0.106 at ss_cold, against 0.560 and 0.557 on the clean copy.
+
 Currents and calibration
 ------------------------
 

@@ -18,16 +18,17 @@ def lane_bits():
     return lane_words(LANE_WORDS).reshape(-1)
 
 
-def model(header, netlist, folder, vdd, vcc, bits=None, first=FIRST_COMPARED, dcd=jitter.DCD_DEFAULT):
+def model(header, netlist, folder, vdd, vcc, bits=None, first=FIRST_COMPARED, dcd=jitter.DCD_DEFAULT, codes=None):
     """The driver's runs on transistors at the corner, then the model's eyes.
 
-    Returns the figures to print (name: value, in the printed units) and the arrays of the
-    statistical eye for its bathtub."""
+    bits are every bit sent, of which those from `first` on are compared, and codes
+    overrides the lane's default codes by name (mod, bias, modtrim and so on). Returns the
+    figures to print (name: value, in the printed units) and the arrays of the bathtub."""
     folder = Path(folder)
     bits = lane_bits() if bits is None else np.asarray(bits)
-    response = pulse.driver_pulse(header, netlist, folder, vdd, vcc)
+    response = pulse.driver_pulse(header, netlist, folder, vdd, vcc, codes)
     prbs = eye.prbs_eye(response, bits, first)
-    noise = jitter.measure_noise(header, netlist, folder, vdd, vcc, response, dcd)
+    noise = jitter.measure_noise(header, netlist, folder, vdd, vcc, response, dcd, codes)
     statistical = eye.statistical_eye(response, noise["rj"], noise["dcd"], noise["noise_one"], noise["noise_zero"])
 
     amplitude = response["high"] - response["low"]

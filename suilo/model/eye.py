@@ -1,5 +1,4 @@
 import numpy as np
-import scipy.ndimage
 import scipy.signal
 
 from .. import measure
@@ -8,13 +7,13 @@ UI = 62.5e-12
 BER = 1e-12
 
 
-# Superposition of edge responses. The VCSEL and the open-collector pair answer a rising
-# and a falling edge differently, so one linear pulse cannot hold for both. The waveform is
-# built instead from the measured rising and falling step responses, one placed at each
-# transition. This holds wherever an edge's response depends only on the level it leaves,
-# and misses only the interaction of edges closer together than the driver's settling.
+# superposition of edge responses
+# the vcsel and the open-collector pair answer a rising and a falling edge differently, so no
+# single pulse holds for both. the measured rising step goes at each 0 to 1 transition and the
+# falling step at each 1 to 0 transition. this holds where the answer to an edge depends only
+# on the level it leaves, and misses the interaction of edges closer than the driver settles.
 
-def bits_per_sample(response, ui=UI):
+def samples_per_bit(response, ui=UI):
     per_bit = ui / response["step"]
     if abs(per_bit - round(per_bit)) > 1e-6:
         raise ValueError(f"the unit interval is no whole number of {response['step']:.3g} s steps")
@@ -33,7 +32,7 @@ def waveform(response, bits, ui=UI):
     bits = np.asarray(bits).astype(int)
     if not len(bits) or set(np.unique(bits)) - {0, 1}:
         raise ValueError("the bits are empty or not 0 and 1")
-    per_bit = bits_per_sample(response, ui)
+    per_bit = samples_per_bit(response, ui)
     rise, fall = np.asarray(response["rise"]), np.asarray(response["fall"])
     if len(rise) != len(fall):
         raise ValueError("the rising and falling responses differ in length")
@@ -41,7 +40,7 @@ def waveform(response, bits, ui=UI):
     memory = len(rise)
     current = np.full(len(bits) * per_bit + memory, float(response["low"]))
 
-    # past its stored memory an edge counts exactly plus or minus Imod, so small
+    # past its stored memory an edge counts exactly plus or minus imod, so small
     # settling errors never pile up over a long sequence
     previous = 0
     for n, bit in enumerate(bits):
@@ -89,9 +88,10 @@ def prbs_eye_ratio(response, bits, first=0, ui=UI):
     return prbs_eye(response, bits, first, ui)["ratio"]
 
 
-# Statistical eye. Bits are taken as independent and equally likely. The sample is the
-# settled level of the bit `memory` UI back plus the edges since then, each edge set by the
-# pair of bits around it, so the distribution is carried bit by bit with the last bit as state.
+# statistical eye
+# bits are independent and equally likely. a sample is the settled level of the bit `memory`
+# ui back plus the edges since then, each set by the pair of bits around it, so the
+# distribution is carried bit by bit with the last bit as its state.
 
 def edge_values(response, delays):
     """Rising and falling response at each delay after its edge, zero before and plus or minus Imod past the memory."""
@@ -202,10 +202,18 @@ def with_noise(histograms, levels, noise):
     reach = int(np.ceil(8 * sigma))
     kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) / sigma) ** 2)
     kernel /= kernel.sum()
-    if reach < 64:
-        return scipy.ndimage.convolve1d(histograms, kernel, axis=1, mode="constant")
-    # round-off of the transform stays near 1e-16, far below the rates read from the tails
-    return np.clip(scipy.signal.fftconvolve(histograms, kernel[None, :], mode="same", axes=1), 0, None)
+    # a narrow kernel is summed from shifted copies, which keeps empty bins exactly empty; the
+    # transform leaves a floor near 1e-16, harmless only where the noise is wide
+    if reach > 400:
+        return np.clip(scipy.signal.fftconvolve(histograms, kernel[None, :], mode="same", axes=1), 0, None)
+    bins = histograms.shape[1]
+    result = np.zeros_like(histograms)
+    for offset, weight in zip(range(-reach, reach + 1), kernel):
+        if offset >= 0:
+            result[:, offset:] += weight * histograms[:, :bins - offset]
+        else:
+            result[:, :offset] += weight * histograms[:, -offset:]
+    return result
 
 
 def tail_levels(histograms, levels, ber):

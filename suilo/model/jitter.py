@@ -43,13 +43,13 @@ def noise_command(output, source):
     return f"noise {output} {source} dec {POINTS_PER_DECADE} {BAND[0]:.4g} {BAND[1]:.4g}"
 
 
-def driver_noise_deck(header, cells, vdd, vcc):
+def driver_noise_deck(header, cells, vdd, vcc, codes=None):
     """VCSEL current noise with the final mux output at balance, at a 1 and at a 0."""
     low, high, middle = vcc - pulse.SWING, vcc, vcc - pulse.SWING / 2
     states = {"balance": (middle, middle), "one": (high, low), "zero": (low, high)}
     lines = ["driver noise, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += pulse.includes(header, cells) + [""]
-    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0")
+    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes=codes)
     lines += ["", ".control"]
     for name, (positive, negative) in states.items():
         lines += [f"alter vser_p dc={positive}", f"alter vser_n dc={negative}",
@@ -164,11 +164,11 @@ def budget(driver_noise, serialiser_noise, serialiser_slew, vcsel_slew, dcd=DCD_
             "serialiser_noise": serialiser_noise, "band_low": BAND[0], "band_high": BAND[1]}
 
 
-def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT):
+def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, codes=None):
     """Noise runs of the driver and of the final mux with its clock buffer, and the slew runs, at the corner."""
     folder = Path(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc))
+    text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
     text = pulse.ngspice(folder, "serialiser_noise", serialiser_noise_deck(header, netlist, vdd, vcc))
     serialiser_noise = figures(text, ["noise_serialiser_v"])["noise_serialiser_v"]

@@ -50,10 +50,18 @@ def edge_bits():
     return [1] * count + [0] * count
 
 
-def code_ties(names):
+def code_ties(names, codes=None):
+    """Tie resistors for the named codes, at their defaults unless codes gives a value."""
+    codes = codes or {}
+    unknown = set(codes) - set(DEFAULTS)
+    if unknown:
+        raise ValueError(f"no code named {', '.join(sorted(unknown))}")
     lines = []
     for name in names:
-        value, width = DEFAULTS[name]
+        default, width = DEFAULTS[name]
+        value = codes.get(name, default)
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"{name} code {value} does not fit {width} bits")
         for bit in range(width):
             pin = name if name == "en" else f"{name}{bit}"
             level = "supply_vdd" if value >> bit & 1 else "0"
@@ -61,7 +69,7 @@ def code_ties(names):
     return lines
 
 
-def driver(vdd, vcc, positive, negative, quiet=""):
+def driver(vdd, vcc, positive, negative, quiet="", codes=None):
     """Driver, dacs and bias as the lane places them, fed by the given final mux sources, into
     pad, channel and vcsel. quiet is added to every bench resistor (noisy=0 in noise runs)."""
     mod = " ".join(f"mod{bit}" for bit in range(6))
@@ -77,7 +85,7 @@ def driver(vdd, vcc, positive, negative, quiet=""):
              "vrep_mod rep_mod_src 0 0.4", "rrep_mod rep_mod_src irep_mod 1k",
              "vrep_bias rep_bias_src 0 1.5", "rrep_bias rep_bias_src irep_bias 1k",
              "", "* default codes through tie resistors"]
-    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "en"])
+    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "en"], codes)
     if quiet:
         lines = [f"{line} {quiet}" if line.startswith("r") else line for line in lines]
     lines += ["", "* driver, dacs and bias",
@@ -100,12 +108,12 @@ def includes(header, cells):
     return [f".include {header}", f".include {cells}"] + [f".include {ROOT / name}" for name in PART_FILES]
 
 
-def deck(header, cells, vdd, vcc, bits):
+def deck(header, cells, vdd, vcc, bits, codes=None):
     positive, negative, stop = stimulus(vcc, bits)
     saved = "v(xvcsel.jn) v(far) v(pad) v(la_p) v(la_n) v(ser_p) v(ser_n) v(tail)"
     lines = ["driver pulse run, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += includes(header, cells) + [""]
-    lines += driver(vdd, vcc, f"pwl({positive})", f"pwl({negative})")
+    lines += driver(vdd, vcc, f"pwl({positive})", f"pwl({negative})", codes=codes)
     lines += ["", f".save {saved}", "", ".control", "set filetype=binary",
               f"tran {STEP:.3e} {stop:.4e} 0 {2 * STEP:.3e}", f"linearize {saved}", "write pulse.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -124,7 +132,7 @@ def ngspice(folder, name, text):
     return output
 
 
-def run(header, netlist, folder, vdd, vcc, bits=None):
+def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
     """The driver's run on transistors for a bit sequence, the edge run by default; returns the raw vectors."""
     bits = edge_bits() if bits is None else bits
     folder = Path(folder)
@@ -133,7 +141,7 @@ def run(header, netlist, folder, vdd, vcc, bits=None):
             raise FileNotFoundError(path)
     raw_path = folder / "pulse.raw"
     raw_path.unlink(missing_ok=True)
-    ngspice(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits))
+    ngspice(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes))
     if not raw_path.is_file():
         raise RuntimeError(f"the pulse run wrote no raw file; see {folder / 'pulse.log'}")
     raw = read_raw(raw_path)
@@ -180,6 +188,7 @@ def settling_error(response):
     return max(rise_error, fall_error) / swing
 
 
-def driver_pulse(header, netlist, folder, vdd, vcc):
-    raw = run(header, netlist, folder, vdd, vcc)
+def driver_pulse(header, netlist, folder, vdd, vcc, codes=None):
+    """Rising and falling responses of the VCSEL current at the corner, codes at the lane's defaults unless given."""
+    raw = run(header, netlist, folder, vdd, vcc, codes=codes)
     return edge_responses(raw["time"], vcsel_current(raw))

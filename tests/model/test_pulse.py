@@ -102,3 +102,13 @@ def test_run_fails_on_a_netlist_without_the_cells(tmp_path):
             os.environ.pop("SPICE_USERINIT_DIR")
         else:
             os.environ["SPICE_USERINIT_DIR"] = environment
+
+
+def test_codes_override_the_defaults_and_refuse_bad_ones():
+    lines = pulse.code_ties(["mod", "modtrim"], {"modtrim": 18})
+    assert "rt_modtrim1 modtrim1 supply_vdd 10k" in lines and "rt_modtrim4 modtrim4 supply_vdd 10k" in lines
+    assert "rt_mod5 mod5 supply_vdd 10k" in lines
+    with pytest.raises(ValueError):
+        pulse.code_ties(["mod"], {"mod": 64})
+    with pytest.raises(ValueError):
+        pulse.code_ties(["mod"], {"gain": 3})
