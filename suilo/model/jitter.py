@@ -7,7 +7,6 @@ from . import pulse
 from ..raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["cml_latch", "cml_sel", "clkbuf_8g"]
 SERIALISER_FILES = ["spice/final_mux.spice"]
 
 # noise is integrated from the bit rate over 1667, below which a receiver's clock

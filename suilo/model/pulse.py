@@ -9,7 +9,6 @@ from ..raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
-CELLS = ["limiting_amp", "output_stage", "dac_mod", "dac_bias", "bias_gen"]
 
 UI = 62.5e-12
 
