@@ -7,15 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from . import eye, jitter, pulse
-from ..lane import lane_words
+from ..lane import WORDS, lane_words
 
-LANE_WORDS = 5
 FIRST_COMPARED = 64
 
 
 def lane_bits():
     """The bits the lane sends, all its words in order; the lane compares those after the first word."""
-    return lane_words(LANE_WORDS).reshape(-1)
+    return lane_words(WORDS).reshape(-1)
 
 
 def model(header, netlist, folder, vdd, vcc, bits=None, first=FIRST_COMPARED, dcd=jitter.DCD_DEFAULT, codes=None):

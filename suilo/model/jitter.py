@@ -74,7 +74,7 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
              "", "* default duty code through tie resistors"]
     lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty"])]
     lines += ["", "* clock buffer, final mux and its load",
-              "xbias iref nbias imod_ref ibias_ref supply_vdd supply_vcc 0 bias_gen",
+              "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen",
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g",
               "xfinal d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",
               "xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp",
@@ -83,7 +83,8 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
               "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f",
               "xwnbias nbias 0 cparasitic C=200f",
-              "xrefmod imod_ref 0 cparasitic C=10f", "xrefbias ibias_ref 0 cparasitic C=10f"]
+              "xrefmod imod_ref 0 cparasitic C=10f", "xrefbias ibias_ref 0 cparasitic C=10f",
+              "xcalmod ical_mod 0 cparasitic C=10f", "xcalbias ical_bias 0 cparasitic C=10f"]
     return lines
 
 

@@ -62,7 +62,7 @@ def code_ties(names, codes=None):
         if not 0 <= value < 1 << width:
             raise ValueError(f"{name} code {value} does not fit {width} bits")
         for bit in range(width):
-            pin = name if name == "en" else f"{name}{bit}"
+            pin = name if width == 1 else f"{name}{bit}"
             level = "supply_vdd" if value >> bit & 1 else "0"
             lines.append(f"rt_{pin} {pin} {level} 10k")
     return lines
@@ -80,20 +80,18 @@ def driver(vdd, vcc, positive, negative, quiet="", codes=None):
              "", "* final mux output through its load resistors",
              f"vser_p ser_p_src 0 {positive}", f"rser_p ser_p_src ser_p {SOURCE_OHMS}",
              f"vser_n ser_n_src 0 {negative}", f"rser_n ser_n_src ser_n {SOURCE_OHMS}",
-             "", "* replica outputs held where the calibration comparator holds them",
-             "vrep_mod rep_mod_src 0 0.4", "rrep_mod rep_mod_src irep_mod 1k",
-             "vrep_bias rep_bias_src 0 1.5", "rrep_bias rep_bias_src irep_bias 1k",
-             "", "* default codes through tie resistors"]
-    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "en"], codes)
+             "", "* codes through tie resistors"]
+    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "en", "cal_sel", "cal_clk"], codes)
     if quiet:
         lines = [f"{line} {quiet}" if line.startswith("r") else line for line in lines]
-    lines += ["", "* driver, dacs and bias",
-              "xbias iref nbias imod_ref ibias_ref supply_vdd supply_vcc 0 bias_gen",
+    lines += ["", "* driver, dacs, bias and calibration comparator",
+              "xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen",
               "xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp",
               "xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage",
-              f"xdac_mod {mod} {trims['modtrim']} {trims['modrtrim']} en imod_ref tail irep_mod supply_vdd 0 dac_mod",
-              f"xdac_bias {bias} {trims['biastrim']} {trims['biasrtrim']} en ibias_ref pad irep_bias"
+              f"xdac_mod {mod} {trims['modtrim']} {trims['modrtrim']} en imod_ref tail sense_mod supply_vdd 0 dac_mod",
+              f"xdac_bias {bias} {trims['biastrim']} {trims['biasrtrim']} en ibias_ref pad sense_bias"
               " supply_vdd supply_vcc 0 dac_bias",
+              "xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high supply_vdd 0 cal_comparator",
               "", "* wires as in the lane",
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
               "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f",

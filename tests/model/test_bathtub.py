@@ -4,6 +4,7 @@ import pytest
 from suilo.model import bathtub
 from suilo.model.bench import lane_bits, FIRST_COMPARED
 from suilo.lane import lane_words
+from suilo.prbs import prbs
 
 
 def test_walls_of_a_known_bathtub():
@@ -30,4 +31,5 @@ def test_walls_refuse_a_closed_or_open_ended_eye():
 def test_model_compares_the_lane_bits():
     bits = lane_bits()
     assert np.array_equal(bits, lane_words(5).reshape(-1))
+    assert np.array_equal(bits, prbs(7, 320))
     assert len(bits) - FIRST_COMPARED == 256

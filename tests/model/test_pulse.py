@@ -73,7 +73,7 @@ def test_edge_responses_refuse_a_short_or_inverted_run():
 
 def test_deck_names_the_cells_and_holds_the_codes():
     text = pulse.deck("header.spice", "cells.spice", 1.2, 2.5, [0, 1])
-    for cell in ("limiting_amp", "output_stage", "dac_mod", "dac_bias", "bias_gen"):
+    for cell in ("limiting_amp", "output_stage", "dac_mod", "dac_bias", "bias_gen", "cal_comparator"):
         assert f" {cell}\n" in text
     # default mod code 47 is 101111
     assert "rt_mod4 mod4 0 10k" in text and "rt_mod5 mod5 supply_vdd 10k" in text
