@@ -194,8 +194,8 @@ Model
 -----
 
 The model bench (``python3 -m suilo.model.bench``) runs limiting_amp and output_stage on
-transistors at the corner, with bias_gen, dac_mod and dac_bias at the default codes. The
-driver is fed from the final mux's 120 Ohm loads with a 364 mV swing and 16 ps edges (20
+transistors at the corner, with bias_gen, dac_mod, dac_bias and cal_comparator placed as in
+the lane and the codes at their defaults. The driver is fed from the final mux's 120 Ohm loads with a 364 mV swing and 16 ps edges (20
 to 80%), into the pad, the trace and the VCSEL, with the lane's wire loads. One run holds a
 rising and a falling edge for 4 ns each. Two .noise runs and one short transient of
 final_mux with clkbuf_8g give the random jitter. Figures are from ``signoff sim`` on the
@@ -203,8 +203,8 @@ schematic.
 
 One pulse response for both edges
    The VCSEL current does not answer a falling edge as it answers a rising one. At tt the
-   falling step has covered 53% of Imod at the instant the rising step has covered 40%,
-   and the two differ by up to 13.5% of Imod. A single pulse superposed with both signs
+   falling step has covered 50% of Imod at the instant the rising step has covered 40%,
+   and the two differ by up to 13.6% of Imod. A single pulse superposed with both signs
    would give every edge one shape. The model places the measured rising step at each
    0 to 1 transition and the measured falling step at each 1 to 0 transition. This holds
    where the answer to an edge depends only on the level it leaves. The statistical eye
@@ -217,13 +217,13 @@ Settling error over a long sequence
 
 Superposition against the driver's own PRBS run
    The driver deck was run once at tt with the lane's 320 bits in place of the two edges,
-   outside the bench. Its PRBS7 eye over the same 256 bits was 0.581 of Imod, where
-   superposition of the edge run gave 0.560. The waveforms differ by 3.6% of Imod rms and
-   9.9% at most. Most of the difference is a rise of both levels by about 3% of Imod that
-   builds up over the first 4 ns of data and then holds, with a small part that follows
-   the local transition density. Steps taken from a quiet line do not contain it, and its
-   cause in the circuit was not found. The model therefore reads about 0.02 below the
-   transistors, on the safe side of the eye row.
+   outside the bench, and compared over bits 64 to 249, where that run still holds every
+   bit's response. Its PRBS7 eye was 0.568 of Imod, where superposition of the edge run
+   gave 0.550. The waveforms differ by 2.2% of Imod rms and 6.9% at most. Most of the
+   difference is a rise of the ones by about 2.5% of Imod and of the zeros by about 1.6%
+   that builds up over the first 5 ns of data and then holds. Steps taken from a quiet
+   line do not contain it, and its cause in the circuit was not found. The model
+   therefore reads about 0.02 below the transistors, on the safe side of the eye row.
 
 Noise in transient
    Transient devices are silent, so the jitter comes from .noise at the crossing. The
@@ -250,7 +250,7 @@ Lines that ngspice ignores
 Planted fault
    ``tests/faults/circuit_pad_switch_nx1.patch`` draws the pad switch of output_stage
    with one emitter instead of four. On a patched copy the model bench read an eye ratio
-   of 0.222 at tt and -0.106 at ss_cold, against 0.560 and 0.557 on the clean copy.
+   of 0.162 at ss_cold, against 0.545 on the clean copy.
 
 Currents and calibration
 ------------------------
