@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters check test clean
+.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters model check test clean
 
 all: netlists
 
@@ -76,6 +76,14 @@ training-parameters: netlists
 # one power-up training at tt on the committed parameters
 training-plot:
 	$(PYTHON) -m suilo.trainplot doc/plots/training_trace.png
+
+# the model bench at tt and its bathtub; the plot is drawn into build/ and copied only when the run and the plot pass
+MODEL_RUN := build/signoff/suilo.sim.model/spec/model/tt
+model: netlists
+	rm -f $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png
+	signoff sim signoff/suilo.toml model --corner tt
+	$(PYTHON) -m suilo.model.bathtub $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png tt
+	cp build/bathtub_tt.png doc/plots/bathtub_tt.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,6 @@ from . import pulse
 from ..raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["cml_latch", "cml_sel", "clkbuf_8g"]
 SERIALISER_FILES = ["spice/final_mux.spice"]
 
 # noise is integrated from the bit rate over 1667, below which a receiver's clock
@@ -43,13 +42,13 @@ def noise_command(output, source):
     return f"noise {output} {source} dec {POINTS_PER_DECADE} {BAND[0]:.4g} {BAND[1]:.4g}"
 
 
-def driver_noise_deck(header, cells, vdd, vcc):
+def driver_noise_deck(header, cells, vdd, vcc, codes=None):
     """VCSEL current noise with the final mux output at balance, at a 1 and at a 0."""
     low, high, middle = vcc - pulse.SWING, vcc, vcc - pulse.SWING / 2
     states = {"balance": (middle, middle), "one": (high, low), "zero": (low, high)}
     lines = ["driver noise, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += pulse.includes(header, cells) + [""]
-    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0")
+    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes=codes)
     lines += ["", ".control"]
     for name, (positive, negative) in states.items():
         lines += [f"alter vser_p dc={positive}", f"alter vser_n dc={negative}",
@@ -75,7 +74,7 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
              "", "* default duty code through tie resistors"]
     lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty"])]
     lines += ["", "* clock buffer, final mux and its load",
-              "xbias iref nbias imod_ref ibias_ref supply_vdd supply_vcc 0 bias_gen",
+              "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen",
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g",
               "xfinal d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",
               "xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp",
@@ -84,7 +83,8 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
               "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f",
               "xwnbias nbias 0 cparasitic C=200f",
-              "xrefmod imod_ref 0 cparasitic C=10f", "xrefbias ibias_ref 0 cparasitic C=10f"]
+              "xrefmod imod_ref 0 cparasitic C=10f", "xrefbias ibias_ref 0 cparasitic C=10f",
+              "xcalmod ical_mod 0 cparasitic C=10f", "xcalbias ical_bias 0 cparasitic C=10f"]
     return lines
 
 
@@ -164,11 +164,11 @@ def budget(driver_noise, serialiser_noise, serialiser_slew, vcsel_slew, dcd=DCD_
             "serialiser_noise": serialiser_noise, "band_low": BAND[0], "band_high": BAND[1]}
 
 
-def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT):
+def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, codes=None):
     """Noise runs of the driver and of the final mux with its clock buffer, and the slew runs, at the corner."""
     folder = Path(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc))
+    text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
     text = pulse.ngspice(folder, "serialiser_noise", serialiser_noise_deck(header, netlist, vdd, vcc))
     serialiser_noise = figures(text, ["noise_serialiser_v"])["noise_serialiser_v"]

@@ -73,7 +73,7 @@ def test_edge_responses_refuse_a_short_or_inverted_run():
 
 def test_deck_names_the_cells_and_holds_the_codes():
     text = pulse.deck("header.spice", "cells.spice", 1.2, 2.5, [0, 1])
-    for cell in ("limiting_amp", "output_stage", "dac_mod", "dac_bias", "bias_gen"):
+    for cell in ("limiting_amp", "output_stage", "dac_mod", "dac_bias", "bias_gen", "cal_comparator"):
         assert f" {cell}\n" in text
     # default mod code 47 is 101111
     assert "rt_mod4 mod4 0 10k" in text and "rt_mod5 mod5 supply_vdd 10k" in text
@@ -102,3 +102,13 @@ def test_run_fails_on_a_netlist_without_the_cells(tmp_path):
             os.environ.pop("SPICE_USERINIT_DIR")
         else:
             os.environ["SPICE_USERINIT_DIR"] = environment
+
+
+def test_codes_override_the_defaults_and_refuse_bad_ones():
+    lines = pulse.code_ties(["mod", "modtrim"], {"modtrim": 18})
+    assert "rt_modtrim1 modtrim1 supply_vdd 10k" in lines and "rt_modtrim4 modtrim4 supply_vdd 10k" in lines
+    assert "rt_mod5 mod5 supply_vdd 10k" in lines
+    with pytest.raises(ValueError):
+        pulse.code_ties(["mod"], {"mod": 64})
+    with pytest.raises(ValueError):
+        pulse.code_ties(["mod"], {"gain": 3})
