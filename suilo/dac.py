@@ -28,7 +28,7 @@ DUT = """* bias and calibration references
 xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen
 
 * driver
-xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp
+xla ser_p ser_n la_p la_n 0 0 0 supply_vdd supply_vdd nbias supply_vcc 0 limiting_amp
 xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage
 xwtail tail 0 cparasitic C=20f
 
@@ -123,11 +123,13 @@ def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr would land inside printed lines, so they go to a file of their own
+    with open(log, "w") as handle, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=notes)
     output = log.read_text(errors="replace")
+    errors = (folder / f"{name}.err").read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                                    r"no convergence|singular matrix|could not be simulated", output):
+                                    r"no convergence|singular matrix|could not be simulated", output + errors):
         raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
     return output
 

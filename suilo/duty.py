@@ -160,7 +160,8 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
 
     lines += ["", "* bias and clock buffer",
               instance_line("xbias", "bias_gen", cells, {"iref": "iref", "nbias": "nbias", "imod_ref": "imod_ref",
-                                                        "ibias_ref": "ibias_ref", **rails}),
+                                                        "ibias_ref": "ibias_ref", "ical_mod": "irep_mod",
+                                                        "ical_bias": "irep_bias", **rails}),
               instance_line("xck8", "clkbuf_8g", cells, {"in_p": "ck8_p", "in_n": "ck8_n", "out_p": "c8_p", "out_n": "c8_n",
                                                         "nbias": "nbias", **rails, **{f"duty{bit}": f"duty{bit}" for bit in range(DUTY_BITS)}})]
     lines += ["", "* final mux, driver and detector", "xmux d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",

@@ -2,6 +2,9 @@ import re
 
 TERMINALS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "npn13g2": "cbes", "npn13g2v": "cbes"}
 GROUNDS = {"0", "gnd"}
+# element lines the walk passes over: plain passives, sources and the bench's model diodes carry no
+# limit of the rows; any other element (a plain mos, bipolar or behavioural source) stops the walk
+HANDLED = set("rclkvid")
 # kit passives carry no voltage limit of the rows
 PASSIVES = {"cparasitic", "rparasitic", "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "dantenna", "dpantenna",
             "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv"}
@@ -33,7 +36,7 @@ def subcircuits(text):
             current = None
         elif current is not None and words[0][0] == "x":
             current["lines"].append(words)
-        elif current is not None and words[0] != ".param":
+        elif current is not None and words[0][0] not in HANDLED and words[0] != ".param":
             current["others"].append(words)
     return cells
 

@@ -37,6 +37,14 @@ def test_devices_refuse_an_unhandled_device_line():
     plain = CELLS.replace("XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1", "Q9 vcc mid gnd npn13G2")
     with pytest.raises(ValueError, match="q9"):
         devices(plain, "xlane p n supply 0 top")
+    plain = CELLS.replace("XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1", "M9 mid bias gnd gnd nmos")
+    with pytest.raises(ValueError, match="m9"):
+        devices(plain, "xlane p n supply 0 top")
+
+
+def test_devices_pass_over_plain_passives_and_sources():
+    plain = CELLS.replace("XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1", "R9 vcc mid 1k\nC9 mid gnd 1p\nV9 mid sense 0")
+    assert set(devices(plain, "xlane p n supply 0 top")) == {"xlane.x1.xq1", "xlane.x1.xq2", "xlane.xm1"}
 
 
 def test_devices_do_not_enter_an_opaque_cell():

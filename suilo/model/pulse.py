@@ -86,7 +86,7 @@ def driver(vdd, vcc, positive, negative, quiet="", codes=None):
         lines = [f"{line} {quiet}" if line.startswith("r") else line for line in lines]
     lines += ["", "* driver, dacs, bias and calibration comparator",
               "xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen",
-              "xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp",
+              "xla ser_p ser_n la_p la_n 0 0 0 supply_vdd supply_vdd nbias supply_vcc 0 limiting_amp",
               "xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage",
               f"xdac_mod {mod} {trims['modtrim']} {trims['modrtrim']} en imod_ref tail sense_mod supply_vdd 0 dac_mod",
               f"xdac_bias {bias} {trims['biastrim']} {trims['biasrtrim']} en ibias_ref pad sense_bias"
