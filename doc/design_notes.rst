@@ -8,12 +8,13 @@ Lane and bench
 --------------
 
 Behavioural stand-ins
-   The lane bench takes ``--behavioural CELLS`` to replace leaf cells by the stand-ins of
-   ``benches/behavioural/blocks.spice``. With every cell replaced, the run stalled at
-   85 ps, where the time step collapsed on the switch model of the stand-in latch, and
-   that run was not closed. The transistor blocks were ready by then, so the lane was
-   brought up on transistors directly, and the stand-ins served to replace one block or
-   a group at a time while the operating-point failures below were hunted down.
+   The first lane bench took ``--behavioural CELLS`` to replace leaf cells by the
+   stand-ins of ``benches/behavioural/blocks.spice``. With every cell replaced, the run
+   stalled at 85 ps, where the time step collapsed on the switch model of the stand-in
+   latch, and that run was not closed. The transistor blocks were ready by then, so the
+   lane was brought up on transistors directly, and the stand-ins served to replace one
+   block or a group at a time while the operating-point failures below were hunted
+   down. The option went when the deck became a plain deck in ``benches/lane.sp``.
 
 Supplies disconnected inside the lane
    The first lane deck named its supply nets ``vdd``, ``vcc`` and ``vanode``, as the
@@ -26,19 +27,68 @@ Floating replica outputs stop the transient at its first point
    The replica outputs ``irep_mod`` and ``irep_bias`` were left open in the lane. The
    operating point then needed gmin stepping, and the transient stopped at its initial
    time point on a converge failure reported in whichever HBT was evaluated first. The
-   bench now holds each replica output through 1 kOhm at the level the calibration
-   comparator will hold it (0.4 V and 1.5 V).
+   bench held each replica output through 1 kOhm at the level the calibration
+   comparator would hold it (0.4 V and 1.5 V), until the replicas and the comparator
+   met on ``sense_mod`` and ``sense_bias`` inside the lane.
 
 Operating point of the whole lane
    Newton, gmin stepping and source stepping failed on the whole lane, or gave an
    operating point from which the first time step could not converge, depending on
    small changes elsewhere in the lane. Half the latches hold at t = 0 and are
-   bistable, and the DAC reference loops settle slowly. The deck now takes its operating
+   bistable, and the DAC reference loops settle slowly. The deck takes its operating
    point from 2 us of transient with every source held at its t = 0 value
-   (``optran 0 0 0 1n 2u 0``), which settles the bias lines fully: the vcc current
-   matches the one from gmin stepping to 0.1 mA, where 50 ns left it 20 mA short. At
-   ss_hot the 1 ns steps of that transient stall as well, so the bench then repeats the
-   run with 100 ps steps, which settle there.
+   (``optran 0 0 0 1n 2u 0``): the vcc current matches the one from gmin stepping to
+   0.1 mA, where 50 ns left it 20 mA short. With the merged blocks, Newton and both
+   kinds of gmin stepping still fail at tt and ss_hot.
+
+Held transient at ss_hot
+   At ss_hot every held-transient step of 250 ps or more ends at the first steps in a
+   NaN from an HBT's self-heating, and so do 5 ns and 10 ns steps at ss_cold and 10 ns
+   steps at ff_cold. The held transient on the bias generator and the three clock buffers alone
+   fails the same way, on clkbuf_8g alone with bias_gen as well, and passes on
+   clkbuf_2g, clkbuf_4g, the driver and DACs, and the mux8_cmos slices with their level
+   shifters. KLU or Sparse, a 20 ns or 200 ns supply ramp, ``rshunt=1e12`` and Gear
+   integration all fail there. The bench therefore still falls back to 100 ps steps
+   over 2 us at ss_hot, which costs about 20 CPU minutes on its own; this stays open
+   until clkbuf_8g starts up cleanly with 1 ns steps.
+
+Bias and DAC nodes started from their DC solution
+   Starting the held transient with ``.ic`` on the bias and DAC nodes, taken from the
+   operating point of that part alone, did not shorten it. KLU skips an ``.ic`` on a
+   node that has no diagonal entry in its matrix ("KLU mode cannot create a new
+   element"), so part of the start was lost, and 1 ns steps then failed at tt. With
+   Sparse, and every other node started from a 50 ns held transient, the reference of
+   dac_bias fell to zero current within 50 ns. The start is not used.
+
+Settling check
+   Before its first compared bit the bench compares every net of bias_gen, dac_mod and
+   dac_bias, and the nets between them, averaged over the nanosecond before that bit,
+   with the operating point of that part alone (``benches/lane_bias.sp``). Nets that
+   move by more than 1 mV when the held tail and pad move by 50 and 100 mV follow the
+   data and are counted but not compared, and so are the inner nodes of kit devices,
+   since the substrate node of the pad sink follows the pad by 3.7 mV. A net within
+   0.1 V of ground is held to 0.5 mV. On the first blocks, the check found
+   ``xbias.sink`` 0.59% above its DC value at tt, because ``nbias`` carries 4 mV of
+   ripple from the CML tails and sits 1 mV lower on average. On the merged blocks
+   2 us of held transient left the emitter line of the dac_bias reference 0.33% low at
+   tt (the same after 20 us) and 8.6% low at ss_cold, where it settles with a time
+   constant of about 4.5 us (1.4% after another 10 us with 5 ns steps).
+
+Delay read-out
+   The PRBS7 words of the logic, from the all-ones seed, have no transition at a word
+   boundary within the first five words, so bit 0 of word 1 cannot be read where it
+   starts. The bench reads the first transition from bit 0 of word 1 on and steps it
+   back by whole bits to the launching rising edge of ph0, measured at the lane's pin.
+
+Run time
+   The first lane took 955 CPU seconds at tt (17 minutes of wall time with other runs on
+   the machine). On the same blocks and bits, KLU in place of Sparse took 14% off the
+   transient, and a 4 ps step limit in place of 2 ps took the time points from 2737 to
+   1863 in the first 4 ns and the transient time by 35%, with the eye at 0.5754 against
+   0.5729 of Imod, Imod at 8.281 against 8.280 mA and 12.721 against 12.722 pJ per bit
+   (620 CPU seconds in all). Word 1 is now launched at 0.25 ns instead of 2.25 ns, and
+   the run ends 0.1 ns after the last trace of the eye plot, 22.05 ns in all against
+   25.25 ns.
 
 Nodesets on the latches
    Forcing every latch output to one state by ``.nodeset`` made the operating point

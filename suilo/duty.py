@@ -24,12 +24,13 @@ STEP = 2e-12
 # widths are read over the next four
 SETTLE_TIME = 0.4e-9
 MEASURED_PERIODS = 4
-SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 0.5) * PERIOD
+# a whole period beyond them, since the first crossing after SETTLE_TIME can fall anywhere in a period
+SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 1) * PERIOD
 
 # the pad, trace and vcsel need longer before the current settles
 FINAL_SETTLE = 2e-9
 FINAL_PERIODS = 8
-FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 0.5) * PERIOD
+FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 1) * PERIOD
 
 # thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
 # product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power

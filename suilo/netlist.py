@@ -36,7 +36,7 @@ def subcircuits(text):
             current = None
         elif current is not None and words[0][0] == "x":
             current["lines"].append(words)
-        elif current is not None and words[0][0] not in HANDLED and words[0] != ".param":
+        elif current is not None and words[0][0] not in HANDLED and not words[0].startswith("."):
             current["others"].append(words)
     return cells
 
