@@ -40,16 +40,15 @@ CML_SWING = 0.3
 STEP = 2e-12
 MAX_STEP = 4e-12
 
-# held-source transient for the operating point, step and length; clkbuf_8g takes every step of
-# 250 ps or more at ss_hot to a nan in an hbt's self-heating, so that corner falls back to 100 ps
+# held-source transient for the operating point, step and length; steps of 250 ps or more end in a
+# nan from an hbt's self-heating in clkbuf_8g at ss_hot and in dac_bias at tt, so 100 ps follows
 SETTLE = [(1e-9, 2e-6), (100e-12, 2e-6)]
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
 SEARCH = (4.5e-9, 5.7e-9)
 # run past the last compared bit, enough for the eye plot's last trace
 TAIL = 0.1e-9
-# bias and dac nodes must lie this close to their dc solution before the first compared bit
-SETTLE_LIMIT_PCT = 0.5
+# bias and dac nodes are compared with their dc solution over this window before the first compared bit
 SETTLE_WINDOW = 1e-9
 # below this a node's deviation is taken against it, since a relative figure near 0 v means nothing
 SETTLE_FLOOR = 0.1
@@ -402,6 +401,8 @@ def main(argv=None):
     figures["latency_ns"] = 1e9 * latency_cycles * WORD + figures["transistor_delay_ns"]
     for name, value in codes.items():
         figures[f"code_{name}"] = value
+    for name in ("ready", "cal_fail", "duty_fail"):
+        figures[f"training_{name}"] = int(training[name])
     figures["cpu_seconds"] = cpu_seconds()
     figures["cpu_seconds_per_bit"] = figures["cpu_seconds"] / figures["bits_compared"]
     for name, value in figures.items():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from suilo import lane
-from suilo.netlist import subcircuits
+from suilo.netlist import logical_lines, subcircuits
 
 
 def levels_at(points, time):
@@ -78,3 +78,12 @@ def test_lane_codes_take_the_trained_trims():
     assert (codes["mod"], codes["bias"], codes["en"]) == (47, 16, 1)
     with pytest.raises(ValueError):
         lane.lane_codes({key: value for key, value in training.items() if key != "bias_trim"})
+
+
+def test_bias_deck_places_the_cells_as_the_lane_does():
+    lane_lines = {words[0]: words for words in subcircuits((lane.ROOT / "spice/suilo_lane.spice").read_text())["suilo_lane"]["lines"]}
+    nets = {"gnd": "0", **lane.SUPPLIES}
+    placed = [line.split() for line in logical_lines(lane.BIAS_DECK.read_text()) if line.startswith("x")]
+    assert {words[0] for words in placed} == {"xbias", "xdac_mod", "xdac_bias", "xcmp"}
+    for words in placed:
+        assert words == [nets.get(word, word) for word in lane_lines[words[0]]]
