@@ -24,12 +24,12 @@ STEP = 2e-12
 # widths are read over the next four
 SETTLE_TIME = 0.4e-9
 MEASURED_PERIODS = 4
-SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 0.5) * PERIOD
+SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 1) * PERIOD
 
 # the pad, trace and vcsel need longer before the current settles
 FINAL_SETTLE = 2e-9
 FINAL_PERIODS = 8
-FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 0.5) * PERIOD
+FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 1) * PERIOD
 
 # thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
 # product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power
@@ -41,7 +41,7 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 
 # the comparator decides right after t = 0, while its inputs still hold their initial values
 DECISION_EDGE = 30e-12
-DECISION_STOP = 0.6e-9
+DECISION_STOP = 1.0e-9
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -340,8 +340,8 @@ def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures
 
 
 def decision(header, netlist, supplies, folder, name, pins, averages, temperatures):
-    """The comparator's decision with the averages started at the given values, and the difference
-    of the averages that it saw over its evaluation window, in volts.
+    """The comparator's decision (None if it had not decided by the end) with the averages started
+    at the given values, and the difference of the averages that it saw over its evaluation window.
 
     The averages drift slowly from their initial values, since the path starts from a static state,
     so the difference is read from the run rather than taken from the initial values."""
@@ -354,16 +354,15 @@ def decision(header, netlist, supplies, folder, name, pins, averages, temperatur
                "let split = v(xdetector.decide_p)[length(v(duty_high)) - 1] - v(xdetector.decide_n)[length(v(duty_high)) - 1]",
                "print split"]
     output = run_deck(folder, name, path_deck(header, netlist, supplies, pins, "1010", control, initial=initial))
-    split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
-    if not split or abs(float(split[1])) < supplies["vdd"] / 2:
-        raise RuntimeError(f"the comparator had not decided by the end of run {name}")
     found = re.search(r"(?m)^decided\s*=\s*(\S+)", output)
     seen = re.search(r"(?m)^seen\s*=\s*(\S+)", output)
-    if not found or not seen:
-        raise RuntimeError(f"decision run {name} printed no decision or no input difference")
+    split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
+    if not found or not seen or not split:
+        raise RuntimeError(f"decision run {name} printed no decision, input difference or output split")
     level = float(found[1])
-    if supplies["vdd"] * 0.2 < level < supplies["vdd"] * 0.8:
-        raise RuntimeError(f"decision run {name} ended at {level:.3g} V, between the logic levels")
+    # a comparator still undecided at the end sat on its trip point
+    if abs(float(split[1])) < supplies["vdd"] / 2 or supplies["vdd"] * 0.2 < level < supplies["vdd"] * 0.8:
+        return None, float(seen[1])
     return level > supplies["vdd"] / 2, float(seen[1])
 
 
@@ -375,12 +374,14 @@ def comparator_offset(header, netlist, supplies, folder, pins, common, temperatu
                         {"p": common + difference / 2, "n": common - difference / 2}, temperatures)
 
     (low_high, low_seen), (high_high, high_seen) = decide(-span, "low"), decide(span, "high")
-    if low_high or not high_high:
+    if low_high is not False or high_high is not True:
         raise RuntimeError(f"the comparator does not change its decision within +-{1e3 * span:.0f} mV")
     low, high = -span, span
     for step in range(steps):
         middle = (low + high) / 2
         decided, seen = decide(middle, step)
+        if decided is None:
+            return -seen
         if decided:
             high, high_seen = middle, seen
         else:
