@@ -199,6 +199,68 @@ Currents and calibration
 Duty correction
 ---------------
 
+Figures in this section are from ``python3 -m suilo.duty`` (the duty bench, on the
+schematic) unless a block deck is named. Its sweeps run the 1010 path from the 45% bench
+clock through clkbuf_8g, final_mux and limiting_amp to output_stage, pad, trace and VCSEL,
+with the duty detector on the driver output.
+
+One-sided duty trim
+   With a 45% bench clock the first cut's trim gave a 1010 width from -31.2 to +1.2 ps at
+   ff_cold, since code 32 balanced the two trim currents and the clock's 12.5 ps sat near
+   one end. A fixed cell of 41 units now adds to the side that the code feeds, and the
+   sweeps at la_trim 8 read WIDTHS_BY_CORNER. A first choice of 65 units came from runs
+   that started every HBT at the operating point's temperature (see below), and left the
+   positive side 4.4 ps past the 8 ps needed once the temperatures were right.
+
+Self-heating in short runs
+   The kit's HBTs heat by up to 28 K with a thermal time constant of 5 ns (9 ns with the
+   current's own rise), and the operating point, with the clock and the data static, puts
+   one side of every pair at full current. A 1.3 ns run from it read the width at code 33
+   as -0.2 ps, drifting by 0.6 ps per ns, where a 40 ns run settles at -6.9 ps. Every run
+   of the bench now starts each thermal node at its steady temperature: three 1.6 ns passes
+   each take the node's mean over 0.5 to 1.5 ns plus rth cth times its slope there, and
+   the three results are extrapolated to their limit. From that start the width drifts by
+   0.008 ps per ns and lies within 0.1 ps of the 40 ns run. A lane run from a held
+   transient starts in the same static state.
+
+Chopper of transmission gates
+   A chopper of hv transmission gates on the driver output (1.1 to 1.6 V) passed 0.19 V of
+   the 0.44 V swing at 16 Gb/s, with about 3.7 kOhm into 40 fF per side, and lv switches
+   cannot sit at 1.6 V over the substrate. The detector now takes the driver output on an
+   HBT pair and chops the pair's collector currents with a quad of HBTs, whose select
+   levels come from cascoded lv switches.
+
+Offsets at the driver output read as width
+   An average of the driver output counts a DC offset there, from its followers and load
+   resistors, as (T - 2 tr) Vos / A of width, while the output stage switches at the
+   crossing, so the loop would leave that much DCD: 1.6 ps for the 8 mV read in one
+   mismatch sample of the first path runs. The detector's input pair switches fully at the
+   crossing, so only widths pass to the chopper, and the pair's own offset moves the
+   crossing by Vos over the driver's slew, a few tens of fs per mV.
+
+Averages pulled by their own start
+   The divider that shifts the level set the follower's current, so an average away from
+   its DC value moved the follower's Vbe, and a 2 ns block run read -18 mV (2.8 ps) at zero
+   width. The followers now carry 0.2 mA of their own into 40 kOhm dividers. The bench
+   reads the settled average as the divider's ratio at the operating point times the
+   follower's mean, and a decision run starts the averages at given values and reads the
+   difference that the comparator saw.
+
+Comparator
+   With an 8/1 um input pair and 2 um latch devices both outputs still sat near 0.7 V
+   170 ps after the clock at 10 mV of input; the pair is 16/0.5 um and the latch pairs
+   4 um. The set-reset latch then loaded one output more than the other, depending on its
+   state, and decisions at -3.6 mV came out high at tt. Inverters now buffer both outputs
+   into a NOR latch, and the offset read at tt is -0.07 mV.
+
+DCD at the VCSEL current
+   At tt the loop ends at duty_code 35 and la_trim 8 with 0.02 ps of 1010 width at the
+   driver output, but the VCSEL current carries -5.6 ps at its mid-level crossing, against
+   1.875 ps, so row dcd is not met. output_stage's pad-side collector current already
+   carries -7.8 ps at its mid-level, and raising vanode by 1 V moves that by less than
+   0.2 ps, so quasi-saturation of the pad switch does not cause it. The detector reads the
+   driver output and cannot see what the output stage and the VCSEL add.
+
 CMOS serialiser and clock window
 --------------------------------
 

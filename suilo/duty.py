@@ -146,9 +146,9 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
     lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
 
-    one, zero = {"1010": ("d0", "d1"), "0101": ("d1", "d0")}[pattern]
+    levels = {"1010": (True, False), "0101": (False, True), "1111": (True, True), "0000": (False, False)}[pattern]
     lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
-    for name, high in ((one, True), (zero, False)):
+    for name, high in zip(("d0", "d1"), levels):
         for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
             lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
 
@@ -447,10 +447,23 @@ def duty_tables(header, netlist, folder):
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):
-    """The 1010 path with the dacs at their defaults and the codes found: DCD at the driver output
-    and at the mid-level crossing of the VCSEL current, high width less low width, in ps."""
+    """The 1010 path with the dacs at their defaults and the codes found: DCD, high width less low
+    width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
+    levels with ones and with zeros held."""
     supplies = header_supplies(header)
     pins = pins_at(duty_code, la_trim, 0)
+    settled = {}
+    for pattern in ("1111", "0000"):
+        control = ["op", "print (v(xvcsel.jn) - v(far)) / 50"]
+        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=True))
+        found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
+        if not found:
+            raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
+        settled[pattern] = float(found[1])
+    if not settled["1111"] > settled["0000"] > 0:
+        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held")
+    middle = (settled["1111"] + settled["0000"]) / 2
+
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
     control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
@@ -459,11 +472,14 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
     current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
-    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
-    middle = 0.5 * (current[window].max() + current[window].min())
     vcsel = width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
+    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
+    peaks = 0.5 * (current[window].max() + current[window].min())
     return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
-            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()), "vcsel_middle_ma": 1e3 * middle}
+            "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
+            "ione_ma": 1e3 * settled["1111"], "izero_ma": 1e3 * settled["0000"],
+            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
+            "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
 
 
 def training_parameters(tables):

@@ -61,11 +61,11 @@ C {devices/lab_pin.sym} 1330 -350 0 0 {name=l28 sig_type=std_logic lab=select_cr
 C {devices/lab_pin.sym} 1370 -320 0 1 {name=l29 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 1370 -350 0 1 {name=l30 sig_type=std_logic lab=gnd}
 T {crossed} 1310 -302 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -650 0 0 {name=R2 w=1e-6 l=2.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -650 0 0 {name=R2 w=2e-6 l=6.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l31 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 600 -620 0 0 {name=l32 sig_type=std_logic lab=limit_n}
-T {load, 0.35 v at 0.5 ma} 560 -602 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 850 -650 0 0 {name=R3 w=1e-6 l=2.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {load, 0.45 v at 0.5 ma, wide for matching} 560 -602 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 850 -650 0 0 {name=R3 w=2e-6 l=6.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 850 -680 0 0 {name=l33 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 850 -620 0 0 {name=l34 sig_type=std_logic lab=limit_p}
 T {matches r2} 810 -602 0 0 0.2 0.2 {}
@@ -152,230 +152,242 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l83 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l84 sig_type=std_logic lab=limit_p}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l85 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l86 sig_type=std_logic lab=gnd}
-T {follower, 0.2 ma} 560 248 0 0 0.2 0.2 {}
+T {follower, 0.1 ma each} 560 248 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 850 200 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 870 170 0 1 {name=l87 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 830 200 0 0 {name=l88 sig_type=std_logic lab=limit_n}
 C {devices/lab_pin.sym} 870 230 0 1 {name=l89 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 870 200 0 1 {name=l90 sig_type=std_logic lab=gnd}
 T {matches q9} 810 248 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 50 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 20 0 1 {name=l91 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l92 sig_type=std_logic lab=limit_p}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l93 sig_type=std_logic lab=shift_p}
+C {devices/lab_pin.sym} 620 50 0 1 {name=l94 sig_type=std_logic lab=gnd}
+T {second follower halves the vbe mismatch} 560 98 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 850 50 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 870 20 0 1 {name=l95 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 830 50 0 0 {name=l96 sig_type=std_logic lab=limit_n}
+C {devices/lab_pin.sym} 870 80 0 1 {name=l97 sig_type=std_logic lab=shift_n}
+C {devices/lab_pin.sym} 870 50 0 1 {name=l98 sig_type=std_logic lab=gnd}
+T {matches q11} 810 98 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 650 0 0 {name=R8 w=0.5e-6 l=2.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 620 0 0 {name=l91 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} 600 680 0 0 {name=l92 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 600 620 0 0 {name=l99 sig_type=std_logic lab=shift_p}
+C {devices/lab_pin.sym} 600 680 0 0 {name=l100 sig_type=std_logic lab=gnd}
 T {0.2 ma, so the average barely loads q9} 560 698 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 850 650 0 0 {name=R9 w=0.5e-6 l=2.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 850 620 0 0 {name=l93 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 850 680 0 0 {name=l94 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 850 620 0 0 {name=l101 sig_type=std_logic lab=shift_n}
+C {devices/lab_pin.sym} 850 680 0 0 {name=l102 sig_type=std_logic lab=gnd}
 T {matches r8} 810 698 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 350 0 0 {name=R10 w=0.5e-6 l=16.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 320 0 0 {name=l95 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} 1100 380 0 0 {name=l96 sig_type=std_logic lab=average_p}
-T {upper leg, sets the comparator level} 1060 398 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 500 0 0 {name=R11 w=0.5e-6 l=20e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 470 0 0 {name=l97 sig_type=std_logic lab=average_p}
-C {devices/lab_pin.sym} 1100 530 0 0 {name=l98 sig_type=std_logic lab=gnd}
-T {lower leg} 1060 548 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1350 350 0 0 {name=R12 w=0.5e-6 l=16.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1350 320 0 0 {name=l99 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 1350 380 0 0 {name=l100 sig_type=std_logic lab=average_n}
+C {sg13g2_pr/rhigh.sym} 1100 350 0 0 {name=R10 w=1e-6 l=33e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l103 sig_type=std_logic lab=shift_p}
+C {devices/lab_pin.sym} 1100 380 0 0 {name=l104 sig_type=std_logic lab=average_p}
+T {upper leg, 1 um wide for matching} 1060 398 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 500 0 0 {name=R11 w=1e-6 l=40e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 470 0 0 {name=l105 sig_type=std_logic lab=average_p}
+C {devices/lab_pin.sym} 1100 530 0 0 {name=l106 sig_type=std_logic lab=gnd}
+T {lower leg, sets the comparator level} 1060 548 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1350 350 0 0 {name=R12 w=1e-6 l=33e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1350 320 0 0 {name=l107 sig_type=std_logic lab=shift_n}
+C {devices/lab_pin.sym} 1350 380 0 0 {name=l108 sig_type=std_logic lab=average_n}
 T {matches r10} 1310 398 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=R13 w=0.5e-6 l=20e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1350 470 0 0 {name=l101 sig_type=std_logic lab=average_n}
-C {devices/lab_pin.sym} 1350 530 0 0 {name=l102 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=R13 w=1e-6 l=40e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1350 470 0 0 {name=l109 sig_type=std_logic lab=average_n}
+C {devices/lab_pin.sym} 1350 530 0 0 {name=l110 sig_type=std_logic lab=gnd}
 T {matches r11} 1310 548 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l103 sig_type=std_logic lab=average_p}
-C {devices/lab_pin.sym} 1100 680 0 0 {name=l104 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l111 sig_type=std_logic lab=average_p}
+C {devices/lab_pin.sym} 1100 680 0 0 {name=l112 sig_type=std_logic lab=gnd}
 T {0.5 pf, 12 ns with the divider} 1060 698 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 650 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 620 0 0 {name=l105 sig_type=std_logic lab=average_n}
-C {devices/lab_pin.sym} 1350 680 0 0 {name=l106 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1350 620 0 0 {name=l113 sig_type=std_logic lab=average_n}
+C {devices/lab_pin.sym} 1350 680 0 0 {name=l114 sig_type=std_logic lab=gnd}
 T {matches c1} 1310 698 0 0 0.2 0.2 {}
 T {clocked comparator, decides while duty_clk is high} 1600 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=M10 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 670 0 1 {name=l107 sig_type=std_logic lab=compare_tail}
-C {devices/lab_pin.sym} 1680 700 0 0 {name=l108 sig_type=std_logic lab=duty_clk}
-C {devices/lab_pin.sym} 1720 730 0 1 {name=l109 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1720 700 0 1 {name=l110 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1720 670 0 1 {name=l115 sig_type=std_logic lab=compare_tail}
+C {devices/lab_pin.sym} 1680 700 0 0 {name=l116 sig_type=std_logic lab=duty_clk}
+C {devices/lab_pin.sym} 1720 730 0 1 {name=l117 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1720 700 0 1 {name=l118 sig_type=std_logic lab=gnd}
 T {evaluation switch} 1660 748 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=M11 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 530 0 1 {name=l111 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1580 560 0 0 {name=l112 sig_type=std_logic lab=average_p}
-C {devices/lab_pin.sym} 1620 590 0 1 {name=l113 sig_type=std_logic lab=compare_tail}
-C {devices/lab_pin.sym} 1620 560 0 1 {name=l114 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=M11 l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 530 0 1 {name=l119 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1580 560 0 0 {name=l120 sig_type=std_logic lab=average_p}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l121 sig_type=std_logic lab=compare_tail}
+C {devices/lab_pin.sym} 1620 560 0 1 {name=l122 sig_type=std_logic lab=gnd}
 T {large pair, low offset} 1560 608 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=M12 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l115 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1780 560 0 0 {name=l116 sig_type=std_logic lab=average_n}
-C {devices/lab_pin.sym} 1820 590 0 1 {name=l117 sig_type=std_logic lab=compare_tail}
-C {devices/lab_pin.sym} 1820 560 0 1 {name=l118 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=M12 l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l123 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1780 560 0 0 {name=l124 sig_type=std_logic lab=average_n}
+C {devices/lab_pin.sym} 1820 590 0 1 {name=l125 sig_type=std_logic lab=compare_tail}
+C {devices/lab_pin.sym} 1820 560 0 1 {name=l126 sig_type=std_logic lab=gnd}
 T {matches m11} 1760 608 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 420 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 390 0 1 {name=l119 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1580 420 0 0 {name=l120 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1620 450 0 1 {name=l121 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1620 420 0 1 {name=l122 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1620 390 0 1 {name=l127 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1580 420 0 0 {name=l128 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1620 450 0 1 {name=l129 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1620 420 0 1 {name=l130 sig_type=std_logic lab=gnd}
 T {regenerative pair} 1560 468 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 420 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 390 0 1 {name=l123 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1780 420 0 0 {name=l124 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l125 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1820 420 0 1 {name=l126 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1820 390 0 1 {name=l131 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1780 420 0 0 {name=l132 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l133 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1820 420 0 1 {name=l134 sig_type=std_logic lab=gnd}
 T {matches m13} 1760 468 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 280 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 250 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 280 0 0 {name=l128 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1620 310 0 1 {name=l129 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1620 280 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 280 0 0 {name=l136 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l137 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1620 280 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {regenerative pair} 1560 328 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 280 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 250 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 280 0 0 {name=l132 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1820 310 0 1 {name=l133 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1820 280 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 280 0 0 {name=l140 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1820 310 0 1 {name=l141 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l142 sig_type=std_logic lab=vdd}
 T {matches m15} 1760 328 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 280 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 250 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 280 0 0 {name=l136 sig_type=std_logic lab=duty_clk}
-C {devices/lab_pin.sym} 2020 310 0 1 {name=l137 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 2020 280 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 250 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 280 0 0 {name=l144 sig_type=std_logic lab=duty_clk}
+C {devices/lab_pin.sym} 2020 310 0 1 {name=l145 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 2020 280 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {precharge} 1960 328 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 280 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 250 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 280 0 0 {name=l140 sig_type=std_logic lab=duty_clk}
-C {devices/lab_pin.sym} 2220 310 0 1 {name=l141 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 2220 280 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 250 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 280 0 0 {name=l148 sig_type=std_logic lab=duty_clk}
+C {devices/lab_pin.sym} 2220 310 0 1 {name=l149 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 2220 280 0 1 {name=l150 sig_type=std_logic lab=vdd}
 T {precharge} 2160 328 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 420 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 390 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 420 0 0 {name=l144 sig_type=std_logic lab=duty_clk}
-C {devices/lab_pin.sym} 2020 450 0 1 {name=l145 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 2020 420 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 390 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 420 0 0 {name=l152 sig_type=std_logic lab=duty_clk}
+C {devices/lab_pin.sym} 2020 450 0 1 {name=l153 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 2020 420 0 1 {name=l154 sig_type=std_logic lab=vdd}
 T {precharge} 1960 468 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 420 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 390 0 1 {name=l147 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 420 0 0 {name=l148 sig_type=std_logic lab=duty_clk}
-C {devices/lab_pin.sym} 2220 450 0 1 {name=l149 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 2220 420 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 390 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 420 0 0 {name=l156 sig_type=std_logic lab=duty_clk}
+C {devices/lab_pin.sym} 2220 450 0 1 {name=l157 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 2220 420 0 1 {name=l158 sig_type=std_logic lab=vdd}
 T {precharge} 2160 468 0 0 0.2 0.2 {}
 T {buffers keep the latch state off the comparator, set-reset latch holds the decision} 1600 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l152 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l153 sig_type=std_logic lab=won_p}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l160 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l161 sig_type=std_logic lab=won_p}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {equal loads on both sides} 1560 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1120 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1090 0 1 {name=l155 sig_type=std_logic lab=won_p}
-C {devices/lab_pin.sym} 1580 1120 0 0 {name=l156 sig_type=std_logic lab=decide_n}
-C {devices/lab_pin.sym} 1620 1150 0 1 {name=l157 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1620 1120 0 1 {name=l158 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1620 1090 0 1 {name=l163 sig_type=std_logic lab=won_p}
+C {devices/lab_pin.sym} 1580 1120 0 0 {name=l164 sig_type=std_logic lab=decide_n}
+C {devices/lab_pin.sym} 1620 1150 0 1 {name=l165 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1620 1120 0 1 {name=l166 sig_type=std_logic lab=gnd}
 T {equal loads on both sides} 1560 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l160 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l161 sig_type=std_logic lab=won_n}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l168 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=l169 sig_type=std_logic lab=won_n}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {matches m21} 1760 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1120 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1090 0 1 {name=l163 sig_type=std_logic lab=won_n}
-C {devices/lab_pin.sym} 1780 1120 0 0 {name=l164 sig_type=std_logic lab=decide_p}
-C {devices/lab_pin.sym} 1820 1150 0 1 {name=l165 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1820 1120 0 1 {name=l166 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1820 1090 0 1 {name=l171 sig_type=std_logic lab=won_n}
+C {devices/lab_pin.sym} 1780 1120 0 0 {name=l172 sig_type=std_logic lab=decide_p}
+C {devices/lab_pin.sym} 1820 1150 0 1 {name=l173 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1820 1120 0 1 {name=l174 sig_type=std_logic lab=gnd}
 T {matches m22} 1760 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 970 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l168 sig_type=std_logic lab=won_n}
-C {devices/lab_pin.sym} 2020 1030 0 1 {name=l169 sig_type=std_logic lab=stack_a}
-C {devices/lab_pin.sym} 2020 1000 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l176 sig_type=std_logic lab=won_n}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l177 sig_type=std_logic lab=stack_a}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l178 sig_type=std_logic lab=vdd}
 T {minimum nor} 1960 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1120 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1090 0 1 {name=l171 sig_type=std_logic lab=stack_a}
-C {devices/lab_pin.sym} 1980 1120 0 0 {name=l172 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2020 1150 0 1 {name=l173 sig_type=std_logic lab=held}
-C {devices/lab_pin.sym} 2020 1120 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 1090 0 1 {name=l179 sig_type=std_logic lab=stack_a}
+C {devices/lab_pin.sym} 1980 1120 0 0 {name=l180 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2020 1150 0 1 {name=l181 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2020 1120 0 1 {name=l182 sig_type=std_logic lab=vdd}
 T {minimum nor} 1960 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 970 0 1 {name=l175 sig_type=std_logic lab=held}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l176 sig_type=std_logic lab=won_n}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l177 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2220 1000 0 1 {name=l178 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=l183 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l184 sig_type=std_logic lab=won_n}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=l185 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 1000 0 1 {name=l186 sig_type=std_logic lab=gnd}
 T {minimum nor} 2160 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1120 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1090 0 1 {name=l179 sig_type=std_logic lab=held}
-C {devices/lab_pin.sym} 2180 1120 0 0 {name=l180 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2220 1150 0 1 {name=l181 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2220 1120 0 1 {name=l182 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 1090 0 1 {name=l187 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2180 1120 0 0 {name=l188 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2220 1150 0 1 {name=l189 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 1120 0 1 {name=l190 sig_type=std_logic lab=gnd}
 T {minimum nor} 2160 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l184 sig_type=std_logic lab=won_p}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l185 sig_type=std_logic lab=stack_b}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l192 sig_type=std_logic lab=won_p}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l193 sig_type=std_logic lab=stack_b}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l194 sig_type=std_logic lab=vdd}
 T {minimum nor} 2360 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1120 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1090 0 1 {name=l187 sig_type=std_logic lab=stack_b}
-C {devices/lab_pin.sym} 2380 1120 0 0 {name=l188 sig_type=std_logic lab=held}
-C {devices/lab_pin.sym} 2420 1150 0 1 {name=l189 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2420 1120 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 1090 0 1 {name=l195 sig_type=std_logic lab=stack_b}
+C {devices/lab_pin.sym} 2380 1120 0 0 {name=l196 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2420 1150 0 1 {name=l197 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2420 1120 0 1 {name=l198 sig_type=std_logic lab=vdd}
 T {minimum nor} 2360 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1000 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 970 0 1 {name=l191 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2580 1000 0 0 {name=l192 sig_type=std_logic lab=won_p}
-C {devices/lab_pin.sym} 2620 1030 0 1 {name=l193 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2620 1000 0 1 {name=l194 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2620 970 0 1 {name=l199 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=l200 sig_type=std_logic lab=won_p}
+C {devices/lab_pin.sym} 2620 1030 0 1 {name=l201 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2620 1000 0 1 {name=l202 sig_type=std_logic lab=gnd}
 T {minimum nor} 2560 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1120 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 1090 0 1 {name=l195 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2580 1120 0 0 {name=l196 sig_type=std_logic lab=held}
-C {devices/lab_pin.sym} 2620 1150 0 1 {name=l197 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2620 1120 0 1 {name=l198 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2620 1090 0 1 {name=l203 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2580 1120 0 0 {name=l204 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2620 1150 0 1 {name=l205 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2620 1120 0 1 {name=l206 sig_type=std_logic lab=gnd}
 T {minimum nor} 2560 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 970 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 1000 0 0 {name=l200 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2820 1030 0 1 {name=l201 sig_type=std_logic lab=duty_high}
-C {devices/lab_pin.sym} 2820 1000 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 970 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=l208 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=l209 sig_type=std_logic lab=duty_high}
+C {devices/lab_pin.sym} 2820 1000 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {output driver} 2760 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1120 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1090 0 1 {name=l203 sig_type=std_logic lab=duty_high}
-C {devices/lab_pin.sym} 2780 1120 0 0 {name=l204 sig_type=std_logic lab=held_b}
-C {devices/lab_pin.sym} 2820 1150 0 1 {name=l205 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2820 1120 0 1 {name=l206 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2820 1090 0 1 {name=l211 sig_type=std_logic lab=duty_high}
+C {devices/lab_pin.sym} 2780 1120 0 0 {name=l212 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2820 1150 0 1 {name=l213 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2820 1120 0 1 {name=l214 sig_type=std_logic lab=gnd}
 T {output driver} 2760 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l207 sig_type=std_logic lab=in_p}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l208 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l215 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l216 sig_type=std_logic lab=gnd}
 T {wire from the driver output} -40 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l209 sig_type=std_logic lab=in_n}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l210 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l217 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 200 930 0 0 {name=l218 sig_type=std_logic lab=gnd}
 T {wire from the driver output} 160 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l211 sig_type=std_logic lab=pair_p}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l212 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 400 870 0 0 {name=l219 sig_type=std_logic lab=pair_p}
+C {devices/lab_pin.sym} 400 930 0 0 {name=l220 sig_type=std_logic lab=gnd}
 T {local wire} 360 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l213 sig_type=std_logic lab=pair_n}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l214 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l221 sig_type=std_logic lab=pair_n}
+C {devices/lab_pin.sym} 600 930 0 0 {name=l222 sig_type=std_logic lab=gnd}
 T {local wire} 560 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 870 0 0 {name=l215 sig_type=std_logic lab=cascode_bias}
-C {devices/lab_pin.sym} 1600 930 0 0 {name=l216 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1600 870 0 0 {name=l223 sig_type=std_logic lab=cascode_bias}
+C {devices/lab_pin.sym} 1600 930 0 0 {name=l224 sig_type=std_logic lab=gnd}
 T {bias wire} 1560 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 870 0 0 {name=l217 sig_type=std_logic lab=limit_p}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l218 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 800 870 0 0 {name=l225 sig_type=std_logic lab=limit_p}
+C {devices/lab_pin.sym} 800 930 0 0 {name=l226 sig_type=std_logic lab=gnd}
 T {local wire} 760 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 870 0 0 {name=l219 sig_type=std_logic lab=limit_n}
-C {devices/lab_pin.sym} 1000 930 0 0 {name=l220 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1000 870 0 0 {name=l227 sig_type=std_logic lab=limit_n}
+C {devices/lab_pin.sym} 1000 930 0 0 {name=l228 sig_type=std_logic lab=gnd}
 T {local wire} 960 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 870 0 0 {name=l221 sig_type=std_logic lab=average_p}
-C {devices/lab_pin.sym} 1200 930 0 0 {name=l222 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1200 870 0 0 {name=l229 sig_type=std_logic lab=average_p}
+C {devices/lab_pin.sym} 1200 930 0 0 {name=l230 sig_type=std_logic lab=gnd}
 T {wire to the comparator} 1160 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 870 0 0 {name=l223 sig_type=std_logic lab=average_n}
-C {devices/lab_pin.sym} 1400 930 0 0 {name=l224 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1400 870 0 0 {name=l231 sig_type=std_logic lab=average_n}
+C {devices/lab_pin.sym} 1400 930 0 0 {name=l232 sig_type=std_logic lab=gnd}
 T {wire to the comparator} 1360 948 0 0 0.2 0.2 {}

@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=lt14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=lt15 sig_type=std_logic lab=fixed_p}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=lt16 sig_type=std_logic lab=gnd}
 T {always on, matches bit switches} 760 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=lt17 sig_type=std_logic lab=fixed_p}
 C {devices/lab_pin.sym} 780 1360 0 0 {name=lt18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 1390 0 1 {name=lt19 sig_type=std_logic lab=gnd}
@@ -294,12 +294,12 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=lt26 sig_type=std_logic lab=la0_b}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=lt27 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=lt28 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1160 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1330 0 1 {name=lt29 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1080 1360 0 0 {name=lt30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1120 1390 0 1 {name=lt31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1120 1360 0 1 {name=lt32 sig_type=std_logic lab=gnd}
-T {1 unit of 105 ua} 1060 1408 0 0 0.2 0.2 {}
+T {1 unit of 135 ua} 1060 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=lt33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=lt34 sig_type=std_logic lab=la0}
@@ -324,12 +324,12 @@ C {devices/lab_pin.sym} 1630 1200 0 0 {name=lt46 sig_type=std_logic lab=la1_b}
 C {devices/lab_pin.sym} 1670 1230 0 1 {name=lt47 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1670 1200 0 1 {name=lt48 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1610 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 1330 0 1 {name=lt49 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1530 1360 0 0 {name=lt50 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1570 1390 0 1 {name=lt51 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 1360 0 1 {name=lt52 sig_type=std_logic lab=gnd}
-T {2 units of 105 ua} 1510 1408 0 0 0.2 0.2 {}
+T {2 units of 135 ua} 1510 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 1000 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 970 0 1 {name=lt53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1530 1000 0 0 {name=lt54 sig_type=std_logic lab=la1}
@@ -354,12 +354,12 @@ C {devices/lab_pin.sym} 2080 1200 0 0 {name=lt66 sig_type=std_logic lab=la2_b}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=lt67 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=lt68 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2060 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=lt69 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 1980 1360 0 0 {name=lt70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2020 1390 0 1 {name=lt71 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2020 1360 0 1 {name=lt72 sig_type=std_logic lab=gnd}
-T {4 units of 105 ua} 1960 1408 0 0 0.2 0.2 {}
+T {4 units of 135 ua} 1960 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=lt73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=lt74 sig_type=std_logic lab=la2}
@@ -384,12 +384,12 @@ C {devices/lab_pin.sym} 2530 1200 0 0 {name=lt86 sig_type=std_logic lab=la3_b}
 C {devices/lab_pin.sym} 2570 1230 0 1 {name=lt87 sig_type=std_logic lab=cell3}
 C {devices/lab_pin.sym} 2570 1200 0 1 {name=lt88 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2510 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1360 0 0 {name=M22 l=0.5u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1360 0 0 {name=M22 l=0.5u w=13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2470 1330 0 1 {name=lt89 sig_type=std_logic lab=cell3}
 C {devices/lab_pin.sym} 2430 1360 0 0 {name=lt90 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2470 1390 0 1 {name=lt91 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2470 1360 0 1 {name=lt92 sig_type=std_logic lab=gnd}
-T {8 units of 105 ua} 2410 1408 0 0 0.2 0.2 {}
+T {8 units of 135 ua} 2410 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 1000 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2470 970 0 1 {name=lt93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2430 1000 0 0 {name=lt94 sig_type=std_logic lab=la3}
