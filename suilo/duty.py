@@ -254,6 +254,15 @@ def linear_fit(x, y):
     return float(slope), float(intercept)
 
 
+def stepped(pins, control, vdd):
+    """Deck pins at mid-scale and control lines that find the operating point there first, then
+    alter the pins to their values before the control's analyses. An operating point at codes far
+    from mid-scale can fail from scratch and converges from one at mid-scale."""
+    base = pins_at(DUTY_MIDDLE, LA_MIDDLE, pins["chop"])
+    changes = [f"alter v{pin} dc = {level * vdd:g}" for pin, level in pins.items() if base[pin] != level]
+    return base, (["op"] + changes if changes else []) + control
+
+
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False):
     """Temperature of every HBT's thermal node in steady operation of the pattern.
 
@@ -264,8 +273,9 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
     for attempt in range(THERMAL_PASSES):
-        control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
-        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs,
+        start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
+                                 supplies["vdd"])
+        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
                                                          initial=temperatures))
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
         nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
@@ -454,8 +464,8 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     pins = pins_at(duty_code, la_trim, 0)
     settled = {}
     for pattern in ("1111", "0000"):
-        control = ["op", "print (v(xvcsel.jn) - v(far)) / 50"]
-        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=True))
+        start, control = stepped(pins, ["op", "print (v(xvcsel.jn) - v(far)) / 50"], supplies["vdd"])
+        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
         found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
         if not found:
             raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
@@ -466,8 +476,9 @@ def final_run(header, netlist, folder, duty_code, la_trim):
 
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
-    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
-    run_deck(folder, "final", path_deck(header, netlist, supplies, pins, "1010", control, dacs=True, initial=temperatures))
+    start, control = stepped(pins, [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
+                                    "write final.raw " + " ".join(FINAL_SAVED)], supplies["vdd"])
+    run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
     raw = read_run(folder, "final", FINAL_STOP)
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
