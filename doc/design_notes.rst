@@ -197,17 +197,23 @@ Logic
 Figures in this section are from ``python3 -m suilo.logic`` in Icarus, on the model with
 the training parameters in ``tests/cases/training_tt.toml``.
 
-Duty searches that never trip at the tt parameters
-   The training parameters are taken from the first-cut clkbuf_8g deck at tt: with the
-   45% bench clock, the 1010 high-minus-low width runs from +34.0 ps at code 0 to
-   -3.95 ps at code 63. A detector offset of 15 mV moves the trip points by 4.05 ps at
-   3.7 mV/ps, so the 1010 search with the chopper straight at -15 mV, and the one with it
-   crossed at +15 mV, reach code 63 without a trip. The loop then sets duty_fail and keeps
-   code 63, and 3.95 ps of width is left. With -1.2 ps of amplifier offset and -6 mV of
-   detector offset, the 0101 search with the chopper straight needs -4.0 ps and fails the
-   same way. Offsets of -6 to +6 mV alone end within 0.3 ps. The logic is not at fault
-   here. clkbuf_8g's trim must reach at least 8 ps beyond the 45%
-   case on both sides, and the two cases stay failed in the bench until its tables do.
+Duty searches that never tripped on the first-cut tables
+   The first training parameters came from the first-cut clkbuf_8g deck at tt, where the
+   1010 high-minus-low width with the 45% bench clock ran from +34.0 ps at code 0 to only
+   -3.95 ps at code 63. A detector offset of 15 mV moved the trip points by 4.05 ps at
+   3.7 mV/ps, so two of the four duty searches reached code 63 without a trip, set
+   duty_fail and left 3.95 ps. With the re-centred trim and the tables of the duty bench's
+   transistor runs at tt (+19.2 to -21.9 ps over the code, 1.93 mV/ps), every detector
+   offset from -15 to +15 mV and both amplifier-offset cases end in duty_done with at most
+   0.74 ps of 1010 width left.
+
+Calibration cases at -15% and +20% gain
+   On the tt replica tables of the dac bench, the replica trim spans 83.5 to 119.5 uA for
+   dac_mod and 81.4 to 117.3 uA for dac_bias at the reference's 100 uA. Calibration can
+   therefore absorb gains from -16.3% to +19.7% on dac_mod and from -14.7% to +22.8% on
+   dac_bias. The +20% case fails on dac_mod and the -15% case on dac_bias, each by less
+   than 0.5%, and both load trim 0 as a failed calibration must. The trims need that much
+   more range. The two cases stay in the bench as failures until they have it.
 
 Codes written before the bias code
    Right after reset, mod_code 63 was written while bias_code still held 16, a sum of
@@ -234,9 +240,9 @@ Simulator path
    bench ran from another folder. The bench puts the project's root on ``sys.path`` first.
 
 Failed calibration at a very high gain
-   At +35% gain, trim 0 still leaves the replica at 1.08 of its reference on the tt
-   tables (trim 0 is 0.80 of the code-16 current), so mod 63 and bias 15 give 12.9 mA and
-   no logic action short of lower codes can hold 12.6 mA. The cap cases of the bench are
+   At +35% gain, trim 0 still leaves dac_mod's replica at 1.13 of its reference on the tt
+   tables, so mod 63 and bias 15 give 13.4 mA and no logic action short of lower codes can
+   hold 12.6 mA. The cap cases of the bench are
    at -1, +17 and +18% gain, which a DAC runs at up to ff_cold. A DAC that calibration
    cannot bring down sets cal_fail.
 
