@@ -106,7 +106,9 @@ def deck(header, netlist, title, body, vdd, vcc, codes, one=True, waveforms=None
     for pin, points in (waveforms or {}).items():
         text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
         lines = [f"v{pin} {pin}_src 0 pwl({text})" if line.startswith(f"v{pin} {pin}_src ") else line for line in lines]
-    lines += ["", DUT, LOAD, ".control", "set wr_singlescale", "set wr_vecnames"]
+    # the reference chains of dac_bias hold nodes between kit resistors that carry no current while
+    # their switch is off, and gmin stepping stalled on them once at ss_hot
+    lines += ["", DUT, LOAD, ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += body + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -345,25 +347,24 @@ def soa_over_states(paths, devices):
     return worst
 
 
-def crossing_time(time, difference, start, stop, rising):
-    """Time after start at which difference last crosses zero towards its final sign, inside stop."""
-    time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if not np.any(window):
-        raise ValueError("the decision window lies outside the run")
-    values, instants = difference[window], time[window]
-    wrong = np.nonzero(values <= 0 if rising else values >= 0)[0]
-    if wrong.size and wrong[-1] == values.size - 1:
-        raise ValueError("the sense node never reached its final side")
-    return 0.0 if not wrong.size else float(instants[wrong[-1] + 1] - start)
+def compare_wait(instants, right, begin):
+    """Time from begin to the compare after the last wrong decision, and whether the last one is right."""
+    instants, right = np.asarray(instants, dtype=float), np.asarray(right, dtype=bool)
+    if instants.size == 0 or instants.size != right.size:
+        raise ValueError("no compare lies in the window")
+    misses = np.nonzero(~right)[0]
+    if not right[-1]:
+        return float(instants[-1] - begin), False
+    return (0.0 if misses.size == 0 else float(instants[misses[-1] + 1] - begin)), True
 
 
-def trip_codes(table):
-    """The two replica trims either side of the reference: the highest below and the one above it."""
-    below = [trim for trim, current in enumerate(table) if current < IREF_UA]
-    if not below or below[-1] == len(table) - 1:
+def trip_codes(table, margin=0.5):
+    """The replica trims nearest the reference on either side, at least margin uA from it."""
+    below = [trim for trim, current in enumerate(table) if current <= IREF_UA - margin]
+    above = [trim for trim, current in enumerate(table) if current >= IREF_UA + margin]
+    if not below or not above:
         raise ValueError("the replica does not cross the reference inside its trim range")
-    return below[-1], below[-1] + 1
+    return below[-1], above[0]
 
 
 def settle_run(header, netlist, folder, trims, tables):
@@ -418,15 +419,16 @@ def settle_run(header, netlist, folder, trims, tables):
                for name, (begin, end) in code_windows.items()}
     figures["settle_us"] = max(figures.values())
 
-    # after a trim step that leaves the replica one step from balance, the sense node has to cross
-    # its threshold, and the comparator has to report the right side before the next step
-    differences = {"mod": columns["v(sense_mod)"] - columns["v(xcmp.tailfilt)"],
-                   "bias": columns["v(sense_bias)"] - columns["v(xcmp.levelbias)"]}
+    # after a trim step that leaves the replica half a microamp or more from balance, the comparator
+    # has to report the right side at every compare from then on; it is read just after each clock
+    rises = np.array([k * period + period / 2 for k in range(int(stop / period))])
     waits, wrong = [], 0
     for dac, rising, begin, end in compare_windows:
-        waits.append(crossing_time(time, differences[dac], begin + edge, end - period, rising))
-        decision = np.interp(end - 0.05e-6, time, columns["v(cal_high)"]) > vdd / 2
-        wrong += int(decision != (not rising))
+        instants = rises[(rises > begin + edge) & (rises < end)]
+        decisions = np.interp(instants + high, time, columns["v(cal_high)"]) > vdd / 2
+        wait, last_right = compare_wait(instants, decisions == (not rising), begin)
+        waits.append(wait)
+        wrong += int(not last_right)
     figures["compare_settle_us"] = 1e6 * max(waits)
     figures["comparator_wrong_decisions"] = wrong
     return figures

@@ -72,18 +72,21 @@ def test_settle_time_refuses_a_signal_still_moving_at_the_end():
         dac.settle_time(time, time, 0.1, 1.0, 0.005)
 
 
-def test_crossing_time_in_both_directions():
-    time = np.linspace(0, 1e-6, 1001)
-    difference = time - 0.3e-6
-    assert dac.crossing_time(time, difference, 0.1e-6, 1e-6, True) == pytest.approx(0.2e-6, abs=2e-9)
-    assert dac.crossing_time(time, -difference, 0.1e-6, 1e-6, False) == pytest.approx(0.2e-6, abs=2e-9)
+def test_compare_wait_after_the_last_wrong_decision():
+    instants = [1.0, 2.0, 3.0, 4.0]
+    assert dac.compare_wait(instants, [False, False, True, True], 0.5) == (2.5, True)
+    assert dac.compare_wait(instants, [True, False, True, True], 0.5) == (2.5, True)
+    assert dac.compare_wait(instants, [True, True, True, True], 0.5) == (0.0, True)
+    assert dac.compare_wait(instants, [True, True, True, False], 0.5) == (3.5, False)
     with pytest.raises(ValueError):
-        dac.crossing_time(time, difference, 0.1e-6, 1e-6, False)
+        dac.compare_wait([], [], 0.0)
 
 
 def test_trip_codes_either_side_of_the_reference():
     table = [90.0 + trim for trim in range(32)]
-    assert dac.trip_codes(table) == (9, 10)
+    assert dac.trip_codes(table) == (9, 11)
+    assert dac.trip_codes([90.6 + trim for trim in range(32)]) == (8, 10)
+    assert dac.trip_codes([89.0 + trim for trim in range(32)]) == (10, 12)
     with pytest.raises(ValueError):
         dac.trip_codes([101.0 + trim for trim in range(32)])
     with pytest.raises(ValueError):
