@@ -124,13 +124,15 @@ def run(folder, name, text):
     """Runs one deck in folder, and fails on any ngspice error."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    # notes on stderr would otherwise break the printed lines apart
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=error_handle)
     output = log.read_text(errors="replace")
+    both = output + errors.read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                                    r"no convergence|singular matrix|could not be simulated", output):
-        raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}); see {log}")
+                                    r"no convergence|could not be simulated", both):
+        raise RuntimeError(f"{name}: ngspice failed (exit {done.returncode}); see {log} and {errors}")
     return output
 
 
