@@ -196,6 +196,81 @@ Model
 Currents and calibration
 ------------------------
 
+Figures in this section are from the dac bench (``python3 -m suilo.dac``, run through
+``signoff sim``) on the schematic unless a block deck is named. The bench calibrates both
+DACs by the logic in Icarus on replica tables from its own DC runs, then runs every code
+through pad, channel and VCSEL in both data states.
+
+Code steps starved dac_mod's bias line
+   The first dac_mod switched the gates of its cells, so each code step charged about
+   14 pF of cell gates from a diode of 4 units, and a 0 to 63 step was 4.7% short after
+   0.9 us at tt. The cells now sit on one bias line, and each group's drains are steered
+   to the tail or dumped to vdd through lv NMOS switches of 1 um a unit. The bias line
+   no longer moves with the code, and the VCSEL current settles to 0.5% within 0.05 us
+   of a 0 to 63 step at tt and 0.15 us at ss_cold.
+
+Replica calibrated at a drain voltage the output never sees
+   The replica's drain was held at 0.4 V, while the tail of the output pair sits between
+   0.41 and 0.78 V over the corners, and the lv NMOS cells move by -5.7% and +3.2% between
+   0.25 and 0.8 V of drain voltage against 0.4 V. A cascode would cost the pad switch its
+   headroom, so the replica is compared at the tail voltage instead: cal_comparator
+   switches where the replica's sense node crosses the tail, filtered by 50 kOhm and
+   1.4 pF, so the replica's drain equals the tail when the decision turns. Its
+   switch is a copy of the main switches at the same current density. With the replica
+   at the same tail, the error left after calibration is 0.37% at 0.4 V and at most 0.84%
+   from 0.25 to 0.8 V (block deck ``dac_mod_tt.sp``). Above about 0.6 V of tail the
+   steering switch runs saturated and acts as a cascode, which flattens both currents.
+
+Replica trim steps kicked the VCSEL current
+   The replica's trim switches take their gate charge from the reference line that the
+   main trim mirror shares, and each step of the search moved the VCSEL current by 0.55%
+   for about 0.1 us. The main trim mirror now takes its gate through 20 kOhm and 2.4 pF.
+
+Calibration references off by the corner
+   The reference copies that cal_comparator compares against come from bias_gen. At the
+   0.9 V of the dac_bias sense node, a 40/1 um copy gave 96.5 uA at tt, and the copy chain
+   gave 92.5 uA at ss_cold and 107.3 uA at ff_cold, because the drain of the NMOS copy
+   of the tail reference was set by a fixed rppd drop that matched only at tt. Every
+   calibrated current carried that error. A diode in series with the reference pin now
+   biases a cascode over the NMOS copy, so its drain follows nbias, and the PMOS mirror
+   is 480/4 um. The copy at the dac_bias node is 1.5% wider for its 0.3 V lower drain.
+   The copies hold 99.1 to 101.0 uA at the four corners (bias_gen deck at each corner).
+
+dac_bias error grew with the code
+   After calibration dac_bias ran -1.0% at code 0 and -3.1% at code 31 at ss_cold. The
+   PMOS fold above its reference had 0.22 V less drain voltage on its output than on its
+   diode at code 31, the reference segments were single rppd of other lengths than the
+   sink's, so their heads did not scale, and the sink's Vce on the pad sits 0.3 to 0.6 V
+   below the reference's, which at about 40 V of Early voltage costs 1 to 1.5%. The fold
+   is now 40/4 um, each reference segment is eight sink segments in series with a switch
+   of one eighth, and the replica's fold is 1% narrow, which centres the Early error and
+   the search's last step below the reference.
+
+Comparator offset from kickback
+   The latch kicks charge back into its inputs at each decision, and the sense node and
+   the tail filter took it on unequal capacitance. Each latch input now carries 0.2 pF
+   behind narrow select switches, so both take the kick alike. The block deck reads
+   +4.9 mV (dac_mod input) and +12.4 mV (dac_bias input) of offset at tt, which is under
+   0.3 uA on the sense nodes. The replica tables do not include this offset.
+
+Trim centring
+   The replica reaches the 100 uA reference at trims 10 (ff_cold), 14 (tt), 17 (ss_hot)
+   and 20 (ss_cold) for dac_mod and 11, 15, 20 and 20 for dac_bias, at least 10 codes
+   from either rail. A trim step is 1.2% at tt, so 3-sigma mismatch of a few percent
+   leaves at least 4 codes.
+
+Settling wait of a compare
+   The sense node swings towards a rail while the replica is off balance, and after the
+   next trim step the remaining current has to bring it back across the threshold. From a
+   rail to a trim half a microamp or more beyond balance, the comparator's decision is
+   right within 0.4 us at tt and 0.6 us at ss_cold. The logic waits 512 cycles of ph0
+   (2.05 us) before each compare.
+
+Idle resistor chains in gmin stepping
+   The dac_bias reference chains hold nodes between kit resistors that carry no current
+   while their switch is off, and the operating point of one code pair at ss_hot failed
+   in gmin stepping on them. The bench adds ``rshunt=1e12`` to its decks.
+
 Duty correction
 ---------------
 
