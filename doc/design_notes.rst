@@ -254,17 +254,31 @@ Comparator offset from kickback
    0.3 uA on the sense nodes. The replica tables do not include this offset.
 
 Trim centring
-   The replica reaches the 100 uA reference at trims 10 (ff_cold), 14 (tt), 17 (ss_hot)
-   and 20 (ss_cold) for dac_mod and 11, 15, 20 and 20 for dac_bias, at least 10 codes
-   from either rail. A trim step is 1.2% at tt, so 3-sigma mismatch of a few percent
-   leaves at least 4 codes.
+   The trims that the logic finds are 10 (ff_cold), 14 (tt), 17 (ss_hot) and 20 (ss_cold)
+   for dac_mod and 12, 16, 21 and 20 for dac_bias, at least 10 codes from either rail. A
+   trim step is 1.2% at tt, so 3-sigma mismatch of a few percent leaves at least 4 codes.
+   The search ends on the last trim whose replica is below the reference, which leaves
+   the current up to one step low.
 
 Settling wait of a compare
    The sense node swings towards a rail while the replica is off balance, and after the
    next trim step the remaining current has to bring it back across the threshold. From a
    rail to a trim half a microamp or more beyond balance, the comparator's decision is
-   right within 0.4 us at tt and 0.6 us at ss_cold. The logic waits 512 cycles of ph0
-   (2.05 us) before each compare.
+   right from 0.36 us on at tt and within 0.23 to 0.29 us at the other corners. The logic
+   waits 512 cycles of ph0 (2.05 us) before each compare.
+
+dac_bias code steps at the slow corners
+   A dac_bias step from code 0 to 31 settles to 0.5% in 0.26 us at tt but 1.14 us at
+   ss_hot and 1.17 us at ss_cold, through the 2.2 pF on the sink's base line and the
+   helper loop. A dac_mod step from 0 to 63 settles within 0.15 us at every corner. This
+   is open.
+
+Wide single-finger PMOS
+   The dac_bias fold was first made 40/4 um in one finger, and its replica came out 0.4%
+   high where a 1% narrower output device should have made it 1% low. The kit's lv PMOS
+   loses current per width in wide fingers: against a 10 um finger, a 20 um finger gives
+   16% less and a 40 um finger 80% less at the same bias (single-device DC runs at tt). Every
+   PMOS of these blocks now has fingers of 10 um or less.
 
 Idle resistor chains in gmin stepping
    The dac_bias reference chains hold nodes between kit resistors that carry no current
