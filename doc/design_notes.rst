@@ -202,9 +202,8 @@ DACs by the logic in Icarus on replica tables from its own DC runs, then runs ev
 through pad, channel and VCSEL in both data states.
 
 Code steps starved dac_mod's bias line
-   The first dac_mod switched the gates of its cells, so each code step charged about
-   14 pF of cell gates from a diode of 4 units, and a 0 to 63 step was 4.7% short after
-   0.9 us at tt. The cells now sit on one bias line, and each group's drains are steered
+   The first dac_mod switched the gates of its cells, so each code step had to charge
+   about 14 pF of cell gates from a diode of 4 units (Design review, R16). The cells now sit on one bias line, and each group's drains are steered
    to the tail or dumped to vdd through lv NMOS switches of 1 um a unit. The bias line
    no longer moves with the code, and the VCSEL current settles to 0.5% within 0.05 us
    of a 0 to 63 step at tt and 0.15 us at ss_cold.
@@ -244,7 +243,8 @@ dac_bias error grew with the code
    below the reference's, which at about 40 V of Early voltage costs 1 to 1.5%. The fold
    is now 40/4 um, each reference segment is eight sink segments in series with a switch
    of one eighth, and the replica's fold is 1% narrow, which centres the Early error and
-   the search's last step below the reference.
+   the search's last step below the reference. It now runs from -0.6% at code 0 to -2.8% at
+   code 31 at ss_cold and from +2.0% to +0.8% at ff_cold, most of it from the Early effect.
 
 Comparator offset from kickback
    The latch kicks charge back into its inputs at each decision, and the sense node and
