@@ -43,6 +43,10 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
+# held transient for an operating point that Newton, gmin and source stepping miss: 20 ns settles
+# the bias lines, whose slowest pole is near 3 ns
+HELD_OPERATING_POINT = "optran 0 0 0 20p 20n 0"
+
 DUTY_BITS = 6
 LA_BITS = 4
 LA_MIDDLE = 8
@@ -218,16 +222,21 @@ def header_supplies(header):
 
 
 def run_deck(folder, name, text):
-    """Run one deck in the folder; raise on any failure of ngspice."""
+    """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
+    the deck runs once more with the operating point taken from a held transient."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
-    if done.returncode or trouble:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
-    return output
+    for attempt in range(2):
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
+        if not (done.returncode or trouble):
+            return output
+        if attempt or not re.search(r"operating point could not be simulated|Transient op failed", output):
+            break
+        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{HELD_OPERATING_POINT}\n", 1)
+    raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
 
 
 def read_run(folder, name, stop):
