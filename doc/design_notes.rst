@@ -248,18 +248,39 @@ Averages pulled by their own start
 
 Comparator
    With an 8/1 um input pair and 2 um latch devices both outputs still sat near 0.7 V
-   170 ps after the clock at 10 mV of input; the pair is 16/0.5 um and the latch pairs
-   4 um. The set-reset latch then loaded one output more than the other, depending on its
-   state, and decisions at -3.6 mV came out high at tt. Inverters now buffer both outputs
-   into a NOR latch, and the offset read at tt is -0.07 mV.
+   170 ps after the clock at 10 mV of input, so the latch pairs are now 4 um. The
+   set-reset latch then loaded one output more than the other, depending on its state, and
+   decisions at -3.6 mV came out high at tt. Inverters now buffer both outputs into a NOR
+   latch. Near its trip point the comparator can stay undecided to the end of a 1 ns run,
+   and the bench then takes that input as the trip point.
+
+Detector offset beyond the la_trim range
+   In the first mismatch sample at tt the detector read -11.5 mV of offset after its
+   chopper (-6.4 mV of it the comparator's), 7.4 ps of width at 1.55 mV/ps. Both la_trim
+   searches trip at the amplifier's null plus or minus that, so the straight one ran off
+   the 7 ps on that side and set duty_fail. The loads now swing 0.45 V, two followers share each
+   side, the dividers are 1 um wide and the comparator's pair is 32/1 um, and la_trim's
+   units are 13 um, which gives -11.6 to +10.0 ps at tt. Offsets after the chopper cancel
+   in the loop, so they cost only range.
+
+Operating points under mismatch
+   In two of the first mismatch samples the operating point of a path deck failed in
+   Newton, gmin and source stepping alike. The bench finds each operating point at
+   mid-scale codes first, and where that fails it runs the deck again with the operating
+   point from a 20 ns held transient.
 
 DCD at the VCSEL current
-   At tt the loop ends at duty_code 35 and la_trim 8 with 0.02 ps of 1010 width at the
-   driver output, but the VCSEL current carries -5.6 ps at its mid-level crossing, against
-   1.875 ps, so row dcd is not met. output_stage's pad-side collector current already
-   carries -7.8 ps at its mid-level, and raising vanode by 1 V moves that by less than
-   0.2 ps, so quasi-saturation of the pad switch does not cause it. The detector reads the
-   driver output and cannot see what the output stage and the VCSEL add.
+   At tt the loop ends at duty_code 35 and la_trim 8 with 0.01 ps of 1010 width at the
+   driver output, but the VCSEL current carries -4.9 ps at its mid-level, against 1.875 ps,
+   so row dcd is not met. The mid-level is taken halfway between the currents with ones
+   and with zeros held (10.53 and 2.05 mA), as the lane takes it from long runs; halfway
+   between the 1010 pattern's own peaks it reads -5.6 ps. Runs of the tt path with the same
+   codes, outside the bench, placed the cause in output_stage's switch current, whose
+   turn-on overshoots to 11 mA of the 8 mA tail: that current carries -7.8 ps at its own
+   mid-level, -7.9 ps with vanode raised by 1 V (no quasi-saturation), -10.3 ps with the
+   pad held at a fixed 1.45 V (no Miller feedback from the pad), and the VCSEL current
+   still carries -5.2 ps with the VCSEL replaced by a linear 55 Ohm load. The detector
+   reads the driver output and cannot see what the output stage adds.
 
 CMOS serialiser and clock window
 --------------------------------

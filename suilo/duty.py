@@ -43,9 +43,9 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
-# held transient for an operating point that Newton, gmin and source stepping miss: 20 ns settles
-# the bias lines, whose slowest pole is near 3 ns
-HELD_OPERATING_POINT = "optran 0 0 0 20p 20n 0"
+# held transients for an operating point that Newton, gmin and source stepping miss: 20 ns settles
+# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
+HELD_OPERATING_POINT = {False: "optran 0 0 0 20p 20n 0", True: "optran 0 0 0 1n 2u 0"}
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -235,7 +235,8 @@ def run_deck(folder, name, text):
             return output
         if attempt or not re.search(r"operating point could not be simulated|Transient op failed", output):
             break
-        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{HELD_OPERATING_POINT}\n", 1)
+        held = HELD_OPERATING_POINT["xdac_mod" in text]
+        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
     raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
 
 
@@ -479,8 +480,10 @@ def final_run(header, netlist, folder, duty_code, la_trim):
         if not found:
             raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
         settled[pattern] = float(found[1])
-    if not settled["1111"] > settled["0000"] > 0:
-        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held")
+    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
+    if not (settled["1111"] - settled["0000"] > 4e-3 and settled["0000"] > 1e-3):
+        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held "
+                           "are far from the dacs' power-up currents")
     middle = (settled["1111"] + settled["0000"]) / 2
 
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
