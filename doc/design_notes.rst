@@ -267,7 +267,10 @@ Operating points under mismatch
    In two of the first mismatch samples the operating point of a path deck failed in
    Newton, gmin and source stepping alike. The bench finds each operating point at
    mid-scale codes first, and where that fails it runs the deck again with the operating
-   point from a 20 ns held transient.
+   point from a held transient. 20 ns settles the bias lines, but with the dacs in the deck
+   it left dac_bias off (6 uA in the VCSEL with zeros held), since their reference loops
+   take about 1 us; decks with the dacs hold for 2 us, and the bench refuses held one and
+   zero currents far from the dacs' power-up currents.
 
 DCD at the VCSEL current
    At tt the loop ends at duty_code 35 and la_trim 8 with 0.01 ps of 1010 width at the
