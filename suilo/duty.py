@@ -24,7 +24,6 @@ STEP = 2e-12
 # widths are read over the next four
 SETTLE_TIME = 0.4e-9
 MEASURED_PERIODS = 4
-# a whole period beyond them, since the first crossing after SETTLE_TIME can fall anywhere in a period
 SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 1) * PERIOD
 
 # the pad, trace and vcsel need longer before the current settles
@@ -42,7 +41,7 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 
 # the comparator decides right after t = 0, while its inputs still hold their initial values
 DECISION_EDGE = 30e-12
-DECISION_STOP = 0.6e-9
+DECISION_STOP = 1.0e-9
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -147,9 +146,9 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
     lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
 
-    one, zero = {"1010": ("d0", "d1"), "0101": ("d1", "d0")}[pattern]
+    levels = {"1010": (True, False), "0101": (False, True), "1111": (True, True), "0000": (False, False)}[pattern]
     lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
-    for name, high in ((one, True), (zero, False)):
+    for name, high in zip(("d0", "d1"), levels):
         for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
             lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
 
@@ -256,6 +255,15 @@ def linear_fit(x, y):
     return float(slope), float(intercept)
 
 
+def stepped(pins, control, vdd):
+    """Deck pins at mid-scale and control lines that find the operating point there first, then
+    alter the pins to their values before the control's analyses. An operating point at codes far
+    from mid-scale can fail from scratch and converges from one at mid-scale."""
+    base = pins_at(DUTY_MIDDLE, LA_MIDDLE, pins["chop"])
+    changes = [f"alter v{pin} dc = {level * vdd:g}" for pin, level in pins.items() if base[pin] != level]
+    return base, (["op"] + changes if changes else []) + control
+
+
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False):
     """Temperature of every HBT's thermal node in steady operation of the pattern.
 
@@ -266,8 +274,9 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
     for attempt in range(THERMAL_PASSES):
-        control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
-        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs,
+        start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
+                                 supplies["vdd"])
+        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
                                                          initial=temperatures))
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
         nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
@@ -342,8 +351,8 @@ def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures
 
 
 def decision(header, netlist, supplies, folder, name, pins, averages, temperatures):
-    """The comparator's decision with the averages started at the given values, and the difference
-    of the averages that it saw over its evaluation window, in volts.
+    """The comparator's decision (None if it had not decided by the end) with the averages started
+    at the given values, and the difference of the averages that it saw over its evaluation window.
 
     The averages drift slowly from their initial values, since the path starts from a static state,
     so the difference is read from the run rather than taken from the initial values."""
@@ -356,16 +365,15 @@ def decision(header, netlist, supplies, folder, name, pins, averages, temperatur
                "let split = v(xdetector.decide_p)[length(v(duty_high)) - 1] - v(xdetector.decide_n)[length(v(duty_high)) - 1]",
                "print split"]
     output = run_deck(folder, name, path_deck(header, netlist, supplies, pins, "1010", control, initial=initial))
-    split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
-    if not split or abs(float(split[1])) < supplies["vdd"] / 2:
-        raise RuntimeError(f"the comparator had not decided by the end of run {name}")
     found = re.search(r"(?m)^decided\s*=\s*(\S+)", output)
     seen = re.search(r"(?m)^seen\s*=\s*(\S+)", output)
-    if not found or not seen:
-        raise RuntimeError(f"decision run {name} printed no decision or no input difference")
+    split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
+    if not found or not seen or not split:
+        raise RuntimeError(f"decision run {name} printed no decision, input difference or output split")
     level = float(found[1])
-    if supplies["vdd"] * 0.2 < level < supplies["vdd"] * 0.8:
-        raise RuntimeError(f"decision run {name} ended at {level:.3g} V, between the logic levels")
+    # a comparator still undecided at the end sat on its trip point
+    if abs(float(split[1])) < supplies["vdd"] / 2 or supplies["vdd"] * 0.2 < level < supplies["vdd"] * 0.8:
+        return None, float(seen[1])
     return level > supplies["vdd"] / 2, float(seen[1])
 
 
@@ -377,12 +385,14 @@ def comparator_offset(header, netlist, supplies, folder, pins, common, temperatu
                         {"p": common + difference / 2, "n": common - difference / 2}, temperatures)
 
     (low_high, low_seen), (high_high, high_seen) = decide(-span, "low"), decide(span, "high")
-    if low_high or not high_high:
+    if low_high is not False or high_high is not True:
         raise RuntimeError(f"the comparator does not change its decision within +-{1e3 * span:.0f} mV")
     low, high = -span, span
     for step in range(steps):
         middle = (low + high) / 2
         decided, seen = decide(middle, step)
+        if decided is None:
+            return -seen
         if decided:
             high, high_seen = middle, seen
         else:
@@ -448,23 +458,40 @@ def duty_tables(header, netlist, folder):
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):
-    """The 1010 path with the dacs at their defaults and the codes found: DCD at the driver output
-    and at the mid-level crossing of the VCSEL current, high width less low width, in ps."""
+    """The 1010 path with the dacs at their defaults and the codes found: DCD, high width less low
+    width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
+    levels with ones and with zeros held."""
     supplies = header_supplies(header)
     pins = pins_at(duty_code, la_trim, 0)
+    settled = {}
+    for pattern in ("1111", "0000"):
+        start, control = stepped(pins, ["op", "print (v(xvcsel.jn) - v(far)) / 50"], supplies["vdd"])
+        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
+        found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
+        if not found:
+            raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
+        settled[pattern] = float(found[1])
+    if not settled["1111"] > settled["0000"] > 0:
+        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held")
+    middle = (settled["1111"] + settled["0000"]) / 2
+
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
-    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
-    run_deck(folder, "final", path_deck(header, netlist, supplies, pins, "1010", control, dacs=True, initial=temperatures))
+    start, control = stepped(pins, [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
+                                    "write final.raw " + " ".join(FINAL_SAVED)], supplies["vdd"])
+    run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
     raw = read_run(folder, "final", FINAL_STOP)
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
     current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
-    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
-    middle = 0.5 * (current[window].max() + current[window].min())
     vcsel = width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
+    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
+    peaks = 0.5 * (current[window].max() + current[window].min())
     return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
-            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()), "vcsel_middle_ma": 1e3 * middle}
+            "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
+            "ione_ma": 1e3 * settled["1111"], "izero_ma": 1e3 * settled["0000"],
+            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
+            "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
 
 
 def training_parameters(tables):
