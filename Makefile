@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean
+.PHONY: all netlists blocks lane check test clean mux8 window
 
 all: netlists
 
@@ -45,6 +45,11 @@ lane: netlists
 	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
 	-signoff sim signoff/suilo.toml lane --corner tt
 	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+
+# the mux8_cmos bench and the serialiser's clock window at every corner of the specification
+CORNERS := tt ss_hot ss_cold ff_cold
+mux8 window: netlists
+	@for corner in $(CORNERS); do signoff sim signoff/suilo.toml $@ --corner $$corner || exit 1; done
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
