@@ -156,5 +156,122 @@ Duty correction
 CMOS serialiser and clock window
 --------------------------------
 
+mux8_cmos retiming
+   The output register launches slots 0 to 3 on the rising edge of ph0 and slots 4 to 7 on
+   its falling edge, so each bank's bits are steady from 1.6 ns after their edge until the
+   next edge of the same kind. Slots 0 to 2 are held by single latches that are open while
+   ph3 is high and close 3.5 ns after the launch, 0.5 ns before the next word can arrive.
+   Slot 0 leaves 0.5 ns after that and slot 2 until the latch reopens, on the ph3 edge that
+   moves the tree from slot 2 to slot 3. Slot 3 must hold until 6 ns after the launch, which
+   is longer than a phase stays low, so it keeps a second latch on ph7. Bank B is the same
+   on ph7 and ph3. The first cut's sixteen latches of master-slave flops became ten, and the
+   slice went from 138 to 106 lv MOS. A latch inverts, so the tree carries the complement and
+   the output drivers swap their paths.
+
+Stress at ff_cold
+   The first version read -0.008 V of margin at ff_cold in the mux8 bench. The slot 0 latch
+   then opened on ph2, whose line the middle selectors kick 50 mV below ground when their
+   pair nodes fall, while the latch node sat 18 mV above vdd from the Miller kick of its
+   output inverter. A larger mim on the latch nodes gave -0.004 V, and moving the slot 0
+   and slot 4 latches to ph3 and ph7 gave +0.003 V. The remaining undershoot is on the
+   phase lines themselves. Each phase line now carries 10 fF of estimated wire in each
+   slice, which gives +0.018 V.
+
+Delay spread between slots
+   Slots reached the output 306 to 391 ps after their phase edge at tt, with falling
+   outputs 45 ps behind rising ones, because the tree's pass gates pull up more weakly
+   than they pull down. A stronger NMOS in the first inverter after the tree (0.8 um)
+   moves its threshold down and gives 314 to 359 ps. The remaining spread comes from the
+   tree's depth, since a leaf that switches drives two more pass gates than the middle
+   level does.
+
+mux8 bench
+   ``python3 -m suilo.mux8`` runs two slices side by side, one with the register launching
+   each bit at the edge of ph0 and one 1.6 ns after it, each loading a lvl_cmos2cml. The
+   phases come through 400 Ohm, which gives two slices the edge that 100 Ohm gives the
+   lane's eight. Five words of alternating and PRBS7 slots are compared at the middle of
+   each slot, found from the median delay of the run. The figures below are from
+   ``signoff sim signoff/suilo.toml mux8`` on the schematic.
+
+   ============================ ======== ======== ======== ========
+   figure                       tt       ss_hot   ss_cold  ff_cold
+   ============================ ======== ======== ======== ========
+   wrong slots, both launches   0        0        0        0
+   delay from phase edge (ps)   323-371  443-523  442-528  234-270
+   out_p to out_n skew (ps)     19.9     25.4     24.0     14.9
+   vdd current per slice (uA)   88.7     84.7     86.6     92.4
+   least stress margin (V)      0.078    0.132    0.126    0.018
+   ============================ ======== ======== ======== ========
+
+   One slice's 16.6 ns transient from the block deck's stimulus took 4.7 to 5.1 CPU seconds
+   against 5.8 to 7.9 for the first cut, three runs each on the shared machine, about 19%
+   less.
+
+Clock window
+   Each CML stage samples on the falling edge of its clock. Its inputs should change inside
+   the half period before that edge, where the input latch is open, at every corner. The
+   serialiser bench (``python3 -m suilo.window``) runs the slices, level shifters, clock
+   buffers and CML tree from two PRBS7 words and compares 80 bits at the output. For every
+   input of a stage it finds each transition (the time in which the differential lies
+   inside half its settled swing) and prints the least time from its end to the sampling
+   edge (setup) and the least time from the rising edge half a period earlier to its start
+   (lead). The table gives them at the lane's first clock phases (falling edges 632, 770.5
+   and 836.5 ps after a rising ph edge), in ps.
+
+   ========== ============= ============= ============= =============
+   stage      tt            ss_hot        ss_cold       ff_cold
+   ========== ============= ============= ============= =============
+   2 GHz      225.5, -91.5  61.4, 12.5    59.8, 14.2    334.3, -164.5
+   4 GHz      116.6, -5.8   107.6, -0.8   110.5, -3.7   122.3, -7.4
+   8 GHz      52.8, -5.3    49.3, -3.9    51.3, -4.0    57.4, -5.7
+   ========== ============= ============= ============= =============
+
+   A clock that moves later adds to its stage's setup and takes from its lead, and moves
+   the next stage's inputs by the same amount. The window of each clock is set so that at
+   every corner each stage's lead stays positive and its setup keeps a tenth of a period.
+   The 2 GHz stage cannot meet this. Its inputs change within 80 ps at ff_cold and within
+   176 ps at ss_cold, but ss_cold is 224 ps later than ff_cold, so at the four corners
+   they spread over 355 ps, more than the 250 ps half period. The slices' CMOS delay
+   doubles from ff_cold to ss_cold. The 2 GHz window is instead the one in which the
+   falling edge stays 50 ps clear of every corner's transitions. The 4 and 8 GHz windows
+   are each narrowed so that the stage behind them keeps its limits with both clocks
+   anywhere inside their windows.
+
+   ======== ================== ==================
+   clock    window (ps)        centre (ps)
+   ======== ================== ==================
+   ck2      622.4 to 667.4     644.9
+   ck4      730.9 to 745.9     738.4
+   ck8      775.6 to 790.6     783.1
+   ======== ================== ==================
+
+   The falling edges are timed at the bench pins after a rising edge of any ph, with
+   clkbuf_8g at duty code 32. A trained duty code moves the 8 GHz falling edge too. The
+   bench's two runs put ck2 and ck8 at the early ends with ck4 at its late end, and the
+   reverse, so that each spacing between neighbouring clocks reaches both of its limits.
+   Row serialiser_window holds the errors of both runs at 0. Figures from
+   ``signoff sim signoff/suilo.toml window`` on the schematic:
+
+   ============================== ============ ============ ============ ============
+   figure                         tt           ss_hot       ss_cold      ff_cold
+   ============================== ============ ============ ============ ============
+   errors, both runs              0            0            0            0
+   eye at the output (mV)         630, 618     634, 638     597, 602     632, 619
+   setup at 8 GHz (ps)            17.3, 46.4   11.8, 42.8   14.0, 45.0   19.6, 50.9
+   lead at 8 GHz (ps)             31.2, 0.9    31.5, 0.5    31.4, 0.4    31.5, 0.5
+   setup at 4 GHz (ps)            99.5, 40.5   92.8, 31.6   97.4, 34.4   105.1, 46.1
+   lead at 4 GHz (ps)             11.3, 70.4   12.2, 73.3   13.4, 72.5   7.8, 68.8
+   ============================== ============ ============ ============ ============
+
+   Each pair is the run with ck2 early, then the run with ck2 late. A run costs 2 to 3 CPU
+   minutes, of which the operating point takes 15 to 60 s.
+
+Operating point of the serialiser
+   Newton and gmin stepping stall on the bistable latches, as in the lane. A held transient
+   of 30 ns left the bias line short of its final level, since iref charges its 3 pF in
+   about 20 ns, and the ss_cold swings came out at a third of their value. The bench holds
+   the sources for 300 ns in 500 ps steps, and where that stalls (ss_hot) in 1 ns and then
+   200 ps steps. It prints the bias line's drift over the compared run.
+
 Crossed corners
 ---------------
