@@ -158,14 +158,13 @@ CMOS serialiser and clock window
 
 mux8_cmos retiming
    The output register launches slots 0 to 3 on the rising edge of ph0 and slots 4 to 7 on
-   its falling edge, so each bank's bits are steady from 1.6 ns after their edge until the
-   next edge of the same kind. Slots 0 to 2 are held by single latches that are open while
-   ph3 is high and close 3.5 ns after the launch, 0.5 ns before the next word can arrive.
-   Slot 0 leaves 0.5 ns after that and slot 2 until the latch reopens, on the ph3 edge that
-   moves the tree from slot 2 to slot 3. Slot 3 must hold until 6 ns after the launch, which
-   is longer than a phase stays low, so it keeps a second latch on ph7. Bank B is the same
-   on ph7 and ph3. The first cut's sixteen latches of master-slave flops became ten, and the
-   slice went from 138 to 106 lv MOS. A latch inverts, so the tree carries the complement and
+   its falling edge, 0 to 1.6 ns after the edge. Slots 0 to 2 are held by single latches
+   that are open while ph3 is high. They close 3.5 ns after the rising edge of ph0, 0.5 ns
+   before the next word can arrive, and open again at 5.5 ns, on the ph3 edge that moves the
+   tree from slot 2 to slot 3. Slot 3 must hold until 6 ns, longer than a phase stays low, so
+   it keeps a second latch on ph7. Bank B does the same on ph7 and ph3, 2 ns later. The first
+   cut's sixteen latches of master-slave flops became ten, and the slice went from 138 to
+   106 lv MOS. A latch inverts, so the tree carries the complement and
    the output drivers swap their paths.
 
 Stress at ff_cold
@@ -264,7 +263,8 @@ Clock window
    ============================== ============ ============ ============ ============
 
    Each pair is the run with ck2 early, then the run with ck2 late. A run costs 2 to 3 CPU
-   minutes, of which the operating point takes 15 to 60 s.
+   minutes, of which the held transient for the operating point takes 15 to 25 s where its
+   first setting settles.
 
 Operating point of the serialiser
    Newton and gmin stepping stall on the bistable latches, as in the lane. A held transient
