@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane check test clean mux8 window
+.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters model check test clean mux8 window
 
 all: netlists
 
@@ -25,26 +25,65 @@ $(SPICEINIT):
 		"setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(CURDIR) )" \
 		$(foreach f,$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi),"osdi $(f)") > $@
 
-# block decks at tt
-BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+# block decks at tt; a deck fails on an error or on a figure that is missing or failed
+BLOCK_DECKS ?= $(wildcard benches/blocks/*.sp)
 blocks: netlists
-	@mkdir -p build/blocks
-	@for deck in $(BLOCK_DECKS); do \
-		name=$$(basename $$deck .sp); \
-		ngspice -b $$deck > build/blocks/$$name.log 2>&1 || { echo "$$name failed"; exit 1; }; \
-		grep -E '^[a-z_0-9]+ *= ' build/blocks/$$name.log | sed "s/^/$$name: /"; \
-	done
+	$(PYTHON) -m suilo.blocks $(BLOCK_DECKS)
 
 clean:
 	rm -rf build
 
-# the transistor lane at tt, its figures and its eye
-# signoff sim exits non-zero while rows of the lane bench wait for the model, so its status is
-# not taken; a lane run that fails leaves no eye.npz and the plot step fails instead
+# the transistor lane at tt, its figures and its eye plot in build/lane; the committed plot is
+# replaced only from a run that signoff passes
+SIGNOFF ?= signoff
+LANE_OUT ?= build/lane
+LANE_RUN := build/signoff/suilo.sim.lane/spec/lane/tt
 lane: netlists
-	rm -f build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz
-	-signoff sim signoff/suilo.toml lane --corner tt
-	$(PYTHON) -m suilo.eyeplot build/signoff/suilo.sim.lane/spec/lane/tt/eye.npz doc/plots/eye_tt.png
+	@mkdir -p $(LANE_OUT)
+	@rm -f $(LANE_OUT)/eye_tt.png $(LANE_OUT)/status
+	@touch $(LANE_OUT)/started
+	@{ $(SIGNOFF) sim signoff/suilo.toml lane --corner tt 2>&1; echo $$? > $(LANE_OUT)/status; } | tee $(LANE_OUT)/tt.txt
+	@status=$$(cat $(LANE_OUT)/status); \
+	if [ $(LANE_RUN)/eye.npz -nt $(LANE_OUT)/started ]; then \
+		$(PYTHON) -m suilo.eyeplot $(LANE_RUN)/eye.npz $(LANE_OUT)/eye_tt.png || status=1; \
+	else echo "the run left no eye"; status=1; fi; \
+	if [ "$$status" != 0 ]; then echo "lane failed, doc/plots/eye_tt.png left as it was"; exit 1; fi; \
+	cp $(LANE_OUT)/eye_tt.png doc/plots/eye_tt.png
+
+# the dac bench at tt, calibration by the logic included
+dac: netlists
+	signoff sim signoff/suilo.toml dac --corner tt
+
+# the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
+duty: netlists
+	signoff sim signoff/suilo.toml duty --corner tt
+
+# tx_logic in icarus with its loops closed around the model
+logic:
+	$(PYTHON) -m suilo.logic build/logic
+
+# training parameters from the dac and duty tables at tt, through a bench of a scratch copy of
+# the configuration, so that sign-off never runs it
+TRAINING_CELLS := "bias_gen", "clkbuf_8g", "cml_latch", "cml_sel", "limiting_amp", "output_stage", "duty_detector", "dac_mod", "dac_bias", "cal_comparator"
+training-parameters: netlists
+	@mkdir -p build/training
+	cp signoff/suilo.toml build/training/suilo.toml
+	printf '%s\n' '' '[[bench]]' 'name = "training"' \
+		'command = "python3 -m suilo.training --header $$SIGNOFF_HEADER --netlist $$SIGNOFF_NETLIST --folder $$SIGNOFF_DIR"' \
+		'cell = [$(TRAINING_CELLS)]' 'minutes = 60' >> build/training/suilo.toml
+	signoff sim build/training/suilo.toml training --corner tt
+
+# one power-up training at tt on the committed parameters
+training-plot:
+	$(PYTHON) -m suilo.trainplot doc/plots/training_trace.png
+
+# the model bench at tt and its bathtub; the plot is drawn into build/ and copied only when the run and the plot pass
+MODEL_RUN := build/signoff/suilo.sim.model/spec/model/tt
+model: netlists
+	rm -f $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png
+	signoff sim signoff/suilo.toml model --corner tt
+	$(PYTHON) -m suilo.model.bathtub $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png tt
+	cp build/bathtub_tt.png doc/plots/bathtub_tt.png
 
 # the mux8_cmos bench and the serialiser's clock window at every corner of the specification
 CORNERS := tt ss_hot ss_cold ff_cold

@@ -144,8 +144,113 @@ Channel check
 Logic
 -----
 
+Figures in this section are from ``python3 -m suilo.logic`` in Icarus, on the model with
+the training parameters in ``tests/cases/training_tt.toml``.
+
+Duty searches that never trip at the tt parameters
+   The training parameters are taken from the first-cut clkbuf_8g deck at tt: with the
+   45% bench clock, the 1010 high-minus-low width runs from +34.0 ps at code 0 to
+   -3.95 ps at code 63. A detector offset of 15 mV moves the trip points by 4.05 ps at
+   3.7 mV/ps, so the 1010 search with the chopper straight at -15 mV, and the one with it
+   crossed at +15 mV, reach code 63 without a trip. The loop then sets duty_fail and keeps
+   code 63, and 3.95 ps of width is left. With -1.2 ps of amplifier offset and -6 mV of
+   detector offset, the 0101 search with the chopper straight needs -4.0 ps and fails the
+   same way. Offsets of -6 to +6 mV alone end within 0.3 ps. The logic is not at fault
+   here. clkbuf_8g's trim must reach at least 8 ps beyond the 45%
+   case on both sides, and the two cases stay failed in the bench until its tables do.
+
+Codes written before the bias code
+   Right after reset, mod_code 63 was written while bias_code still held 16, a sum of
+   12.03 mA, and the clamp cut it to 62. The clamp judges each write against the other
+   code as it stands, so the lower code must be written first. The bench writes bias_code
+   15 and then mod_code 63.
+
+Abort and start in the same cycle
+   As first written, the sequencer raised the abort of an expired dac_mod search and the
+   start of the dac_bias search in the same cycle, and the calibration engine, which
+   serves both, would have taken the abort and dropped the start. This was found by
+   reading the sequence, since no bench case lets a search expire. The dac_bias search now
+   starts one cycle after the abort.
+
+Latency counted from a cycle counter
+   The first reset test read a latency of 2 cycles, since the coroutine that counted ph0
+   edges resumed after the one that read the count at the capture edge. Latency is now
+   taken from simulation time, and it is 1 cycle from the capture edge to the ph0 edge
+   that launches bits 0 to 31, at every one of the 100 resets.
+
+Simulator path
+   The cocotb runner hands the simulator its own interpreter's ``sys.path`` as
+   ``PYTHONPATH`` and overwrites any given one, so the test module was not found when the
+   bench ran from another folder. The bench puts the project's root on ``sys.path`` first.
+
+Failed calibration at a very high gain
+   At +35% gain, trim 0 still leaves the replica at 1.08 of its reference on the tt
+   tables (trim 0 is 0.80 of the code-16 current), so mod 63 and bias 15 give 12.9 mA and
+   no logic action short of lower codes can hold 12.6 mA. The cap cases of the bench are
+   at -1, +17 and +18% gain, which a DAC runs at up to ff_cold. A DAC that calibration
+   cannot bring down sets cal_fail.
+
 Model
 -----
+
+The model bench (``python3 -m suilo.model.bench``) runs limiting_amp and output_stage on
+transistors at the corner, with bias_gen, dac_mod, dac_bias and cal_comparator placed as in
+the lane and the codes at their defaults. The driver is fed from the final mux's 120 Ohm loads with a 364 mV swing and 16 ps edges (20
+to 80%), into the pad, the trace and the VCSEL, with the lane's wire loads. One run holds a
+rising and a falling edge for 4 ns each. Two .noise runs and one short transient of
+final_mux with clkbuf_8g give the random jitter. Figures are from ``signoff sim`` on the
+schematic.
+
+One pulse response for both edges
+   The VCSEL current does not answer a falling edge as it answers a rising one. At tt the
+   falling step has covered 50% of Imod at the instant the rising step has covered 40%,
+   and the two differ by up to 13.6% of Imod. A single pulse superposed with both signs
+   would give every edge one shape. The model places the measured rising step at each
+   0 to 1 transition and the measured falling step at each 1 to 0 transition. This holds
+   where the answer to an edge depends only on the level it leaves. The statistical eye
+   sums the same edges bit by bit, carrying the last bit as its state.
+
+Settling error over a long sequence
+   The stored steps end 0.1% of Imod short of equal and opposite. Held at their last
+   values, the 160 transitions of the lane's bits would move the waveform by up to 9% of
+   Imod, so past its 4 ns of memory an edge counts exactly plus or minus Imod.
+
+Superposition against the driver's own PRBS run
+   The driver deck was run once at tt with the lane's 320 bits in place of the two edges,
+   outside the bench, and compared over bits 64 to 249, where that run still holds every
+   bit's response. Its PRBS7 eye was 0.568 of Imod, where superposition of the edge run
+   gave 0.550. The waveforms differ by 2.2% of Imod rms and 6.9% at most. Most of the
+   difference is a rise of the ones by about 2.5% of Imod and of the zeros by about 1.6%
+   that builds up over the first 5 ns of data and then holds. Steps taken from a quiet
+   line do not contain it, and its cause in the circuit was not found. The model
+   therefore reads about 0.02 below the transistors, on the safe side of the eye row.
+
+Noise in transient
+   Transient devices are silent, so the jitter comes from .noise at the crossing. The
+   driver is held with its input at balance and the VCSEL current noise is divided by
+   the mean slew of the two steps at mid level. The final mux with clkbuf_8g is held with
+   the clock at its crossing and d0 and d1 at opposite levels, and its differential
+   output noise is divided by the slew of its own transient at 16 Gb/s. Noise is
+   integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
+   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for the
+   bench are made noiseless (``noisy=0``), so nothing is counted twice between the two
+   runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with its
+   input held high and low.
+
+Statistical eye run time
+   The first statistical eye shifted its distributions with gathered indices and took
+   30 s at tt. Each row is now shifted by slicing, and the average over the
+   sampling-time spread is one matrix product over the phases, which brings the eye to
+   about 6 s.
+
+Lines that ngspice ignores
+   ngspice drops an instance line that it cannot read with a warning and exits with
+   status 0. Every model run now fails on such a warning, as on an error.
+
+Planted fault
+   ``tests/faults/circuit_pad_switch_nx1.patch`` draws the pad switch of output_stage
+   with one emitter instead of four. On a patched copy the model bench read an eye ratio
+   of 0.162 at ss_cold, against 0.545 on the clean copy.
 
 Currents and calibration
 ------------------------
