@@ -9,6 +9,7 @@ import numpy as np
 
 from . import measure
 from .lane import pwl, square
+from .netlist import subcircuits
 from .prbs import prbs, words
 from .raw import read_raw
 
@@ -79,8 +80,7 @@ def first_bit_search(falls):
 
 def sources(data, falls, vdd, vcc, stop):
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", f"vbench bench 0 {vcc}", "",
-             "* reference current and the dac references that bias_gen feeds", "iiref bench iref 100u", "riref bench iref 10meg",
-             "rimod_ref imod_ref 0 4k", "ribias_ref ibias_ref 0 4k", ""]
+             "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", ""]
 
     lines.append("* ph phases through the clock tree's drive")
     for k in range(8):
@@ -112,8 +112,18 @@ def sources(data, falls, vdd, vcc, stop):
     return lines
 
 
+def bias_lines(netlist_text):
+    """bias_gen with every reference output it has loaded as a dac or comparator input would load it."""
+    ports = subcircuits(netlist_text)["bias_gen"]["ports"]
+    supplies = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
+    nets = [supplies.get(port, port) for port in ports]
+    loads = [f"r{port} {port} 0 4k" for port in ports if port not in supplies and port not in ("iref", "nbias")]
+    return ["* bias and the references that bias_gen feeds", "xbias " + " ".join(nets) + " bias_gen"] + loads + [
+        "xwnbias nbias 0 cparasitic C=200f", ""]
+
+
 def serialiser_lines():
-    lines = ["* bias", "xbias iref nbias imod_ref ibias_ref supply_vdd supply_vcc 0 bias_gen", "xwnbias nbias 0 cparasitic C=200f", ""]
+    lines = []
     lines.append("* cmos 8:1 slices and level shifters, word bit 8 x slot + stream")
     phases = " ".join(f"ph{k}" for k in range(8))
     for stream in range(8):
@@ -144,7 +154,7 @@ def saved_vectors():
 def deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, settle):
     lines = ["serialiser from cmos slices to the final mux, clock phases at one end of their window",
              f".include {header}", f".include {netlist}"] + [f".include {ROOT / name}" for name in IP_FILES]
-    lines += [""] + sources(data, falls, vdd, vcc, stop) + [""] + serialiser_lines()
+    lines += [""] + sources(data, falls, vdd, vcc, stop) + [""] + bias_lines(Path(netlist).read_text()) + serialiser_lines()
     lines += ["", ".save " + " ".join(saved_vectors()), "", ".control", "set filetype=binary", settle,
               f"tran {STEP:.3e} {stop:.6e}",
               "linearize", f"write {raw_name}", ".endc", ".end"]
