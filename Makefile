@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters model check test clean mux8 window
+.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters model check test clean mux8 window crossed
 
 all: netlists
 
@@ -89,6 +89,19 @@ model: netlists
 CORNERS := tt ss_hot ss_cold ff_cold
 mux8 window: netlists
 	@for corner in $(CORNERS); do signoff sim signoff/suilo.toml $@ --corner $$corner || exit 1; done
+
+# block decks at crossings of the specification's ranges, outside CI; every bench runs, and the
+# target fails at the end if any row failed
+CROSSINGS := tt,fs_cold,sf_hot,ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs,ff_hbt_wcs,ss_hbt_bcs
+CROSSED := mux8_cmos lvl_cmos2cml cml_latch mux2_cml clkbuf_2g clkbuf_8g limiting_amp output_stage \
+	dac_mod dac_bias bias_gen cal_comparator duty_detector
+crossed: netlists
+	@mkdir -p build/crossed
+	@status=0; for bench in $(CROSSED); do \
+		signoff sim benches/crossed.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossed/$$bench \
+			2>&1 | tee build/crossed/$$bench.txt; \
+		grep -q "failed\|not measured\|exited with" build/crossed/$$bench.txt && status=1; \
+	done; exit $$status
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
