@@ -222,11 +222,12 @@ Superposition against the driver's own PRBS run
    gave 0.550. The waveforms differ by 2.2% of Imod rms and 6.9% at most. Most of the
    difference is a rise of the ones by about 2.5% of Imod and of the zeros by about 1.6%
    that builds up over the first 5 ns of data and then holds. Steps taken from a quiet
-   line do not contain it. The same runs with a 50 Ohm load in place of the trace and the
-   VCSEL still showed a rise of 1.6%, so it comes from the driver. With the self-heating
-   of every HBT turned off (``selft=0``, which sets a thermal time constant of about 5 ns
-   for an npn13G2 at Nx=4) the rise fell to 0.9%, so about half of it is the thermal
-   memory of the transistors. The rest builds up over the same time and was not traced.
+   line do not contain it. The same runs with 1.55 V and 50 Ohm in place of the trace
+   and the VCSEL still showed a rise of 1.6%, so it comes from the driver. With the
+   self-heating of every HBT turned off (``selft=0``) the rise fell to 0.9%, so about
+   half of it is the thermal memory of the transistors, whose time constant in the kit's
+   model is about 5 ns for an npn13G2 at Nx=4. The rest builds up over the same time and
+   was not traced.
    The model therefore reads about 0.02 below the transistors, on the safe side of the
    eye row.
 
