@@ -158,8 +158,9 @@ def replica_body(vdd):
     return body
 
 
-def printed(text, names):
-    """Values of print lines after each echo marker: {marker: {name: value}}."""
+def printed(text, names, kind=None):
+    """Values of print lines after each echo marker: {marker: {name: value}}; every marker of the
+    given kind (all when None) must carry every name."""
     blocks, current = {}, None
     for line in text.splitlines():
         found = re.match(r"^(replica|state) (.+)$", line.strip())
@@ -170,6 +171,8 @@ def printed(text, names):
         if found and current is not None:
             current[found[1]] = float(found[2])
     for marker, values in blocks.items():
+        if kind is not None and not marker.startswith(kind):
+            continue
         missing = [name for name in names if name not in values]
         if missing:
             raise ValueError(f"{marker}: {', '.join(missing)} not printed")
@@ -392,16 +395,17 @@ def settle_run(header, netlist, folder, trims, tables):
     waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.2e-6, MOD_DEFAULT)]))
     waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
                                                  (6.4e-6, BIAS_DEFAULT)]))
-    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.2e-6, 31), (6.6e-6, mod_low),
+    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.45e-6, 31), (6.6e-6, mod_low),
                                                      (8.1e-6, 0), (8.3e-6, mod_high)]))
     waveforms.update(pins_of("biasrtrim", TRIM_BITS, [(0, trims["biasrtrim"]), (9.6e-6, 31), (9.9e-6, bias_low),
                                                       (11.4e-6, 0), (11.6e-6, bias_high)]))
     waveforms["cal_sel"] = steps([(0, 0), (9.8e-6, vdd)])
-    period = 32e-9
+    # the logic raises cal_clk for one 4 ns cycle of ph0 at each compare
+    period, high = 32e-9, 4e-9
     clock = [(0.0, 0.0)]
     for k in range(int(stop / period)):
-        clock += [(k * period + period / 2, 0.0), (k * period + period / 2 + 0.2e-9, vdd),
-                  (k * period + period, vdd), (k * period + period + 0.2e-9, 0.0)]
+        rise = k * period + period / 2
+        clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
     body = [f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
             "v(xcmp.levelbias) v(cal_high)"]
@@ -449,26 +453,44 @@ def calibrate(tables, folder):
     return result
 
 
-def operating_points(header, netlist, folder, name, cases):
-    """vcsel current of each case in mA, and the raw files of its operating points."""
+def operating_points(header, netlist, folder, name, cases, repeat=None):
+    """vcsel current of each case in mA, and the raw files of its operating points.
+
+    With repeat (a set of codes), the run first reads both replicas at those codes as the replica
+    run does, so that the caller can check that both runs drew the same mismatch."""
     vdd, vcc = header_supplies(header)
-    text = deck(header, netlist, "codes through pad, channel and vcsel", sweep_body(cases, vdd, vcc, name), vdd, vcc,
-                cases[0][1], cases[0][2])
+    body = sweep_body(cases, vdd, vcc, name)
+    if repeat:
+        body = alter(repeat, vdd, cases[0][1]) + replica_body(vdd)[:7] + ["op", "echo replica repeat", "print i(vclamp_mod) i(vclamp_bias)",
+                                        "alter rclamp_mod = 1e12", "alter rclamp_bias = 1e12"] + body
+    text = deck(header, netlist, "codes through pad, channel and vcsel", body, vdd, vcc, cases[0][1], cases[0][2])
     output = run(folder, name, text)
-    blocks = printed(output, ["v(xvcsel.jn)", "v(far)"])
+    if repeat:
+        values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica").get("replica repeat")
+        if values is None:
+            raise ValueError(f"{name} printed no replica repeat")
+        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"], "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
+    blocks = printed(output, ["v(xvcsel.jn)", "v(far)"], "state")
     currents = {}
     for index, (label, _, _) in enumerate(cases):
         values = blocks.get(f"state {index}")
         if values is None:
             raise ValueError(f"{name} printed nothing for {label}")
         currents[label] = vcsel_ma(values)
-    return currents, [folder / f"{name}_{index}.raw" for index in range(len(cases))]
+    paths = [folder / f"{name}_{index}.raw" for index in range(len(cases))]
+    return (currents, paths, repeated) if repeat else (currents, paths)
 
 
 def sweep(header, netlist, folder, trims, tables):
     """Every code in both data states, the allowed pairs and the defaults, on transistors."""
     cases = sweep_cases(trims)
-    currents, paths = operating_points(header, netlist, folder, "sweep", cases)
+    currents, paths, repeated = operating_points(header, netlist, folder, "sweep", cases,
+                                                 default_codes(modrtrim=trims["modrtrim"], biasrtrim=trims["biasrtrim"]))
+    # a mismatch sample must be the same circuit in every run of the bench
+    for dac in ("mod", "bias"):
+        difference = repeated[dac] - tables[f"replica_{dac}_ua"][trims[f"{dac}rtrim"]]
+        if abs(difference) > 0.01:
+            raise ValueError(f"the {dac} replica reads {difference:+.3f} uA apart in the sweep and the replica run")
     imod = [currents[f"mod {code} 1"] - currents[f"mod {code} 0"] for code in range(2 ** MOD_BITS)]
     ibias = [currents[f"bias {code} 0"] for code in range(2 ** BIAS_BITS)]
     mod_errors, mod_worst = code_errors(imod, mod_target_ma)

@@ -57,7 +57,7 @@ def test_deck_instance_matches_the_lane_ports():
 
 
 def test_every_code_pin_is_tied():
-    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, en=1, cal_sel=0, cal_clk=0)
+    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, la=8, en=1, cal_sel=0, cal_clk=0)
     levels = lane.code_levels(codes)
     assert [levels[f"mod{bit}"] for bit in range(6)] == [1, 1, 1, 1, 0, 1]
     assert [levels[f"modrtrim{bit}"] for bit in range(5)] == [0, 0, 1, 1, 1]
@@ -72,7 +72,7 @@ def test_every_code_pin_is_tied():
 
 
 def test_lane_codes_take_the_trained_trims():
-    training = dict(mod_trim=9, mod_rtrim=21, bias_trim=14, bias_rtrim=17, duty_code=30)
+    training = dict(mod_trim=9, mod_rtrim=21, bias_trim=14, bias_rtrim=17, duty_code=30, la_trim=6)
     codes = lane.lane_codes(training)
     assert (codes["modtrim"], codes["modrtrim"], codes["biastrim"], codes["biasrtrim"], codes["duty"]) == (9, 21, 14, 17, 30)
     assert (codes["mod"], codes["bias"], codes["en"]) == (47, 16, 1)
