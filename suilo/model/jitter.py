@@ -71,13 +71,13 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
              f"vd0n d0n_src 0 {low}", f"rd0n d0n_src d0_n {DATA_OHMS} {quiet}",
              f"vd1p d1p_src 0 {low}", f"rd1p d1p_src d1_p {DATA_OHMS} {quiet}",
              f"vd1n d1n_src 0 {high}", f"rd1n d1n_src d1_n {DATA_OHMS} {quiet}",
-             "", "* default duty code through tie resistors"]
-    lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty"])]
+             "", "* default duty and offset trim codes through tie resistors"]
+    lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty", "la"])]
     lines += ["", "* clock buffer, final mux and its load",
               "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen",
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g",
               "xfinal d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",
-              "xla ser_p ser_n la_p la_n nbias supply_vcc 0 limiting_amp",
+              "xla ser_p ser_n la_p la_n la0 la1 la2 la3 supply_vdd nbias supply_vcc 0 limiting_amp",
               "", "* wires as in the lane",
               "xwc8_p c8_p 0 cparasitic C=30f", "xwc8_n c8_n 0 cparasitic C=30f",
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
