@@ -234,14 +234,29 @@ Superposition against the driver's own PRBS run
 Noise in transient
    Transient devices are silent, so the jitter comes from .noise at the crossing. The
    driver is held with its input at balance and the VCSEL current noise is divided by
-   the mean slew of the two steps at mid level. The final mux with clkbuf_8g is held with
-   the clock at its crossing and d0 and d1 at opposite levels, and its differential
-   output noise is divided by the slew of its own transient at 16 Gb/s. Noise is
-   integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
-   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for the
-   bench are made noiseless (``noisy=0``), so nothing is counted twice between the two
-   runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with its
-   input held high and low.
+   the mean slew of the two steps at mid level. The clock buffer and the final mux's
+   selector are held with the clock input where the selector's output crosses, and that
+   output noise is divided by the slew of a transient of the same deck at 16 Gb/s. Noise
+   is integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
+   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for
+   the bench are made noiseless (``noisy=0``), so nothing is counted twice between the
+   two runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with
+   its input held high and low.
+
+Operating point of the serialiser noise run
+   The first serialiser deck held the whole final_mux with the clock input at its middle.
+   Once the duty trim was centred for a 45% clock, clkbuf_8g carried an input offset of
+   12 to 18 mV, so that point left the selector fully switched and the noise read 2.8 mV
+   instead of 7.2 mV at tt. At ff_cold Newton, gmin and source stepping all failed. A
+   held transient of 10 ns found an operating point, but with nbias still charging on
+   bias_gen's 3 pF and with the latches at a balanced clock in a state between their two
+   stable ones. The deck now carries only the selector in the data path, fed from held
+   levels through the latches' load resistance, with the three latches kept as clock
+   load. Its operating point comes from a 300 ns held transient in 200 ps steps (1 ns
+   steps lost the self-heating temperature to NaN), and the clock input level is found
+   by 14 bisections of the selector output between 60 mV either side of the middle. At
+   ff_cold the selector's gain at that point is 0.25 against 12 at tt, because a stage
+   of the clock buffer is already limiting there, and the noise is read as it is.
 
 Statistical eye run time
    The first statistical eye shifted its distributions with gathered indices and took

@@ -53,6 +53,7 @@ def model(header, netlist, folder, vdd, vcc, bits=None, first=FIRST_COMPARED, dc
         "vcsel_slew_ma_per_ps": 1e-9 * noise["vcsel_slew"],
         "serialiser_noise_mv": 1e3 * noise["serialiser_noise"],
         "serialiser_slew_mv_per_ps": 1e-9 * noise["serialiser_slew"],
+        "clock_buffer_offset_mv": 1e3 * noise["clock_offset"],
         "noise_band_low_mhz": 1e-6 * noise["band_low"],
         "noise_band_high_ghz": 1e-9 * noise["band_high"],
     }

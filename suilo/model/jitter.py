@@ -6,8 +6,6 @@ import numpy as np
 from . import pulse
 from ..raw import read_raw
 
-ROOT = Path(__file__).resolve().parents[2]
-SERIALISER_FILES = ["spice/final_mux.spice"]
 
 # noise is integrated from the bit rate over 1667, below which a receiver's clock
 # recovery tracks, to 100 ghz, well past the trace and the vcsel junction
@@ -18,10 +16,22 @@ CLOCK_SWING = 0.3
 CLOCK_EDGE = 25e-12
 CLOCK_PERIOD = 125e-12
 DATA_SWING = 0.3
-# the final mux's inputs come from 4 ghz mux outputs, whose m=5 loads are about 220 ohm
+# the final mux's inputs come from 4 ghz mux outputs, whose m=5 loads are about 220 ohm, and
+# the selector's from latches at m=10, about 120 ohm
 DATA_OHMS = 220
+LATCH_OHMS = 120
 SLEW_RUN = 1.5e-9
 SLEW_STEP = 0.25e-12
+
+# the duty trim leaves the clock buffer with an input offset of some millivolts, and the gain
+# to the final mux output is in the hundreds, so the crossing is found by bisection
+BALANCE_REACH = 0.06
+BISECTIONS = 14
+
+# newton, gmin and source stepping fail on this deck at ff_cold, so its operating point
+# comes from a transient with every source held; bias_gen's 3 pf on nbias needs over 100 ns
+HELD_START = "optran 0 0 0 200p 300n 0"
+BALANCE_LEFT = 5e-3
 
 # dcd when none is given, the specification's limit
 DCD_DEFAULT = 1.875e-12
@@ -58,7 +68,11 @@ def driver_noise_deck(header, cells, vdd, vcc, codes=None):
 
 
 def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
-    """Bench clock into clkbuf_8g, final_mux with d0 held at 1 and d1 at 0, limiting_amp as its load."""
+    """Bench clock into clkbuf_8g and the final mux's selector, its latches as clock load only.
+
+    The selector's inputs are held, d0 at 1 and d1 at 0, so its output toggles on every clock
+    edge. Latches with a balanced clock have more than one operating point, so none of them
+    sits in the data path here."""
     high, low = vcc, vcc - DATA_SWING
     quiet = "noisy=0"
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", f"vbench bench 0 {vcc}",
@@ -66,21 +80,29 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
              "", "* 8 ghz clock from 50 ohm sources",
              f"vck8p ck8p_src 0 {clock_positive}", f"rck8p ck8p_src ck8_p 50 {quiet}",
              f"vck8n ck8n_src 0 {clock_negative}", f"rck8n ck8n_src ck8_n 50 {quiet}",
-             "", "* final mux inputs held, d0 at 1 and d1 at 0, so the output toggles on every clock edge",
-             f"vd0p d0p_src 0 {high}", f"rd0p d0p_src d0_p {DATA_OHMS} {quiet}",
-             f"vd0n d0n_src 0 {low}", f"rd0n d0n_src d0_n {DATA_OHMS} {quiet}",
-             f"vd1p d1p_src 0 {low}", f"rd1p d1p_src d1_p {DATA_OHMS} {quiet}",
-             f"vd1n d1n_src 0 {high}", f"rd1n d1n_src d1_n {DATA_OHMS} {quiet}",
-             "", "* default duty and offset trim codes through tie resistors"]
+             "", "* selector inputs held through the latch loads"]
+    for name, (positive, negative) in {"a0": (high, low), "b2": (low, high)}.items():
+        lines += [f"v{name}p {name}p_src 0 {positive}", f"r{name}p {name}p_src {name}_p {LATCH_OHMS} {quiet}",
+                  f"v{name}n {name}n_src 0 {negative}", f"r{name}n {name}n_src {name}_n {LATCH_OHMS} {quiet}"]
+    lines += ["", "* latch data held at the levels of the 4 ghz muxes",
+              f"vlatch_p latch_p_src 0 {high}", f"rlatch_p latch_p_src latch_p {DATA_OHMS} {quiet}",
+              f"vlatch_n latch_n_src 0 {low}", f"rlatch_n latch_n_src latch_n {DATA_OHMS} {quiet}",
+              "", "* default duty and offset trim codes through tie resistors"]
     lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty", "la"])]
-    lines += ["", "* clock buffer, final mux and its load",
+    lines += ["", "* clock buffer, final mux cells and the limiting amplifier as load",
               "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen",
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g",
-              "xfinal d0_p d0_n d1_p d1_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 final_mux",
+              "xsel a0_p a0_n b2_p b2_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 cml_sel m=10",
+              "xl0 latch_p latch_n c8_p c8_n q0_p q0_n nbias supply_vcc 0 cml_latch m=10",
+              "xl1a latch_p latch_n c8_p c8_n q1_p q1_n nbias supply_vcc 0 cml_latch m=10",
+              "xl1b latch_p latch_n c8_n c8_p q2_p q2_n nbias supply_vcc 0 cml_latch m=10",
               "xla ser_p ser_n la_p la_n la0 la1 la2 la3 supply_vdd nbias supply_vcc 0 limiting_amp",
-              "", "* wires as in the lane",
-              "xwc8_p c8_p 0 cparasitic C=30f", "xwc8_n c8_n 0 cparasitic C=30f",
-              "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
+              "", "* wires as in the lane and the final mux"]
+    for net in ("c8_p", "c8_n"):
+        lines.append(f"xw{net} {net} 0 cparasitic C=60f")
+    for net in ("a0_p", "a0_n", "b2_p", "b2_n", "q0_p", "q0_n", "q1_p", "q1_n", "q2_p", "q2_n"):
+        lines.append(f"xw{net} {net} 0 cparasitic C=20f")
+    lines += ["xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
               "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f",
               "xwnbias nbias 0 cparasitic C=200f",
               "xrefmod imod_ref 0 cparasitic C=10f", "xrefbias ibias_ref 0 cparasitic C=10f",
@@ -89,7 +111,7 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
 
 
 def serialiser_includes(header, cells):
-    return [f".include {header}", f".include {cells}"] + [f".include {ROOT / name}" for name in SERIALISER_FILES]
+    return [f".include {header}", f".include {cells}"]
 
 
 def clock_points(vcc, stop):
@@ -109,19 +131,52 @@ def serialiser_slew_deck(header, cells, vdd, vcc):
     lines = ["final mux toggling on the 8 ghz clock, for the slew at its crossings"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"pwl({positive})", f"pwl({negative})")
-    lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", "set filetype=binary",
+    lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", HELD_START, "set filetype=binary",
               f"tran {SLEW_STEP:.3e} {SLEW_RUN:.4e} 0 {2 * SLEW_STEP:.3e}", "linearize v(ser_p) v(ser_n)",
               "write serialiser.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def serialiser_noise_deck(header, cells, vdd, vcc):
+def serialiser_op_deck(header, cells, vdd, vcc, level):
+    middle = vcc - CLOCK_SWING / 2
+    lines = ["final mux output at one clock input level"]
+    lines += serialiser_includes(header, cells) + [""]
+    lines += serialiser_circuit(vdd, vcc, f"dc {level:.7f}", f"dc {middle}")
+    lines += ["", ".control", HELD_START, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def balance_level(header, cells, folder, vdd, vcc):
+    """Clock input level at which the final mux output crosses, by bisection on operating points."""
+    middle = vcc - CLOCK_SWING / 2
+
+    def output(level):
+        text = pulse.ngspice(folder, "serialiser_op", serialiser_op_deck(header, cells, vdd, vcc, level))
+        return figures(text, ["output_left_v"])["output_left_v"]
+
+    low, high = middle - BALANCE_REACH, middle + BALANCE_REACH
+    at_low, at_high = output(low), output(high)
+    if at_low * at_high >= 0:
+        raise RuntimeError(f"the final mux output does not cross between {low:.4f} and {high:.4f} V of clock input")
+    for _ in range(BISECTIONS):
+        level = 0.5 * (low + high)
+        value = output(level)
+        if value * at_low > 0:
+            low, at_low = level, value
+        else:
+            high = level
+    return 0.5 * (low + high)
+
+
+def serialiser_noise_deck(header, cells, vdd, vcc, level):
+    """Final mux output noise with the clock input where that output crosses."""
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output noise with the 8 ghz clock at its crossing"]
     lines += serialiser_includes(header, cells) + [""]
-    lines += serialiser_circuit(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}")
-    lines += ["", ".control", noise_command("v(ser_p,ser_n)", "vck8p"),
-              'echo "noise_serialiser_v = $&onoise_total"', ".endc", ".end"]
+    lines += serialiser_circuit(vdd, vcc, f"dc {level:.6f} ac 1", f"dc {middle}")
+    lines += ["", ".control", HELD_START, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
+              noise_command("v(ser_p,ser_n)", "vck8p"), 'echo "noise_serialiser_v = $&onoise_total"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -170,8 +225,12 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
-    text = pulse.ngspice(folder, "serialiser_noise", serialiser_noise_deck(header, netlist, vdd, vcc))
-    serialiser_noise = figures(text, ["noise_serialiser_v"])["noise_serialiser_v"]
+    level = balance_level(header, netlist, folder, vdd, vcc)
+    text = pulse.ngspice(folder, "serialiser_noise", serialiser_noise_deck(header, netlist, vdd, vcc, level))
+    found = figures(text, ["output_left_v", "noise_serialiser_v"])
+    if abs(found["output_left_v"]) > BALANCE_LEFT:
+        raise RuntimeError(f"the final mux output sits {found['output_left_v']:.4g} V off its crossing in the noise run")
+    serialiser_noise = found["noise_serialiser_v"]
 
     pulse.ngspice(folder, "serialiser", serialiser_slew_deck(header, netlist, vdd, vcc))
     raw = read_raw(folder / "serialiser.raw")
@@ -179,4 +238,6 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
         raise RuntimeError(f"the final mux run stopped at {raw['time'][-1]:.4g} s")
     difference = raw["v(ser_p)"] - raw["v(ser_n)"]
     serialiser_slew, _ = crossing_slew(raw["time"], difference, 0.0, SLEW_RUN / 3)
-    return budget(driver_noise, serialiser_noise, serialiser_slew, response_slew(response), dcd)
+    result = budget(driver_noise, serialiser_noise, serialiser_slew, response_slew(response), dcd)
+    result["clock_offset"] = level - (vcc - CLOCK_SWING / 2)
+    return result
