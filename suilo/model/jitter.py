@@ -28,9 +28,11 @@ SLEW_STEP = 0.25e-12
 BALANCE_REACH = 0.06
 BISECTIONS = 14
 
-# newton, gmin and source stepping fail on this deck at ff_cold, so its operating point
-# comes from a transient with every source held; bias_gen's 3 pf on nbias needs over 100 ns
-HELD_START = "optran 0 0 0 200p 300n 0"
+# newton, gmin and source stepping fail on these decks at some levels and corners; each deck
+# then runs again with its operating point from a transient with every source held.
+# bias_gen's 3 pf on nbias needs over 100 ns, and steps above 100 ps lose the
+# self-heating temperature to nan at ss_hot
+HELD_START = "optran 0 0 0 100p 300n 0"
 BALANCE_LEFT = 5e-3
 
 # dcd when none is given, the specification's limit
@@ -126,25 +128,33 @@ def clock_points(vcc, stop):
     return positive, negative
 
 
-def serialiser_slew_deck(header, cells, vdd, vcc):
+def serialiser_slew_deck(header, cells, vdd, vcc, start=""):
     positive, negative = clock_points(vcc, SLEW_RUN)
     lines = ["final mux toggling on the 8 ghz clock, for the slew at its crossings"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"pwl({positive})", f"pwl({negative})")
-    lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", HELD_START, "set filetype=binary",
+    lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", start, "set filetype=binary",
               f"tran {SLEW_STEP:.3e} {SLEW_RUN:.4e} 0 {2 * SLEW_STEP:.3e}", "linearize v(ser_p) v(ser_n)",
               "write serialiser.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def serialiser_op_deck(header, cells, vdd, vcc, level):
+def serialiser_op_deck(header, cells, vdd, vcc, level, start=""):
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output at one clock input level"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"dc {level:.7f}", f"dc {middle}")
-    lines += ["", ".control", HELD_START, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
+    lines += ["", ".control", start, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def held_if_needed(folder, name, deck):
+    """Runs deck(start) with ngspice's own operating point, and again from a held transient if that fails."""
+    try:
+        return pulse.ngspice(folder, name, deck(""))
+    except RuntimeError:
+        return pulse.ngspice(folder, name, deck(HELD_START))
 
 
 def balance_level(header, cells, folder, vdd, vcc):
@@ -152,7 +162,7 @@ def balance_level(header, cells, folder, vdd, vcc):
     middle = vcc - CLOCK_SWING / 2
 
     def output(level):
-        text = pulse.ngspice(folder, "serialiser_op", serialiser_op_deck(header, cells, vdd, vcc, level))
+        text = held_if_needed(folder, "serialiser_op", lambda start: serialiser_op_deck(header, cells, vdd, vcc, level, start))
         return figures(text, ["output_left_v"])["output_left_v"]
 
     low, high = middle - BALANCE_REACH, middle + BALANCE_REACH
@@ -169,13 +179,13 @@ def balance_level(header, cells, folder, vdd, vcc):
     return 0.5 * (low + high)
 
 
-def serialiser_noise_deck(header, cells, vdd, vcc, level):
+def serialiser_noise_deck(header, cells, vdd, vcc, level, start=""):
     """Final mux output noise with the clock input where that output crosses."""
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output noise with the 8 ghz clock at its crossing"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"dc {level:.6f} ac 1", f"dc {middle}")
-    lines += ["", ".control", HELD_START, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
+    lines += ["", ".control", start, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
               noise_command("v(ser_p,ser_n)", "vck8p"), 'echo "noise_serialiser_v = $&onoise_total"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -226,13 +236,13 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
     text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
     level = balance_level(header, netlist, folder, vdd, vcc)
-    text = pulse.ngspice(folder, "serialiser_noise", serialiser_noise_deck(header, netlist, vdd, vcc, level))
+    text = held_if_needed(folder, "serialiser_noise", lambda start: serialiser_noise_deck(header, netlist, vdd, vcc, level, start))
     found = figures(text, ["output_left_v", "noise_serialiser_v"])
     if abs(found["output_left_v"]) > BALANCE_LEFT:
         raise RuntimeError(f"the final mux output sits {found['output_left_v']:.4g} V off its crossing in the noise run")
     serialiser_noise = found["noise_serialiser_v"]
 
-    pulse.ngspice(folder, "serialiser", serialiser_slew_deck(header, netlist, vdd, vcc))
+    held_if_needed(folder, "serialiser", lambda start: serialiser_slew_deck(header, netlist, vdd, vcc, start))
     raw = read_raw(folder / "serialiser.raw")
     if raw["time"][-1] < SLEW_RUN - 2 * SLEW_STEP:
         raise RuntimeError(f"the final mux run stopped at {raw['time'][-1]:.4g} s")
