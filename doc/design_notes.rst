@@ -252,9 +252,10 @@ Operating point of the serialiser noise run
    bias_gen's 3 pF and with the latches at a balanced clock in a state between their two
    stable ones. The deck now carries only the selector in the data path, fed from held
    levels through the latches' load resistance, with the three latches kept as clock
-   load. Its operating point comes from a 300 ns held transient in 200 ps steps (1 ns
-   steps lost the self-heating temperature to NaN), and the clock input level is found
-   by 14 bisections of the selector output between 60 mV either side of the middle. At
+   load. Each run takes ngspice's own operating point, and where that fails it runs again
+   from a 300 ns held transient in 100 ps steps (steps of 200 ps at ss_hot and 1 ns at tt
+   lost the self-heating temperature to NaN). The clock input level is found by 14
+   bisections of the selector output between 60 mV either side of the middle. At
    ff_cold the selector's gain at that point is 0.25 against 12 at tt, because a stage
    of the clock buffer is already limiting there, and the noise is read as it is.
 
