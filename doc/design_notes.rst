@@ -256,8 +256,9 @@ Operating point of the serialiser noise run
    from a 300 ns held transient in 100 ps steps (steps of 200 ps at ss_hot and 1 ns at tt
    lost the self-heating temperature to NaN). The clock input level is found by 14
    bisections of the selector output between 60 mV either side of the middle. At
-   ff_cold the selector's gain at that point is 0.25 against 12 at tt, because a stage
-   of the clock buffer is already limiting there, and the noise is read as it is.
+   ff_cold and the same clock level, the held transient settled where the selector's
+   gain was 0.25 and read 0.57 mV of noise, while ngspice's own operating point gave
+   9.6 mV. The held transient therefore serves only where the other methods fail.
 
 Statistical eye run time
    The first statistical eye shifted its distributions with gathered indices and took
