@@ -23,8 +23,8 @@ LATCH_OHMS = 120
 SLEW_RUN = 1.5e-9
 SLEW_STEP = 0.25e-12
 
-# the duty trim leaves the clock buffer with an input offset of some millivolts, and the gain
-# to the final mux output is in the hundreds, so the crossing is found by bisection
+# the duty trim leaves the clock buffer with an input offset of 15 to 20 mv, and the output
+# crosses within a few millivolts of input, so the crossing is found by bisection
 BALANCE_REACH = 0.06
 BISECTIONS = 14
 
@@ -184,7 +184,7 @@ def serialiser_noise_deck(header, cells, vdd, vcc, level, start=""):
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output noise with the 8 ghz clock at its crossing"]
     lines += serialiser_includes(header, cells) + [""]
-    lines += serialiser_circuit(vdd, vcc, f"dc {level:.6f} ac 1", f"dc {middle}")
+    lines += serialiser_circuit(vdd, vcc, f"dc {level:.7f} ac 1", f"dc {middle}")
     lines += ["", ".control", start, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
               noise_command("v(ser_p,ser_n)", "vck8p"), 'echo "noise_serialiser_v = $&onoise_total"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
