@@ -272,20 +272,43 @@ Superposition against the driver's own PRBS run
    gave 0.550. The waveforms differ by 2.2% of Imod rms and 6.9% at most. Most of the
    difference is a rise of the ones by about 2.5% of Imod and of the zeros by about 1.6%
    that builds up over the first 5 ns of data and then holds. Steps taken from a quiet
-   line do not contain it, and its cause in the circuit was not found. The model
-   therefore reads about 0.02 below the transistors, on the safe side of the eye row.
+   line do not contain it. The same runs with 1.55 V and 50 Ohm in place of the trace
+   and the VCSEL still showed a rise of 1.6%, so it comes from the driver. With the
+   self-heating of every HBT turned off (``selft=0``) the rise fell to 0.9%, so about
+   half of it is the thermal memory of the transistors, whose time constant in the kit's
+   model is about 5 ns for an npn13G2 at Nx=4. The rest builds up over the same time and
+   was not traced.
+   The model therefore reads about 0.02 below the transistors, on the safe side of the
+   eye row.
 
 Noise in transient
    Transient devices are silent, so the jitter comes from .noise at the crossing. The
    driver is held with its input at balance and the VCSEL current noise is divided by
-   the mean slew of the two steps at mid level. The final mux with clkbuf_8g is held with
-   the clock at its crossing and d0 and d1 at opposite levels, and its differential
-   output noise is divided by the slew of its own transient at 16 Gb/s. Noise is
-   integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
-   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for the
-   bench are made noiseless (``noisy=0``), so nothing is counted twice between the two
-   runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with its
-   input held high and low.
+   the mean slew of the two steps at mid level. The clock buffer and the final mux's
+   selector are held with the clock input where the selector's output crosses, and that
+   output noise is divided by the slew of a transient of the same deck at 16 Gb/s. Noise
+   is integrated from 9.6 MHz (the bit rate over 1667, below which a receiver's clock
+   recovery tracks) to 100 GHz. The bench resistors that stand for other blocks or for
+   the bench are made noiseless (``noisy=0``), so nothing is counted twice between the
+   two runs. The amplitude noise at a 1 and at a 0 comes from the same driver run with
+   its input held high and low.
+
+Operating point of the serialiser noise run
+   The first serialiser deck held the whole final_mux with the clock input at its middle.
+   Once the duty trim was centred for a 45% clock, clkbuf_8g carried an input offset of
+   12 to 18 mV, so that point left the selector fully switched and the noise read 2.8 mV
+   instead of 7.2 mV at tt. At ff_cold Newton, gmin and source stepping all failed. A
+   held transient of 10 ns found an operating point, but with nbias still charging on
+   bias_gen's 3 pF and with the latches at a balanced clock in a state between their two
+   stable ones. The deck now carries only the selector in the data path, fed from held
+   levels through the latches' load resistance, with the three latches kept as clock
+   load. Each run takes ngspice's own operating point, and where that fails it runs again
+   from a 300 ns held transient in 100 ps steps (steps of 200 ps at ss_hot and 1 ns at tt
+   lost the self-heating temperature to NaN). The clock input level is found by 14
+   bisections of the selector output between 60 mV either side of the middle. At
+   ff_cold and the same clock level, the held transient settled where the selector's
+   gain was 0.25 and read 0.57 mV of noise, while ngspice's own operating point gave
+   9.6 mV. The held transient therefore serves only where the other methods fail.
 
 Statistical eye run time
    The first statistical eye shifted its distributions with gathered indices and took
