@@ -40,8 +40,8 @@ CML_SWING = 0.3
 STEP = 2e-12
 MAX_STEP = 4e-12
 
-# held-source transient for the operating point, step and length; steps of 250 ps or more end in a
-# nan from an hbt's self-heating in clkbuf_8g at ss_hot and in dac_bias at tt, so 100 ps follows
+# held-source transient for the operating point, step and length; at ss_hot steps of 250 ps or more
+# end in a nan from an hbt's self-heating in clkbuf_8g, so 100 ps steps follow
 SETTLE = [(1e-9, 2e-6), (100e-12, 2e-6)]
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
