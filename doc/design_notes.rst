@@ -218,18 +218,17 @@ Settling error over a long sequence
 Superposition against the driver's own PRBS run
    The driver deck was run once at tt with the lane's 320 bits in place of the two edges,
    outside the bench, and compared over bits 64 to 249, where that run still holds every
-   bit's response. Its PRBS7 eye was 0.568 of Imod, where superposition of the edge run
-   gave 0.550. The waveforms differ by 2.2% of Imod rms and 6.9% at most. Most of the
-   difference is a rise of the ones by about 2.5% of Imod and of the zeros by about 1.6%
+   bit's response. Its PRBS7 eye was 0.567 of Imod, where superposition of the edge run
+   gave 0.551. The waveforms differ by 1.8% of Imod rms and 6.3% at most. Most of the
+   difference is a rise of the ones by about 2.0% of Imod and of the zeros by about 1.2%
    that builds up over the first 5 ns of data and then holds. Steps taken from a quiet
-   line do not contain it. The same runs with 1.55 V and 50 Ohm in place of the trace
-   and the VCSEL still showed a rise of 1.6%, so it comes from the driver. With the
-   self-heating of every HBT turned off (``selft=0``) the rise fell to 0.9%, so about
-   half of it is the thermal memory of the transistors, whose time constant in the kit's
-   model is about 5 ns for an npn13G2 at Nx=4. The rest builds up over the same time and
-   was not traced.
-   The model therefore reads about 0.02 below the transistors, on the safe side of the
-   eye row.
+   line do not contain it. Two more pairs of runs, made before limiting_amp gained its
+   offset trim, traced it to the driver. With 1.55 V and 50 Ohm in place of the trace and
+   the VCSEL the rise was still 1.6%. With the self-heating of every HBT turned off
+   (``selft=0``) it fell from about 2% to 0.9%, so about half of it is the thermal memory
+   of the transistors, whose time constant in the kit's model is about 5 ns for an
+   npn13G2 at Nx=4. The rest builds up over the same time and was not traced. The model
+   therefore reads about 0.02 below the transistors, on the safe side of the eye row.
 
 Noise in transient
    Transient devices are silent, so the jitter comes from .noise at the crossing. The
