@@ -8,12 +8,13 @@ Lane and bench
 --------------
 
 Behavioural stand-ins
-   The lane bench takes ``--behavioural CELLS`` to replace leaf cells by the stand-ins of
-   ``benches/behavioural/blocks.spice``. With every cell replaced, the run stalled at
-   85 ps, where the time step collapsed on the switch model of the stand-in latch, and
-   that run was not closed. The transistor blocks were ready by then, so the lane was
-   brought up on transistors directly, and the stand-ins served to replace one block or
-   a group at a time while the operating-point failures below were hunted down.
+   The first lane bench took ``--behavioural CELLS`` to replace leaf cells by the
+   stand-ins of ``benches/behavioural/blocks.spice``. With every cell replaced, the run
+   stalled at 85 ps, where the time step collapsed on the switch model of the stand-in
+   latch, and that run was not closed. The transistor blocks were ready by then, so the
+   lane was brought up on transistors directly, and the stand-ins served to replace one
+   block or a group at a time while the operating-point failures below were hunted
+   down. The option went when the deck became a plain deck in ``benches/lane.sp``.
 
 Supplies disconnected inside the lane
    The first lane deck named its supply nets ``vdd``, ``vcc`` and ``vanode``, as the
@@ -26,19 +27,68 @@ Floating replica outputs stop the transient at its first point
    The replica outputs ``irep_mod`` and ``irep_bias`` were left open in the lane. The
    operating point then needed gmin stepping, and the transient stopped at its initial
    time point on a converge failure reported in whichever HBT was evaluated first. The
-   bench now holds each replica output through 1 kOhm at the level the calibration
-   comparator will hold it (0.4 V and 1.5 V).
+   bench held each replica output through 1 kOhm at the level the calibration
+   comparator would hold it (0.4 V and 1.5 V), until the replicas and the comparator
+   met on ``sense_mod`` and ``sense_bias`` inside the lane.
 
 Operating point of the whole lane
    Newton, gmin stepping and source stepping failed on the whole lane, or gave an
    operating point from which the first time step could not converge, depending on
    small changes elsewhere in the lane. Half the latches hold at t = 0 and are
-   bistable, and the DAC reference loops settle slowly. The deck now takes its operating
+   bistable, and the DAC reference loops settle slowly. The deck takes its operating
    point from 2 us of transient with every source held at its t = 0 value
-   (``optran 0 0 0 1n 2u 0``), which settles the bias lines fully: the vcc current
-   matches the one from gmin stepping to 0.1 mA, where 50 ns left it 20 mA short. At
-   ss_hot the 1 ns steps of that transient stall as well, so the bench then repeats the
-   run with 100 ps steps, which settle there.
+   (``optran 0 0 0 1n 2u 0``): the vcc current matches the one from gmin stepping to
+   0.1 mA, where 50 ns left it 20 mA short. With the merged blocks, Newton and both
+   kinds of gmin stepping still fail at tt and ss_hot.
+
+Held transient at ss_hot
+   At ss_hot every held-transient step of 250 ps or more ends at the first steps in a
+   NaN from an HBT's self-heating, and so do 5 ns and 10 ns steps at ss_cold and 10 ns
+   steps at ff_cold. The held transient on the bias generator and the three clock buffers alone
+   fails the same way, on clkbuf_8g alone with bias_gen as well, and passes on
+   clkbuf_2g, clkbuf_4g, the driver and DACs, and the mux8_cmos slices with their level
+   shifters. KLU or Sparse, a 20 ns or 200 ns supply ramp, ``rshunt=1e12`` and Gear
+   integration all fail there. The bench therefore still falls back to 100 ps steps
+   over 2 us at ss_hot, which costs about 20 CPU minutes on its own; this stays open
+   until clkbuf_8g starts up cleanly with 1 ns steps.
+
+Bias and DAC nodes started from their DC solution
+   Starting the held transient with ``.ic`` on the bias and DAC nodes, taken from the
+   operating point of that part alone, did not shorten it. KLU skips an ``.ic`` on a
+   node that has no diagonal entry in its matrix ("KLU mode cannot create a new
+   element"), so part of the start was lost, and 1 ns steps then failed at tt. With
+   Sparse, and every other node started from a 50 ns held transient, the reference of
+   dac_bias fell to zero current within 50 ns. The start is not used.
+
+Settling check
+   Before its first compared bit the bench compares every net of bias_gen, dac_mod and
+   dac_bias, and the nets between them, averaged over the nanosecond before that bit,
+   with the operating point of that part alone (``benches/lane_bias.sp``). Nets that
+   move by more than 1 mV when the held tail and pad move by 50 and 100 mV follow the
+   data and are counted but not compared, and so are the inner nodes of kit devices,
+   since the substrate node of the pad sink follows the pad by 3.7 mV. A net within
+   0.1 V of ground is held to 0.5 mV. On the first blocks, the check found
+   ``xbias.sink`` 0.59% above its DC value at tt, because ``nbias`` carries 4 mV of
+   ripple from the CML tails and sits 1 mV lower on average. On the merged blocks
+   2 us of held transient left the emitter line of the dac_bias reference 0.33% low at
+   tt (the same after 20 us) and 8.6% low at ss_cold, where it settles with a time
+   constant of about 4.5 us (1.4% after another 10 us with 5 ns steps).
+
+Delay read-out
+   The PRBS7 words of the logic, from the all-ones seed, have no transition at a word
+   boundary within the first five words, so bit 0 of word 1 cannot be read where it
+   starts. The bench reads the first transition from bit 0 of word 1 on and steps it
+   back by whole bits to the launching rising edge of ph0, measured at the lane's pin.
+
+Run time
+   The first lane took 955 CPU seconds at tt (17 minutes of wall time with other runs on
+   the machine). On the same blocks and bits, KLU in place of Sparse took 14% off the
+   transient, and a 4 ps step limit in place of 2 ps took the time points from 2737 to
+   1863 in the first 4 ns and the transient time by 35%, with the eye at 0.5754 against
+   0.5729 of Imod, Imod at 8.281 against 8.280 mA and 12.721 against 12.722 pJ per bit
+   (620 CPU seconds in all). Word 1 is now launched at 0.25 ns instead of 2.25 ns, and
+   the run ends 0.1 ns after the last trace of the eye plot, 22.05 ns in all against
+   25.25 ns.
 
 Nodesets on the latches
    Forcing every latch output to one state by ``.nodeset`` made the operating point
@@ -277,11 +327,265 @@ Planted fault
 Currents and calibration
 ------------------------
 
+Figures in this section are from the dac bench (``python3 -m suilo.dac``, run through
+``signoff sim``) on the schematic unless a block deck is named. The bench calibrates both
+DACs by the logic in Icarus on replica tables from its own DC runs, then runs every code
+through pad, channel and VCSEL in both data states.
+
+Code steps starved dac_mod's bias line
+   The first dac_mod switched the gates of its cells, so each code step charged about
+   14 pF of cell gates from a diode of 4 units, and a 0 to 63 step was 4.7% short after
+   0.9 us at tt. The cells now sit on one bias line, and each group's drains are steered
+   to the tail or dumped to vdd through lv NMOS switches of 1 um a unit. The bias line
+   no longer moves with the code, and the VCSEL current settles to 0.5% within 0.05 us
+   of a 0 to 63 step at tt and 0.15 us at ss_cold.
+
+Replica calibrated at a drain voltage the output never sees
+   The replica's drain was held at 0.4 V, while the tail of the output pair sits between
+   0.41 and 0.78 V over the corners, and the lv NMOS cells move by -5.7% and +3.2% between
+   0.25 and 0.8 V of drain voltage against 0.4 V. A cascode would cost the pad switch its
+   headroom, so the replica is compared at the tail voltage instead: cal_comparator
+   switches where the replica's sense node crosses the tail, filtered by 50 kOhm and
+   1.4 pF, so the replica's drain equals the tail when the decision turns. Its
+   switch is a copy of the main switches at the same current density. With the replica
+   at the same tail, the error left after calibration is 0.37% at 0.4 V and at most 0.84%
+   from 0.25 to 0.8 V (block deck ``dac_mod_tt.sp``). Above about 0.6 V of tail the
+   steering switch runs saturated and acts as a cascode, which flattens both currents.
+
+Replica trim steps kicked the VCSEL current
+   The replica's trim switches take their gate charge from the reference line that the
+   main trim mirror shares, and each step of the search moved the VCSEL current by 0.55%
+   for about 0.1 us. The main trim mirror now takes its gate through 20 kOhm and 2.4 pF.
+
+Calibration references off by the corner
+   The reference copies that cal_comparator compares against come from bias_gen. At the
+   0.9 V of the dac_bias sense node, a 40/1 um copy gave 96.5 uA at tt, and the copy chain
+   gave 92.5 uA at ss_cold and 107.3 uA at ff_cold, because the drain of the NMOS copy
+   of the tail reference was set by a fixed rppd drop that matched only at tt. Every
+   calibrated current carried that error. A diode in series with the reference pin now
+   biases a cascode over the NMOS copy, so its drain follows nbias, and the PMOS mirror
+   is 480/4 um. The copy at the dac_bias node is 1.5% wider for its 0.3 V lower drain.
+   The copies hold 99.1 to 101.0 uA at the four corners (bias_gen deck at each corner).
+
+dac_bias error grew with the code
+   After calibration dac_bias ran -1.0% at code 0 and -3.1% at code 31 at ss_cold. The
+   PMOS fold above its reference had 0.22 V less drain voltage on its output than on its
+   diode at code 31, the reference segments were single rppd of other lengths than the
+   sink's, so their heads did not scale, and the sink's Vce on the pad sits 0.3 to 0.6 V
+   below the reference's, which at about 40 V of Early voltage costs 1 to 1.5%. The fold
+   is now 40/4 um, each reference segment is eight sink segments in series with a switch
+   of one eighth, and the replica's fold is 1% narrow, which centres the Early error and
+   the search's last step below the reference.
+
+Comparator offset from kickback
+   The latch kicks charge back into its inputs at each decision, and the sense node and
+   the tail filter took it on unequal capacitance. Each latch input now carries 0.2 pF
+   behind narrow select switches, so both take the kick alike. The block deck reads
+   +4.9 mV (dac_mod input) and +12.4 mV (dac_bias input) of offset at tt, which is under
+   0.3 uA on the sense nodes. The replica tables do not include this offset.
+
+Trim centring
+   The replica reaches the 100 uA reference at trims 10 (ff_cold), 14 (tt), 17 (ss_hot)
+   and 20 (ss_cold) for dac_mod and 11, 15, 20 and 20 for dac_bias, at least 10 codes
+   from either rail. A trim step is 1.2% at tt, so 3-sigma mismatch of a few percent
+   leaves at least 4 codes.
+
+Settling wait of a compare
+   The sense node swings towards a rail while the replica is off balance, and after the
+   next trim step the remaining current has to bring it back across the threshold. From a
+   rail to a trim half a microamp or more beyond balance, the comparator's decision is
+   right within 0.4 us at tt and 0.6 us at ss_cold. The logic waits 512 cycles of ph0
+   (2.05 us) before each compare.
+
+Idle resistor chains in gmin stepping
+   The dac_bias reference chains hold nodes between kit resistors that carry no current
+   while their switch is off, and the operating point of one code pair at ss_hot failed
+   in gmin stepping on them. The bench adds ``rshunt=1e12`` to its decks.
+
 Duty correction
 ---------------
 
+Figures in this section are from ``python3 -m suilo.duty`` (the duty bench, on the
+schematic) unless a block deck is named. Its sweeps run the 1010 path from the 45% bench
+clock through clkbuf_8g, final_mux and limiting_amp to output_stage, pad, trace and VCSEL,
+with the duty detector on the driver output.
+
+One-sided duty trim
+   With a 45% bench clock the first cut's trim gave a 1010 width from -31.2 to +1.2 ps at
+   ff_cold, since code 32 balanced the two trim currents and the clock's 12.5 ps sat near
+   one end. A fixed cell of 41 units now adds to the side that the code feeds, and the
+   sweeps at la_trim 8 read WIDTHS_BY_CORNER. A first choice of 65 units came from runs
+   that started every HBT at the operating point's temperature (see below), and left the
+   positive side 4.4 ps past the 8 ps needed once the temperatures were right.
+
+Self-heating in short runs
+   The kit's HBTs heat by up to 28 K with a thermal time constant of 5 ns (9 ns with the
+   current's own rise), and the operating point, with the clock and the data static, puts
+   one side of every pair at full current. A 1.3 ns run from it read the width at code 33
+   as -0.2 ps, drifting by 0.6 ps per ns, where a 40 ns run settles at -6.9 ps. Every run
+   of the bench now starts each thermal node at its steady temperature: three 1.6 ns passes
+   each take the node's mean over 0.5 to 1.5 ns plus rth cth times its slope there, and
+   the three results are extrapolated to their limit. From that start the width drifts by
+   0.008 ps per ns and lies within 0.1 ps of the 40 ns run. A lane run from a held
+   transient starts in the same static state.
+
+Chopper of transmission gates
+   A chopper of hv transmission gates on the driver output (1.1 to 1.6 V) passed 0.19 V of
+   the 0.44 V swing at 16 Gb/s, with about 3.7 kOhm into 40 fF per side, and lv switches
+   cannot sit at 1.6 V over the substrate. The detector now takes the driver output on an
+   HBT pair and chops the pair's collector currents with a quad of HBTs, whose select
+   levels come from cascoded lv switches.
+
+Offsets at the driver output read as width
+   An average of the driver output counts a DC offset there, from its followers and load
+   resistors, as (T - 2 tr) Vos / A of width, while the output stage switches at the
+   crossing, so the loop would leave that much DCD: 1.6 ps for the 8 mV read in one
+   mismatch sample of the first path runs. The detector's input pair switches fully at the
+   crossing, so only widths pass to the chopper, and the pair's own offset moves the
+   crossing by Vos over the driver's slew, a few tens of fs per mV.
+
+Averages pulled by their own start
+   The divider that shifts the level set the follower's current, so an average away from
+   its DC value moved the follower's Vbe, and a 2 ns block run read -18 mV (2.8 ps) at zero
+   width. The followers now carry 0.2 mA of their own into 40 kOhm dividers. The bench
+   reads the settled average as the divider's ratio at the operating point times the
+   follower's mean, and a decision run starts the averages at given values and reads the
+   difference that the comparator saw.
+
+Comparator
+   With an 8/1 um input pair and 2 um latch devices both outputs still sat near 0.7 V
+   170 ps after the clock at 10 mV of input; the pair is 16/0.5 um and the latch pairs
+   4 um. The set-reset latch then loaded one output more than the other, depending on its
+   state, and decisions at -3.6 mV came out high at tt. Inverters now buffer both outputs
+   into a NOR latch, and the offset read at tt is -0.07 mV.
+
+DCD at the VCSEL current
+   At tt the loop ends at duty_code 35 and la_trim 8 with 0.02 ps of 1010 width at the
+   driver output, but the VCSEL current carries -5.6 ps at its mid-level crossing, against
+   1.875 ps, so row dcd is not met. output_stage's pad-side collector current already
+   carries -7.8 ps at its mid-level, and raising vanode by 1 V moves that by less than
+   0.2 ps, so quasi-saturation of the pad switch does not cause it. The detector reads the
+   driver output and cannot see what the output stage and the VCSEL add.
+
 CMOS serialiser and clock window
 --------------------------------
+
+mux8_cmos retiming
+   The output register launches slots 0 to 3 on the rising edge of ph0 and slots 4 to 7 on
+   its falling edge, 0 to 1.6 ns after the edge. Slots 0 to 2 are held by single latches
+   that are open while ph3 is high. They close 3.5 ns after the rising edge of ph0, 0.5 ns
+   before the next word can arrive, and open again at 5.5 ns, on the ph3 edge that moves the
+   tree from slot 2 to slot 3. Slot 3 must hold until 6 ns, longer than a phase stays low, so
+   it keeps a second latch on ph7. Bank B does the same on ph7 and ph3, 2 ns later. The first
+   cut's sixteen latches of master-slave flops became ten, and the slice went from 138 to
+   106 lv MOS. A latch inverts, so the tree carries the complement and
+   the output drivers swap their paths.
+
+Stress at ff_cold
+   The first version read -0.008 V of margin at ff_cold in the mux8 bench. The slot 0 latch
+   then opened on ph2, whose line the middle selectors kick 50 mV below ground when their
+   pair nodes fall, while the latch node sat 18 mV above vdd from the Miller kick of its
+   output inverter. A larger mim on the latch nodes gave -0.004 V, and moving the slot 0
+   and slot 4 latches to ph3 and ph7 gave +0.003 V. The remaining undershoot is on the
+   phase lines themselves. Each phase line now carries 10 fF of estimated wire in each
+   slice, which gives +0.018 V.
+
+Delay spread between slots
+   Slots reached the output 306 to 391 ps after their phase edge at tt, with falling
+   outputs 45 ps behind rising ones, because the tree's pass gates pull up more weakly
+   than they pull down. A stronger NMOS in the first inverter after the tree (0.8 um)
+   moves its threshold down and gives 314 to 359 ps. The remaining spread comes from the
+   tree's depth, since a leaf that switches drives two more pass gates than the middle
+   level does.
+
+mux8 bench
+   ``python3 -m suilo.mux8`` runs two slices side by side, one with the register launching
+   each bit at the edge of ph0 and one 1.6 ns after it, each loading a lvl_cmos2cml. The
+   phases come through 400 Ohm, which gives two slices the edge that 100 Ohm gives the
+   lane's eight. Five words of alternating and PRBS7 slots are compared at the middle of
+   each slot, found from the median delay of the run. The figures below are from
+   ``signoff sim signoff/suilo.toml mux8`` on the schematic.
+
+   ============================ ======== ======== ======== ========
+   figure                       tt       ss_hot   ss_cold  ff_cold
+   ============================ ======== ======== ======== ========
+   wrong slots, both launches   0        0        0        0
+   delay from phase edge (ps)   323-371  443-523  442-528  234-270
+   out_p to out_n skew (ps)     19.9     25.4     24.0     14.9
+   vdd current per slice (uA)   88.7     84.7     86.6     92.4
+   least stress margin (V)      0.078    0.132    0.126    0.018
+   ============================ ======== ======== ======== ========
+
+   One slice's 16.6 ns transient from the block deck's stimulus took 4.7 to 5.1 CPU seconds
+   against 5.8 to 7.9 for the first cut, three runs each on the shared machine, about 19%
+   less.
+
+Clock window
+   Each CML stage samples on the falling edge of its clock. Its inputs should change inside
+   the half period before that edge, where the input latch is open, at every corner. The
+   serialiser bench (``python3 -m suilo.window``) runs the slices, level shifters, clock
+   buffers and CML tree from two PRBS7 words and compares 80 bits at the output. For every
+   input of a stage it finds each transition (the time in which the differential lies
+   inside half its settled swing) and prints the least time from its end to the sampling
+   edge (setup) and the least time from the rising edge half a period earlier to its start
+   (lead). The table gives them at the lane's first clock phases (falling edges 632, 770.5
+   and 836.5 ps after a rising ph edge), in ps.
+
+   ========== ============= ============= ============= =============
+   stage      tt            ss_hot        ss_cold       ff_cold
+   ========== ============= ============= ============= =============
+   2 GHz      225.5, -91.5  61.4, 12.5    59.8, 14.2    334.3, -164.5
+   4 GHz      116.6, -5.8   107.6, -0.8   110.5, -3.7   122.3, -7.4
+   8 GHz      52.8, -5.3    49.3, -3.9    51.3, -4.0    57.4, -5.7
+   ========== ============= ============= ============= =============
+
+   A clock that moves later adds to its stage's setup and takes from its lead, and moves
+   the next stage's inputs by the same amount. The window of each clock is set so that at
+   every corner each stage's lead stays positive and its setup keeps a tenth of a period.
+   The 2 GHz stage cannot meet this. Its inputs change within 80 ps at ff_cold and within
+   176 ps at ss_cold, but ss_cold is 224 ps later than ff_cold, so at the four corners
+   they spread over 355 ps, more than the 250 ps half period. The slices' CMOS delay
+   doubles from ff_cold to ss_cold. The 2 GHz window is instead the one in which the
+   falling edge stays 50 ps clear of every corner's transitions. The 4 and 8 GHz windows
+   are each narrowed so that the stage behind them keeps its limits with both clocks
+   anywhere inside their windows.
+
+   ======== ================== ==================
+   clock    window (ps)        centre (ps)
+   ======== ================== ==================
+   ck2      622.4 to 667.4     644.9
+   ck4      730.9 to 745.9     738.4
+   ck8      775.6 to 790.6     783.1
+   ======== ================== ==================
+
+   The falling edges are timed at the bench pins after a rising edge of any ph, with
+   clkbuf_8g at duty code 32. A trained duty code moves the 8 GHz falling edge too. The
+   bench's two runs put ck2 and ck8 at the early ends with ck4 at its late end, and the
+   reverse, so that each spacing between neighbouring clocks reaches both of its limits.
+   Row serialiser_window holds the errors of both runs at 0. Figures from
+   ``signoff sim signoff/suilo.toml window`` on the schematic:
+
+   ============================== ============ ============ ============ ============
+   figure                         tt           ss_hot       ss_cold      ff_cold
+   ============================== ============ ============ ============ ============
+   errors, both runs              0            0            0            0
+   eye at the output (mV)         630, 618     634, 638     597, 602     632, 619
+   setup at 8 GHz (ps)            17.3, 46.4   11.8, 42.8   14.0, 45.0   19.6, 50.9
+   lead at 8 GHz (ps)             31.2, 0.9    31.5, 0.5    31.4, 0.4    31.5, 0.5
+   setup at 4 GHz (ps)            99.5, 40.5   92.8, 31.6   97.4, 34.4   105.1, 46.1
+   lead at 4 GHz (ps)             11.3, 70.4   12.2, 73.3   13.4, 72.5   7.8, 68.8
+   ============================== ============ ============ ============ ============
+
+   Each pair is the run with ck2 early, then the run with ck2 late. A run costs 2 to 3 CPU
+   minutes, of which the held transient for the operating point takes 15 to 25 s where its
+   first setting settles.
+
+Operating point of the serialiser
+   Newton and gmin stepping stall on the bistable latches, as in the lane. A held transient
+   of 30 ns left the bias line short of its final level, since iref charges its 3 pF in
+   about 20 ns, and the ss_cold swings came out at a third of their value. The bench holds
+   the sources for 300 ns in 500 ps steps, and where that stalls (ss_hot) in 1 ns and then
+   200 ps steps. It prints the bias line's drift over the compared run.
 
 Crossed corners
 ---------------
