@@ -40,7 +40,7 @@ SETTLE = ["optran 0 0 0 500p 300n 0", "optran 0 0 0 1n 300n 0", "optran 0 0 0 20
 CELLS = ["bias_gen", "mux8_cmos", "lvl_cmos2cml", "cml_latch", "cml_sel", "clkbuf_2g", "clkbuf_4g", "clkbuf_8g"]
 
 # falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every corner
-WINDOW = {2: (0.6224e-9, 0.6674e-9), 4: (0.7309e-9, 0.7459e-9), 8: (0.7756e-9, 0.7906e-9)}
+WINDOW = {2: (0.6221e-9, 0.6675e-9), 4: (0.7315e-9, 0.7463e-9), 8: (0.7733e-9, 0.7881e-9)}
 
 # the inputs and clock pins of each stage, and the stage that drives its inputs
 STAGES = {2: (["s0", "s1", "s2", "s3", "s4", "s5", "s6", "s7"], "c2"), 4: (["xser.n00", "xser.n01", "xser.n10", "xser.n11"], "c4"),
