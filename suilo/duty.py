@@ -43,6 +43,10 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
+# held transient for an operating point that Newton, gmin and source stepping miss: 20 ns settles
+# the bias lines, whose slowest pole is near 3 ns
+HELD_OPERATING_POINT = "optran 0 0 0 20p 20n 0"
+
 DUTY_BITS = 6
 LA_BITS = 4
 LA_MIDDLE = 8
@@ -146,9 +150,9 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
     lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
 
-    one, zero = {"1010": ("d0", "d1"), "0101": ("d1", "d0")}[pattern]
+    levels = {"1010": (True, False), "0101": (False, True), "1111": (True, True), "0000": (False, False)}[pattern]
     lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
-    for name, high in ((one, True), (zero, False)):
+    for name, high in zip(("d0", "d1"), levels):
         for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
             lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
 
@@ -219,16 +223,21 @@ def header_supplies(header):
 
 
 def run_deck(folder, name, text):
-    """Run one deck in the folder; raise on any failure of ngspice."""
+    """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
+    the deck runs once more with the operating point taken from a held transient."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
-    if done.returncode or trouble:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
-    return output
+    for attempt in range(2):
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
+        if not (done.returncode or trouble):
+            return output
+        if attempt or not re.search(r"operating point could not be simulated|Transient op failed", output):
+            break
+        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{HELD_OPERATING_POINT}\n", 1)
+    raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
 
 
 def read_run(folder, name, stop):
@@ -255,6 +264,15 @@ def linear_fit(x, y):
     return float(slope), float(intercept)
 
 
+def stepped(pins, control, vdd):
+    """Deck pins at mid-scale and control lines that find the operating point there first, then
+    alter the pins to their values before the control's analyses. An operating point at codes far
+    from mid-scale can fail from scratch and converges from one at mid-scale."""
+    base = pins_at(DUTY_MIDDLE, LA_MIDDLE, pins["chop"])
+    changes = [f"alter v{pin} dc = {level * vdd:g}" for pin, level in pins.items() if base[pin] != level]
+    return base, (["op"] + changes if changes else []) + control
+
+
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False):
     """Temperature of every HBT's thermal node in steady operation of the pattern.
 
@@ -265,8 +283,9 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
     for attempt in range(THERMAL_PASSES):
-        control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
-        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs,
+        start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
+                                 supplies["vdd"])
+        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
                                                          initial=temperatures))
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
         nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
@@ -448,23 +467,40 @@ def duty_tables(header, netlist, folder):
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):
-    """The 1010 path with the dacs at their defaults and the codes found: DCD at the driver output
-    and at the mid-level crossing of the VCSEL current, high width less low width, in ps."""
+    """The 1010 path with the dacs at their defaults and the codes found: DCD, high width less low
+    width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
+    levels with ones and with zeros held."""
     supplies = header_supplies(header)
     pins = pins_at(duty_code, la_trim, 0)
+    settled = {}
+    for pattern in ("1111", "0000"):
+        start, control = stepped(pins, ["op", "print (v(xvcsel.jn) - v(far)) / 50"], supplies["vdd"])
+        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
+        found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
+        if not found:
+            raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
+        settled[pattern] = float(found[1])
+    if not settled["1111"] > settled["0000"] > 0:
+        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held")
+    middle = (settled["1111"] + settled["0000"]) / 2
+
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
-    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
-    run_deck(folder, "final", path_deck(header, netlist, supplies, pins, "1010", control, dacs=True, initial=temperatures))
+    start, control = stepped(pins, [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
+                                    "write final.raw " + " ".join(FINAL_SAVED)], supplies["vdd"])
+    run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
     raw = read_run(folder, "final", FINAL_STOP)
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
     current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
-    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
-    middle = 0.5 * (current[window].max() + current[window].min())
     vcsel = width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
+    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
+    peaks = 0.5 * (current[window].max() + current[window].min())
     return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
-            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()), "vcsel_middle_ma": 1e3 * middle}
+            "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
+            "ione_ma": 1e3 * settled["1111"], "izero_ma": 1e3 * settled["0000"],
+            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
+            "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
 
 
 def training_parameters(tables):
