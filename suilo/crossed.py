@@ -28,17 +28,20 @@ def shift_level(text, supplies):
     return text
 
 
-def corner_deck(deck_text, header_text, supplies):
+def corner_deck(deck_text, header_text, supplies, cells):
     """A block deck at another corner: its own model and temperature lines replaced by the corner's,
-    paths made absolute, and the levels of its voltage sources and parameters moved with the supplies."""
+    its leaf netlists by the cells file, other paths made absolute, and the levels of its voltage
+    sources and parameters moved with the supplies."""
     lines = deck_text.splitlines()
-    out = [lines[0]] + corner_lines(header_text)
+    out = [lines[0]] + corner_lines(header_text) + [f".include {cells}"]
     for line in lines[1:]:
         word = line.split()[0].lower() if line.split() else ""
         if word in (".lib", ".temp"):
             continue
         if word == ".include":
             path = line.split(None, 1)[1].strip().strip('"')
+            if path.startswith("build/netlist/"):
+                continue
             line = f".include {path if Path(path).is_absolute() else ROOT / path}"
         elif word.startswith("v") or word == ".param" or (word == "+" and out and out[-1].lower().startswith("v")):
             line = re.sub(rf"(?<![\w.{{]){NUMBER}(?![\w.}}])", lambda match: shift_level(match.group(0), supplies), line)
@@ -64,7 +67,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         sys.exit("usage: python3 -m suilo.crossed benches/blocks/DECK.sp")
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_VANODE") if not os.environ.get(name)]
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_VANODE") if not os.environ.get(name)]
     if missing:
         sys.exit(f"crossed: {', '.join(missing)} not set")
     source = ROOT / argv[0]
@@ -72,7 +75,8 @@ def main(argv=None):
     supplies = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vcc": float(os.environ["SIGNOFF_VCC"]),
                 "vanode": float(os.environ["SIGNOFF_VANODE"])}
     deck = folder / source.name
-    deck.write_text(corner_deck(source.read_text(), Path(os.environ["SIGNOFF_HEADER"]).read_text(), supplies))
+    deck.write_text(corner_deck(source.read_text(), Path(os.environ["SIGNOFF_HEADER"]).read_text(), supplies,
+                                os.environ["SIGNOFF_NETLIST"]))
     log = folder / (source.stem + ".log")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

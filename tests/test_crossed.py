@@ -25,17 +25,18 @@ LOW = {"vdd": 1.14, "vcc": 2.375, "vanode": 3.135}
 
 
 def test_corner_lines_replace_the_deck_own():
-    lines = crossed.corner_deck(DECK, HEADER, LOW).splitlines()
+    lines = crossed.corner_deck(DECK, HEADER, LOW, "/run/cells.spice").splitlines()
     assert lines[0] == "block at tt"
     assert ".lib /kit/cornerMOSlv.lib mos_ss" in lines
     assert ".temp -20" in lines
     assert not any(line.startswith(".lib cornerMOSlv.lib mos_tt") or line == ".temp 25" for line in lines)
     assert not any(line.startswith(".param vdd=") or line.startswith(".param vcc=") for line in lines)
-    assert f".include {crossed.ROOT / 'build/netlist/block.spice'}" in lines
+    assert ".include /run/cells.spice" in lines
+    assert not any("build/netlist" in line for line in lines)
 
 
 def test_supply_levels_follow_the_corner():
-    lines = crossed.corner_deck(DECK, HEADER, LOW).splitlines()
+    lines = crossed.corner_deck(DECK, HEADER, LOW, "/run/cells.spice").splitlines()
     assert ".param vdd_level=1.14 vcc_level=2.375 edge=60p" in lines
     assert "vcc vcc 0 2.375" in lines
     assert "vcollector collector 0 2.225" in lines
