@@ -543,34 +543,27 @@ Clock window
    input of a stage it finds each transition (the time in which the differential lies
    inside half its settled swing) and prints the least time from its end to the sampling
    edge (setup) and the least time from the rising edge half a period earlier to its start
-   (lead). The table gives them at the lane's first clock phases (falling edges 632, 770.5
-   and 836.5 ps after a rising ph edge), in ps.
+   (lead). A clock that moves later adds to its stage's setup and takes from its lead, and
+   moves the next stage's inputs by the same amount, so each run gives the limits of every
+   stage's clock against the clock of the stage ahead of it.
 
-   ========== ============= ============= ============= =============
-   stage      tt            ss_hot        ss_cold       ff_cold
-   ========== ============= ============= ============= =============
-   2 GHz      225.5, -91.5  61.4, 12.5    59.8, 14.2    334.3, -164.5
-   4 GHz      116.6, -5.8   107.6, -0.8   110.5, -3.7   122.3, -7.4
-   8 GHz      52.8, -5.3    49.3, -3.9    51.3, -4.0    57.4, -5.7
-   ========== ============= ============= ============= =============
-
-   A clock that moves later adds to its stage's setup and takes from its lead, and moves
-   the next stage's inputs by the same amount. The window of each clock is set so that at
-   every corner each stage's lead stays positive and its setup keeps a tenth of a period.
-   The 2 GHz stage cannot meet this. Its inputs change within 80 ps at ff_cold and within
-   176 ps at ss_cold, but ss_cold is 224 ps later than ff_cold, so at the four corners
-   they spread over 355 ps, more than the 250 ps half period. The slices' CMOS delay
-   doubles from ff_cold to ss_cold. The 2 GHz window is instead the one in which the
-   falling edge stays 50 ps clear of every corner's transitions. The 4 and 8 GHz windows
-   are each narrowed so that the stage behind them keeps its limits with both clocks
-   anywhere inside their windows.
+   The windows keep every stage's lead positive and its setup at a tenth of a period or
+   more, at every corner. The 2 GHz stage cannot meet this. Its inputs change within 80 ps
+   at ff_cold and within 176 ps at ss_cold, but ss_cold is about 225 ps later than ff_cold, so
+   over the four corners they spread across 355 ps, more than the 250 ps half period. The
+   slices' CMOS delay doubles from ff_cold to ss_cold. The 2 GHz window is instead the one
+   in which the falling edge stays 50 ps clear of every corner's transitions. At the four
+   corners the 2 GHz edge may then lie from 622.2 to 667.5 ps, the 4 GHz edge 56.8 to 131.6
+   ps after the 2 GHz edge, and the 8 GHz edge 26.5 to 57.0 ps after the 4 GHz edge. The 4
+   and 8 GHz windows share their spacing limits, so that both clocks may lie anywhere inside
+   their windows.
 
    ======== ================== ==================
    clock    window (ps)        centre (ps)
    ======== ================== ==================
-   ck2      622.4 to 667.4     644.9
-   ck4      730.9 to 745.9     738.4
-   ck8      775.6 to 790.6     783.1
+   ck2      622.1 to 667.5     644.8
+   ck4      731.5 to 746.3     738.9
+   ck8      773.3 to 788.1     780.7
    ======== ================== ==================
 
    The falling edges are timed at the bench pins after a rising edge of any ph, with
@@ -584,16 +577,17 @@ Clock window
    figure                         tt           ss_hot       ss_cold      ff_cold
    ============================== ============ ============ ============ ============
    errors, both runs              0            0            0            0
-   eye at the output (mV)         630, 618     634, 638     597, 602     632, 619
-   setup at 8 GHz (ps)            17.3, 46.4   11.8, 42.8   14.0, 45.0   19.6, 50.9
-   lead at 8 GHz (ps)             31.2, 0.9    31.5, 0.5    31.4, 0.4    31.5, 0.5
-   setup at 4 GHz (ps)            99.5, 40.5   92.8, 31.6   97.4, 34.4   105.1, 46.1
-   lead at 4 GHz (ps)             11.3, 70.4   12.2, 73.3   13.4, 72.5   7.8, 68.8
+   eye at the output (mV)         621, 618     620, 623     597, 601     604, 602
+   setup at 8 GHz (ps)            17.9, 46.7   13.0, 43.6   15.1, 45.9   19.7, 48.8
+   lead at 8 GHz (ps)             31.4, 0.7    30.5, 0.9    30.0, 1.6    31.3, 0.5
+   setup at 4 GHz (ps)            99.9, 41.1   95.1, 32.2   97.8, 35.0   105.5, 46.6
+   lead at 4 GHz (ps)             9.0, 69.8    11.9, 72.7   11.0, 71.9   7.4, 68.3
+   setup at 2 GHz (ps)            215.6, 261.0 51.5, 97.0   50.0, 95.3   324.3, 369.8
    ============================== ============ ============ ============ ============
 
    Each pair is the run with ck2 early, then the run with ck2 late. A run costs 2 to 3 CPU
-   minutes, of which the held transient for the operating point takes 15 to 25 s where its
-   first setting settles.
+   minutes on an idle machine, of which the held transient for the operating point takes
+   15 to 25 s where its first setting settles.
 
 Operating point of the serialiser
    Newton and gmin stepping stall on the bistable latches, as in the lane. A held transient
