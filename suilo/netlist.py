@@ -2,6 +2,9 @@ import re
 
 TERMINALS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "npn13g2": "cbes", "npn13g2v": "cbes"}
 GROUNDS = {"0", "gnd"}
+# element lines the walk passes over: plain passives, sources and the bench's model diodes carry no
+# limit of the rows; any other element (a plain mos, bipolar or behavioural source) stops the walk
+HANDLED = set("rclkvid")
 # kit passives carry no voltage limit of the rows
 PASSIVES = {"cparasitic", "rparasitic", "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "dantenna", "dpantenna",
             "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv"}
@@ -22,17 +25,19 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """Each .subckt's ports and instance lines."""
+    """Each .subckt's ports, instance lines and other element lines."""
     cells, current = {}, None
     for line in logical_lines(text):
         words = line.split()
         if words[0] == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
-            current = cells[words[1]] = {"ports": ports, "lines": []}
+            current = cells[words[1]] = {"ports": ports, "lines": [], "others": []}
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] == "x":
             current["lines"].append(words)
+        elif current is not None and words[0][0] not in HANDLED and not words[0].startswith("."):
+            current["others"].append(words)
     return cells
 
 
@@ -46,8 +51,10 @@ def instance(words, cells):
     raise ValueError(f"{words[0]}: no known subcircuit on the line")
 
 
-def instances(text, top_line):
-    """Every instance below one instance line: (path, cell, {port: saved node name})."""
+def instances(text, top_line, opaque=()):
+    """Every instance below one instance line: (path, cell, {port: saved node name}).
+
+    Cells named in opaque are listed but not entered."""
     cells = subcircuits(text)
     found = []
 
@@ -67,6 +74,10 @@ def instances(text, top_line):
             raise ValueError(f"{here}: {len(resolved)} nodes for the {len(cell['ports'])} ports of {name}")
         inner = dict(zip(cell["ports"], resolved))
         found.append((here, name, inner))
+        if name in opaque:
+            return
+        if cell["others"]:
+            raise ValueError(f"{here}: {name} holds a line the walk cannot read: {' '.join(cell['others'][0])}")
         for line in cell["lines"]:
             walk(line, here, inner)
 
@@ -74,6 +85,6 @@ def instances(text, top_line):
     return found
 
 
-def devices(text, top_line):
+def devices(text, top_line, opaque=()):
     """Every kit MOS and HBT below one instance line, with the saved node name of each terminal."""
-    return {path: (name, nodes) for path, name, nodes in instances(text, top_line) if name in TERMINALS}
+    return {path: (name, nodes) for path, name, nodes in instances(text, top_line, opaque) if name in TERMINALS}
