@@ -322,7 +322,7 @@ Lines that ngspice ignores
 Planted fault
    ``tests/faults/circuit_pad_switch_nx1.patch`` draws the pad switch of output_stage
    with one emitter instead of four. On a patched copy the model bench read an eye ratio
-   of 0.206 at ss_cold, against 0.546 on the clean copy.
+   of 0.207 at ss_cold, against 0.546 on the clean copy.
 
 Currents and calibration
 ------------------------
