@@ -100,7 +100,7 @@ crossed: netlists
 	@status=0; for bench in $(CROSSED); do \
 		signoff sim benches/crossed.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossed/$$bench \
 			2>&1 | tee build/crossed/$$bench.txt; \
-		grep -q "failed\|not measured\|exited with" build/crossed/$$bench.txt && status=1; \
+		grep "^row" build/crossed/$$bench.txt | grep -qv ", met " && status=1; \
 	done; exit $$status
 
 test: netlists

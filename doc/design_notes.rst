@@ -598,3 +598,75 @@ Operating point of the serialiser
 
 Crossed corners
 ---------------
+
+The block decks of ``benches/blocks`` were run once at crossings of the specification's
+ranges (supplies within 5%, -20 to 85 C, every process, and res, cap and hbt at typ, bcs
+or wcs) that its four corners leave out, by ``make crossed`` with ``benches/crossed.toml``.
+That configuration has its own corners and rows, and CI does not run it. Its bench
+(``python3 -m suilo.crossed``) gives each deck the corner's models and temperature and moves
+the deck's supply sources, and the bench levels that hang from vcc, with the corner's
+supplies. Other bench levels, such as held drain voltages and the limiting_amp output
+levels that drive the output stage deck, stay as at tt. The run was made on the schematic,
+with the blocks as merged from the dac, duty and lane work at the time, and took 11
+minutes on two processes.
+
+================ ======= ===== ====== ====== ==== ==== ====
+crossing         process temp  vdd    vcc    res  cap  hbt
+================ ======= ===== ====== ====== ==== ==== ====
+fs_cold          fs      -20   1.2    2.5    typ  typ  typ
+sf_hot           sf      85    1.2    2.5    typ  typ  typ
+ff_hot_low       ff      85    1.14   2.375  bcs  bcs  bcs
+ss_cold_high     ss      -20   1.26   2.625  wcs  wcs  wcs
+ff_passives_wcs  ff      25    1.2    2.5    wcs  wcs  typ
+ss_passives_bcs  ss      25    1.2    2.5    bcs  bcs  typ
+ff_hbt_wcs       ff      -20   1.26   2.625  bcs  bcs  wcs
+ss_hbt_bcs       ss      85    1.14   2.375  wcs  wcs  bcs
+================ ======= ===== ====== ====== ==== ==== ====
+
+vanode follows vcc to its low or high end. The rows are the project's markers for each
+block's function, not limits of the specification. The swing rows ask for 0.25 V where
+the CML stages are built for 0.3 V. The duty detector's row asks for 2 mV per ps, against
+2.42 mV per ps at tt. dac_bias prints its error before
+calibration only, so its rows are printed and gate nothing.
+
+=============================== ========= ======= ======= ========== ============ ========== ========== ========== ==========
+figure                          tt        fs_cold sf_hot  ff_hot_low ss_cold_high ff_pass.   ss_pass.   ff_hbt_wcs ss_hbt_bcs
+=============================== ========= ======= ======= ========== ============ ========== ========== ========== ==========
+mux8_cmos wrong slots (0)       0         0       0       0          0            0          0          0          0
+mux8_cmos stress margin (>0 V)  0.078     0.076   0.080   0.146      0.010        0.085      0.065      0.020      0.132
+lvl_cmos2cml swing (>0.25 V)    0.297     0.300   0.295   0.280      0.313        0.336      0.260      0.286      0.308
+lvl_cmos2cml Vgd (<1.32 V)      1.157     1.111   1.222   1.133      1.195        1.161      1.151      1.187      1.148
+lvl_cmos2cml cascode Vce (<1.6) 1.434     1.463   1.385   1.331      1.523        1.433      1.435      1.517      1.335
+cml_latch swing (>0.25 V)       0.337     0.336   0.340   0.313      0.363        0.375      0.301      0.316      0.362
+mux2_cml order errors (0)       0         0       0       0          0            0          0          0          0
+mux2_cml swing (>0.25 V)        0.364     0.360   0.370   0.343      0.390        0.403      0.325      0.343      0.396
+clkbuf_2g swing (>0.25 V)       0.303     0.306   0.300   0.278      0.327        0.331      0.275      0.292      0.314
+clkbuf_8g swing (>0.25 V)       0.279     0.287   0.267   0.266      0.262        0.275      0.263      0.272      0.278
+limiting_amp swing (>0.35 V)    0.432     0.435   0.430   no run     0.453        0.468      0.395      0.407      0.455
+output_stage eye (>0.5)         0.895     0.909   0.881   no run     0.861        0.907      0.877      0.920      0.867
+dac_mod code 0 calibrated (%)   0.37      0.37    0.39    0.33       0.36         0.32       0.42       0.30       0.52
+dac_mod code 63 calibrated (%)  0.37      0.37    0.39    0.33       0.36         0.32       0.42       0.30       0.52
+dac_bias code 16 error (%)      -0.62     -0.36   -0.91   0.08       -1.15        1.58       -2.76      3.60       -5.01
+dac_bias replica error (%)      -0.41     -0.04   -0.78   0.03       -0.70        1.79       -2.51      4.14       -4.71
+bias_gen ical_mod (99-101 uA)   100.1     99.9    100.3   100.5      99.8         100.6      99.6       100.8      99.4
+cal_comparator delay (<16 ns)   0.62      0.61    0.67    0.60       0.74         0.61       0.81       no run     1.03
+duty_detector gain (>2 mV/ps)   2.42      2.45    no run  2.58       2.24         2.75       2.11       1.90       3.07
+duty_detector wide, narrow      right     right   no run  right      right        right      right      right      right
+=============================== ========= ======= ======= ========== ============ ========== ========== ========== ==========
+
+Every crossing passes for the blocks of the serialiser's data and clock path (mux8_cmos,
+lvl_cmos2cml, cml_latch, mux2_cml and the clock buffers). The least mux8_cmos stress margin,
+10 mV, is at ss_cold_high, where vdd is 1.26 V. These were not met, and belong to the blocks'
+own work:
+
+- limiting_amp and output_stage at ff_hot_low: the shared deck stops at 0.55 ns with a
+  time step too small in the deck's limiting_amp (xdrive.xq1), also with Gear integration.
+- cal_comparator at ff_hbt_wcs: the run stops at 1.97 us with a time step too small on
+  sense_mod. At ff_hot_low, ss_cold_high and ss_hbt_bcs its bias side does not trip inside
+  the deck's sense ramp (0.88 to 0.92 V), since the comparator's bias reference follows vdd
+  (0.854 V at 1.14 V, 0.944 V at 1.26 V). The deck's fixed ramp misses it, and trip_bias and
+  offset_bias_mv are not measured there.
+- duty_detector at sf_hot: ngspice stops on an expression out of range (-5e160 raised to a
+  power) and prints no figure. At ff_hbt_wcs its gain is 1.90 mV per ps, 21% below tt.
+- dac_bias at ss_hbt_bcs: -5.0% at code 16 before calibration, and 4.1% replica error at
+  ff_hbt_wcs, both for the calibration to absorb.
