@@ -26,7 +26,6 @@ EARLIEST = SLOT / 4
 DATA_DRIVE = 500
 PHASE_DRIVE = 400
 LAUNCH_DELAYS = {"launch0": 0.0, "launch1600": 1.6e-9}
-CELLS = ["mux8_cmos", "lvl_cmos2cml"]
 
 
 def slot_bits(count):

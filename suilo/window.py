@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
 WORD = 4e-9
 SLOT = 0.5e-9
-# a 4 ps step moves the stage margins by 2 ps at most against 2 ps, at three quarters of the cost
+# a 4 ps step moves the stage margins by at most 2 ps against a 2 ps step, at three quarters of the cost
 STEP = 4e-12
 # word 0 stands in the register from the start, and word 1 leaves at the first rising edge of ph0
 FIRST_LAUNCH = 0.75e-9
@@ -37,12 +37,11 @@ IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.s
 # latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls
 # takes the next
 SETTLE = ["optran 0 0 0 500p 300n 0", "optran 0 0 0 1n 300n 0", "optran 0 0 0 200p 300n 0"]
-CELLS = ["bias_gen", "mux8_cmos", "lvl_cmos2cml", "cml_latch", "cml_sel", "clkbuf_2g", "clkbuf_4g", "clkbuf_8g"]
 
 # falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every corner
 WINDOW = {2: (0.6221e-9, 0.6675e-9), 4: (0.7315e-9, 0.7463e-9), 8: (0.7733e-9, 0.7881e-9)}
 
-# the inputs and clock pins of each stage, and the stage that drives its inputs
+# the input nets and the clock pins of each stage
 STAGES = {2: (["s0", "s1", "s2", "s3", "s4", "s5", "s6", "s7"], "c2"), 4: (["xser.n00", "xser.n01", "xser.n10", "xser.n11"], "c4"),
           8: (["xser.n0", "xser.n1"], "c8")}
 
