@@ -503,7 +503,7 @@ Stress at ff_cold
    output inverter. A larger mim on the latch nodes gave -0.004 V, and moving the slot 0
    and slot 4 latches to ph3 and ph7 gave +0.003 V. The remaining undershoot is on the
    phase lines themselves. Each phase line now carries 10 fF of estimated wire in each
-   slice, which gives +0.018 V.
+   slice, which gives +0.018 to +0.021 V, depending on the slots sent.
 
 Delay spread between slots
    Slots reached the output 306 to 391 ps after their phase edge at tt, with falling
@@ -525,10 +525,10 @@ mux8 bench
    figure                       tt       ss_hot   ss_cold  ff_cold
    ============================ ======== ======== ======== ========
    wrong slots, both launches   0        0        0        0
-   delay from phase edge (ps)   323-371  443-523  442-528  234-270
-   out_p to out_n skew (ps)     19.9     25.4     24.0     14.9
-   vdd current per slice (uA)   88.7     84.7     86.6     92.4
-   least stress margin (V)      0.078    0.132    0.126    0.018
+   delay from phase edge (ps)   324-370  443-523  442-528  234-270
+   out_p to out_n skew (ps)     19.9     25.5     24.0     14.9
+   vdd current per slice (uA)   104      100      104      107
+   least stress margin (V)      0.078    0.132    0.126    0.021
    ============================ ======== ======== ======== ========
 
    One slice's 16.6 ns transient from the block deck's stimulus took 4.7 to 5.1 CPU seconds
