@@ -93,7 +93,7 @@ mux8 window: netlists
 # block decks at crossings of the specification's ranges, outside CI; every bench runs, and the
 # target fails at the end if any row failed
 CROSSINGS := tt,fs_cold,sf_hot,ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs,ff_hbt_wcs,ss_hbt_bcs
-CROSSED := mux8_cmos lvl_cmos2cml cml_latch mux2_cml clkbuf_2g clkbuf_8g limiting_amp output_stage \
+CROSSED := mux8_cmos mux8_slices lvl_cmos2cml cml_latch mux2_cml clkbuf_2g clkbuf_8g limiting_amp output_stage \
 	dac_mod dac_bias bias_gen cal_comparator duty_detector
 crossed: netlists
 	@mkdir -p build/crossed

@@ -599,7 +599,7 @@ Operating point of the serialiser
 Crossed corners
 ---------------
 
-The block decks of ``benches/blocks`` were run once at crossings of the specification's
+The block decks of ``benches/blocks``, and the mux8 bench, were run once at crossings of the specification's
 ranges (supplies within 5%, -20 to 85 C, every process, and res, cap and hbt at typ, bcs
 or wcs) that its four corners leave out, by ``make crossed`` with ``benches/crossed.toml``.
 That configuration has its own corners and rows, and CI does not run it. Its bench
@@ -634,6 +634,8 @@ figure                          tt        fs_cold sf_hot  ff_hot_low ss_cold_hig
 =============================== ========= ======= ======= ========== ============ ========== ========== ========== ==========
 mux8_cmos wrong slots (0)       0         0       0       0          0            0          0          0          0
 mux8_cmos stress margin (>0 V)  0.078     0.076   0.080   0.146      0.010        0.085      0.065      0.020      0.132
+mux8 bench wrong slots (0)      0         0       0       0          0            0          0          0          0
+mux8 bench stress margin (>0 V) 0.078     0.076   0.081   0.147      0.011        0.086      0.066      0.021      0.132
 lvl_cmos2cml swing (>0.25 V)    0.297     0.300   0.295   0.280      0.313        0.336      0.260      0.286      0.308
 lvl_cmos2cml Vgd (<1.32 V)      1.157     1.111   1.222   1.133      1.195        1.161      1.151      1.187      1.148
 lvl_cmos2cml cascode Vce (<1.6) 1.434     1.463   1.385   1.331      1.523        1.433      1.435      1.517      1.335
@@ -656,7 +658,8 @@ duty_detector wide, narrow      right     right   no run  right      right      
 
 Every crossing passes for the blocks of the serialiser's data and clock path (mux8_cmos,
 lvl_cmos2cml, cml_latch, mux2_cml and the clock buffers). The least mux8_cmos stress margin,
-10 mV, is at ss_cold_high, where vdd is 1.26 V. These were not met, and belong to the blocks'
+10 mV in its block deck and 11 mV in the mux8 bench (two slices at launch delays of 0 and
+1.6 ns), is at ss_cold_high, where vdd is 1.26 V. These were not met, and belong to the blocks'
 own work:
 
 - limiting_amp and output_stage at ff_hot_low: the shared deck stops at 0.55 ns with a
