@@ -599,16 +599,16 @@ Operating point of the serialiser
 Crossed corners
 ---------------
 
-The block decks of ``benches/blocks``, and the mux8 bench, were run once at crossings of the specification's
-ranges (supplies within 5%, -20 to 85 C, every process, and res, cap and hbt at typ, bcs
-or wcs) that its four corners leave out, by ``make crossed`` with ``benches/crossed.toml``.
+The block decks of ``benches/blocks`` and the mux8 bench were run once at crossings of
+the specification's ranges (supplies within 5%, -20 to 85 C, every process, and res, cap
+and hbt at typ, bcs or wcs) that its four corners leave out, by ``make crossed`` with ``benches/crossed.toml``.
 That configuration has its own corners and rows, and CI does not run it. Its bench
 (``python3 -m suilo.crossed``) gives each deck the corner's models and temperature and moves
 the deck's supply sources, and the bench levels that hang from vcc, with the corner's
 supplies. Other bench levels, such as held drain voltages and the limiting_amp output
 levels that drive the output stage deck, stay as at tt. The run was made on the schematic,
 with the blocks as merged from the dac, duty and lane work at the time, and took 11
-minutes on two processes.
+minutes on two processes, and 3 more for the mux8 bench.
 
 ================ ======= ===== ====== ====== ==== ==== ====
 crossing         process temp  vdd    vcc    res  cap  hbt
