@@ -601,8 +601,8 @@ Crossed corners
 
 The block decks of ``benches/blocks`` and the mux8 bench were run once at crossings of
 the specification's ranges (supplies within 5%, -20 to 85 C, every process, and res, cap
-and hbt at typ, bcs or wcs) that its four corners leave out, by ``make crossed`` with ``benches/crossed.toml``.
-That configuration has its own corners and rows, and CI does not run it. Its bench
+and hbt at typ, bcs or wcs) that its four corners leave out, by ``make crossed`` with
+``benches/crossed.toml``. That configuration has its own corners and rows, and CI does not run it. Its bench
 (``python3 -m suilo.crossed``) gives each deck the corner's models and temperature and moves
 the deck's supply sources, and the bench levels that hang from vcc, with the corner's
 supplies. Other bench levels, such as held drain voltages and the limiting_amp output
