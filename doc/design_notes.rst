@@ -533,7 +533,9 @@ mux8 bench
 
    One slice's 16.6 ns transient from the block deck's stimulus took 4.7 to 5.1 CPU seconds
    against 5.8 to 7.9 for the first cut, three runs each on the shared machine, about 19%
-   less.
+   less. A serialiser bench run at tt (eight slices, level shifters, clock buffers and the
+   CML tree, 80 bits, clocks at the window's centre) took 121 CPU seconds against 159 with
+   the first cut's slices, the two run side by side, 24% less.
 
 Clock window
    Each CML stage samples on the falling edge of its clock. Its inputs should change inside
