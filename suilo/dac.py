@@ -19,6 +19,9 @@ SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
 MOD_BITS, BIAS_BITS, TRIM_BITS = 6, 5, 5
 MOD_DEFAULT, BIAS_DEFAULT, TRIM_DEFAULT = 47, 16, 16
 IREF_UA = 100.0
+# dac_mod's replica runs at four times the reference against four copies of it; its table is
+# given per reference, as the logic compares both replicas with one reference
+MOD_REPLICA_SCALE = 4
 CAP_MA = 12.0
 CML_SWING = 0.3
 # injected current that moves a sense node through its threshold, in uA
@@ -199,7 +202,7 @@ def replica_tables(header, netlist, folder):
         if values is None:
             raise ValueError(f"replica run printed nothing for trim {trim}")
         # the clamp takes what the reference copy gives beyond the replica
-        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"])
+        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE)
         tables["replica_bias_ua"].append(IREF_UA - 1e6 * values["i(vclamp_bias)"])
     return tables
 
@@ -473,7 +476,8 @@ def operating_points(header, netlist, folder, name, cases, repeat=None):
         values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica").get("replica repeat")
         if values is None:
             raise ValueError(f"{name} printed no replica repeat")
-        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"], "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
+        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE,
+                    "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
     blocks = printed(output, ["v(xvcsel.jn)", "v(far)"], "state")
     currents = {}
     for index, (label, _, _) in enumerate(cases):

@@ -75,12 +75,12 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=C4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l29 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l30 sig_type=std_logic lab=gnd}
 T {wire across the block} 1120 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=4u w=1920u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l43 sig_type=std_logic lab=ical_mod}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {1:1, reference of the dac_mod compare} 940 -260 0 0 0.2 0.2 {}
+T {four copies, 400 ua against the dac_mod replica} 940 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M7 l=4u w=487.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l46 sig_type=std_logic lab=pbias}

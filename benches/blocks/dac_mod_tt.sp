@@ -65,17 +65,17 @@ xwire63 out63 0 cparasitic C=50f
 .meas dc error_code47_tail_low_pct param='100*(imod_code47_tail_low/7.96825m - 1)'
 .meas dc error_code63_tail_low_pct param='100*(imod_code63_tail_low/10m - 1)'
 .meas dc error_code47_tail_high_pct param='100*(imod_code47_tail_high/7.96825m - 1)'
-.meas dc error_irep_pct param='100*(irep_nominal/100u - 1)'
+.meas dc error_irep_pct param='100*(irep_nominal/400u - 1)'
 .meas dc supply_current_code47 find i(vsupply47) at=0.4
 .meas dc irep_tail_low find i(vsenserep) at=0.25
 .meas dc irep_tail_high find i(vsenserep) at=0.8
 .meas dc imod_code0_tail_high find i(vsense0) at=0.8
 .meas dc imod_code63_tail_high find i(vsense63) at=0.8
-.meas dc calibrated_code0_tail_low_pct param='100*(imod_code0_tail_low/irep_tail_low*100u/2m - 1)'
-.meas dc calibrated_code63_tail_low_pct param='100*(imod_code63_tail_low/irep_tail_low*100u/10m - 1)'
-.meas dc calibrated_code0_pct param='100*(imod_code0/irep_nominal*100u/2m - 1)'
-.meas dc calibrated_code63_pct param='100*(imod_code63/irep_nominal*100u/10m - 1)'
-.meas dc calibrated_code0_tail_high_pct param='100*(imod_code0_tail_high/irep_tail_high*100u/2m - 1)'
-.meas dc calibrated_code63_tail_high_pct param='100*(imod_code63_tail_high/irep_tail_high*100u/10m - 1)'
+.meas dc calibrated_code0_tail_low_pct param='100*(imod_code0_tail_low/irep_tail_low*400u/2m - 1)'
+.meas dc calibrated_code63_tail_low_pct param='100*(imod_code63_tail_low/irep_tail_low*400u/10m - 1)'
+.meas dc calibrated_code0_pct param='100*(imod_code0/irep_nominal*400u/2m - 1)'
+.meas dc calibrated_code63_pct param='100*(imod_code63/irep_nominal*400u/10m - 1)'
+.meas dc calibrated_code0_tail_high_pct param='100*(imod_code0_tail_high/irep_tail_high*400u/2m - 1)'
+.meas dc calibrated_code63_tail_high_pct param='100*(imod_code63_tail_high/irep_tail_high*400u/10m - 1)'
 
 .end
