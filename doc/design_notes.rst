@@ -216,7 +216,7 @@ Replica calibrated at a drain voltage the output never sees
    switches where the replica's sense node crosses the tail, filtered by 50 kOhm and
    1.4 pF, so the replica's drain equals the tail when the decision turns. Its
    switch is a copy of the main switches at the same current density. With the replica
-   at the same tail, the error left after calibration is 0.37% at 0.4 V and at most 0.84%
+   at the same tail, the error left after calibration is 0.24% at 0.4 V and at most 0.46%
    from 0.25 to 0.8 V (block deck ``dac_mod_tt.sp``). Above about 0.6 V of tail the
    steering switch runs saturated and acts as a cascode, which flattens both currents.
 
@@ -245,6 +245,15 @@ dac_bias error grew with the code
    of one eighth, and the replica's fold is 1% narrow, which centres the Early error and
    the search's last step below the reference. It now runs from -0.6% at code 0 to -2.8% at
    code 31 at ss_cold and from +2.0% to +0.8% at ff_cold, most of it from the Early effect.
+
+Mismatch between dac_mod's main path and its replica
+   With 4-unit diodes on the main and replica bias lines and a replica of 3 units, five
+   mismatch samples at tt gave imod_error_pct from 1.0 to 3.8%, against 1.0% without
+   mismatch, and the trims found moved by one code either way. The kit scales each
+   device's threshold offset with its whole area (3.9 mV um for lv NMOS), so a 4-unit
+   diode of 8/2 um cells has about 0.5 mV. Both diodes now have 16 units and the replica
+   12, at four times the current, and it is compared against four copies of the
+   reference. The replica table is given per reference.
 
 Comparator offset from kickback
    The latch kicks charge back into its inputs at each decision, and the sense node and

@@ -398,7 +398,7 @@ def settle_run(header, netlist, folder, trims, tables):
                        ("bias", False, 11.6e-6, 13.1e-6)]
     stop = 13.1e-6
     waveforms = {}
-    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.2e-6, MOD_DEFAULT)]))
+    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.3e-6, MOD_DEFAULT)]))
     waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
                                                  (6.4e-6, BIAS_DEFAULT)]))
     waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.45e-6, 31), (6.6e-6, mod_low),
@@ -413,7 +413,8 @@ def settle_run(header, netlist, folder, trims, tables):
         rise = k * period + period / 2
         clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
-    body = [f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
+    # trapezoidal steps collapsed on a code step at ss_hot; gear integration runs through
+    body = ["option method=gear", f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
             "v(xcmp.levelbias) v(cal_high)"]
     codes = default_codes(**trims)
     run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
