@@ -205,8 +205,8 @@ Code steps starved dac_mod's bias line
    The first dac_mod switched the gates of its cells, so each code step had to charge
    about 14 pF of cell gates from a diode of 4 units (Design review, R16). The cells now sit on one bias line, and each group's drains are steered
    to the tail or dumped to vdd through lv NMOS switches of 1 um a unit. The bias line
-   no longer moves with the code, and the VCSEL current settles to 0.5% within 0.05 us
-   of a 0 to 63 step at tt and 0.15 us at ss_cold.
+   no longer moves with the code, and the VCSEL current settles to 0.5% within 0.02 us
+   of a 0 to 63 step at tt and 0.11 us at ss_cold.
 
 Replica calibrated at a drain voltage the output never sees
    The replica's drain was held at 0.4 V, while the tail of the output pair sits between
@@ -263,7 +263,7 @@ Comparator offset from kickback
    0.3 uA on the sense nodes. The replica tables do not include this offset.
 
 Trim centring
-   The trims that the logic finds are 10 (ff_cold), 14 (tt), 17 (ss_hot) and 20 (ss_cold)
+   The trims that the logic finds are 10 (ff_cold), 13 (tt), 16 (ss_hot) and 20 (ss_cold)
    for dac_mod and 12, 16, 21 and 20 for dac_bias, at least 10 codes from either rail. A
    trim step is 1.2% at tt, so 3-sigma mismatch of a few percent leaves at least 4 codes.
    The search ends on the last trim whose replica is below the reference, which leaves
@@ -279,7 +279,7 @@ Settling wait of a compare
 dac_bias code steps at the slow corners
    A dac_bias step from code 0 to 31 settles to 0.5% in 0.26 us at tt but 1.14 us at
    ss_hot and 1.17 us at ss_cold, through the 2.2 pF on the sink's base line and the
-   helper loop. A dac_mod step from 0 to 63 settles within 0.15 us at every corner. This
+   helper loop. A dac_mod step from 0 to 63 settles within 0.11 us at every corner. This
    is open.
 
 Wide single-finger PMOS
@@ -288,6 +288,11 @@ Wide single-finger PMOS
    loses current per width in wide fingers: against a 10 um finger, a 20 um finger gives
    16% less and a 40 um finger 80% less at the same bias (single-device DC runs at tt). Every
    PMOS of these blocks now has fingers of 10 um or less.
+
+Settling run stalled at ss_hot
+   With the larger diodes of dac_mod, the transient of the code steps stopped at ss_hot
+   on a time step of 2.5e-21 s in the limiting amplifier, 1.8 ns after the 0 to 47 step.
+   The settling run now integrates by gear.
 
 Idle resistor chains in gmin stepping
    The dac_bias reference chains hold nodes between kit resistors that carry no current
