@@ -57,7 +57,8 @@ xwire63 out63 0 cparasitic C=50f
 .meas dc imod_code63_tail_low find i(vsense63) at=0.25
 .meas dc imod_code47_tail_high find i(vsense47) at=0.8
 .meas dc imod_enable_low find i(vsenseoff) at=0.4
-.meas dc irep_nominal find i(vsenserep) at=0.4
+* the replica runs at four times the reference, so it is read per reference
+.meas dc irep_nominal find par('i(vsenserep)/4') at=0.4
 .meas dc error_code0_pct param='100*(imod_code0/2m - 1)'
 .meas dc error_code47_pct param='100*(imod_code47/7.96825m - 1)'
 .meas dc error_code63_pct param='100*(imod_code63/10m - 1)'
@@ -65,17 +66,17 @@ xwire63 out63 0 cparasitic C=50f
 .meas dc error_code47_tail_low_pct param='100*(imod_code47_tail_low/7.96825m - 1)'
 .meas dc error_code63_tail_low_pct param='100*(imod_code63_tail_low/10m - 1)'
 .meas dc error_code47_tail_high_pct param='100*(imod_code47_tail_high/7.96825m - 1)'
-.meas dc error_irep_pct param='100*(irep_nominal/400u - 1)'
+.meas dc error_irep_pct param='100*(irep_nominal/100u - 1)'
 .meas dc supply_current_code47 find i(vsupply47) at=0.4
-.meas dc irep_tail_low find i(vsenserep) at=0.25
-.meas dc irep_tail_high find i(vsenserep) at=0.8
+.meas dc irep_tail_low find par('i(vsenserep)/4') at=0.25
+.meas dc irep_tail_high find par('i(vsenserep)/4') at=0.8
 .meas dc imod_code0_tail_high find i(vsense0) at=0.8
 .meas dc imod_code63_tail_high find i(vsense63) at=0.8
-.meas dc calibrated_code0_tail_low_pct param='100*(imod_code0_tail_low/irep_tail_low*400u/2m - 1)'
-.meas dc calibrated_code63_tail_low_pct param='100*(imod_code63_tail_low/irep_tail_low*400u/10m - 1)'
-.meas dc calibrated_code0_pct param='100*(imod_code0/irep_nominal*400u/2m - 1)'
-.meas dc calibrated_code63_pct param='100*(imod_code63/irep_nominal*400u/10m - 1)'
-.meas dc calibrated_code0_tail_high_pct param='100*(imod_code0_tail_high/irep_tail_high*400u/2m - 1)'
-.meas dc calibrated_code63_tail_high_pct param='100*(imod_code63_tail_high/irep_tail_high*400u/10m - 1)'
+.meas dc calibrated_code0_tail_low_pct param='100*(imod_code0_tail_low/irep_tail_low*100u/2m - 1)'
+.meas dc calibrated_code63_tail_low_pct param='100*(imod_code63_tail_low/irep_tail_low*100u/10m - 1)'
+.meas dc calibrated_code0_pct param='100*(imod_code0/irep_nominal*100u/2m - 1)'
+.meas dc calibrated_code63_pct param='100*(imod_code63/irep_nominal*100u/10m - 1)'
+.meas dc calibrated_code0_tail_high_pct param='100*(imod_code0_tail_high/irep_tail_high*100u/2m - 1)'
+.meas dc calibrated_code63_tail_high_pct param='100*(imod_code63_tail_high/irep_tail_high*100u/10m - 1)'
 
 .end
