@@ -255,6 +255,16 @@ Mismatch between dac_mod's main path and its replica
    12, at four times the current, and it is compared against four copies of the
    reference. The replica table is given per reference.
 
+Reference copy outside the calibration loop
+   Both DACs and both comparator references are copies of one PMOS line in bias_gen,
+   which takes its current from a 5/0.5 um copy of the 5/0.5 um tail-reference diode.
+   An error of that copy moves the DAC inputs and the comparator references alike, so the
+   calibration cannot see it. In the first mismatch sample at tt, dac_mod's main path ran
+   2.8% low at the same trim while its replica as the comparator sees it ran 0.6% high,
+   and imod_error_pct was 3.4%. A copy taken from a large diode in series with the pin,
+   its source current returned through a tail reference of twice the fingers, ran out of
+   drain voltage at ss_cold (86 uA at the dac_bias node) and was not kept. This is open.
+
 Comparator offset from kickback
    The latch kicks charge back into its inputs at each decision, and the sense node and
    the tail filter took it on unequal capacitance. Each latch input now carries 0.2 pF
