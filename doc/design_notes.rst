@@ -253,7 +253,9 @@ Mismatch between dac_mod's main path and its replica
    device's threshold offset with its whole area (3.9 mV um for lv NMOS), so a 4-unit
    diode of 8/2 um cells has about 0.5 mV. Both diodes now have 16 units and the replica
    12, at four times the current, and it is compared against four copies of the
-   reference. The replica table is given per reference.
+   reference. The replica table is given per reference. The same five samples then gave 1.1
+   to 3.4%, and ibias_error_pct 1.2 to 3.0%; most of what is left comes from the reference
+   copy below.
 
 Reference copy outside the calibration loop
    Both DACs and both comparator references are copies of one PMOS line in bias_gen,
