@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -560,6 +561,7 @@ def main(argv=None):
         tables = duty_tables(header, netlist, folder / "tables")
     except (RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
+    (folder / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
     duty_ps, la_ps = tables["duty_ps"], tables["la_ps"]
     print(f"duty_range_low_ps = {min(duty_ps):.4g}")
     print(f"duty_range_high_ps = {max(duty_ps):.4g}")
