@@ -32,6 +32,9 @@ FINAL_SETTLE = 2e-9
 FINAL_PERIODS = 8
 FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 1) * PERIOD
 
+# runs with ones or zeros held read the VCSEL current over their last two periods
+HELD_STOP = 1.5e-9
+
 # thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
 # product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power
 # itself changes with temperature, so three passes are extrapolated to their limit
@@ -475,11 +478,14 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     pins = pins_at(duty_code, la_trim, 0)
     settled = {}
     for pattern in ("1111", "0000"):
-        start, control = stepped(pins, ["op", "print (v(xvcsel.jn) - v(far)) / 50"], supplies["vdd"])
+        # the clock runs, since a latch that holds at the operating point may hold either state
+        window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
+        start, control = stepped(pins, [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
+                                        f"meas tran held avg current from={window[0]:.4e} to={window[1]:.4e}"], supplies["vdd"])
         output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
-        found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
+        found = re.search(r"(?m)^held\s*=\s*(\S+)", output)
         if not found:
-            raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
+            raise RuntimeError(f"the run with {pattern} held printed no VCSEL current")
         settled[pattern] = float(found[1])
     # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
     if not (settled["1111"] - settled["0000"] > 4e-3 and settled["0000"] > 1e-3):
