@@ -171,35 +171,35 @@ C {devices/lab_pin.sym} 830 50 0 0 {name=l96 sig_type=std_logic lab=limit_n}
 C {devices/lab_pin.sym} 870 80 0 1 {name=l97 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 870 50 0 1 {name=l98 sig_type=std_logic lab=gnd}
 T {matches q11} 810 98 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 650 0 0 {name=R8 w=0.5e-6 l=2.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 650 0 0 {name=R8 w=1e-6 l=28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 620 0 0 {name=l99 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} 600 680 0 0 {name=l100 sig_type=std_logic lab=gnd}
 T {0.2 ma, so the average barely loads q9} 560 698 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 850 650 0 0 {name=R9 w=0.5e-6 l=2.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 650 0 0 {name=R9 w=1e-6 l=28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 850 620 0 0 {name=l101 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 850 680 0 0 {name=l102 sig_type=std_logic lab=gnd}
 T {matches r8} 810 698 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 350 0 0 {name=R10 w=1e-6 l=33e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 350 0 0 {name=R10 w=2e-6 l=69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l103 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} 1100 380 0 0 {name=l104 sig_type=std_logic lab=average_p}
-T {upper leg, 1 um wide for matching} 1060 398 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 500 0 0 {name=R11 w=1e-6 l=40e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {upper leg, rppd 2 um wide, since rhigh mismatches by 5%} 1060 398 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=R11 w=2e-6 l=85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l105 sig_type=std_logic lab=average_p}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l106 sig_type=std_logic lab=gnd}
 T {lower leg, sets the comparator level} 1060 548 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1350 350 0 0 {name=R12 w=1e-6 l=33e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1350 350 0 0 {name=R12 w=2e-6 l=69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1350 320 0 0 {name=l107 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 1350 380 0 0 {name=l108 sig_type=std_logic lab=average_n}
 T {matches r10} 1310 398 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1350 500 0 0 {name=R13 w=1e-6 l=40e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1350 500 0 0 {name=R13 w=2e-6 l=85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1350 470 0 0 {name=l109 sig_type=std_logic lab=average_n}
 C {devices/lab_pin.sym} 1350 530 0 0 {name=l110 sig_type=std_logic lab=gnd}
 T {matches r11} 1310 548 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=C1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l111 sig_type=std_logic lab=average_p}
 C {devices/lab_pin.sym} 1100 680 0 0 {name=l112 sig_type=std_logic lab=gnd}
-T {0.5 pf, 12 ns with the divider} 1060 698 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 650 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {2 pf, 10 ns with the divider} 1060 698 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 650 0 0 {name=C2 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 620 0 0 {name=l113 sig_type=std_logic lab=average_n}
 C {devices/lab_pin.sym} 1350 680 0 0 {name=l114 sig_type=std_logic lab=gnd}
 T {matches c1} 1310 698 0 0 0.2 0.2 {}
