@@ -261,7 +261,11 @@ Detector offset beyond the la_trim range
    the 7 ps on that side and set duty_fail. The loads now swing 0.45 V, two followers share each
    side, the dividers are 1 um wide and the comparator's pair is 32/1 um, and la_trim's
    units are 13 um, which gives -11.6 to +10.0 ps at tt. Offsets after the chopper cancel
-   in the loop, so they cost only range.
+   in the loop, so they cost only range. The fifth sample of that design still read
+   18.2 mV (9.4 ps), with 0.8 mV of it the comparator's: the kit gives rhigh a sheet
+   mismatch of 5%, so the rhigh dividers, which bring 1.5 V down to 0.82 V, turned a ratio
+   error into several mV. The dividers and the followers' loads are now rppd (1.5%), the
+   dividers 2 um wide at 20 kOhm, and the averages 2 pF, for 10 ns.
 
 Operating points under mismatch
    In two of the first mismatch samples the operating point of a path deck failed in
