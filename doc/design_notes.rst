@@ -202,7 +202,11 @@ Duty correction
 Figures in this section are from ``python3 -m suilo.duty`` (the duty bench, on the
 schematic) unless a block deck is named. Its sweeps run the 1010 path from the 45% bench
 clock through clkbuf_8g, final_mux and limiting_amp to output_stage, pad, trace and VCSEL,
-with the duty detector on the driver output.
+with the duty detector on the driver output. The sweeps replace the two dacs, whose 230 lv
+MOS cost three quarters of each run and move no width, by a mirror sink and a resistor,
+placed last in the deck so that every block ahead of them draws the same mismatch as in
+the final run with the dacs. In the first mismatch sample the sweep gave -0.815 ps at the
+codes found and the final run -0.817 ps.
 
 One-sided duty trim
    With a 45% bench clock the first cut's trim gave a 1010 width from -31.2 to +1.2 ps at
