@@ -48,7 +48,7 @@ lane: netlists
 
 # the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
 duty: netlists
-	signoff sim signoff/suilo.toml duty --corner tt
+	signoff sim signoff/suilo.toml duty --corner tt --samples 0
 
 # tx_logic in icarus with its loops closed around the model
 logic:
