@@ -48,8 +48,9 @@ DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
 # held transients for an operating point that Newton, gmin and source stepping miss: 20 ns settles
-# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
-HELD_OPERATING_POINT = {False: "optran 0 0 0 20p 20n 0", True: "optran 0 0 0 1n 2u 0"}
+# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us, in
+# 100 ps steps where 1 ns steps stall (ss_hot)
+HELD_OPERATING_POINT = {False: ["optran 0 0 0 20p 20n 0"], True: ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]}
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -227,20 +228,20 @@ def header_supplies(header):
 
 def run_deck(folder, name, text):
     """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
-    the deck runs once more with the operating point taken from a held transient."""
+    the deck runs again with the operating point taken from held transients."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    for attempt in range(2):
-        deck.write_text(text)
+    fallbacks = [None] + HELD_OPERATING_POINT["xdac_mod" in text]
+    for held in fallbacks:
+        attempt = text if held is None else text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
+        deck.write_text(attempt)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         output = log.read_text(errors="replace")
         trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
         if not (done.returncode or trouble):
             return output
-        if attempt or not re.search(r"operating point could not be simulated|Transient op failed", output):
+        if not re.search(r"operating point could not be simulated|Transient op failed", output):
             break
-        held = HELD_OPERATING_POINT["xdac_mod" in text]
-        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
     raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
 
 
