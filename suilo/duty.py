@@ -476,29 +476,37 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
     levels with ones and with zeros held."""
     supplies = header_supplies(header)
+    vcc = supplies["vcc"]
     pins = pins_at(duty_code, la_trim, 0)
-    settled = {}
-    for pattern in ("1111", "0000"):
-        # the clock runs, since a latch that holds at the operating point may hold either state
-        window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
-        start, control = stepped(pins, [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
-                                        f"meas tran held avg current from={window[0]:.4e} to={window[1]:.4e}"], supplies["vdd"])
-        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
-        found = re.search(r"(?m)^held\s*=\s*(\S+)", output)
-        if not found:
-            raise RuntimeError(f"the run with {pattern} held printed no VCSEL current")
-        settled[pattern] = float(found[1])
-    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
-    if not (settled["1111"] - settled["0000"] > 4e-3 and settled["0000"] > 1e-3):
-        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held "
-                           "are far from the dacs' power-up currents")
-    middle = (settled["1111"] + settled["0000"]) / 2
 
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
-    start, control = stepped(pins, [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
-                                    "write final.raw " + " ".join(FINAL_SAVED)], supplies["vdd"])
-    run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
+
+    # the held patterns follow in the same deck, each from the last solution, since an operating
+    # point of its own with the dacs can fail; the clock runs, since a latch that holds at the
+    # operating point may hold either state
+    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
+    window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
+    for name, level in (("one", True), ("zero", False)):
+        for data in ("d0", "d1"):
+            control += [f"alter v{data}p dc = {vcc if level else vcc - CML_SWING:g}",
+                        f"alter v{data}n dc = {vcc - CML_SWING if level else vcc:g}"]
+        control += [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
+                    f"meas tran held_{name} avg current from={window[0]:.4e} to={window[1]:.4e}"]
+    start, control = stepped(pins, control, supplies["vdd"])
+    output = run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
+    settled = {}
+    for name in ("one", "zero"):
+        found = re.search(rf"(?m)^held_{name}\s*=\s*(\S+)", output)
+        if not found:
+            raise RuntimeError(f"the run with {name}s held printed no VCSEL current")
+        settled[name] = float(found[1])
+    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
+    if not (settled["one"] - settled["zero"] > 4e-3 and settled["zero"] > 1e-3):
+        raise RuntimeError(f"VCSEL currents of {settled['one']:.4g} A with ones and {settled['zero']:.4g} A with zeros held "
+                           "are far from the dacs' power-up currents")
+    middle = (settled["one"] + settled["zero"]) / 2
+
     raw = read_run(folder, "final", FINAL_STOP)
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
@@ -508,7 +516,7 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     peaks = 0.5 * (current[window].max() + current[window].min())
     return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
             "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
-            "ione_ma": 1e3 * settled["1111"], "izero_ma": 1e3 * settled["0000"],
+            "ione_ma": 1e3 * settled["one"], "izero_ma": 1e3 * settled["zero"],
             "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
             "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
 
