@@ -230,13 +230,34 @@ detector gain (mV/ps)         1.96        2.04        1.84        1.85
 detector offset (mV)          -0.06       +0.08       +0.30       +0.31
 trip codes, 1010 and 0101     36.5, 33.5  32.5, 29.5  32.5, 30.5  40.5/39.5, 36.5/37.5
 duty_code, la_trim found      35, 8       31, 8       32, 8       39, 8
-DCD at the driver output      +0.01       SSHOT_LA    -0.23       FF_LA
-DCD at the VCSEL current      -4.91       SSHOT_V     -10.29      FF_V
+DCD at the driver output      +0.01       +0.47       -0.23       -0.28
+DCD at the VCSEL current      -4.91       -6.55       -10.29      -3.67
 ============================  ==========  ==========  ==========  ==========
 
-At ss_hot the run with ones held failed its operating point in both held transients that
-the bench then had, and the bench stopped there; its last row comes from the final run
-alone, repeated at the codes found after a third held transient, in 100 ps steps, was added.
+At ss_hot and ff_cold the runs with ones or zeros held failed their own operating points,
+in held transients too, and the bench stopped there. They now follow the 1010 run in the
+same deck, each from the last solution, and the last two rows at those corners come from
+that final run alone, repeated at the codes that the bench had found.
+
+Three mismatch samples at tt (seeds 1 to 3, the seeds of the rows with samples) ran on the
+final design:
+
+============================  ==========  ==========  ==========
+figure                        seed 1      seed 2      seed 3
+============================  ==========  ==========  ==========
+detector offset (mV)          +5.07       +2.71       -1.08
+detector input offset (ps)    +1.02       +0.05       -0.71
+trip codes, 1010              36.5/28.5   27.5/22.5   35.5/37.5
+trip codes, 0101              27.5/35.5   25.5/30.5   34.5/32.5
+la_trim trips                 5.5/9.5     7.5/9.5     7.5/6.5
+duty_code, la_trim found      32, 8       27, 9       35, 7
+DCD at the driver output      -0.82       +0.28       +0.45
+DCD at the VCSEL current      -6.76       -7.08       -5.13
+============================  ==========  ==========  ==========
+
+Seeds 4 and 5 ran only on the design before the rppd dividers: seed 5 ended in duty_fail
+with 18.2 mV of detector offset, and seed 4 trained (duty_code 35, la_trim 7) but its held
+zero and one currents came out equal from a wrong operating point.
 
 Self-heating in short runs
    The kit's HBTs heat by up to 28 K with a thermal time constant of 5 ns (9 ns with the
@@ -313,7 +334,10 @@ DCD at the VCSEL current
    mid-level, -7.9 ps with vanode raised by 1 V (no quasi-saturation), -10.3 ps with the
    pad held at a fixed 1.45 V (no Miller feedback from the pad), and the VCSEL current
    still carries -5.2 ps with the VCSEL replaced by a linear 55 Ohm load. The detector
-   reads the driver output and cannot see what the output stage adds.
+   reads the driver output and cannot see what the output stage adds. The VCSEL current
+   carries -3.7 to -10.3 ps over the corners and -5.1 to -7.1 ps in three mismatch samples,
+   while the driver output stays within 0.9 ps. A fix belongs in output_stage and the tail
+   that dac_mod gives it, or in a detector input that sees the pad.
 
 CMOS serialiser and clock window
 --------------------------------
