@@ -218,21 +218,23 @@ One-sided duty trim
    past the 8 ps needed once the temperatures were right.
 
 The duty bench at each corner on the final design gave the following (widths in ps, high
-less low; DCD signed as printed before its absolute value).
+less low; trip codes with the chopper straight and crossed; DCD signed, before its
+absolute value is printed).
 
-============================  ==========  ==========  ==========  ==========
-figure                        tt          ss_hot      ss_cold     ff_cold
-============================  ==========  ==========  ==========  ==========
-1010 width, duty code 0       +19.2       +20.7       +20.4       +18.1
-1010 width, duty code 63      -21.9       -28.4       -31.5       -17.5
-la_trim range                 -11.6/+10.0 -17.0/+14.5 -14.1/+12.0 -7.9/+6.9
-detector gain (mV/ps)         1.96        2.04        1.84        1.85
-detector offset (mV)          -0.06       +0.08       +0.30       +0.31
-trip codes, 1010 and 0101     36.5, 33.5  32.5, 29.5  32.5, 30.5  40.5/39.5, 36.5/37.5
-duty_code, la_trim found      35, 8       31, 8       32, 8       39, 8
-DCD at the driver output      +0.01       +0.47       -0.23       -0.28
-DCD at the VCSEL current      -4.91       -6.55       -10.29      -3.67
-============================  ==========  ==========  ==========  ==========
+=========================  ===========  ===========  ===========  ===========
+figure                     tt           ss_hot       ss_cold      ff_cold
+=========================  ===========  ===========  ===========  ===========
+1010 width, duty code 0    +19.2        +20.7        +20.4        +18.1
+1010 width, duty code 63   -21.9        -28.4        -31.5        -17.5
+la_trim range              -11.6/+10.0  -17.0/+14.5  -14.1/+12.0  -7.9/+6.9
+detector gain (mV/ps)      1.96         2.04         1.84         1.85
+detector offset (mV)       -0.06        +0.08        +0.30        +0.31
+trip codes, 1010           36.5/36.5    32.5/32.5    32.5/32.5    40.5/39.5
+trip codes, 0101           33.5/33.5    29.5/29.5    30.5/30.5    36.5/37.5
+duty_code, la_trim found   35, 8        31, 8        32, 8        39, 8
+DCD at the driver output   +0.01        +0.47        -0.23        -0.28
+DCD at the VCSEL current   -4.91        -6.55        -10.29       -3.67
+=========================  ===========  ===========  ===========  ===========
 
 At ss_hot and ff_cold the runs with ones or zeros held failed their own operating points,
 in held transients too, and the bench stopped there. They now follow the 1010 run in the
@@ -242,18 +244,18 @@ that final run alone, repeated at the codes that the bench had found.
 Three mismatch samples at tt (seeds 1 to 3, the seeds of the rows with samples) ran on the
 final design:
 
-============================  ==========  ==========  ==========
-figure                        seed 1      seed 2      seed 3
-============================  ==========  ==========  ==========
-detector offset (mV)          +5.07       +2.71       -1.08
-detector input offset (ps)    +1.02       +0.05       -0.71
-trip codes, 1010              36.5/28.5   27.5/22.5   35.5/37.5
-trip codes, 0101              27.5/35.5   25.5/30.5   34.5/32.5
-la_trim trips                 5.5/9.5     7.5/9.5     7.5/6.5
-duty_code, la_trim found      32, 8       27, 9       35, 7
-DCD at the driver output      -0.82       +0.28       +0.45
-DCD at the VCSEL current      -6.76       -7.08       -5.13
-============================  ==========  ==========  ==========
+==========================  =========  =========  =========
+figure                      seed 1     seed 2     seed 3
+==========================  =========  =========  =========
+detector offset (mV)        +5.07      +2.71      -1.08
+detector input offset (ps)  +1.02      +0.05      -0.71
+trip codes, 1010            36.5/28.5  27.5/22.5  35.5/37.5
+trip codes, 0101            27.5/35.5  25.5/30.5  34.5/32.5
+la_trim trips               5.5/9.5    7.5/9.5    7.5/6.5
+duty_code, la_trim found    32, 8      27, 9      35, 7
+DCD at the driver output    -0.82      +0.28      +0.45
+DCD at the VCSEL current    -6.76      -7.08      -5.13
+==========================  =========  =========  =========
 
 Seeds 4 and 5 ran only on the design before the rppd dividers: seed 5 ended in duty_fail
 with 18.2 mV of detector offset, and seed 4 trained (duty_code 35, la_trim 7) but its held
