@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -32,6 +33,9 @@ FINAL_SETTLE = 2e-9
 FINAL_PERIODS = 8
 FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 1) * PERIOD
 
+# runs with ones or zeros held read the VCSEL current over their last two periods
+HELD_STOP = 1.5e-9
+
 # thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
 # product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power
 # itself changes with temperature, so three passes are extrapolated to their limit
@@ -45,8 +49,9 @@ DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
 # held transients for an operating point that Newton, gmin and source stepping miss: 20 ns settles
-# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
-HELD_OPERATING_POINT = {False: "optran 0 0 0 20p 20n 0", True: "optran 0 0 0 1n 2u 0"}
+# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us, in
+# 100 ps steps where 1 ns steps stall (ss_hot)
+HELD_OPERATING_POINT = {False: ["optran 0 0 0 20p 20n 0"], True: ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]}
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -225,20 +230,20 @@ def header_supplies(header):
 
 def run_deck(folder, name, text):
     """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
-    the deck runs once more with the operating point taken from a held transient."""
+    the deck runs again with the operating point taken from held transients."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    for attempt in range(2):
-        deck.write_text(text)
+    fallbacks = [None] + HELD_OPERATING_POINT["xdac_mod" in text]
+    for held in fallbacks:
+        attempt = text if held is None else text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
+        deck.write_text(attempt)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         output = log.read_text(errors="replace")
         trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
         if not (done.returncode or trouble):
             return output
-        if attempt or not re.search(r"operating point could not be simulated|Transient op failed", output):
+        if not re.search(r"operating point could not be simulated|Transient op failed", output):
             break
-        held = HELD_OPERATING_POINT["xdac_mod" in text]
-        text = text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
     raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
 
 
@@ -473,26 +478,37 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
     levels with ones and with zeros held."""
     supplies = header_supplies(header)
+    vcc = supplies["vcc"]
     pins = pins_at(duty_code, la_trim, 0)
-    settled = {}
-    for pattern in ("1111", "0000"):
-        start, control = stepped(pins, ["op", "print (v(xvcsel.jn) - v(far)) / 50"], supplies["vdd"])
-        output = run_deck(folder, f"final_{pattern}", path_deck(header, netlist, supplies, start, pattern, control, dacs=True))
-        found = re.search(r"(?m)^\(v\(xvcsel.jn\) - v\(far\)\) / 50\s*=\s*(\S+)", output)
-        if not found:
-            raise RuntimeError(f"the operating point with {pattern} held printed no VCSEL current")
-        settled[pattern] = float(found[1])
-    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
-    if not (settled["1111"] - settled["0000"] > 4e-3 and settled["0000"] > 1e-3):
-        raise RuntimeError(f"VCSEL currents of {settled['1111']:.4g} A with ones and {settled['0000']:.4g} A with zeros held "
-                           "are far from the dacs' power-up currents")
-    middle = (settled["1111"] + settled["0000"]) / 2
 
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
-    start, control = stepped(pins, [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
-                                    "write final.raw " + " ".join(FINAL_SAVED)], supplies["vdd"])
-    run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
+
+    # the held patterns follow in the same deck, each from the last solution, since an operating
+    # point of its own with the dacs can fail; the clock runs, since a latch that holds at the
+    # operating point may hold either state
+    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
+    window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
+    for name, level in (("one", True), ("zero", False)):
+        for data in ("d0", "d1"):
+            control += [f"alter v{data}p dc = {vcc if level else vcc - CML_SWING:g}",
+                        f"alter v{data}n dc = {vcc - CML_SWING if level else vcc:g}"]
+        control += [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
+                    f"meas tran held_{name} avg current from={window[0]:.4e} to={window[1]:.4e}"]
+    start, control = stepped(pins, control, supplies["vdd"])
+    output = run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
+    settled = {}
+    for name in ("one", "zero"):
+        found = re.search(rf"(?m)^held_{name}\s*=\s*(\S+)", output)
+        if not found:
+            raise RuntimeError(f"the run with {name}s held printed no VCSEL current")
+        settled[name] = float(found[1])
+    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
+    if not (settled["one"] - settled["zero"] > 4e-3 and settled["zero"] > 1e-3):
+        raise RuntimeError(f"VCSEL currents of {settled['one']:.4g} A with ones and {settled['zero']:.4g} A with zeros held "
+                           "are far from the dacs' power-up currents")
+    middle = (settled["one"] + settled["zero"]) / 2
+
     raw = read_run(folder, "final", FINAL_STOP)
     time = raw["time"]
     driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
@@ -502,7 +518,7 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     peaks = 0.5 * (current[window].max() + current[window].min())
     return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
             "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
-            "ione_ma": 1e3 * settled["1111"], "izero_ma": 1e3 * settled["0000"],
+            "ione_ma": 1e3 * settled["one"], "izero_ma": 1e3 * settled["zero"],
             "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
             "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
 
@@ -562,6 +578,7 @@ def main(argv=None):
         tables = duty_tables(header, netlist, folder / "tables")
     except (RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
+    (folder / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
     duty_ps, la_ps = tables["duty_ps"], tables["la_ps"]
     print(f"duty_range_low_ps = {min(duty_ps):.4g}")
     print(f"duty_range_high_ps = {max(duty_ps):.4g}")
