@@ -29,19 +29,25 @@ Findings of the first review
        ``spice/suilo_lane.spice``.
      - ``tests/test_tree.py`` (walking one and PRBS7 words through a bit-level model of
        the latch timing); lane row ``prbs7_errors_tt``; ``latency_ns`` read at bit 0 of a
-       word. The logic's walking-one test is not built yet.
+       word; the logic bench's walking one over 128 bit positions through the same model;
+       the window bench carries PRBS7 through the slices and the CML tree with no error at
+       both ends of the clock window at four corners.
    * - R2
      - A chopped sign-only detector stalls inside its own offset and leaves 12.5 ps of
        DCD.
      - serious
      - Four trip-code searches (1010 and 0101, chopper straight and crossed), duty_code at
        their mean, last code kept on failure.
-     - Not built yet: the duty bench, the duty detector and the duty loop in the logic.
+     - Logic bench: detector offsets of -15, -6, -0.3, 0, +0.4, +6 and +15 mV each end in
+       duty_done. Duty bench: the four searches at four corners and in mismatch samples,
+       trip codes printed.
    * - R3
      - Offsets after the chopper become DCD.
      - serious
      - The pattern flip cancels every offset after the final mux.
-     - Not built yet: duty bench ``dcd_mismatch`` and its planted follower offset.
+     - duty_detector's input pair switches at the driver output's crossing, so offsets
+       there pass as crossing shifts only; duty bench ``dcd_la_ps`` in mismatch samples
+       (row ``dcd_mismatch``). The planted 5 mV follower offset is not built.
    * - R4
      - Pad devices over their voltage limit at ff_cold with a 0 sent and bias code 0.
      - serious
@@ -55,13 +61,16 @@ Findings of the first review
      - The 12 mA cap is broken during calibration.
      - serious
      - Search on a replica-only trim, main trim loaded once, trims read-only.
-     - Not built yet: logic bench cases. The DACs carry separate ``trim`` and ``rtrim``
-       inputs for it.
+     - Logic bench: mod 63 and bias 15 at -1 and +18% gain, at +17% with a stuck
+       comparator, and start_cal and start_duty written mid-run, with the model's VCSEL
+       current at most 12.6 mA on every cycle. The DACs carry separate ``trim`` and
+       ``rtrim`` inputs.
    * - R6
      - A calibration that cannot succeed is reported as done.
      - serious
      - A rail result gets one more compare, an outward decision sets cal_fail.
-     - Not built yet: logic bench cases.
+     - Logic bench: gain errors of -25 and +40%, an open replica and the comparator stuck
+       high and stuck low expect cal_fail; -15 and +20% expect cal_done.
    * - R7
      - vanode before vcc lights the VCSEL through an ESD diode to vcc.
      - serious
@@ -79,7 +88,8 @@ Findings of the first review
      - Replica calibration cannot reach 5% with plain HBT current cells.
      - serious
      - Degenerated HBT mirrors, lv NMOS unit cells in dac_mod, replicas of the same cells.
-     - Not built yet: dac bench with five mismatch samples.
+     - dac bench rows ``imod_error_mismatch`` and ``ibias_error_mismatch`` with five
+       samples.
    * - R10
      - CPU budget about twice the plan.
      - serious
@@ -94,17 +104,18 @@ Findings of the first review
      - Status register too small.
      - minor
      - Separate state register.
-     - Not built yet: logic register read-back.
+     - Logic bench register read-back; state register at address 7.
    * - R13
      - DCD after the detector is not trained.
      - minor
      - The duty bench prints DCD at the limiting_amp output and at the VCSEL.
-     - Not built yet: duty bench.
+     - Duty bench figures ``dcd_la_ps`` and ``dcd_ps``.
    * - R14
      - Model and transistor eyes of different kinds.
      - minor
      - The model's PRBS7 eye with noise off, on the same bits.
-     - Not built yet: model and ``eye_agreement_pct``.
+     - Model bench ``eye_height_ratio`` on PRBS7 bits with noise and jitter off, and the
+       lane's ``eye_agreement_pct`` on its own bits.
 
 Cases of the second review
 --------------------------
@@ -122,26 +133,27 @@ Cases of the second review
      - A failed calibration keeps the end code 31 on both main trims, so the default
        10 mA becomes 12 mA and mod 63 with bias 15 gives about 14.4 mA.
      - serious
-     - On cal_fail or a time-out the main trim loads whichever of the end code and
-       mid-scale gives the lower current.
-     - Not built yet: the calibration logic and its failed-calibration case, with the
-       VCSEL current checked in the dac bench.
+     - On cal_fail or a time-out the main trim loads 0, the lowest gain (the rule of R17,
+       which replaced the earlier choice between the end code and mid-scale).
+     - Logic bench failed-calibration cases; dac bench ``peak_current_ma`` at every code
+       pair the logic allows after a failed calibration (trim 0).
    * - C2
      - The mean of the 1010 and 0101 trip codes leaves the limiting amplifier's offset in
        place, which widens the highs at the VCSEL by about 1.3 ps sigma.
      - serious
-     - An offset trim in limiting_amp set from half the difference of the two trip codes,
-       the chopper ahead of the detector's level shift, DCD measured on both patterns.
-     - Not built yet: duty detector, duty loop and duty bench. limiting_amp has no offset
-       trim yet.
+     - A 4-bit offset trim in limiting_amp, set by two chopped 1010 searches (the rule of
+       R24, which replaced half the difference of the trip codes), the chopper ahead of the
+       detector's level shift.
+     - Duty bench at four corners and in mismatch samples (``dcd_la_ps``, trip codes and
+       la_trim printed); logic bench amplifier-offset cases.
    * - C3
      - A bias sink degenerated by 0.3 V at 3 mA has only 0.1 V at 1 mA, which gives about
        3.3% sigma between sink and replica at code 0.
      - serious
      - Degeneration that stays about 0.3 V at every code.
      - dac_bias keeps the drop near 0.3 V at every code (``benches/blocks/dac_bias_tt.sp``
-       prints the error at codes 0, 16 and 31). The mismatch rows on the dac bench are
-       not built yet.
+       prints the error at codes 0, 16 and 31); dac bench ``ibias_error_pct`` over every
+       code with five mismatch samples.
    * - C4
      - Each corner's lane could pass with its own clock phases while a module with one
        phase fails, and the published window is never simulated.
@@ -149,4 +161,139 @@ Cases of the second review
      - One set of clock phases at every corner, the window common to all corners, and
        its two ends checked by short serialiser runs.
      - The lane uses one set of phases (``CLOCK_FALL`` in ``suilo/lane.py``) at every
-       corner. The window runs at the ends are not built yet.
+       corner; the window bench runs the serialiser with every CML clock at either end of
+       its window at four corners (row ``serialiser_window``).
+
+Findings of the review of the first lane
+----------------------------------------
+
+The first transistor lane was reviewed by reading its netlists and benches and by short
+block runs at the corners. Each finding is repaired in the design, and its row names the
+bench or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - dac_mod's replica was calibrated at 0.4 V of drain while the output pair's tail
+       sits at 0.60 to 0.78 V, which left +5 to +10% after a perfect calibration.
+     - serious
+     - The replica is compared at the tail's own voltage, and its cells match the main
+       cells.
+     - ``benches/blocks/dac_mod_tt.sp`` (error after calibration from 0.25 to 0.8 V of
+       tail); dac bench ``imod_error_pct`` at every code at four corners and five
+       mismatch samples (rows ``imod_error`` and ``imod_error_mismatch``).
+   * - R16
+     - Gate-switched cells collapsed dac_mod's bias line on a code step, and the lane ran
+       on an unsettled DAC.
+     - serious
+     - The cell gates stay on one bias line and the code steers the drains. The lane
+       compares every DAC and bias node with its DC solution before its first compared
+       bit.
+     - dac bench ``settle_us`` (0 to 63 step of dac_mod); lane figure
+       ``settle_error_pct`` (project row ``lane_settled``).
+   * - R17
+     - Analog gain broke the 12 mA cap, and a mid-scale fallback kept it broken.
+     - serious
+     - Trim 0 on cal_fail or a time-out.
+     - Logic bench failed-calibration cases; dac bench ``peak_current_ma`` after a failed
+       calibration (row ``current_cap``).
+   * - R18
+     - clkbuf_8g's duty trim was nearly one-sided.
+     - serious
+     - A fixed cell of 41 units re-centres the trim on the 45% bench clock.
+     - Duty bench: 1010 width over the code and trip codes at four corners and in
+       mismatch samples, all inside the range.
+   * - R19
+     - Bank B of mux8_cmos raced the logic's register.
+     - serious
+     - The bits of slots 4 to 7 launch on the falling edge of ph[0] in the RTL.
+     - mux8 bench at register launch delays of 0 and 1.6 ns at four corners (rows
+       ``mux8_slots`` and ``mux8_stress``). The flow's launch delay range comes with the
+       OpenROAD flow, not built yet.
+   * - R20
+     - Most of latency_ns was a constant.
+     - serious
+     - The lane prints ``transistor_delay_ns`` from the launching ph[0] edge, and
+       ``latency_ns`` adds the logic's cycle count from the RTL run.
+     - Logic bench ``latency_cycles``; lane ``transistor_delay_ns`` and ``latency_ns``
+       (row ``latency``).
+   * - R21
+     - A failing run could pass the make targets.
+     - minor
+     - ``make lane`` takes signoff's status and copies the eye plot only from a passing
+       run; ``make blocks`` fails on a missing or failed figure.
+     - ``tests/test_make.py`` and ``tests/test_blocks.py``.
+   * - R22
+     - The lane's figures had no test.
+     - minor
+     - A known-answer test of the lane's analysis; the VCSEL current is read through a
+       sense source.
+     - ``tests/test_lane_analysis.py``.
+   * - R23
+     - Measurement tests missed cases.
+     - minor
+     - The cases are added, and the netlist walk raises on an unhandled device line.
+     - ``tests/test_measure.py``, ``tests/test_netlist.py`` and ``tests/test_stimulus.py``.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - An unchopped la_trim search put the detector's offset into the DCD.
+     - serious
+     - la_trim is searched twice, chopper straight and crossed, and loaded with the mean.
+     - Logic bench detector offsets of -15, 0 and +15 mV; duty bench la_trim trips at
+       four corners and in mismatch samples.
+   * - R25
+     - The clamp limited targets, not currents, while calibration ran.
+     - serious
+     - Written codes reach the DACs only once both calibrations have ended.
+     - Logic bench case of mod 63 and bias 15 written during power-up; dac bench
+       ``peak_current_ma`` at the defaults before calibration.
+   * - R26
+     - Calibration landed near the trim rail at the slow corners.
+     - serious
+     - Both trims centred so that the result lies at least 4 codes from either rail.
+     - dac bench ``trim_rail_distance`` and the trims found, printed at four corners and
+       five mismatch samples.
+   * - R27
+     - dac_bias's sink ratio lay outside the calibration loop.
+     - serious
+     - The replica path holds a scaled copy of the sink and its degeneration.
+     - dac bench ``ibias_error_pct`` at four corners and five mismatch samples (rows
+       ``ibias_error`` and ``ibias_error_mismatch``).
+   * - R28
+     - The lane could not meet the CPU budget as planned.
+     - serious
+     - mux8_cmos cut from 138 to 106 MOS, a 4 ps step limit and KLU, word 1 launched at
+       0.25 ns, faults aimed at short benches.
+     - Lane figure ``cpu_seconds``; CPU time per compared bit and CI's wall time recorded
+       in the README.
+   * - R29
+     - Pad devices exceed their limits in states with no current.
+     - serious
+     - Every collector on the pad an npn13G2v, and a bleeder in the VCSEL.
+     - Not built yet: the output stage's pad devices and the powerup bench come with the
+       layout of the output stage.
+   * - R30
+     - The latency table counted the register launch.
+     - minor
+     - Latency counts the logic cycles to the launching ph[0] edge and the transistor delay
+       from that edge.
+     - Lane ``latency_ns``; logic bench ``latency_cycles``.
