@@ -38,7 +38,7 @@ CML_SWING = 0.3
 
 # transient grid
 STEP = 2e-12
-MAX_STEP = 4e-12
+MAX_STEP = 5e-12
 
 # held-source transient for the operating point, step and length; at ss_hot steps of 250 ps or more
 # end in a nan from an hbt's self-heating in clkbuf_8g, so 100 ps steps follow
