@@ -26,7 +26,7 @@ def printed_figures(text):
     """Figures that a log holds as name = number."""
     found = {}
     for line in text.lower().splitlines():
-        match = re.match(rf"^\s*([a-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
+        match = re.match(rf"^\s*([a-z_][\w.]*)\s*=\s*({NUMBER})(\s|$)", line)
         if match:
             found[match.group(1)] = float(match.group(2))
     return found

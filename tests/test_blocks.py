@@ -40,7 +40,7 @@ def test_a_failed_measure_fails_the_target(tmp_path):
 def test_expected_and_printed_figures():
     text = ".meas tran swing pp v(a)\n.control\necho \"eye = $&eye\"\nprint pad_ff\n.endc\n"
     assert blocks.expected_figures(text) == ["swing", "eye", "pad_ff"]
-    log = "swing               =  3.0e-01\neye = 0.5\npad_ff = failed\n"
+    log = "swing               =  3.0e-01 from=  3.0e-09 to=  4.0e-09\neye = 0.5\npad_ff = failed\nnote = 1.0x\n"
     assert blocks.printed_figures(log) == {"swing": 0.3, "eye": 0.5}
     assert "pad_ff not printed" in blocks.problems(text, log, 0)
     assert blocks.problems(text, "", 0)[-1] == "no figure printed"
