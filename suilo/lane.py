@@ -38,7 +38,7 @@ CML_SWING = 0.3
 
 # transient grid
 STEP = 2e-12
-MAX_STEP = 5e-12
+MAX_STEP = 4e-12
 
 # held-source transient for the operating point, step and length; at ss_hot steps of 250 ps or more
 # end in a nan from an hbt's self-heating in clkbuf_8g, so 100 ps steps follow
@@ -382,19 +382,24 @@ def main(argv=None):
     # block tables and training on the model
     from .logic import output_words, train
     from .training import corner_parameters
+    spent = {}
     parameters = corner_parameters(header, netlist, folder)
+    spent["tables"] = cpu_seconds()
     training = train(parameters, folder / "train")
     codes = lane_codes(training)
     words, latency_cycles = output_words("prbs7", args.words, folder / "words")
     data = np.asarray(words, dtype=int)[:args.words]
+    spent["logic"] = cpu_seconds()
 
     # model eye on the same bits
     from .model import eye, pulse
     (folder / "model").mkdir(exist_ok=True)
     response = pulse.driver_pulse(header, netlist, folder / "model", volts[0], volts[1])
     model_ratio = eye.prbs_eye_ratio(response, data.reshape(-1), first=64)
+    spent["model"] = cpu_seconds()
 
     figures, notes = transistor_lane(folder, header, netlist, volts, codes, data)
+    spent["lane"] = cpu_seconds()
     figures["model_eye_height_ratio"] = model_ratio
     figures["eye_agreement_pct"] = 100 * abs(model_ratio - figures["eye_height_ratio"]) / figures["eye_height_ratio"]
     figures["latency_cycles"] = latency_cycles
@@ -403,6 +408,10 @@ def main(argv=None):
         figures[f"code_{name}"] = value
     for name in ("ready", "cal_fail", "duty_fail"):
         figures[f"training_{name}"] = int(training[name])
+    previous = 0.0
+    for name, total in spent.items():
+        figures[f"cpu_{name}_seconds"] = total - previous
+        previous = total
     figures["cpu_seconds"] = cpu_seconds()
     figures["cpu_seconds_per_bit"] = figures["cpu_seconds"] / figures["bits_compared"]
     for name, value in figures.items():
