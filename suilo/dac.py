@@ -19,6 +19,9 @@ SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
 MOD_BITS, BIAS_BITS, TRIM_BITS = 6, 5, 5
 MOD_DEFAULT, BIAS_DEFAULT, TRIM_DEFAULT = 47, 16, 16
 IREF_UA = 100.0
+# dac_mod's replica runs at four times the reference against four copies of it; its table is
+# given per reference, as the logic compares both replicas with one reference
+MOD_REPLICA_SCALE = 4
 CAP_MA = 12.0
 CML_SWING = 0.3
 # injected current that moves a sense node through its threshold, in uA
@@ -199,7 +202,7 @@ def replica_tables(header, netlist, folder):
         if values is None:
             raise ValueError(f"replica run printed nothing for trim {trim}")
         # the clamp takes what the reference copy gives beyond the replica
-        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"])
+        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE)
         tables["replica_bias_ua"].append(IREF_UA - 1e6 * values["i(vclamp_bias)"])
     return tables
 
@@ -395,7 +398,7 @@ def settle_run(header, netlist, folder, trims, tables):
                        ("bias", False, 11.6e-6, 13.1e-6)]
     stop = 13.1e-6
     waveforms = {}
-    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.2e-6, MOD_DEFAULT)]))
+    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.3e-6, MOD_DEFAULT)]))
     waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
                                                  (6.4e-6, BIAS_DEFAULT)]))
     waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.45e-6, 31), (6.6e-6, mod_low),
@@ -410,7 +413,8 @@ def settle_run(header, netlist, folder, trims, tables):
         rise = k * period + period / 2
         clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
-    body = [f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
+    # trapezoidal steps collapsed on a code step at ss_hot; gear integration runs through
+    body = ["option method=gear", f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
             "v(xcmp.levelbias) v(cal_high)"]
     codes = default_codes(**trims)
     run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
@@ -473,7 +477,8 @@ def operating_points(header, netlist, folder, name, cases, repeat=None):
         values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica").get("replica repeat")
         if values is None:
             raise ValueError(f"{name} printed no replica repeat")
-        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"], "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
+        repeated = {"mod": IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE,
+                    "bias": IREF_UA - 1e6 * values["i(vclamp_bias)"]}
     blocks = printed(output, ["v(xvcsel.jn)", "v(far)"], "state")
     currents = {}
     for index, (label, _, _) in enumerate(cases):
