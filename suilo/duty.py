@@ -25,6 +25,7 @@ STEP = 2e-12
 # widths are read over the next four
 SETTLE_TIME = 0.4e-9
 MEASURED_PERIODS = 4
+# a whole period beyond them, since the first crossing after SETTLE_TIME can fall anywhere in a period
 SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 1) * PERIOD
 
 # the pad, trace and vcsel need longer before the current settles
