@@ -250,13 +250,13 @@ C {devices/lab_pin.sym} 1100 570 0 0 {name=p70 lab=out_n}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=p71 lab=gnd}
 T {local wire} 1110 590 0 0 0.2 0.2 {}
 T {offset trim, 4 bits, code 8 at mid-scale} 160 760 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 200 900 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2v.sym} 200 900 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El=1}
 C {devices/lab_pin.sym} 220 870 0 1 {name=lt1 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 180 900 0 0 {name=lt2 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 220 930 0 1 {name=lt3 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 220 900 0 1 {name=lt4 sig_type=std_logic lab=gnd}
-T {keeps switch drains near 1 v} 160 948 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 900 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+T {keeps switch drains near 1 v, npn13G2v since vce reaches 1.67 v at ss} 160 948 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 400 900 0 0 {name=Q8 model=npn13G2v spiceprefix=X Nx=1 El=1}
 C {devices/lab_pin.sym} 420 870 0 1 {name=lt5 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 380 900 0 0 {name=lt6 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 420 930 0 1 {name=lt7 sig_type=std_logic lab=steer_p}
