@@ -31,19 +31,22 @@ def shift_level(text, supplies):
 def corner_deck(deck_text, header_text, supplies, cells):
     """A block deck at another corner: its own model and temperature lines replaced by the corner's,
     its leaf netlists by the cells file, other paths made absolute, and the levels of its voltage
-    sources and parameters moved with the supplies."""
+    sources and parameters moved with the supplies, continuation lines included."""
     lines = deck_text.splitlines()
     out = [lines[0]] + corner_lines(header_text) + [f".include {cells}"]
+    shifting = False
     for line in lines[1:]:
         word = line.split()[0].lower() if line.split() else ""
         if word in (".lib", ".temp"):
             continue
+        if not word.startswith("+"):
+            shifting = word.startswith("v") or word == ".param"
         if word == ".include":
             path = line.split(None, 1)[1].strip().strip('"')
             if path.startswith("build/netlist/"):
                 continue
             line = f".include {path if Path(path).is_absolute() else ROOT / path}"
-        elif word.startswith("v") or word == ".param" or (word == "+" and out and out[-1].lower().startswith("v")):
+        elif shifting:
             line = re.sub(rf"(?<![\w.{{]){NUMBER}(?![\w.}}])", lambda match: shift_level(match.group(0), supplies), line)
         out.append(line)
     return "\n".join(out) + "\n"

@@ -46,6 +46,21 @@ def test_supply_levels_follow_the_corner():
     assert "xdut data hold vcc 0 block" in lines
 
 
+def test_every_continuation_line_of_a_source_moves():
+    deck = """block at tt
+vdata data 0 pwl(0 2.2 10p 2.5
++ 20p 2.5 30p 2.2
++ 40p 2.2 50p 2.5)
+.meas tran level avg v(data)
++ from=2.2n to=2.5n
+"""
+    lines = crossed.corner_deck(deck, HEADER, LOW, "/run/cells.spice").splitlines()
+    assert "vdata data 0 pwl(0 2.075 10p 2.375" in lines
+    assert "+ 20p 2.375 30p 2.075" in lines
+    assert "+ 40p 2.075 50p 2.375)" in lines
+    assert "+ from=2.2n to=2.5n" in lines
+
+
 def test_levels_move_up_as_well():
     high = {"vdd": 1.26, "vcc": 2.625, "vanode": 3.465}
     assert crossed.shift_level("2.35", high) == "2.475"

@@ -50,13 +50,20 @@ xwire_p base_p 0 cparasitic c=20f
 xwire_n base_n 0 cparasitic c=20f
 xload base_p base_n pad tail vcc vanode 0 output_stage
 
-* modulation sink, gate trimmed for 8 ma at the working tail voltage
-vmod_gate mod_gate 0 0.433
+* modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
+* 92.5 ua rather than 100 ua, since the sink works at 0.63 v against 0.43 v on its reference
+* the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
+imod_reference 0 mod_gate 92.5u
+xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
+xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 xmod_sink tail mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160
 xwire_tail tail 0 cparasitic c=20f
 
-* pad with 2 ma bias, trace and vcsel
-vbias_base bias_base 0 1.16
+* pad with 2 ma bias from a one to one mirror, trace and vcsel
+ibias_reference 0 bias_base 1.845m
+xbias_reference bias_base bias_base reference_emit 0 npn13G2v Nx=1 El=2.5
+xreference_degen reference_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
+xbias_filter bias_base 0 cap_cmim w=40e-6 l=40e-6 m=1
 xbias_sink pad bias_base bias_emit 0 npn13G2v Nx=1 El=2.5
 xbias_degen bias_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
 xpad pad 0 cparasitic c=97f

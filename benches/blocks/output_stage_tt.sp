@@ -9,7 +9,7 @@ output_stage at 16 gb/s into the vcsel, typical corner
 .include build/netlist/output_stage.spice
 
 .param ui=62.5p latency=118p
-.param ibias_nominal=2m imod_nominal=8m
+.param ibias_nominal=2m imod_nominal=8m pattern_middle=2.35
 
 * supplies, offset trim at code 8
 vvcc vcc 0 2.5
@@ -51,14 +51,21 @@ xwire_n base_n 0 cparasitic c=20f
 * device under test
 xdut base_p base_n pad tail vcc vanode 0 output_stage
 
-* modulation sink, gate trimmed for 8 ma at the working tail voltage
-vmod_gate mod_gate 0 0.433
+* modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
+* 92.5 ua rather than 100 ua, since the sink works at 0.63 v against 0.43 v on its reference
+* the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
+imod_reference 0 mod_gate 92.5u
+xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
+xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 vtail_sense tail tail_sink 0
 xmod_sink tail_sink mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160
 xwire_tail tail 0 cparasitic c=20f
 
-* bias sink, 2 ma
-vbias_base bias_base 0 1.16
+* bias sink, 2 ma from a one to one mirror
+ibias_reference 0 bias_base 1.845m
+xbias_reference bias_base bias_base reference_emit 0 npn13G2v Nx=1 El=2.5
+xreference_degen reference_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
+xbias_filter bias_base 0 cap_cmim w=40e-6 l=40e-6 m=1
 xbias_sink pad bias_base bias_emit 0 npn13G2v Nx=1 El=2.5
 xbias_degen bias_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
 
@@ -76,8 +83,8 @@ dvcsel anode junction vcsel
 tpattern source_p 0 pattern 0 z0=50 td={latency}
 rpattern pattern 0 50
 vstrobe strobe 0 pulse(0 1 {100p+latency+ui/2-1p} 0.1p 0.1p 2p {ui})
-bone sample_one 0 v = (v(strobe) > 0.5 && v(pattern) > 2.35) ? i(vsense) : 1
-bzero sample_zero 0 v = (v(strobe) > 0.5 && v(pattern) < 2.35) ? i(vsense) : -1
+bone sample_one 0 v = (v(strobe) > 0.5 && v(pattern) > pattern_middle) ? i(vsense) : 1
+bzero sample_zero 0 v = (v(strobe) > 0.5 && v(pattern) < pattern_middle) ? i(vsense) : -1
 
 * pad capacitance near 1.5 v from a slow ramp, stage held with q1 off
 vvcc_probe vcc_probe 0 2.5
