@@ -28,6 +28,16 @@ def shift_level(text, supplies):
     return text
 
 
+def shift_line(line, supplies):
+    """A source or parameter line with its plain numbers moved by shift_level; expressions in braces
+    or quotes are left alone, since a divisor of 2 there is no level."""
+    pieces = re.split(r"(\{[^}]*\}|'[^']*')", line)
+    for index in range(0, len(pieces), 2):
+        pieces[index] = re.sub(rf"(?<![\w.]){NUMBER}(?![\w.])", lambda match: shift_level(match.group(0), supplies),
+                               pieces[index])
+    return "".join(pieces)
+
+
 def corner_deck(deck_text, header_text, supplies, cells):
     """A block deck at another corner: its own model and temperature lines replaced by the corner's,
     its leaf netlists by the cells file, other paths made absolute, and the levels of its voltage
@@ -47,7 +57,7 @@ def corner_deck(deck_text, header_text, supplies, cells):
                 continue
             line = f".include {path if Path(path).is_absolute() else ROOT / path}"
         elif shifting:
-            line = re.sub(rf"(?<![\w.{{]){NUMBER}(?![\w.}}])", lambda match: shift_level(match.group(0), supplies), line)
+            line = shift_line(line, supplies)
         out.append(line)
     return "\n".join(out) + "\n"
 

@@ -61,6 +61,11 @@ vdata data 0 pwl(0 2.2 10p 2.5
     assert "+ from=2.2n to=2.5n" in lines
 
 
+def test_expressions_keep_their_numbers():
+    line = "vclk clk 0 pulse(0 1.2 {period/2} 0.2n 0.2n {period/2-0.2n} {period}) 2.2 '2.4*x'"
+    assert crossed.shift_line(line, LOW) == "vclk clk 0 pulse(0 1.14 {period/2} 0.2n 0.2n {period/2-0.2n} {period}) 2.075 '2.4*x'"
+
+
 def test_levels_move_up_as_well():
     high = {"vdd": 1.26, "vcc": 2.625, "vanode": 3.465}
     assert crossed.shift_level("2.35", high) == "2.475"

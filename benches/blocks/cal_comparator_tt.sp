@@ -5,15 +5,17 @@ cal_comparator at tt, both inputs ramped through their thresholds
 .lib cornerCAP.lib cap_typ
 .include build/netlist/cal_comparator.spice
 .temp 25
-.param period=32n
+.param period=32n supply=1.2
+.param bias_start={0.88*supply/1.2} bias_stop={0.92*supply/1.2}
 
 * supplies
-vvdd vdd 0 1.2
+vvdd vdd 0 {supply}
 
 * sense nodes from 20 k, as the replica and its reference copy leave them
+* the bias ramp scales with vdd, since the bias reference is a divider of vdd
 vsense_mod sense_mod_src 0 pwl(0 0.58 0.2u 0.58 3.2u 0.62)
 rsense_mod sense_mod_src sense_mod 20k
-vsense_bias sense_bias_src 0 pwl(0 0.88 3.4u 0.88 6.4u 0.92)
+vsense_bias sense_bias_src 0 pwl(0 {bias_start} 3.4u {bias_start} 6.4u {bias_stop})
 rsense_bias sense_bias_src sense_bias 20k
 
 * tail of the output pair
@@ -21,9 +23,9 @@ vtail tail_src 0 0.6
 rtail tail_src tail 20
 
 * select and clock from logic drivers
-vsel sel_src 0 pwl(0 0 3.3u 0 3.301u 1.2)
+vsel sel_src 0 pwl(0 0 3.3u 0 3.301u {supply})
 rsel sel_src cal_sel 1k
-vclk clk_src 0 pulse(0 1.2 {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+vclk clk_src 0 pulse(0 {supply} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_src cal_clk 1k
 
 * comparator and the logic input it drives
