@@ -80,6 +80,11 @@ vpadac padac 0 dc 1.5 ac 1
 .meas dc error_code31_pad_high_pct param='100*(ibias_code31_pad_high/3m - 1)'
 .meas dc error_irep_pct param='100*(irep_nominal/100u - 1)'
 
+* after calibration, which brings the replica to the reference
+.meas dc calibrated_code0_pct param='100*(ibias_code0/irep_nominal*100u/1m - 1)'
+.meas dc calibrated_code16_pct param='100*(ibias_code16/irep_nominal*100u/2.03226m - 1)'
+.meas dc calibrated_code31_pct param='100*(ibias_code31/irep_nominal*100u/3m - 1)'
+
 * capacitance from the imaginary part of the pad current
 .control
 run
