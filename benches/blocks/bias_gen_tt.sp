@@ -40,6 +40,8 @@ vcal_bias ical_bias 0 0.9
 .meas dc ibias_ref_ua find par('i(vbias)*1e6') at=0.3
 .meas dc ical_mod_ua find par('i(vcal_mod)*1e6') at=0.3
 .meas dc ical_bias_ua find par('i(vcal_bias)*1e6') at=0.3
+* the dac_mod sense node takes four reference copies, read here per copy
+.meas dc ical_mod_per_copy_ua param='ical_mod_ua/4'
 .meas dc idd_ua find par('-i(vvdd)*1e6') at=0.3
 .meas dc icc_ua find par('-i(vvcc)*1e6') at=0.3
 

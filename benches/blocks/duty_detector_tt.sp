@@ -41,7 +41,11 @@ xnarrow_crossed vdd duty_high_narrow_crossed nbias vdd vcc detector_copy width=-
 .tran 2p 21n
 
 * divider ratio at the operating point, then the settled average from the follower's mean
-.meas tran ratio find par('v(xwide.xdut.average_p)/v(xwide.xdut.shift_p)') at=0
+* the ratio is taken from two plain reads, since a quotient inside par() is evaluated through the
+* gmin steps of the operating point and overflowed there
+.meas tran average_start find v(xwide.xdut.average_p) at=0
+.meas tran shift_start find v(xwide.xdut.shift_p) at=0
+.meas tran ratio param='average_start/shift_start'
 .meas tran shift_wide avg par('v(xwide.xdut.shift_p)-v(xwide.xdut.shift_n)') from=10n to=20n
 .meas tran shift_narrow avg par('v(xnarrow.xdut.shift_p)-v(xnarrow.xdut.shift_n)') from=10n to=20n
 .meas tran shift_wide_crossed avg par('v(xwide_crossed.xdut.shift_p)-v(xwide_crossed.xdut.shift_n)') from=10n to=20n
