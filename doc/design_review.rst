@@ -271,7 +271,9 @@ Findings of the review of the revised plan
      - serious
      - Both trims centred so that the result lies at least 4 codes from either rail.
      - dac bench ``trim_rail_distance`` and the trims found, printed at four corners and
-       five mismatch samples.
+       five mismatch samples (10 to 20 at the corners, at least 13 codes from a rail in the
+       samples, with trims widened by 10% so that the logic bench's -15 and +20% cases end
+       done).
    * - R27
      - dac_bias's sink ratio lay outside the calibration loop.
      - serious

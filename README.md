@@ -2,72 +2,148 @@
 
 Suilo is one 16 Gb/s NRZ transmitter lane in IHP SG13G2 that drives the cathode of a VCSEL
 for detector readout links, where the latency from a data word to light must be short and
-the same after every reset. The data path has a fixed depth and no FIFO. 1.2 V CMOS
-serialises the 64-bit words of the logic into eight 2 Gb/s streams, a tree of npn13G2 CML
-latches and selectors at 2.5 V takes them to 16 Gb/s on bench clocks of 2, 4 and 8 GHz,
-and a two-stage limiting amplifier drives an open-collector output stage whose modulation
-and bias currents come from two current DACs. The VCSEL sits at the end of a 50 Ohm
-package trace with its anode on the module's 3.3 V rail.
+the same after every reset. The data path has a fixed depth and no FIFO. The logic,
+tx_logic, halves each 128-bit word into two 64-bit words and launches them into 1.2 V CMOS
+muxes that give eight 2 Gb/s streams. A tree of npn13G2 CML latches and selectors at 2.5 V
+takes them to 16 Gb/s on bench clocks of 2, 4 and 8 GHz, and a two-stage limiting
+amplifier drives an open-collector output stage whose modulation and bias currents come
+from two current DACs. The VCSEL sits at the end of a 50 Ohm package trace with its anode
+on the module's 3.3 V rail. After reset the logic calibrates both DACs against the bench
+reference current and trains the 8 GHz clock's duty and the amplifier's offset, so the
+lane trains itself.
 
 ```
-word[63:0] 250 MHz ─> 8 x mux8_cmos ─> 8 x lvl_cmos2cml ─> 4 x mux2_cml (2 GHz) ─> 2 x mux2_cml (4 GHz)
-   ─> final_mux (8 GHz) ─> limiting_amp ─> output_stage ─> pad ─> trace (4 dB at 8 GHz) ─> VCSEL
-clkbuf_2g, clkbuf_4g, clkbuf_8g (duty trim) <─ bench clocks      dac_mod, dac_bias, bias_gen <─ iref
+word[127:0] 125 MHz ─> tx_logic ─> 64 bits, 250 MHz ─> 8 x mux8_cmos ─> 8 x lvl_cmos2cml ─> 4 x mux2_cml (2 GHz)
+   ─> 2 x mux2_cml (4 GHz) ─> final_mux (8 GHz) ─> limiting_amp (offset trim) ─> output_stage ─> pad
+   ─> trace (4 dB at 8 GHz) ─> VCSEL
+clkbuf_2g, clkbuf_4g, clkbuf_8g (duty trim) <─ bench clocks
+bias_gen <─ iref      dac_mod, dac_bias, cal_comparator, duty_detector <─> tx_logic
 ```
 
 ## Results
 
-The lane bench runs the whole transistor lane in ngspice: 64-bit PRBS7 words enter
-through 500 Ohm register drivers with 50 ps edges, the phases through 100 Ohm and the CML
-clocks from 50 Ohm sources, with one set of clock phases at every corner. After one word of
-start-up, 256 bits are compared at the VCSEL current. The figures below are from the
-schematic (no block is drawn yet), printed by `signoff run signoff/suilo.toml` at each
-corner of the specification; a short run proves no low error rate.
+The figures below come from the runs named under each table, at the corners of the
+specification, on the schematic unless a row says model. No block is drawn yet, so no
+figure comes from an extracted layout. A short run proves no low error rate: the lane
+compares 256 bits at each corner.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+The lane bench first measures the DACs' replica tables and the duty tables on transistors
+at the corner, trains tx_logic on them in Icarus, runs the model's driver pulse, and then
+runs the whole transistor lane with PRBS7 words from the RTL's own generator and the
+codes that the logic found. The words enter through 500 Ohm register drivers with 50 ps
+edges (slots 0 to 3 launched on the rising edge of ph0, slots 4 to 7 on its falling edge,
+120 ps after each edge), the phases through 100 Ohm, and the CML clocks from 50 Ohm
+sources, with one set of clock phases at every corner.
+
+| lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 256 | 256 | 256 | 256 | at least 254 |
-| eye height over low-frequency Imod | 0.573 | 0.557 | 0.570 | 0.584 | at least 0.5 |
-| low-frequency Imod (mA) | 8.28 | 7.31 | 6.52 | 9.28 | |
-| latency (ns) | 12.98 | 12.99 | 12.98 | 12.97 | at most 24 |
-| energy per bit (pJ) | 12.7 | 11.2 | 10.5 | 14.6 | at most 20 at tt |
-| least stress margin (V) | 0.078 | 0.132 | 0.126 | 0.019 | at least 0 |
+| bit errors in bits compared | TT_ERR | 0 in 256 | 0 in 256 | no run | 0, at least 254 bits |
+| eye height over low-frequency Imod | TT_EYE | 0.505 | 0.524 | no run | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | TT_I | 7.55, 2.00 | 7.71, 1.86 | no run | |
+| model's eye on the same bits (model) | TT_MODEL | 0.530 | 0.547 | no run | |
+| eye agreement (%) | TT_AGREE | 5.1 | 4.4 | no run | at most 20 |
+| transistor delay (ns) | TT_DELAY | 4.98 | 4.98 | no run | |
+| latency (ns) | TT_LAT | 8.98 | 8.98 | no run | at most 24 |
+| energy per bit (pJ) | TT_ENERGY | 11.8 | 11.3 | no run | at most 20 at tt |
+| least stress margin (V) | TT_SOA | 0.132 | 0.126 | no run | at least 0 |
+| worst bias or DAC node from its DC solution (%) | TT_SETTLE | 9.8 | 12.7 | no run | at most 0.5, the project's row |
+| trims mod and bias, duty_code, la_trim | TT_CODES | 16, 21, 31, 8 | 20, 20, 32, 8 | | |
+| CPU seconds, and per compared bit | TT_CPU | 1643, 6.4 | 1314, 5.1 | | |
 
-Latency counts the two ph0 cycles of the logic from the word-capture edge to its 64-bit
-register (8 ns, the logic's planned depth, not yet simulated) plus the transistor delay
-from the register edge to the mid-level crossing of bit 0 in the VCSEL current. Energy
-counts vdd, vcc and vanode, clock buffers and VCSEL current included, but not the logic.
-The stress margin is the least margin of any lv MOS (1.32 V on every terminal pair) or HBT
-(Vce 1.6 V for npn13G2, 2.2 V for npn13G2v) in the lane over the run.
+The tt column comes from `signoff sim signoff/suilo.toml lane --corner tt` on this revision;
+ss_hot and ss_cold come from the sign-off run of the revision before the DAC trims were
+widened by 10% (the clean-clone `.ci/run` of 2026-12-20), whose lane trained the DACs to the codes shown. At ff_cold the lane
+stops before its transistor run: the duty tables' 1010 thermal run finds no operating point,
+and with more held-transient settings for that run the lane's own held transient then fails
+(`doc/design_notes.rst`).
 
-On a fresh clone with an empty HOME, `.ci/run` took 26.4 minutes of wall time on 8 cores,
-of which `signoff run` spent 1579 s in its spec check, with the four lane corners running
-side by side.
-Every other row of the specification is open and listed with its reason in
-`signoff/pending`: the DAC, duty, model, powerup, logic, flow and IBIS-AMI benches are
-not built yet.
+Latency is the logic's cycle count from the word-capture edge to the launching edge of
+ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
+the mid-level crossing of bit 0 in the VCSEL current. Energy counts vdd, vcc and vanode,
+clock buffers and VCSEL current included, but not the logic. The stress margin is the
+least margin of any lv MOS (1.32 V on every terminal pair) or HBT (Vce 1.6 V for npn13G2,
+2.2 V for npn13G2v) in the lane over the run. The settling figure is the worst deviation of
+a DAC or bias node from the DC solution of the bias part alone, over the nanosecond before
+the first compared bit.
+
+| other figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| Imod error over every code after calibration (%) | 0.32 | 1.23 | 0.94 | 0.36 | at most 5 |
+| Ibias error over every code after calibration (%) | 1.20 | 2.04 | 2.87 | 2.09 | at most 5 |
+| codes not above the previous one, Imod and Ibias | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| highest VCSEL current over the allowed code pairs (mA) | 11.93 | 11.83 | 11.84 | 11.97 | at most 12.6 |
+| least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.043 | at least 0 |
+| dac_mod 0 to 63 step to 0.5% (us), and dac_bias 0 to 31 | 0.02, 0.25 | 0.03, 1.14 | 0.11, 1.17 | 0.01, 0.11 | |
+| trims found, mod and bias | 14, 14 | 17, 19 | 20, 18 | 10, 11 | |
+| DCD of 1010 at the VCSEL current (ps) | 2.38 | 2.87 | 4.28 | no run | at most 1.875 |
+| DCD of 1010 at the limiting_amp output (ps) | 0.01 | 0.45 | 0.22 | no run | |
+| model PRBS7 eye over low-frequency Imod (model) | 0.551 | 0.531 | 0.547 | 0.562 | at least 0.5 |
+| model eye at BER 1e-12 (model, stretch) | 0.517 | 0.491 | 0.506 | 0.534 | at least 0.5 |
+| model total jitter at 1e-12 (UI, model, stretch) | 0.252 | 0.272 | 0.302 | 0.238 | at most 0.3 |
+| mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
+| serialiser errors with every clock at either end of its window | 0 | 0 | 0 | 0 | 0 |
+
+The DAC figures come from `signoff sim signoff/suilo.toml dac` at each corner on this
+revision, the model's from `signoff sim ... model` on this revision, and the DCD, mux8 and
+window figures from the sign-off run the clean-clone `.ci/run` of 2026-12-20. In five mismatch samples at tt the worst Imod
+error was 2.51% and the worst Ibias error 6.60% (sample 5, against 5%, cause not traced),
+with every trim at least 13 codes from a rail. The duty bench's five samples in the clean-clone `.ci/run` of 2026-12-20 gave
+0.56 to 7.39 ps of DCD at the VCSEL current. The model assumes 1.875 ps of DCD and random
+jitter from .noise of the blocks (0.28 to 0.32 ps rms), with bench clocks free of jitter;
+the model's figures are estimates.
+
+The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
+the comparator and the detector whose parameters come from transistor tables at tt) gives
+no failed check, 0 unknown outputs after reset, and 100 resets at random phases with a
+latency spread of 0 cycles (`signoff sim signoff/suilo.toml logic` on this revision). With
+the widened trims, calibration absorbs gains from -17.4 to +22.7% on dac_mod and from
+-16.7 to +23.6% on dac_bias at tt, so the cases at -15 and +20% end done and those at
+-25 and +40% end in cal_fail. One power-up training takes 27742 cycles of ph0.
+
+Every figure not met stands in `signoff/pending` with its reason, and so does every part
+not built yet: the powerup bench, the layouts, the OpenROAD flow, the IBIS-AMI model, the
+datasheet and two of the four faults. DCD after correction is the largest miss: the loop
+leaves at most 0.5 ps at the limiting_amp output, but dac_mod's drain capacitance on the
+output pair's emitters adds 2.4 to 4.3 ps at the VCSEL, where the detector cannot see it.
+A tail cascode brought it to 0.07 to 0.66 ps in the duty bench and is described in the
+design notes, but is not in this revision.
+
+That clean-clone `.ci/run` took 77 minutes of wall time on 8 cores, of which `signoff
+run` spent 4120 s in its spec check, while other simulations shared the machine's cores.
+Its lane took 1184, 1643 and 1314 CPU seconds at tt, ss_hot and ss_cold (4.6, 6.4 and
+5.1 CPU seconds a compared bit), of which 537 to 655 s went to the DAC and duty tables
+and about 120 s to the model's pulse run, so the lane is still above the 15 CPU minutes a
+corner that the plan allows.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
-The package trace's loss is plotted in `doc/plots/channel_loss.png` (4.0 dB at 8 GHz).
+The package trace's loss is plotted in `doc/plots/channel_loss.png` (4.0 dB at 8 GHz), the
+model's bathtub at tt in `doc/plots/bathtub_tt.png`, and one power-up training at tt in
+`doc/plots/training_trace.png`.
 
 ## Use
 
-Two commands serve a fresh machine with the kit at `$PDK_ROOT` (default `/opt/pdk`):
+These commands serve a fresh machine with the kit at `$PDK_ROOT` (default `/opt/pdk`):
 
 | command | does |
 |---|---|
-| `make lane` | netlists from the xschem sources, the transistor lane at tt through `signoff sim`, its figures, and the eye plot `doc/plots/eye_tt.png` |
 | `make check` | netlists, the tests (`python3 -m pytest -q tests`), then `signoff run` on every configuration in `signoff/`, and the list of open items |
+| `make lane` | the transistor lane at tt through `signoff sim`; the eye plot is drawn in `build/lane` and copied to `doc/plots/eye_tt.png` only from a passing run |
+| `make dac`, `make duty`, `make model`, `make logic` | one bench at tt |
+| `make mux8`, `make window` | the mux8_cmos bench and the serialiser's clock window at the four corners |
+| `make blocks` | the deck of every block at tt; it fails on an error or on a missing or failed figure |
+| `make crossed` | the block decks at crossings of the specification's ranges, outside CI (`benches/crossed.toml`) |
+| `make training-parameters`, `make training-plot` | the logic bench's tables from transistor runs at tt, and the training trace |
 
-`make blocks` runs the deck of every block at tt and prints its figures.
+The lane's deck is `benches/lane.sp`. The bench writes its stimulus (words, phases, clocks
+and codes), corner and probes as includes into the run folder, so the deck can be rerun
+there with `ngspice -b`.
 
-The project needs these tools of the machine image: ngspice 45, xschem, make, Python 3 and
-`signoff`, the sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints. The Python packages (numpy, scipy, scikit-rf,
-matplotlib, pytest) are installed by `.ci/run`.
+The project needs these tools of the machine image: ngspice 45, xschem, Icarus Verilog 13,
+Yosys, make, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the list of open items, `signoff/pending`, which CI prints. The Python packages (numpy,
+scipy, scikit-rf, matplotlib, pytest, cocotb) are installed by `.ci/run`.
 
 ## Layout of the sources
 
@@ -75,40 +151,49 @@ matplotlib, pytest) are installed by `.ci/run`.
 |---|---|
 | `xschem/` | one leaf schematic for each block, with the reason for each size beside the device |
 | `spice/` | the levels above the leaves: `mux2_cml`, `final_mux`, `serialiser` and the lane, `suilo_lane` |
-| `benches/blocks/` | one deck for each block at tt |
-| `benches/parts/` | bench parts that are not IP: package trace, VCSEL and pad remainder |
-| `suilo/` | the lane bench, its measurements, the channel fit and the bit-level model of the serialiser tree |
+| `rtl/` | tx_logic in SystemVerilog |
+| `benches/` | the lane's deck and its bias part, one deck for each block at tt in `blocks/`, bench parts that are not IP (package trace, VCSEL, pad remainder) in `parts/`, and the crossed-corner configuration |
+| `suilo/` | the benches (lane, dac, duty, logic, mux8, window, crossed), their measurements, the bit-level model of the serialiser tree, the training models |
+| `suilo/model/` | the statistical model: channel, pulse, eye and jitter, and its bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | the tests, the logic bench's tables in `cases/` and the planted faults in `faults/` |
 | `doc/` | design review, design notes and plots |
 
 ## Blocks
 
 Every block of the data path is transistors in the lane: leaf cells are xschem schematics
 netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
-1410 lv MOS and 218 HBTs. The figures in the last column are printed by the block's own
-deck at tt (`make blocks`), on the schematic.
+1225 lv MOS and 220 HBTs. The figures in the last column are printed by the block's own
+deck at tt on the schematic, or by the bench named.
 
-| block | supply | function | lv MOS | HBT | block deck at tt |
+| block | supply | function | lv MOS | HBT | at tt |
 |---|---|---|---|---|---|
-| mux8_cmos (x8) | vdd | two static retiming banks (slots 0 to 3 on ph4, 4 to 7 on ph0), pass-gate slot tree, true and complement outputs | 138 | 0 | 318 to 329 ps from ph to output, 14 to 20 ps skew, no wrong slot |
+| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold), registers with the clamp, power-up sequencer, both calibrations, duty loop | | | 2226 generic cells and 417 flip-flops in Yosys; trained at tt in 24661 cycles |
+| mux8_cmos (x8) | vdd | six static latches (slots 0 to 2 open on ph3, 4 to 6 on ph7) and two latch pairs for slots 3 and 7, pass-gate slot tree, true and complement outputs | 106 | 0 | 306 to 351 ps from ph to output, 14 to 21 ps skew, no wrong slot |
 | lvl_cmos2cml (x8) | vdd, vcc | lv NMOS pair with npn13G2 cascodes, 0.6 mA | 3 | 2 | 297 mV swing, 43 ps edges |
 | cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
 | cml_sel | vcc | 2:1 selector, 0.25 mA unit scaled by m | 1 | 6 | |
 | mux2_cml (x6) | vcc | three latches and a selector, m=3 at 2 GHz and m=5 at 4 GHz | | | |
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
-| clkbuf_8g | vdd, vcc | as above with a 6-bit duty trim ahead of the limiting stage | 36 | 8 | -21.5 to +16.5 ps of duty over the code, 4.8 mA |
-| limiting_amp | vcc | two CML stages, emitter followers to the output pair | 2 | 6 | 442 mV swing, 7 ps edges, 12.9 mA |
+| clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
+| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit offset trim on the first stage | 24 | 8 | 432 mV swing, 7.1 ps delay, 15.3 mA |
 | output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
-| dac_mod | vdd | 6-bit lv NMOS DAC, gain trim and replica trim, replica | 100 | 0 | 7.99 mA at code 47 with the drain at 0.4 V |
-| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, trims and replica | 109 | 9 | 2.03 mA at code 16, 18.6 fF on the pad |
-| bias_gen | vdd | tail bias from iref, 100 uA to each DAC | 5 | 0 | 50 uA a tail finger, 100.1 uA to each DAC |
+| dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.88 mA at code 47, 0.46% after calibration from 0.25 to 0.8 V of tail |
+| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, reference of the sink's own segments, trims and replica | 109 | 9 | 2.02 mA at code 16, 19.2 fF on the pad |
+| cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
+| duty_detector | vdd, vcc | HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 34 | 12 | 2.43 mV per ps, 1.28 mA |
+| bias_gen | vdd | tail bias from iref, 100 uA to each DAC, 400 and 100 uA calibration references | 9 | 0 | 100.1 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes and collector and the bias sink's
 collector (72 fF in all, from `tests/test_pad.py`); the bench adds the remaining 78 fF with
-the kit's cparasitic.
+the kit's cparasitic. The lane does not hold duty_detector yet.
 
-Known limits of this first cut: dac_mod moves by -4.5% and +9.4% as its drain moves from
-0.4 V to 0.25 V and 0.8 V, which calibration must absorb; the CML tails run about 10%
-above their 50 uA unit, so latch swings are 0.33 to 0.36 V; the pad-side switch is an
-npn13G2, whose Vce at power-up with vcc down is not yet checked by the powerup bench.
+Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL after
+correction; dac_bias's reference settles with a time constant of about 4.5 us at the slow
+corners, so its 0 to 31 code step takes 1.14 to 1.17 us there and the lane starts 9.5 to
+12.7% short of it; the reference copy of bias_gen lies outside the calibration loop; the
+2 GHz stage's inputs spread over 355 ps across corners, more than its half period; the
+CML tails run about 10% above their 50 uA unit, so latch swings are 0.33 to 0.36 V; the
+pad-side switch is still an npn13G2, whose Vce at power-up with vcc down is not yet checked
+by the powerup bench.
