@@ -37,23 +37,23 @@ sources, with one set of clock phases at every corner.
 
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| bit errors in bits compared | TT_ERR | 0 in 256 | 0 in 256 | no run | 0, at least 254 bits |
-| eye height over low-frequency Imod | TT_EYE | 0.505 | 0.524 | no run | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | TT_I | 7.55, 2.00 | 7.71, 1.86 | no run | |
-| model's eye on the same bits (model) | TT_MODEL | 0.530 | 0.547 | no run | |
-| eye agreement (%) | TT_AGREE | 5.1 | 4.4 | no run | at most 20 |
-| transistor delay (ns) | TT_DELAY | 4.98 | 4.98 | no run | |
-| latency (ns) | TT_LAT | 8.98 | 8.98 | no run | at most 24 |
-| energy per bit (pJ) | TT_ENERGY | 11.8 | 11.3 | no run | at most 20 at tt |
-| least stress margin (V) | TT_SOA | 0.132 | 0.126 | no run | at least 0 |
-| worst bias or DAC node from its DC solution (%) | TT_SETTLE | 9.8 | 12.7 | no run | at most 0.5, the project's row |
-| trims mod and bias, duty_code, la_trim | TT_CODES | 16, 21, 31, 8 | 20, 20, 32, 8 | | |
-| CPU seconds, and per compared bit | TT_CPU | 1643, 6.4 | 1314, 5.1 | | |
+| bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | no run | 0, at least 254 bits |
+| eye height over low-frequency Imod | 0.525 | 0.505 | 0.524 | no run | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.74, 2.15 | 7.55, 2.00 | 7.71, 1.86 | no run | |
+| model's eye on the same bits (model) | 0.551 | 0.530 | 0.547 | no run | |
+| eye agreement (%) | 5.0 | 5.1 | 4.4 | no run | at most 20 |
+| transistor delay (ns) | 4.97 | 4.98 | 4.98 | no run | |
+| latency (ns) | 8.97 | 8.98 | 8.98 | no run | at most 24 |
+| energy per bit (pJ) | 13.2 | 11.8 | 11.3 | no run | at most 20 at tt |
+| least stress margin (V) | 0.078 | 0.132 | 0.126 | no run | at least 0 |
+| worst bias or DAC node from its DC solution (%) | 0.22 | 9.8 | 12.7 | no run | at most 0.5, the project's row |
+| trims mod and bias, duty_code, la_trim | 14, 14, 35, 8 | 16, 21, 31, 8 | 20, 20, 32, 8 | | |
+| CPU seconds, and per compared bit | 1007, 3.9 | 1643, 6.4 | 1314, 5.1 | | |
 
 The tt column comes from `signoff sim signoff/suilo.toml lane --corner tt` on this revision;
 ss_hot and ss_cold come from the sign-off run of the revision before the DAC trims were
-widened by 10% (the clean-clone `.ci/run` of 2026-12-20), whose lane trained the DACs to the codes shown. At ff_cold the lane
-stops before its transistor run: the duty tables' 1010 thermal run finds no operating point,
+widened by 10% (the clean-clone `.ci/run` of 2026-12-20), whose lane trained the DACs to
+the codes shown. At ff_cold the lane stops before its transistor run: the duty tables' 1010 thermal run finds no operating point,
 and with more held-transient settings for that run the lane's own held transient then fails
 (`doc/design_notes.rst`).
 
@@ -83,8 +83,8 @@ the first compared bit.
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 | serialiser errors with every clock at either end of its window | 0 | 0 | 0 | 0 | 0 |
 
-The DAC figures come from `signoff sim signoff/suilo.toml dac` at each corner on this
-revision, the model's from `signoff sim ... model` on this revision, and the DCD, mux8 and
+The DAC figures come from `signoff sim signoff/suilo.toml dac` at each corner with the
+widened trims, the model's from `signoff sim ... model` on this revision, and the DCD, mux8 and
 window figures from the sign-off run the clean-clone `.ci/run` of 2026-12-20. In five mismatch samples at tt the worst Imod
 error was 2.51% and the worst Ibias error 6.60% (sample 5, against 5%, cause not traced),
 with every trim at least 13 codes from a rail. The duty bench's five samples in the clean-clone `.ci/run` of 2026-12-20 gave
@@ -179,8 +179,8 @@ deck at tt on the schematic, or by the bench named.
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
 | limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit offset trim on the first stage | 24 | 8 | 432 mV swing, 7.1 ps delay, 15.3 mA |
 | output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
-| dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.88 mA at code 47, 0.46% after calibration from 0.25 to 0.8 V of tail |
-| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, reference of the sink's own segments, trims and replica | 109 | 9 | 2.02 mA at code 16, 19.2 fF on the pad |
+| dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
+| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, reference of the sink's own segments, trims and replica | 109 | 9 | 2.06 mA at code 16 and trim 16, 19.3 fF on the pad |
 | cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
 | duty_detector | vdd, vcc | HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 34 | 12 | 2.43 mV per ps, 1.28 mA |
 | bias_gen | vdd | tail bias from iref, 100 uA to each DAC, 400 and 100 uA calibration references | 9 | 0 | 100.1 uA to each DAC |
