@@ -194,6 +194,7 @@ correction; dac_bias's reference settles with a time constant of about 4.5 us at
 corners, so its 0 to 31 code step takes 1.14 to 1.17 us there and the lane starts 9.5 to
 12.7% short of it; the reference copy of bias_gen lies outside the calibration loop; the
 2 GHz stage's inputs spread over 355 ps across corners, more than its half period; the
+lane's 4 and 8 GHz clock edges lie outside the window that the window bench publishes; the
 CML tails run about 10% above their 50 uA unit, so latch swings are 0.33 to 0.36 V; the
 pad-side switch is still an npn13G2, whose Vce at power-up with vcc down is not yet checked
 by the powerup bench.
