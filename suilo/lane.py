@@ -135,24 +135,30 @@ def code_levels(codes):
     return pins
 
 
+def clock_sources(first_launch, falls, vdd, vcc, stop):
+    """Phases through 100 ohm and cml clocks from 50 ohm sources, falling edges at falls after a rising ph edge."""
+    lines = ["* ph phases through the clock tree's drive"]
+    for k in range(8):
+        points = square(WORD, first_launch + k * SLOT, WORD / 2, PHASE_EDGE, 0, vdd, stop)
+        lines += [f"vph{k} ph{k}_src 0 pwl({pwl(points)})", f"rph{k} ph{k}_src ph{k} 100"]
+
+    lines += ["", "* cml clocks from 50 ohm sources"]
+    for rate, fall in falls.items():
+        period = CLOCK_PERIOD[rate]
+        rise = first_launch + fall + period / 2
+        high = square(period, rise, period / 2, CLOCK_EDGE[rate], vcc - CML_SWING, vcc, stop)
+        low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
+        lines += [f"vck{rate}p ck{rate}p_src 0 pwl({pwl(high)})", f"rck{rate}p ck{rate}p_src ck{rate}_p 50",
+                  f"vck{rate}n ck{rate}n_src 0 pwl({pwl(low)})", f"rck{rate}n ck{rate}n_src ck{rate}_n 50"]
+    return lines
+
+
 def stimulus(data, codes, vdd, vcc, stop, settle=SETTLE[0]):
     """Text of the run's stimulus include: supplies, reference, phases, clocks, words and codes."""
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", "vvanode supply_vanode 0 {vanode}",
              f"vbench bench 0 {vcc}", "", "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", ""]
 
-    lines.append("* ph phases through the clock tree's drive")
-    for k in range(8):
-        points = square(WORD, FIRST_LAUNCH + k * SLOT, WORD / 2, PHASE_EDGE, 0, vdd, stop)
-        lines += [f"vph{k} ph{k}_src 0 pwl({pwl(points)})", f"rph{k} ph{k}_src ph{k} 100"]
-
-    lines += ["", "* cml clocks from 50 ohm sources"]
-    for rate, fall in CLOCK_FALL.items():
-        period = CLOCK_PERIOD[rate]
-        rise = FIRST_LAUNCH + fall + period / 2
-        high = square(period, rise, period / 2, CLOCK_EDGE[rate], vcc - CML_SWING, vcc, stop)
-        low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
-        lines += [f"vck{rate}p ck{rate}p_src 0 pwl({pwl(high)})", f"rck{rate}p ck{rate}p_src ck{rate}_p 50",
-                  f"vck{rate}n ck{rate}n_src 0 pwl({pwl(low)})", f"rck{rate}n ck{rate}n_src ck{rate}_n 50"]
+    lines += clock_sources(FIRST_LAUNCH, CLOCK_FALL, vdd, vcc, stop)
 
     lines += ["", "* word bits from the output register"]
     for bit in range(data.shape[1]):

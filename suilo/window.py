@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .lane import pwl, square
+from .lane import clock_sources, pwl, square
 from .netlist import subcircuits
 from .prbs import prbs, words
 from .raw import read_raw
@@ -16,17 +16,13 @@ from .raw import read_raw
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
 WORD = 4e-9
-SLOT = 0.5e-9
 # a 4 ps step moves the stage margins by at most 2 ps against a 2 ps step, at three quarters of the cost
 STEP = 4e-12
 # word 0 stands in the register from the start, and word 1 leaves at the first rising edge of ph0
 FIRST_LAUNCH = 0.75e-9
 REGISTER_DELAY = 120e-12
-PHASE_EDGE = 60e-12
 DATA_EDGE = 50e-12
-CML_SWING = 0.3
 PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
-CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
 DUTY_CODE = 32
 # bits of word 0 before this one leave while the tree is still filling
 FIRST_COMPARED = 16
@@ -81,19 +77,7 @@ def sources(data, falls, vdd, vcc, stop):
     lines = ["* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}", f"vbench bench 0 {vcc}", "",
              "* reference current", "iiref bench iref 100u", "riref bench iref 10meg", ""]
 
-    lines.append("* ph phases through the clock tree's drive")
-    for k in range(8):
-        points = square(WORD, FIRST_LAUNCH + k * SLOT, WORD / 2, PHASE_EDGE, 0, vdd, stop)
-        lines += [f"vph{k} ph{k}_src 0 pwl({pwl(points)})", f"rph{k} ph{k}_src ph{k} 100"]
-
-    lines += ["", "* cml clocks from 50 ohm sources"]
-    for rate, fall in falls.items():
-        period = PERIOD[rate]
-        rise = FIRST_LAUNCH + fall + period / 2
-        high = square(period, rise, period / 2, CLOCK_EDGE[rate], vcc - CML_SWING, vcc, stop)
-        low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
-        lines += [f"vck{rate}p ck{rate}p_src 0 pwl({pwl(high)})", f"rck{rate}p ck{rate}p_src ck{rate}_p 50",
-                  f"vck{rate}n ck{rate}n_src 0 pwl({pwl(low)})", f"rck{rate}n ck{rate}n_src ck{rate}_n 50"]
+    lines += clock_sources(FIRST_LAUNCH, falls, vdd, vcc, stop)
 
     lines += ["", "* word bits from the output register"]
     for bit in range(data.shape[1]):
