@@ -57,6 +57,11 @@ DUTY_BITS = 6
 LA_BITS = 4
 LA_MIDDLE = 8
 DUTY_MIDDLE = 32
+
+# codes run on transistors; the widths between them are interpolated, since both trims are smooth
+# in their codes. la_trim is run more densely, as its step grows by half towards the middle
+DUTY_RUN = tuple(range(0, 1 << DUTY_BITS, 4)) + (63,)
+LA_RUN = (0, 2, 4, 6, 8, 10, 12, 14, 15)
 WORKERS = 2
 
 IP_FILES = ["spice/final_mux.spice"]
@@ -416,29 +421,53 @@ def comparator_offset(header, netlist, supplies, folder, pins, common, temperatu
     return -(low_seen + high_seen) / 2
 
 
-def duty_tables(header, netlist, folder):
+def interpolated(measured, count):
+    """Table over codes 0 to count - 1 from {code: value} of the codes run, straight between them."""
+    codes = sorted(measured)
+    if not codes or codes[0] != 0 or codes[-1] != count - 1:
+        raise ValueError(f"the codes run, {codes}, do not span 0 to {count - 1}")
+    return [float(value) for value in np.interp(np.arange(count), codes, [measured[code] for code in codes])]
+
+
+def detector_gain(points, limit=12.0):
+    """Gain in mV per ps and intercept in mV of the detector's settled difference against the width,
+    fitted over the runs [(width_ps, averages)] within limit of zero width."""
+    used = [(width, 1e3 * (averages["p"] - averages["n"])) for width, averages in points if abs(width) <= limit]
+    if len(used) < 4:
+        raise RuntimeError(f"only {len(used)} duty codes give a width within {limit:g} ps, too few for the detector's gain")
+    gain, intercept = linear_fit(*zip(*used))
+    if gain <= 0:
+        raise RuntimeError(f"the detector's gain came out as {gain:.3g} mV/ps, not positive")
+    return gain, intercept
+
+
+def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     """Transistor tables of the duty loop at the header's corner and mismatch sample.
 
     duty_ps: 1010 high-minus-low width at the driver output for each duty_code, la_trim 8, 45% clock.
     la_ps: its change for each la_trim, 0 at code 8, at the duty code nearest zero width.
+    Both are run at the given codes and at the zero-width code, and interpolated between them.
     detector_mv_per_ps, detector_offset_mv: the detector's settled average difference at the
     comparator for a width (chop straight) and its offset after the chopper, comparator included,
     so that it decides high when +-mv_per_ps x (width + detector_input_offset_ps) + offset_mv > 0."""
+    if LA_MIDDLE not in la_codes:
+        raise ValueError(f"la_trim {LA_MIDDLE} is not among the codes run, {la_codes}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     supplies = header_supplies(header)
+    count = 1 << DUTY_BITS
     temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0))
-    codes = list(range(1 << DUTY_BITS))
+    codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
         parts = list(pool.map(lambda part: sweep(header, netlist, supplies, folder, f"duty_{part[0]}", "1010",
                                                  [(code, LA_MIDDLE, 0) for code in part[1]], temperatures), enumerate(halves)))
-    straight = [result for part in parts for result in part]
-    duty_ps = [width for width, _ in straight]
-    zero = int(np.argmin(np.abs(duty_ps)))
+    straight = dict(zip(codes, [result for part in parts for result in part]))
+    zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _) in straight.items()}, count))))
 
-    near = [code for code in (zero - 4, zero, zero + 4) if 0 <= code < len(codes)]
-    la_points = [(zero, la, 0) for la in range(1 << LA_BITS)] + [(code, LA_MIDDLE, 1) for code in near]
+    # the la sweep runs at the zero-width code, so its middle run adds that code to the duty table
+    near = [code for code in (zero - 4, zero, zero + 4) if 0 <= code < count]
+    la_points = [(zero, la, 0) for la in la_codes] + [(code, LA_MIDDLE, 1) for code in near]
     def flipped_sweep():
         # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
         flipped_temperatures = thermal_state(header, netlist, supplies, folder, "flipped_thermal", pins_at(zero, LA_MIDDLE, 0), "0101")
@@ -448,17 +477,15 @@ def duty_tables(header, netlist, folder):
         la_job = pool.submit(sweep, header, netlist, supplies, folder, "la", "1010", la_points, temperatures)
         flipped_job = pool.submit(flipped_sweep)
         la_results, flipped = la_job.result(), flipped_job.result()
-    la_widths = [width for width, _ in la_results[:1 << LA_BITS]]
-    crossed = la_results[1 << LA_BITS:]
+    la_run = dict(zip(la_codes, la_results[:len(la_codes)]))
+    crossed = la_results[len(la_codes):]
+    straight[zero] = la_run[LA_MIDDLE]
+    duty_ps = interpolated({code: width for code, (width, _) in straight.items()}, count)
+    la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _) in la_run.items()}, 1 << LA_BITS)
 
     # detector gain and offsets from the straight sweep near zero width and the crossed runs
     difference = lambda averages: 1e3 * (averages["p"] - averages["n"])
-    used = [code for code in codes if abs(duty_ps[code]) <= 12]
-    if len(used) < 4:
-        raise RuntimeError(f"only {len(used)} duty codes give a width within 12 ps, too few for the detector's gain")
-    gain, straight_intercept = linear_fit([duty_ps[code] for code in used], [difference(straight[code][1]) for code in used])
-    if gain <= 0:
-        raise RuntimeError(f"the detector's gain came out as {gain:.3g} mV/ps, not positive")
+    gain, straight_intercept = detector_gain(straight.values())
     crossed_intercept = float(np.mean([difference(averages) + gain * width for width, averages in crossed]))
     input_offset_ps = (straight_intercept - crossed_intercept) / (2 * gain)
     shift_offset_mv = (straight_intercept + crossed_intercept) / 2
@@ -466,11 +493,11 @@ def duty_tables(header, netlist, folder):
     common = (straight[zero][1]["p"] + straight[zero][1]["n"]) / 2
     comparator_mv = 1e3 * comparator_offset(header, netlist, supplies, folder, pins_at(zero, LA_MIDDLE, 0), common, temperatures)
 
-    return {"duty_ps": duty_ps, "la_ps": [width - la_widths[LA_MIDDLE] for width in la_widths],
+    return {"duty_ps": duty_ps, "la_ps": la_ps,
             "detector_mv_per_ps": gain, "detector_offset_mv": shift_offset_mv + comparator_mv,
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
             "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
-            "detector_common_v": common}
+            "detector_common_v": common, "duty_codes_run": sorted(straight), "la_codes_run": sorted(la_run)}
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):
@@ -587,6 +614,8 @@ def main(argv=None):
     print(f"la_range_low_ps = {min(la_ps):.4g}")
     print(f"la_range_high_ps = {max(la_ps):.4g}")
     print(f"la_nonmonotonic = {sum(b <= a for a, b in zip(la_ps, la_ps[1:]))}")
+    print(f"duty_codes_run = {len(tables['duty_codes_run'])}")
+    print(f"la_codes_run = {len(tables['la_codes_run'])}")
     for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
                  "la_offset_ps", "zero_code", "detector_common_v"):
         print(f"{name} = {tables[name]:.4g}")

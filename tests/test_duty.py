@@ -102,3 +102,77 @@ def test_header_supplies(tmp_path):
     header.write_text(".param vdd=1.2\n")
     with pytest.raises(ValueError):
         duty.header_supplies(header)
+
+
+def test_interpolated_known_answer():
+    assert duty.interpolated({7: 3.0, 0: 10.0, 4: 6.0}, 8) == pytest.approx([10, 9, 8, 7, 6, 5, 4, 3])
+    assert duty.interpolated({0: 1.0, 1: 5.0}, 2) == pytest.approx([1, 5])
+    with pytest.raises(ValueError):
+        duty.interpolated({0: 1.0, 4: 2.0}, 8)
+    with pytest.raises(ValueError):
+        duty.interpolated({1: 1.0, 7: 2.0}, 8)
+    with pytest.raises(ValueError):
+        duty.interpolated({}, 8)
+
+
+def averages(difference_mv, common=1.0):
+    return {"p": common + 0.5e-3 * difference_mv, "n": common - 0.5e-3 * difference_mv}
+
+
+def test_detector_gain_fits_the_runs_near_zero_width():
+    points = [(width, averages(2.5 * width - 3.0)) for width in (-10.0, -4.0, 1.0, 6.0, 11.0)]
+    # a run beyond 12 ps is left out of the fit
+    points.append((20.0, averages(0.0)))
+    assert duty.detector_gain(points) == pytest.approx((2.5, -3.0))
+    with pytest.raises(RuntimeError):
+        duty.detector_gain(points[:3] + points[-1:])
+    with pytest.raises(RuntimeError):
+        duty.detector_gain([(width, averages(-width)) for width in (-3.0, -1.0, 1.0, 3.0)])
+
+
+def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path):
+    # a made-up path: width falls with the duty code and bows, la_trim adds 0.7 ps a code, and the
+    # detector reads gain x (width + input offset) + shift, its sign reversed when crossed
+    gain, input_offset, shift = 2.0, 0.5, 1.5
+    width = lambda code, la: 20.0 - 0.6 * code - 0.004 * (code - 32) ** 2 + 0.7 * (la - duty.LA_MIDDLE)
+    asked = []
+
+    def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
+        asked.append((name, points))
+        results = []
+        for code, la, chop in points:
+            seen = width(code, la) if pattern == "1010" else -width(code, la) + 0.2
+            sign = -1 if chop else 1
+            results.append((seen, averages(sign * gain * (seen + input_offset) + shift)))
+        return results
+
+    monkeypatch.setattr(duty, "sweep", sweep)
+    monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: {})
+    monkeypatch.setattr(duty, "comparator_offset", lambda *arguments: 0.002)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
+    tables = duty.duty_tables(header, None, tmp_path, duty_codes=(0, 8, 16, 24, 32, 40, 48, 56, 63), la_codes=(0, 4, 8, 12, 15))
+
+    swept = sorted(code for name, points in asked if name.startswith("duty_") for code, _, _ in points)
+    assert swept == [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    zero = tables["zero_code"]
+    assert zero == 33
+    la_run = [points for name, points in asked if name == "la"][0]
+    assert [point for point in la_run if not point[2]] == [(zero, la, 0) for la in (0, 4, 8, 12, 15)]
+    assert tables["duty_codes_run"] == [0, 8, 16, 24, 32, 33, 40, 48, 56, 63]
+
+    # exact at the codes run, straight between them
+    assert tables["duty_ps"][zero] == pytest.approx(width(zero, 8))
+    assert tables["duty_ps"][8] == pytest.approx(width(8, 8))
+    assert tables["duty_ps"][4] == pytest.approx((width(0, 8) + width(8, 8)) / 2)
+    assert tables["duty_ps"][4] != pytest.approx(width(4, 8), abs=0.01)
+    assert tables["la_ps"] == pytest.approx([0.7 * (la - 8) for la in range(16)])
+    assert tables["detector_mv_per_ps"] == pytest.approx(gain)
+    assert tables["detector_input_offset_ps"] == pytest.approx(input_offset)
+    assert tables["detector_offset_mv"] == pytest.approx(shift + 2.0)
+    assert tables["la_offset_ps"] == pytest.approx(0.1)
+
+
+def test_duty_tables_need_the_middle_la_code(tmp_path):
+    with pytest.raises(ValueError):
+        duty.duty_tables(tmp_path / "header.spice", None, tmp_path, la_codes=(0, 4, 12, 15))
