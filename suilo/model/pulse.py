@@ -23,6 +23,10 @@ HOLD = 4e-9
 STEP = 0.25e-12
 SETTLED = 0.5e-9
 
+# the responses are kept on the STEP grid; the solver's steps may reach 1 ps, which moved the
+# PRBS7 eye at tt by 0.003 of Imod from a run limited to 0.25 ps, at under half the CPU time
+MAX_STEP = 1e-12
+
 # ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
 FAILURE = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bignored\b"
 
@@ -112,7 +116,7 @@ def deck(header, cells, vdd, vcc, bits, codes=None):
     lines += includes(header, cells) + [""]
     lines += driver(vdd, vcc, f"pwl({positive})", f"pwl({negative})", codes=codes)
     lines += ["", f".save {saved}", "", ".control", "set filetype=binary",
-              f"tran {STEP:.3e} {stop:.4e} 0 {2 * STEP:.3e}", f"linearize {saved}", "write pulse.raw", ".endc", ".end"]
+              f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", f"linearize {saved}", "write pulse.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

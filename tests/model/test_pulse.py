@@ -78,6 +78,8 @@ def test_deck_names_the_cells_and_holds_the_codes():
     # default mod code 47 is 101111
     assert "rt_mod4 mod4 0 10k" in text and "rt_mod5 mod5 supply_vdd 10k" in text
     assert "vvanode supply_vanode 0 {vanode}" in text
+    # kept on the 0.25 ps grid, solver steps up to 1 ps
+    assert "tran 2.500e-13 " in text and text.split("tran ")[1].split()[3] == "1.000e-12"
 
 
 def test_run_refuses_a_missing_netlist(tmp_path):
