@@ -44,8 +44,9 @@ MAX_STEP = 4e-12
 # end in a nan from an hbt's self-heating in clkbuf_8g, so 100 ps steps follow
 SETTLE = [(1e-9, 2e-6), (100e-12, 2e-6)]
 
-# window for the centre of the first compared bit after its launch, narrower than a PRBS7 period
-SEARCH = (4.5e-9, 5.7e-9)
+# window for the centre of the first compared bit after its launch, narrower than a PRBS7 period;
+# the run lasts until the latest centre it allows, and the centre sat 5.02 ns after the launch at tt
+SEARCH = (4.7e-9, 5.3e-9)
 # run past the last compared bit, enough for the eye plot's last trace
 TAIL = 0.1e-9
 # bias and dac nodes are compared with their dc solution over this window before the first compared bit

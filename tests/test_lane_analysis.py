@@ -45,10 +45,10 @@ def test_the_delay_is_read_back_from_the_first_transition():
     data = transition_words()
     data[1, :6] = data[0, -1]
     data[1, 6] = 1 - data[0, -1]
-    time, current, phase = made_up(data, 5.6e-9)
+    time, current, phase = made_up(data, 5.05e-9)
     figures, _ = lane.analyse(time, current, phase, data, VDD)
     assert figures["delay_bit"] == 6
-    assert figures["transistor_delay_ns"] == pytest.approx(5.6, abs=1e-3)
+    assert figures["transistor_delay_ns"] == pytest.approx(5.05, abs=1e-3)
 
 
 def test_flipped_bits_are_counted():
