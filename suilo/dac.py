@@ -17,6 +17,7 @@ PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "bench
 SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
 
 MOD_BITS, BIAS_BITS, TRIM_BITS = 6, 5, 5
+TRIMS = tuple(range(2 ** TRIM_BITS))
 MOD_DEFAULT, BIAS_DEFAULT, TRIM_DEFAULT = 47, 16, 16
 IREF_UA = 100.0
 # dac_mod's replica runs at four times the reference against four copies of it; its table is
@@ -151,13 +152,13 @@ def read_columns(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def replica_body(vdd):
-    """Control lines: clamp each sense node at its comparator threshold and read the replica at every trim."""
+def replica_body(vdd, trims=TRIMS):
+    """Control lines: clamp each sense node at its comparator threshold and read the replica at each trim."""
     body = ["alter rclamp_mod = 1", "alter rclamp_bias = 1", "op",
             "let threshold_mod = v(xcmp.tailfilt)", "let threshold_bias = v(xcmp.levelbias)",
             "alter vclamp_mod dc = threshold_mod", "alter vclamp_bias dc = threshold_bias"]
     previous = default_codes()
-    for trim in range(2 ** TRIM_BITS):
+    for trim in trims:
         codes = default_codes(modrtrim=trim, biasrtrim=trim)
         body += alter(codes, vdd, previous)
         previous = codes
@@ -186,25 +187,28 @@ def printed(text, names, kind=None):
     return blocks
 
 
-def replica_tables(header, netlist, folder):
+def replica_tables(header, netlist, folder, trims=TRIMS):
     """Replica current of each dac at each replica trim code, in uA, as the calibration comparator
     sees it: each sense node is held at the level its comparator input switches at, so the reference
-    copy's error is included."""
+    copy's error is included. Trims other than those run, which must hold 0 and 31, are interpolated."""
+    trims = sorted(set(trims))
+    if not trims or trims[0] != 0 or trims[-1] != TRIMS[-1]:
+        raise ValueError(f"the replica trims run, {trims}, do not span 0 to {TRIMS[-1]}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, vcc = header_supplies(header)
-    text = deck(header, netlist, "replica currents at every replica trim", replica_body(vdd), vdd, vcc, default_codes())
+    text = deck(header, netlist, "replica currents at the replica trims", replica_body(vdd, trims), vdd, vcc, default_codes())
     output = run(folder, "replica", text)
     blocks = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)", "v(xcmp.tailfilt)", "v(sense_mod)"])
-    tables = {"replica_mod_ua": [], "replica_bias_ua": []}
-    for trim in range(2 ** TRIM_BITS):
+    measured = {"replica_mod_ua": [], "replica_bias_ua": []}
+    for trim in trims:
         values = blocks.get(f"replica {trim}")
         if values is None:
             raise ValueError(f"replica run printed nothing for trim {trim}")
         # the clamp takes what the reference copy gives beyond the replica
-        tables["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE)
-        tables["replica_bias_ua"].append(IREF_UA - 1e6 * values["i(vclamp_bias)"])
-    return tables
+        measured["replica_mod_ua"].append(IREF_UA - 1e6 * values["i(vclamp_mod)"] / MOD_REPLICA_SCALE)
+        measured["replica_bias_ua"].append(IREF_UA - 1e6 * values["i(vclamp_bias)"])
+    return {name: [float(value) for value in np.interp(TRIMS, trims, values)] for name, values in measured.items()}
 
 
 def header_supplies(header):

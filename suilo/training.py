@@ -25,6 +25,10 @@ PATTERNS = ("1010", "0101")
 TRIM_FIXED_UNITS = 64
 TRIM_MIDDLE_UNITS = 80
 
+# replica trims run for a corner's tables, the others interpolated: at tt the replicas lie within
+# 0.005 uA of a straight line between every fourth trim, against 1.2 uA a code
+REPLICA_TRIMS = tuple(range(0, TRIM_CODES, 4)) + (TRIM_CODES - 1,)
+
 # the bench clock enters at 45% duty, 12.5 ps short of high at 8 GHz
 INPUT_DUTY_PS = -12.5
 
@@ -259,7 +263,7 @@ def corner_parameters(header, netlist, folder):
     from .dac import replica_tables
     from .duty import duty_tables, training_parameters
     folder = Path(folder)
-    replicas = replica_tables(header, netlist, folder / "dac")
+    replicas = replica_tables(header, netlist, folder / "dac", REPLICA_TRIMS)
     duty = training_parameters(duty_tables(header, netlist, folder / "duty"))
     parameters = {key: duty[key] for key in REQUIRED + ("la_offset_ps",) if key in duty}
     parameters.update({key: replicas[key] for key in ("replica_mod_ua", "replica_bias_ua")})

@@ -145,3 +145,32 @@ def test_printed_checks_only_the_markers_of_its_kind():
     assert blocks["replica repeat"]["i(vclamp_mod)"] == pytest.approx(-1e-6)
     with pytest.raises(ValueError):
         dac.printed(text, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica")
+
+
+def test_replica_tables_interpolate_between_the_trims_run(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        # replicas of 80 uA + 1.25 uA a code (mod) and 81 uA + 1.2 uA a code (bias), bowed for the bias
+        lines = []
+        for trim in (0, 4, 8, 31):
+            mod, bias = 80 + 1.25 * trim, 81 + 1.2 * trim + 0.01 * trim * (31 - trim)
+            lines += [f"replica {trim}", f"i(vclamp_mod) = {4 * (100 - mod) * 1e-6:.9e}",
+                      f"i(vclamp_bias) = {(100 - bias) * 1e-6:.9e}", "v(xcmp.tailfilt) = 5.0e-01", "v(sense_mod) = 5.0e-01"]
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(dac, "run", run)
+    tables = dac.replica_tables(header, None, tmp_path, trims=(8, 0, 31, 4))
+    assert "echo replica 4" in decks[0] and "echo replica 5" not in decks[0]
+    assert tables["replica_mod_ua"] == pytest.approx([80 + 1.25 * trim for trim in range(32)])
+    assert tables["replica_bias_ua"][8] == pytest.approx(81 + 9.6 + 0.01 * 8 * 23)
+    assert tables["replica_bias_ua"][6] == pytest.approx((tables["replica_bias_ua"][4] + tables["replica_bias_ua"][8]) / 2)
+    assert len(tables["replica_bias_ua"]) == 32
+    with pytest.raises(ValueError):
+        dac.replica_tables(header, None, tmp_path, trims=(0, 4, 30))
+    # a trim that the run asked for but did not print fails
+    with pytest.raises(ValueError):
+        dac.replica_tables(header, None, tmp_path, trims=(0, 12, 31))
