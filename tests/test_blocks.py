@@ -44,3 +44,22 @@ def test_expected_and_printed_figures():
     assert blocks.printed_figures(log) == {"swing": 0.3, "eye": 0.5}
     assert "pad_ff not printed" in blocks.problems(text, log, 0)
     assert blocks.problems(text, "", 0)[-1] == "no figure printed"
+
+
+def test_measure_lines_with_their_trailing_points_are_read():
+    log = ("peak                =  1.500000e+00 at=  2.000000e-09\n"
+           "rise_time           =  2.653064e-11 targ=  3.049239e-09 trig=  3.022708e-09\n"
+           "error_code16_pad_low_pct=  6.39079e-01\n"
+           "level_bias          =  8.993064e-01 from=  3.400000e-06 to=  6.400000e-06\n")
+    assert blocks.printed_figures(log) == {"peak": 1.5, "rise_time": 2.653064e-11, "error_code16_pad_low_pct": 0.639079,
+                                           "level_bias": 0.8993064}
+
+
+def test_garbled_figures_are_not_read_and_fail_the_deck():
+    text = ".meas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\n.meas tran swing pp v(a)\n.meas tran gain find v(c) at=1n\n"
+    log = "delay = 1.2.3e-09\nswing = 3.0e-01x\ngain =\n"
+    assert blocks.printed_figures(log) == {}
+    found = blocks.problems(text, log, 0)
+    for name in ("delay", "swing", "gain"):
+        assert f"{name} not printed" in found
+    assert blocks.problems(text, "delay = 1e-9\nswing = 0.3\ngain = 2\n", 0) == []

@@ -91,6 +91,8 @@ run
 ac lin 1 1g 1g
 let pad_ff = -1e15 * imag(vpadac#branch) / (2 * pi * 1e9)
 print pad_ff
+* batch mode would run the .dc sweep again after the ac, where every param measure fails
+quit
 .endc
 
 .end
