@@ -450,12 +450,12 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     detector_mv_per_ps, detector_offset_mv: the detector's settled average difference at the
     comparator for a width (chop straight) and its offset after the chopper, comparator included,
     so that it decides high when +-mv_per_ps x (width + detector_input_offset_ps) + offset_mv > 0."""
-    if LA_MIDDLE not in la_codes:
-        raise ValueError(f"la_trim {LA_MIDDLE} is not among the codes run, {la_codes}")
+    count = 1 << DUTY_BITS
+    if not {0, LA_MIDDLE, (1 << LA_BITS) - 1} <= set(la_codes) or not {0, count - 1} <= set(duty_codes):
+        raise ValueError(f"the codes run, {duty_codes} and {la_codes}, miss an end of a trim or la_trim {LA_MIDDLE}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     supplies = header_supplies(header)
-    count = 1 << DUTY_BITS
     temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0))
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]

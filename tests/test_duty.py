@@ -173,6 +173,8 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     assert tables["la_offset_ps"] == pytest.approx(0.1)
 
 
-def test_duty_tables_need_the_middle_la_code(tmp_path):
-    with pytest.raises(ValueError):
-        duty.duty_tables(tmp_path / "header.spice", None, tmp_path, la_codes=(0, 4, 12, 15))
+def test_duty_tables_refuse_codes_that_miss_an_end_or_the_middle_la_code(tmp_path):
+    for duty_codes, la_codes in (((0, 32, 63), (0, 4, 12, 15)), ((0, 32, 63), (0, 8, 12)), ((4, 32, 63), (0, 8, 15)),
+                                 ((0, 32, 62), (0, 8, 15))):
+        with pytest.raises(ValueError):
+            duty.duty_tables(tmp_path / "header.spice", None, tmp_path, duty_codes, la_codes)
