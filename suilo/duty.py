@@ -59,7 +59,7 @@ LA_MIDDLE = 8
 DUTY_MIDDLE = 32
 
 # codes run on transistors; the widths between them are interpolated, since both trims are smooth
-# in their codes. la_trim is run more densely, as its step grows by half towards the middle
+# in their codes. la_trim is run more densely, as its step nearly doubles towards the middle
 DUTY_RUN = tuple(range(0, 1 << DUTY_BITS, 4)) + (63,)
 LA_RUN = (0, 2, 4, 6, 8, 10, 12, 14, 15)
 WORKERS = 2
