@@ -24,6 +24,8 @@ IREF_UA = 100.0
 MOD_REPLICA_SCALE = 4
 CAP_MA = 12.0
 CML_SWING = 0.3
+# step limits of the settling run, the first none
+SETTLE_STEP_LIMITS = (None, 1e-9)
 # injected current that moves a sense node through its threshold, in uA
 SWEEP_UA = (-40.0, 40.0, 0.5)
 
@@ -413,11 +415,20 @@ def settle_run(header, netlist, folder, trims, tables):
         rise = k * period + period / 2
         clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
-    # trapezoidal steps collapsed on a code step at ss_hot; gear integration runs through
-    body = ["option method=gear", f"tran 2n {stop:.4e}", "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) "
-            "v(xcmp.levelbias) v(cal_high)"]
+    # trapezoidal steps collapsed on a code step at ss_hot; gear integration runs through. One mismatch
+    # sample still stopped on a time step too small in the limiting amplifier, so a failed run is
+    # repeated once with the step held to 1 ns
     codes = default_codes(**trims)
-    run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
+    for attempt, limit in enumerate(SETTLE_STEP_LIMITS):
+        body = ["option method=gear", f"tran 2n {stop:.4e}" + (f" 0 {limit:.4e}" if limit else ""),
+                "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) v(xcmp.levelbias) v(cal_high)"]
+        try:
+            run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
+            break
+        except RuntimeError:
+            if attempt == len(SETTLE_STEP_LIMITS) - 1:
+                raise
+            print(f"settling run failed, repeated with a step limit of {1e9 * SETTLE_STEP_LIMITS[attempt + 1]:g} ns")
     columns = read_columns(folder / "settle.txt")
     time = columns[next(iter(columns))]
     current = (columns["v(xvcsel.jn)"] - columns["v(far)"]) / 50.0

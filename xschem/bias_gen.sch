@@ -14,30 +14,42 @@ C {devices/iopin.sym} -200 -310 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -280 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -200 -250 0 0 {name=p7 lab=gnd}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MD l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l49 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MD l=5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=refd}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=refd}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l50 sig_type=std_logic lab=gnd}
-T {one vgs above nbias, biases the cascode of m2} 40 -200 0 0 0.2 0.2 {}
+T {takes iref alone, 100 um2 so its copy holds 0.3 % under mismatch} 40 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=MDC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -380 0 0 {name=l53 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l54 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 -320 0 0 {name=l55 sig_type=std_logic lab=refd}
+C {devices/lab_pin.sym} 20 -350 0 0 {name=l56 sig_type=std_logic lab=gnd}
+T {one vgs above md, biases the cascode of m2} 40 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l57 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l58 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l59 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l60 sig_type=std_logic lab=gnd}
+T {matches mdc, holds the m2 drain at the md drain} 440 -130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l6 sig_type=std_logic lab=gnd}
-T {two tail fingers, 50 ua each} -60 -60 0 0 0.2 0.2 {}
+T {two tail fingers, 50 ua each, from a copy of iref} -60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l7 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 160 30 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {3 pf against lane kickback} 180 -30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=refd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {copies 100 ua to the pmos side} 340 60 0 0 0.2 0.2 {}
+T {copies md, 100 ua to the pmos side} 340 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l14 sig_type=std_logic lab=pbias}
@@ -56,12 +68,12 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l23 sig_type=std_logic lab=ibias_ref}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {1:1, 100 ua to dac_bias} 740 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -130 0 0 {name=l31 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l51 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 420 -70 0 0 {name=l32 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l52 sig_type=std_logic lab=gnd}
-T {matches md, holds the m2 drain at nbias} 440 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M8 l=4u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l51 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l32 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {1:1, 100 ua into the tail diode} 1340 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=pbias}
