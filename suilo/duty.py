@@ -50,8 +50,9 @@ DECISION_STOP = 1.0e-9
 
 # held transients for an operating point that Newton, gmin and source stepping miss: 20 ns settles
 # the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us, in
-# 100 ps steps where 1 ns steps stall (ss_hot)
-HELD_OPERATING_POINT = {False: ["optran 0 0 0 20p 20n 0"], True: ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]}
+# 100 ps steps where 1 ns steps stall (ss_hot) and where 20 ps steps stall (0101 at ff_cold)
+HELD_OPERATING_POINT = {False: ["optran 0 0 0 20p 20n 0", "optran 0 0 0 100p 20n 0"],
+                        True: ["optran 0 0 0 1n 2u 0", "optran 0 0 0 100p 2u 0"]}
 
 DUTY_BITS = 6
 LA_BITS = 4

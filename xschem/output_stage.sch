@@ -21,7 +21,7 @@ Nx=4
 }
 C {devices/lab_pin.sym} 220 170 0 0 {name=p8 lab=pad}
 C {devices/lab_pin.sym} 180 200 0 0 {name=p9 lab=in_p}
-C {devices/lab_pin.sym} 220 230 0 0 {name=p10 lab=tail}
+C {devices/lab_pin.sym} 220 230 0 0 {name=p10 lab=pair}
 C {devices/lab_pin.sym} 220 200 0 0 {name=p11 lab=gnd}
 T {10 ma below the knee, vce under 1.5 v} 100 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 200 0 0 {name=Q2
@@ -31,7 +31,7 @@ Nx=4
 }
 C {devices/lab_pin.sym} 520 170 0 0 {name=p12 lab=casc}
 C {devices/lab_pin.sym} 480 200 0 0 {name=p13 lab=in_n}
-C {devices/lab_pin.sym} 520 230 0 0 {name=p14 lab=tail}
+C {devices/lab_pin.sym} 520 230 0 0 {name=p14 lab=pair}
 C {devices/lab_pin.sym} 520 200 0 0 {name=p15 lab=gnd}
 T {matches q1} 530 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 500 60 0 0 {name=Q3
@@ -132,4 +132,55 @@ T {local wire} 810 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 60 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 30 0 0 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 900 90 0 0 {name=p41 lab=gnd}
-T {emitters to dac drain} 910 50 0 0 0.2 0.2 {}
+T {cascode drain to dac drain} 910 50 0 0 0.2 0.2 {}
+T {tail cascode and its gate bias} 160 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=M1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 630 0 1 {name=p42 lab=pair}
+C {devices/lab_pin.sym} 180 660 0 0 {name=p43 lab=cascode_gate}
+C {devices/lab_pin.sym} 220 690 0 1 {name=p44 lab=tail}
+C {devices/lab_pin.sym} 220 660 0 1 {name=p45 lab=gnd}
+T {hides the dac drain from the pair, 0.3 v of vds} 100 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 660 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 630 0 1 {name=p46 lab=cascode_gate}
+C {devices/lab_pin.sym} 480 660 0 0 {name=p47 lab=cascode_gate}
+C {devices/lab_pin.sym} 520 690 0 1 {name=p48 lab=gate_source}
+C {devices/lab_pin.sym} 520 660 0 1 {name=p49 lab=gnd}
+T {m1 at 1/64 of the width, near its density} 430 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 560 0 0 {name=R5
+w=1e-6
+l=57.9e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 640 530 0 0 {name=p50 lab=vcc}
+C {devices/lab_pin.sym} 640 590 0 0 {name=p51 lab=cascode_gate}
+T {15 k, 0.1 ma into m2} 650 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 760 0 0 {name=R6
+w=1e-6
+l=12.5e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 640 730 0 0 {name=p52 lab=gate_source}
+C {devices/lab_pin.sym} 640 790 0 0 {name=p53 lab=gnd}
+T {3.3 k, sets the dac drain near 0.3 v} 650 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C5
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 630 0 0 {name=p54 lab=cascode_gate}
+C {devices/lab_pin.sym} 780 690 0 0 {name=p55 lab=gnd}
+T {holds the gate against the pair's steps} 790 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 660 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 900 630 0 0 {name=p56 lab=pair}
+C {devices/lab_pin.sym} 900 690 0 0 {name=p57 lab=gnd}
+T {emitters to cascode} 910 650 0 0 0.2 0.2 {}

@@ -108,11 +108,13 @@ istage_tail stage_tail 0 8m
 .meas tran eye_ratio param='(one_min-zero_max)/imod'
 .meas tran pad_min min v(pad) from=300p to=3.3n
 .meas tran pad_max max v(pad) from=300p to=3.3n
-.meas tran vce_q1_max max par('v(pad)-v(tail)') from=300p to=3.3n
-.meas tran vce_q1_min min par('v(pad)-v(tail)') from=300p to=3.3n
-.meas tran vce_q2_max max par('v(xdut.casc)-v(tail)') from=300p to=3.3n
+.meas tran vce_q1_max max par('v(pad)-v(xdut.pair)') from=300p to=3.3n
+.meas tran vce_q1_min min par('v(pad)-v(xdut.pair)') from=300p to=3.3n
+.meas tran vce_q2_max max par('v(xdut.casc)-v(xdut.pair)') from=300p to=3.3n
 .meas tran vce_q3_max max par('v(xdut.dump)-v(xdut.casc)') from=300p to=3.3n
 .meas tran tail_min min v(tail) from=300p to=3.3n
+.meas tran pair_min min v(xdut.pair) from=300p to=3.3n
+.meas tran vds_cascode_min min par('v(xdut.pair)-v(tail)') from=300p to=3.3n
 .meas tran i_tail avg i(vtail_sense) from=300p to=3.3n
 .meas tran i_vcc_stage avg i(vvcc) from=300p to=3.3n
 .meas tran i_vcc_drive avg i(vvcc_drive) from=300p to=3.3n
