@@ -51,8 +51,8 @@ xwire_n base_n 0 cparasitic c=20f
 * device under test
 xdut base_p base_n pad tail vcc vanode 0 output_stage
 
-* modulation sink, gate trimmed for 8 ma at the working tail voltage
-vmod_gate mod_gate 0 0.433
+* modulation sink, gate trimmed for 8 ma with its drain at 0.3 v under the tail cascode
+vmod_gate mod_gate 0 0.45
 vtail_sense tail tail_sink 0
 xmod_sink tail_sink mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160
 xwire_tail tail 0 cparasitic c=20f
