@@ -52,9 +52,9 @@ xwire_n base_n 0 cparasitic c=20f
 xdut base_p base_n pad tail vcc vanode 0 output_stage
 
 * modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
-* 92.5 ua rather than 100 ua, since the sink works at 0.63 v against 0.43 v on its reference
+* 108 ua rather than 100 ua, since the sink works at 0.29 v under the tail cascode against 0.43 v on its reference
 * the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
-imod_reference 0 mod_gate 92.5u
+imod_reference 0 mod_gate 108u
 xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
 xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 vtail_sense tail tail_sink 0
@@ -115,11 +115,13 @@ istage_tail stage_tail 0 8m
 .meas tran eye_ratio param='(one_min-zero_max)/imod'
 .meas tran pad_min min v(pad) from=300p to=3.3n
 .meas tran pad_max max v(pad) from=300p to=3.3n
-.meas tran vce_q1_max max par('v(pad)-v(tail)') from=300p to=3.3n
-.meas tran vce_q1_min min par('v(pad)-v(tail)') from=300p to=3.3n
-.meas tran vce_q2_max max par('v(xdut.casc)-v(tail)') from=300p to=3.3n
+.meas tran vce_q1_max max par('v(pad)-v(xdut.pair)') from=300p to=3.3n
+.meas tran vce_q1_min min par('v(pad)-v(xdut.pair)') from=300p to=3.3n
+.meas tran vce_q2_max max par('v(xdut.casc)-v(xdut.pair)') from=300p to=3.3n
 .meas tran vce_q3_max max par('v(xdut.dump)-v(xdut.casc)') from=300p to=3.3n
 .meas tran tail_min min v(tail) from=300p to=3.3n
+.meas tran pair_min min v(xdut.pair) from=300p to=3.3n
+.meas tran vds_cascode_min min par('v(xdut.pair)-v(tail)') from=300p to=3.3n
 .meas tran i_tail avg i(vtail_sense) from=300p to=3.3n
 .meas tran i_vcc_stage avg i(vvcc) from=300p to=3.3n
 .meas tran i_vcc_drive avg i(vvcc_drive) from=300p to=3.3n
