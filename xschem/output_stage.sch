@@ -133,43 +133,107 @@ C {sg13g2_pr/cap_cpara.sym} 900 60 0 0 {name=C4 model=cparasitic C=10f spicepref
 C {devices/lab_pin.sym} 900 30 0 0 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 900 90 0 0 {name=p41 lab=gnd}
 T {cascode drain to dac drain} 910 50 0 0 0.2 0.2 {}
-T {tail cascode and its gate bias} 160 560 0 0 0.3 0.3 {}
+T {tail cascode and the loop that holds the dac drain} 160 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=M1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 630 0 1 {name=p42 lab=pair}
 C {devices/lab_pin.sym} 180 660 0 0 {name=p43 lab=cascode_gate}
 C {devices/lab_pin.sym} 220 690 0 1 {name=p44 lab=tail}
 C {devices/lab_pin.sym} 220 660 0 1 {name=p45 lab=gnd}
-T {hides the dac drain from the pair, 0.3 v of vds} 100 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 660 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hides the dac drain from the pair} 100 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 660 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 630 0 1 {name=p46 lab=cascode_gate}
-C {devices/lab_pin.sym} 480 660 0 0 {name=p47 lab=cascode_gate}
-C {devices/lab_pin.sym} 520 690 0 1 {name=p48 lab=gate_source}
+C {devices/lab_pin.sym} 480 660 0 0 {name=p47 lab=sense}
+C {devices/lab_pin.sym} 520 690 0 1 {name=p48 lab=gnd}
 C {devices/lab_pin.sym} 520 660 0 1 {name=p49 lab=gnd}
-T {m1 at 1/64 of the width, near its density} 430 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 560 0 0 {name=R5
-w=1e-6
-l=57.9e-6
-model=rppd
+T {80 ua, loop gain near 35} 430 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 640 560 0 0 {name=R5
+w=0.5e-6
+l=140e-6
+model=rhigh
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
 C {devices/lab_pin.sym} 640 530 0 0 {name=p50 lab=vcc}
-C {devices/lab_pin.sym} 640 590 0 0 {name=p51 lab=cascode_gate}
-T {15 k, 0.1 ma into m2} 650 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 760 0 0 {name=R6
+C {devices/lab_pin.sym} 640 590 0 0 {name=p51 lab=sense}
+T {380 k, 5 ua into r6} 650 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 640 760 0 0 {name=R6
+w=0.5e-6
+l=26e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 640 730 0 0 {name=p52 lab=sense}
+C {devices/lab_pin.sym} 640 790 0 0 {name=p53 lab=tail}
+T {70 k, tail 0.36 v below the m2 gate} 650 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=C7
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 930 0 0 {name=p58 lab=sense}
+C {devices/lab_pin.sym} 640 990 0 0 {name=p59 lab=tail}
+T {bypasses r6, keeps the loop free of ringing} 650 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 560 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=p60 lab=vcc}
+C {devices/lab_pin.sym} 1080 560 0 0 {name=p61 lab=load_bias}
+C {devices/lab_pin.sym} 1120 590 0 1 {name=p62 lab=load_mid}
+C {devices/lab_pin.sym} 1120 560 0 1 {name=p63 lab=vcc}
+T {load current, mirrors m5} 1030 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 760 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=p64 lab=load_mid}
+C {devices/lab_pin.sym} 1080 760 0 0 {name=p65 lab=cascode_load}
+C {devices/lab_pin.sym} 1120 790 0 1 {name=p66 lab=cascode_gate}
+C {devices/lab_pin.sym} 1120 760 0 1 {name=p67 lab=load_mid}
+T {keeps every pair of m3 and m4 under 1.32 v} 1030 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 560 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=p68 lab=vcc}
+C {devices/lab_pin.sym} 1380 560 0 0 {name=p69 lab=load_bias}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=p70 lab=load_bias}
+C {devices/lab_pin.sym} 1420 560 0 1 {name=p71 lab=vcc}
+T {reference of the load} 1330 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 760 0 0 {name=R7
 w=1e-6
-l=12.5e-6
+l=80e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 640 730 0 0 {name=p52 lab=gate_source}
-C {devices/lab_pin.sym} 640 790 0 0 {name=p53 lab=gnd}
-T {3.3 k, sets the dac drain near 0.3 v} 650 750 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 730 0 0 {name=p72 lab=load_bias}
+C {devices/lab_pin.sym} 1420 790 0 0 {name=p73 lab=gnd}
+T {21 k, 80 ua} 1430 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1700 560 0 0 {name=R8
+w=0.5e-6
+l=60e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 530 0 0 {name=p74 lab=vcc}
+C {devices/lab_pin.sym} 1700 590 0 0 {name=p75 lab=cascode_load}
+T {m4 gate at 0.4 of vcc} 1710 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1700 760 0 0 {name=R9
+w=0.5e-6
+l=40e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 730 0 0 {name=p76 lab=cascode_load}
+C {devices/lab_pin.sym} 1700 790 0 0 {name=p77 lab=gnd}
+T {lower leg} 1710 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C5
 model=cap_cmim
 w=25e-6
