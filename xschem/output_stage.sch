@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 640 590 0 0 {name=p51 lab=sense}
 T {380 k, 5 ua into r6} 650 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 640 760 0 0 {name=R6
 w=0.5e-6
-l=26e-6
+l=28e-6
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -169,7 +169,7 @@ m=1
 }
 C {devices/lab_pin.sym} 640 730 0 0 {name=p52 lab=sense}
 C {devices/lab_pin.sym} 640 790 0 0 {name=p53 lab=tail}
-T {70 k, tail 0.36 v below the m2 gate} 650 750 0 0 0.2 0.2 {}
+T {76 k, tail 0.39 v below the m2 gate} 650 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=C7
 model=cap_cmim
 w=7e-6

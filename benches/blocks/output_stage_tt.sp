@@ -52,9 +52,9 @@ xwire_n base_n 0 cparasitic c=20f
 xdut base_p base_n pad tail vcc vanode 0 output_stage
 
 * modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
-* 114 ua rather than 100 ua, since the sink works at 0.21 v under the tail cascode against 0.43 v on its reference
+* 117 ua rather than 100 ua, since the sink works at 0.18 v under the tail cascode against 0.43 v on its reference
 * the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
-imod_reference 0 mod_gate 114u
+imod_reference 0 mod_gate 117u
 xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
 xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 vtail_sense tail tail_sink 0
