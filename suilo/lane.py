@@ -40,9 +40,11 @@ CML_SWING = 0.3
 STEP = 2e-12
 MAX_STEP = 4e-12
 
-# held-source transient for the operating point, step and length; at ss_hot steps of 250 ps or more
-# end in a nan from an hbt's self-heating in clkbuf_8g, so 100 ps steps follow
-SETTLE = [(1e-9, 2e-6), (100e-12, 2e-6)]
+# held-source transient for the operating point, step and length, tried in this order
+# it fails or not at its first point, where an hbt's self-heating can turn to nan from the state that
+# newton left, and which steps pass there changes with the corner and the codes rather than with the
+# step's size, so the cheap steps come first and a failed try costs little more than the parse
+SETTLE = [(1e-9, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6)]
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period;
 # the run lasts until the latest centre it allows, and the centre sat 5.02 ns after the launch at tt
