@@ -193,11 +193,12 @@ bench or test that shows it.
      - Gate-switched cells collapsed dac_mod's bias line on a code step, and the lane ran
        on an unsettled DAC.
      - serious
-     - The cell gates stay on one bias line and the code steers the drains. The lane
-       compares every DAC and bias node with its DC solution before its first compared
-       bit.
-     - dac bench ``settle_us`` (0 to 63 step of dac_mod); lane figure
-       ``settle_error_pct`` (project row ``lane_settled``).
+     - The cell gates stay on one bias line and the code steers the drains, in dac_mod and
+       in dac_bias. The lane compares every DAC and bias node with its DC solution before
+       its first compared bit.
+     - dac bench ``settle_us`` (0 to 63 step of dac_mod, 0 to 31 of dac_bias) at four
+       corners; lane figure ``settle_error_pct`` (project row ``lane_settled``) at four
+       corners.
    * - R17
      - Analog gain broke the 12 mA cap, and a mid-scale fallback kept it broken.
      - serious
@@ -229,7 +230,8 @@ bench or test that shows it.
      - minor
      - ``make lane`` takes signoff's status and copies the eye plot only from a passing
        run; ``make blocks`` fails on a missing or failed figure.
-     - ``tests/test_make.py`` and ``tests/test_blocks.py``.
+     - ``tests/test_make.py`` and ``tests/test_blocks.py`` (measure lines with trailing
+       points and garbled figures); ``make blocks`` at tt.
    * - R22
      - The lane's figures had no test.
      - minor
@@ -277,14 +279,19 @@ Findings of the review of the revised plan
    * - R27
      - dac_bias's sink ratio lay outside the calibration loop.
      - serious
-     - The replica path holds a scaled copy of the sink and its degeneration.
+     - The replica path holds a scaled copy of the sink and its degeneration, as four
+       parallel cells, and bias_gen's DAC references come from a diode that takes iref
+       alone. The sink's ratio to its own reference stays outside the loop.
      - dac bench ``ibias_error_pct`` at four corners and five mismatch samples (rows
        ``ibias_error`` and ``ibias_error_mismatch``).
    * - R28
      - The lane could not meet the CPU budget as planned.
      - serious
      - mux8_cmos cut from 138 to 106 MOS, a 4 ps step limit and KLU, word 1 launched at
-       0.25 ns, faults aimed at short benches.
+       0.25 ns, faults aimed at short benches; the lane's tables run every fourth duty
+       code and replica trim and every second la_trim and interpolate the rest; the
+       driver pulse runs with 1 ps steps; held transients of 1 ns, 300, 200 and 100 ps
+       steps are tried in turn, and the bench prints the one used (``settle_step_ps``).
      - Lane figure ``cpu_seconds``; CPU time per compared bit and CI's wall time recorded
        in the README.
    * - R29

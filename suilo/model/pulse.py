@@ -28,6 +28,11 @@ SETTLED = 0.5e-9
 MAX_STEP = 1e-12
 
 # ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
+# held transients tried in turn where the run's first point fails, as in the lane: a try fails at its
+# first point or not at all, and which steps pass changes with the corner and the codes
+HELD_STARTS = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 300p 2u 0", "optran 0 0 0 200p 2u 0", "optran 0 0 0 100p 2u 0"]
+FIRST_POINT_FAILED = r"initial timepoint|Transient op failed|operating point could not be simulated"
+
 FAILURE = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bignored\b"
 
 
@@ -109,13 +114,13 @@ def includes(header, cells):
     return [f".include {header}", f".include {cells}"] + [f".include {ROOT / name}" for name in PART_FILES]
 
 
-def deck(header, cells, vdd, vcc, bits, codes=None):
+def deck(header, cells, vdd, vcc, bits, codes=None, start=""):
     positive, negative, stop = stimulus(vcc, bits)
     saved = "v(xvcsel.jn) v(far) v(pad) v(la_p) v(la_n) v(ser_p) v(ser_n) v(tail)"
     lines = ["driver pulse run, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += includes(header, cells) + [""]
     lines += driver(vdd, vcc, f"pwl({positive})", f"pwl({negative})", codes=codes)
-    lines += ["", f".save {saved}", "", ".control", "set filetype=binary",
+    lines += ["", f".save {saved}", "", ".control", "set filetype=binary"] + ([start] if start else []) + [
               f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", f"linearize {saved}", "write pulse.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -142,7 +147,14 @@ def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
             raise FileNotFoundError(path)
     raw_path = folder / "pulse.raw"
     raw_path.unlink(missing_ok=True)
-    ngspice(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes))
+    for start in [""] + HELD_STARTS:
+        raw_path.unlink(missing_ok=True)
+        try:
+            ngspice(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes, start))
+            break
+        except RuntimeError:
+            if start == HELD_STARTS[-1] or not re.search(FIRST_POINT_FAILED, (folder / "pulse.log").read_text(errors="replace")):
+                raise
     if not raw_path.is_file():
         raise RuntimeError(f"the pulse run wrote no raw file; see {folder / 'pulse.log'}")
     raw = read_raw(raw_path)

@@ -163,7 +163,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are installed by `.ci/run`.
 
 Every block of the data path is transistors in the lane: leaf cells are xschem schematics
 netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
-1225 lv MOS and 220 HBTs. The figures in the last column are printed by the block's own
+1227 lv MOS and 226 HBTs. The figures in the last column are printed by the block's own
 deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
@@ -177,23 +177,23 @@ deck at tt on the schematic, or by the bench named.
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
-| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit offset trim on the first stage | 24 | 8 | 432 mV swing, 7.1 ps delay, 15.3 mA |
+| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit offset trim on the first stage | 24 | 8 | 432 mV swing, 7.2 ps delay, 15.3 mA (Gear integration) |
 | output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
-| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, reference of the sink's own segments, trims and replica | 109 | 9 | 2.06 mA at code 16 and trim 16, 19.3 fF on the pad |
+| dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, code cells on one gate line with steered drains, trims, replica of four parallel cells | 109 | 15 | 2.08 mA at code 16 and trim 16, 19.3 fF on the pad |
 | cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
 | duty_detector | vdd, vcc | HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 34 | 12 | 2.43 mV per ps, 1.28 mA |
-| bias_gen | vdd | tail bias from iref, 100 uA to each DAC, 400 and 100 uA calibration references | 9 | 0 | 100.1 uA to each DAC |
+| bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes and collector and the bias sink's
 collector (72 fF in all, from `tests/test_pad.py`); the bench adds the remaining 78 fF with
 the kit's cparasitic. The lane does not hold duty_detector yet.
 
 Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL after
-correction; dac_bias's reference settles with a time constant of about 4.5 us at the slow
-corners, so its 0 to 31 code step takes 1.14 to 1.17 us there and the lane starts 9.5 to
-12.7% short of it; the reference copy of bias_gen lies outside the calibration loop; the
-2 GHz stage's inputs spread over 355 ps across corners, more than its half period; the
+correction; the dac_bias sink's ratio to its own reference lies outside the calibration
+loop (about 1.2% one sigma); the lane's operating point needs held transients of 300 ps
+steps at some corners, where 1 ns steps fail at the first point on an HBT's self-heating;
+the 2 GHz stage's inputs spread over 355 ps across corners, more than its half period; the
 lane's 4 and 8 GHz clock edges lie outside the window that the window bench publishes; the
 CML tails run about 10% above their 50 uA unit, so latch swings are 0.33 to 0.36 V; the
 pad-side switch is still an npn13G2, whose Vce at power-up with vcc down is not yet checked
