@@ -32,7 +32,8 @@ IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.s
 # held-source transients for the operating point, since Newton and gmin stepping stall on the bistable
 # latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls
 # takes the next
-SETTLE = ["optran 0 0 0 500p 300n 0", "optran 0 0 0 1n 300n 0", "optran 0 0 0 200p 300n 0"]
+SETTLE = ["optran 0 0 0 500p 300n 0", "optran 0 0 0 1n 300n 0", "optran 0 0 0 200p 300n 0", "optran 0 0 0 300p 300n 0",
+          "optran 0 0 0 100p 300n 0", "optran 0 0 0 2n 300n 0"]
 
 # falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every corner
 WINDOW = {2: (0.6221e-9, 0.6675e-9), 4: (0.7315e-9, 0.7463e-9), 8: (0.7733e-9, 0.7881e-9)}
