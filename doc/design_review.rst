@@ -260,8 +260,10 @@ Findings of the review of the revised plan
      - An unchopped la_trim search put the detector's offset into the DCD.
      - serious
      - la_trim is searched twice, chopper straight and crossed, and loaded with the mean.
-     - Logic bench detector offsets of -15, 0 and +15 mV; duty bench la_trim trips at
-       four corners and in mismatch samples.
+     - Logic bench detector offsets of -15, 0 and +15 mV, where the cases at -15 and
+       +15 mV fail on la_trim's range with the tables of the present limiting_amp (listed
+       in the open items); duty bench la_trim trips at four corners and in mismatch
+       samples.
    * - R25
      - The clamp limited targets, not currents, while calibration ran.
      - serious

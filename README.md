@@ -38,24 +38,25 @@ sources, with one set of clock phases at every corner.
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | no run | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.525 | 0.505 | 0.524 | no run | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.74, 2.15 | 7.55, 2.00 | 7.71, 1.86 | no run | |
-| model's eye on the same bits (model) | 0.551 | 0.530 | 0.547 | no run | |
-| eye agreement (%) | 5.0 | 5.1 | 4.4 | no run | at most 20 |
+| eye height over low-frequency Imod | 0.525 | 0.507 | 0.524 | no run | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.74, 2.15 | 7.61, 2.16 | 7.76, 2.10 | no run | |
+| model's eye on the same bits (model) | 0.554 | 0.533 | 0.548 | no run | |
+| eye agreement (%) | 5.6 | 5.0 | 4.6 | no run | at most 20 |
 | transistor delay (ns) | 4.97 | 4.98 | 4.98 | no run | |
 | latency (ns) | 8.97 | 8.98 | 8.98 | no run | at most 24 |
-| energy per bit (pJ) | 13.2 | 11.8 | 11.3 | no run | at most 20 at tt |
+| energy per bit (pJ) | 13.3 | 11.9 | 11.4 | no run | at most 20 at tt |
 | least stress margin (V) | 0.078 | 0.132 | 0.126 | no run | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.22 | 9.8 | 12.7 | no run | at most 0.5, the project's row |
-| trims mod and bias, duty_code, la_trim | 14, 14, 35, 8 | 16, 21, 31, 8 | 20, 20, 32, 8 | | |
-| CPU seconds, and per compared bit | 1007, 3.9 | 1643, 6.4 | 1314, 5.1 | | |
+| worst bias or DAC node from its DC solution (%) | 0.22 | 0.40 | 0.29 | no run | at most 0.5, the project's row |
+| held-transient step of the operating point (ps) | 1000 | 300 | 1000 | | |
+| trims mod and bias, duty_code, la_trim | 14, 13, 35, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | | |
+| CPU seconds, and per compared bit | 815, 3.2 | 933, 3.6 | 866, 3.4 | | at most 900, the plan's budget |
 
-The tt column comes from `signoff sim signoff/suilo.toml lane --corner tt` on this revision;
-ss_hot and ss_cold come from the sign-off run of the revision before the DAC trims were
-widened by 10% (the clean-clone `.ci/run` of 2026-12-20), whose lane trained the DACs to
-the codes shown. At ff_cold the lane stops before its transistor run: the duty tables' 1010 thermal run finds no operating point,
-and with more held-transient settings for that run the lane's own held transient then fails
-(`doc/design_notes.rst`).
+The tt column comes from `signoff sim signoff/suilo.toml lane --corner tt`, and the ss_hot
+and ss_cold columns from a `signoff run` of the same design in the working tree, both on
+2026-12-20. At ff_cold the lane stops in its driver pulse run for the model: after the held
+transient ngspice finds no first transient point (xla.xq2), at any of the held steps tried.
+The same deck with the dac_bias of the earlier revision, before its code cells were
+steered, passes there, so the steered dac_bias brought this failure in.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
 ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
@@ -68,52 +69,50 @@ the first compared bit.
 
 | other figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| Imod error over every code after calibration (%) | 0.32 | 1.23 | 0.94 | 0.36 | at most 5 |
-| Ibias error over every code after calibration (%) | 1.20 | 2.04 | 2.87 | 2.09 | at most 5 |
+| Imod error over every code after calibration (%) | 0.40 | 1.26 | 1.13 | 0.47 | at most 5 |
+| Ibias error over every code after calibration (%) | 1.60 | 2.73 | 2.74 | 1.66 | at most 5 |
 | codes not above the previous one, Imod and Ibias | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| highest VCSEL current over the allowed code pairs (mA) | 11.93 | 11.83 | 11.84 | 11.97 | at most 12.6 |
-| least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.043 | at least 0 |
-| dac_mod 0 to 63 step to 0.5% (us), and dac_bias 0 to 31 | 0.02, 0.25 | 0.03, 1.14 | 0.11, 1.17 | 0.01, 0.11 | |
-| trims found, mod and bias | 14, 14 | 17, 19 | 20, 18 | 10, 11 | |
-| DCD of 1010 at the VCSEL current (ps) | 2.38 | 2.87 | 4.28 | no run | at most 1.875 |
-| DCD of 1010 at the limiting_amp output (ps) | 0.01 | 0.45 | 0.22 | no run | |
-| model PRBS7 eye over low-frequency Imod (model) | 0.551 | 0.531 | 0.547 | 0.562 | at least 0.5 |
-| model eye at BER 1e-12 (model, stretch) | 0.517 | 0.491 | 0.506 | 0.534 | at least 0.5 |
-| model total jitter at 1e-12 (UI, model, stretch) | 0.252 | 0.272 | 0.302 | 0.238 | at most 0.3 |
+| highest VCSEL current over the allowed code pairs (mA) | 11.93 | 11.81 | 11.87 | 11.94 | at most 12.6 |
+| least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.039 | at least 0 |
+| dac_mod 0 to 63 step to 0.5% (us), and dac_bias 0 to 31 | 0.02, 0.10 | 0.03, 0.11 | 0.11, 0.09 | 0.01, 0.09 | |
+| trims' distance from a rail (codes) | 13 | 14 | 11 | 10 | at least 4 |
+| DCD of 1010 at the VCSEL current (ps) | 2.38 | 2.91 | 4.30 | 3.65 | at most 1.875 |
+| DCD of 1010 at the limiting_amp output (ps) | 0.01 | 0.45 | 0.22 | 4.02 | |
+| model PRBS7 eye over low-frequency Imod (model) | 0.554 | 0.533 | 0.548 | no run | at least 0.5 |
+| model eye at BER 1e-12 (model, stretch) | 0.521 | 0.494 | 0.510 | no run | at least 0.5 |
+| model total jitter at 1e-12 (UI, model, stretch) | 0.245 | 0.270 | 0.292 | no run | at most 0.3 |
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
-| serialiser errors with every clock at either end of its window | 0 | 0 | 0 | 0 | 0 |
 
-The DAC figures come from `signoff sim signoff/suilo.toml dac` at each corner with the
-widened trims, the model's from `signoff sim ... model` on this revision, and the DCD, mux8 and
-window figures from the sign-off run the clean-clone `.ci/run` of 2026-12-20. In five mismatch samples at tt the worst Imod
-error was 2.51% and the worst Ibias error 6.60% (sample 5, against 5%, cause not traced),
-with every trim at least 13 codes from a rail. The duty bench's five samples in the clean-clone `.ci/run` of 2026-12-20 gave
-0.56 to 7.39 ps of DCD at the VCSEL current. The model assumes 1.875 ps of DCD and random
-jitter from .noise of the blocks (0.28 to 0.32 ps rms), with bench clocks free of jitter;
-the model's figures are estimates.
+The DAC, duty and mux8 figures and the model's at ss_hot and ss_cold come from that
+`signoff run`; the model's at tt from `signoff sim signoff/suilo.toml model --corner tt`
+after the driver pulse run was given its held-transient steps. The two step times come
+from `signoff sim signoff/suilo.toml dac` at each corner on the same DACs. In five mismatch samples
+at tt the worst Imod error was 1.15% and the worst Ibias error 3.00%, with every trim at
+least 13 codes from a rail, and the duty bench gave 1.64 to 6.43 ps of DCD at the VCSEL
+current. The model assumes 1.875 ps of DCD and random jitter from .noise of the blocks,
+with bench clocks free of jitter; the model's figures are estimates. At ff_cold the model
+bench stops in the same pulse run as the lane.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
 the comparator and the detector whose parameters come from transistor tables at tt) gives
-no failed check, 0 unknown outputs after reset, and 100 resets at random phases with a
-latency spread of 0 cycles (`signoff sim signoff/suilo.toml logic` on this revision). With
-the widened trims, calibration absorbs gains from -17.4 to +22.7% on dac_mod and from
--16.7 to +23.6% on dac_bias at tt, so the cases at -15 and +20% end done and those at
--25 and +40% end in cal_fail. One power-up training takes 27742 cycles of ph0.
+0 unknown outputs after reset and 100 resets at random phases with a latency spread of 0
+cycles, and 4 failed checks: with its tables written again from the transistor runs, the
+limiting_amp offset trim reaches only -6.1 to +5.6 ps, and the detector offsets of -15 and
++15 mV end in duty_fail (`doc/design_notes.rst`, la_trim range).
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: the powerup bench, the layouts, the OpenROAD flow, the IBIS-AMI model, the
 datasheet and two of the four faults. DCD after correction is the largest miss: the loop
-leaves at most 0.5 ps at the limiting_amp output, but dac_mod's drain capacitance on the
-output pair's emitters adds 2.4 to 4.3 ps at the VCSEL, where the detector cannot see it.
-A tail cascode brought it to 0.07 to 0.66 ps in the duty bench and is described in the
-design notes, but is not in this revision.
+leaves at most 0.5 ps at the limiting_amp output at tt, ss_hot and ss_cold, but dac_mod's
+drain capacitance on the output pair's emitters adds 2.4 to 4.3 ps at the VCSEL, where the
+detector cannot see it. Three attempts on a tail cascode each met 1.875 ps at tt and
+ss_cold and each broke a DAC row, so none is in the design (design notes, Duty
+correction).
 
-That clean-clone `.ci/run` took 77 minutes of wall time on 8 cores, of which `signoff
-run` spent 4120 s in its spec check, while other simulations shared the machine's cores.
-Its lane took 1184, 1643 and 1314 CPU seconds at tt, ss_hot and ss_cold (4.6, 6.4 and
-5.1 CPU seconds a compared bit), of which 537 to 655 s went to the DAC and duty tables
-and about 120 s to the model's pulse run, so the lane is still above the 15 CPU minutes a
-corner that the plan allows.
+The last timed `.ci/run` on a clean clone with an empty HOME, on the revision before the
+tables were cut, took 34 minutes of wall time on 8 cores. The lane's CPU time per corner is in the table above; 251 to 263 s of it go to the
+block tables and 55 to 116 s to the model's pulse run, and ss_hot stays above the 15 CPU
+minutes a corner that the plan allows.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
