@@ -50,6 +50,7 @@ sources, with one set of clock phases at every corner.
 | held-transient step of the operating point (ps) | 1000 | 300 | 1000 | | |
 | trims mod and bias, duty_code, la_trim | 14, 13, 35, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | | |
 | CPU seconds, and per compared bit | 815, 3.2 | 933, 3.6 | 866, 3.4 | | at most 900, the plan's budget |
+| CPU seconds in the clean-clone `.ci/run` | 910 | 979 | 916 | | |
 
 The tt column comes from `signoff sim signoff/suilo.toml lane --corner tt`, and the ss_hot
 and ss_cold columns from a `signoff run` of the same design in the working tree, both on
@@ -109,8 +110,9 @@ detector cannot see it. Three attempts on a tail cascode each met 1.875 ps at tt
 ss_cold and each broke a DAC row, so none is in the design (design notes, Duty
 correction).
 
-The last timed `.ci/run` on a clean clone with an empty HOME, on the revision before the
-tables were cut, took 34 minutes of wall time on 8 cores. The lane's CPU time per corner is in the table above; 251 to 263 s of it go to the
+The `.ci/run` on a clean clone with an empty HOME took 42 minutes of wall time on 8 cores
+for this design (2298 s in the spec check), and gave the same lane, DAC, duty and model
+figures as the runs named above, with the lane's CPU time in the table's last row. The lane's CPU time per corner is in the table above; 251 to 263 s of it go to the
 block tables and 55 to 116 s to the model's pulse run, and ss_hot stays above the 15 CPU
 minutes a corner that the plan allows.
 
