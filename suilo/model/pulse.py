@@ -27,12 +27,12 @@ SETTLED = 0.5e-9
 # PRBS7 eye at tt by 0.003 of Imod from a run limited to 0.25 ps, at under half the CPU time
 MAX_STEP = 1e-12
 
-# ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
 # held transients tried in turn where the run's first point fails, as in the lane: a try fails at its
 # first point or not at all, and which steps pass changes with the corner and the codes
 HELD_STARTS = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 300p 2u 0", "optran 0 0 0 200p 2u 0", "optran 0 0 0 100p 2u 0"]
 FIRST_POINT_FAILED = r"initial timepoint|Transient op failed|operating point could not be simulated"
 
+# ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
 FAILURE = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bignored\b"
 
 
@@ -146,7 +146,6 @@ def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
         if not Path(path).is_file():
             raise FileNotFoundError(path)
     raw_path = folder / "pulse.raw"
-    raw_path.unlink(missing_ok=True)
     for start in [""] + HELD_STARTS:
         raw_path.unlink(missing_ok=True)
         try:
