@@ -28,11 +28,11 @@ SLEW_STEP = 0.25e-12
 BALANCE_REACH = 0.06
 BISECTIONS = 14
 
-# newton, gmin and source stepping fail on these decks at some levels and corners; each deck
+# newton, gmin and source stepping fail on these decks at some levels and corners; a deck
 # then runs again with its operating point from a transient with every source held.
-# bias_gen's 3 pf on nbias needs over 100 ns, and steps above 100 ps lose the
+# nbias was still 70 mv low after 300 ns at ff_cold, and steps above 100 ps lose the
 # self-heating temperature to nan at ss_hot
-HELD_START = "optran 0 0 0 100p 300n 0"
+HELD_START = "optran 0 0 0 100p 3u 0"
 BALANCE_LEFT = 5e-3
 
 # dcd when none is given, the specification's limit
@@ -128,42 +128,79 @@ def clock_points(vcc, stop):
     return positive, negative
 
 
-def serialiser_slew_deck(header, cells, vdd, vcc, start=""):
+def serialiser_slew_deck(header, cells, vdd, vcc, guess=None, start=""):
     positive, negative = clock_points(vcc, SLEW_RUN)
     lines = ["final mux toggling on the 8 ghz clock, for the slew at its crossings"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"pwl({positive})", f"pwl({negative})")
+    if guess:
+        lines += ["", "* solution at the crossing"] + nodeset_lines(guess)
     lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", start, "set filetype=binary",
               f"tran {SLEW_STEP:.3e} {SLEW_RUN:.4e} 0 {2 * SLEW_STEP:.3e}", "linearize v(ser_p) v(ser_n)",
               "write serialiser.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def serialiser_op_deck(header, cells, vdd, vcc, level, start=""):
+def nodeset_lines(state, width=6):
+    """.nodeset lines that start newton from a known solution."""
+    if not state:
+        raise ValueError("no node voltages to start from")
+    items = [f"{name}={value:.9g}" for name, value in sorted(state.items())]
+    return [".nodeset " + " ".join(items[k:k + width]) for k in range(0, len(items), width)]
+
+
+def node_voltages(raw):
+    """Node voltages of an operating point, less the nodes inside devices and those the bench's sources set."""
+    state = {name: float(values[-1]) for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name and not name.endswith("_src)")}
+    if "v(ser_p)" not in state or "v(ser_n)" not in state:
+        raise RuntimeError("the operating point holds no final mux output")
+    if not all(np.isfinite(value) for value in state.values()):
+        raise RuntimeError("the operating point holds a node voltage that is not finite")
+    return state
+
+
+def serialiser_op_deck(header, cells, vdd, vcc, level, guess=None, start=""):
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output at one clock input level"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"dc {level:.7f}", f"dc {middle}")
-    lines += ["", ".control", start, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
-              ".endc", ".end"]
+    if guess:
+        lines += ["", "* solution at the nearest level solved"] + nodeset_lines(guess)
+    lines += ["", ".control", start, "set filetype=binary", "op", "let output = v(ser_p) - v(ser_n)",
+              'echo "output_left_v = $&output"', "write serialiser_op.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def held_if_needed(folder, name, deck):
-    """Runs deck(start) with ngspice's own operating point, and again from a held transient if that fails."""
-    try:
-        return pulse.ngspice(folder, name, deck(""))
-    except RuntimeError:
-        return pulse.ngspice(folder, name, deck(HELD_START))
+def starting_points(folder, name, deck, guess):
+    """Runs deck(guess, start) from the guess, then from ngspice's own operating point, then from a held transient."""
+    attempts = ([(guess, "")] if guess else []) + [(None, ""), (None, HELD_START)]
+    for k, (nodes, start) in enumerate(attempts):
+        try:
+            return pulse.ngspice(folder, name, deck(nodes, start))
+        except RuntimeError:
+            if k == len(attempts) - 1:
+                raise
 
 
 def balance_level(header, cells, folder, vdd, vcc):
-    """Clock input level at which the final mux output crosses, by bisection on operating points."""
+    """Clock input level at which the final mux output crosses, by bisection on operating points.
+
+    Returns the solved level whose output is nearest zero and its node voltages. Newton
+    from scratch fails at some levels near the crossing, so each level starts from the
+    solution of the nearest level already solved."""
+    folder = Path(folder)
     middle = vcc - CLOCK_SWING / 2
+    solved = {}
 
     def output(level):
-        text = held_if_needed(folder, "serialiser_op", lambda start: serialiser_op_deck(header, cells, vdd, vcc, level, start))
-        return figures(text, ["output_left_v"])["output_left_v"]
+        guess = solved[min(solved, key=lambda known: abs(known - level))][1] if solved else None
+        (folder / "serialiser_op.raw").unlink(missing_ok=True)
+        text = starting_points(folder, "serialiser_op",
+                               lambda nodes, start: serialiser_op_deck(header, cells, vdd, vcc, level, nodes, start), guess)
+        value = figures(text, ["output_left_v"])["output_left_v"]
+        solved[level] = (value, node_voltages(read_raw(folder / "serialiser_op.raw")))
+        return value
 
     low, high = middle - BALANCE_REACH, middle + BALANCE_REACH
     at_low, at_high = output(low), output(high)
@@ -176,18 +213,29 @@ def balance_level(header, cells, folder, vdd, vcc):
             low, at_low = level, value
         else:
             high = level
-    return 0.5 * (low + high)
+    level = min((low, high), key=lambda end: abs(solved[end][0]))
+    return level, solved[level][1]
 
 
-def serialiser_noise_deck(header, cells, vdd, vcc, level, start=""):
+def serialiser_noise_deck(header, cells, vdd, vcc, level, guess=None, start=""):
     """Final mux output noise with the clock input where that output crosses."""
     middle = vcc - CLOCK_SWING / 2
     lines = ["final mux output noise with the 8 ghz clock at its crossing"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"dc {level:.7f} ac 1", f"dc {middle}")
+    if guess:
+        lines += ["", "* solution at this level from the bisection"] + nodeset_lines(guess)
     lines += ["", ".control", start, "op", "let output = v(ser_p) - v(ser_n)", 'echo "output_left_v = $&output"',
               noise_command("v(ser_p,ser_n)", "vck8p"), 'echo "noise_serialiser_v = $&onoise_total"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def balance_noise(text):
+    """Final mux output noise from the noise run's log, once its output is found at the crossing."""
+    found = figures(text, ["output_left_v", "noise_serialiser_v"])
+    if not abs(found["output_left_v"]) <= BALANCE_LEFT:
+        raise RuntimeError(f"the final mux output sits {found['output_left_v']:.4g} V off its crossing in the noise run")
+    return found["noise_serialiser_v"]
 
 
 def crossing_slew(time, signal, level, start):
@@ -235,14 +283,13 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
-    level = balance_level(header, netlist, folder, vdd, vcc)
-    text = held_if_needed(folder, "serialiser_noise", lambda start: serialiser_noise_deck(header, netlist, vdd, vcc, level, start))
-    found = figures(text, ["output_left_v", "noise_serialiser_v"])
-    if abs(found["output_left_v"]) > BALANCE_LEFT:
-        raise RuntimeError(f"the final mux output sits {found['output_left_v']:.4g} V off its crossing in the noise run")
-    serialiser_noise = found["noise_serialiser_v"]
+    level, guess = balance_level(header, netlist, folder, vdd, vcc)
+    text = starting_points(folder, "serialiser_noise",
+                           lambda nodes, start: serialiser_noise_deck(header, netlist, vdd, vcc, level, nodes, start), guess)
+    serialiser_noise = balance_noise(text)
 
-    held_if_needed(folder, "serialiser", lambda start: serialiser_slew_deck(header, netlist, vdd, vcc, start))
+    (folder / "serialiser.raw").unlink(missing_ok=True)
+    starting_points(folder, "serialiser", lambda nodes, start: serialiser_slew_deck(header, netlist, vdd, vcc, nodes, start), guess)
     raw = read_raw(folder / "serialiser.raw")
     if raw["time"][-1] < SLEW_RUN - 2 * SLEW_STEP:
         raise RuntimeError(f"the final mux run stopped at {raw['time'][-1]:.4g} s")

@@ -1,4 +1,5 @@
 import math
+import re
 import os
 from pathlib import Path
 
@@ -81,3 +82,98 @@ def test_noise_of_an_rc_matches_kt_over_c(tmp_path):
 def test_ngspice_refuses_an_ignored_line(tmp_path):
     with pytest.raises(RuntimeError):
         pulse.ngspice(tmp_path, "broken", "broken\nrload a b\n.control\nop\n.endc\n.end\n")
+
+
+def test_nodeset_lines_group_sorted_nodes():
+    state = {f"v(n{k})": 0.1 * k for k in range(8)}
+    lines = jitter.nodeset_lines(state)
+    assert lines == [".nodeset v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5",
+                     ".nodeset v(n6)=0.6 v(n7)=0.7"]
+    with pytest.raises(ValueError):
+        jitter.nodeset_lines({})
+
+
+def test_node_voltages_leave_out_device_and_source_nodes():
+    raw = {"v(ser_p)": np.array([2.47]), "v(ser_n)": np.array([2.46]), "v(xla.xq7.t)": np.array([33.0]),
+           "v(q.xla.xq7.qnpn13g2v#collci)": np.array([0.4]), "v(ck8p_src)": np.array([2.45]),
+           "i(vvdd)": np.array([-2e-4])}
+    assert jitter.node_voltages(raw) == {"v(ser_p)": 2.47, "v(ser_n)": 2.46, "v(xla.xq7.t)": 33.0}
+    with pytest.raises(RuntimeError):
+        jitter.node_voltages({"v(ser_p)": np.array([2.47])})
+    with pytest.raises(RuntimeError):
+        jitter.node_voltages(dict(raw, **{"v(xla.xq7.t)": np.array([np.nan])}))
+
+
+def test_balance_noise_checks_the_output_both_ways():
+    assert jitter.balance_noise("output_left_v = 4e-3\nnoise_serialiser_v = 7.2e-3\n") == pytest.approx(7.2e-3)
+    for left in ("6e-3", "-6e-3", "nan"):
+        with pytest.raises(RuntimeError):
+            jitter.balance_noise(f"output_left_v = {left}\nnoise_serialiser_v = 7.2e-3\n")
+    with pytest.raises(RuntimeError):
+        jitter.balance_noise("noise_serialiser_v = 7.2e-3\n")
+
+
+def test_starting_points_fall_back_in_order(monkeypatch):
+    tried = []
+
+    def ngspice(folder, name, text):
+        tried.append(text)
+        if len(tried) < 3:
+            raise RuntimeError("no operating point")
+        return "done"
+
+    monkeypatch.setattr(pulse, "ngspice", ngspice)
+    guess = {"v(a)": 1.0}
+    assert jitter.starting_points("unused", "deck", lambda nodes, start: f"{nodes} {start}", guess) == "done"
+    assert tried == [f"{guess} ", "None ", f"None {jitter.HELD_START}"]
+
+    tried.clear()
+    with pytest.raises(RuntimeError):
+        jitter.starting_points("unused", "deck", lambda nodes, start: f"{nodes} {start}", None)
+    assert tried == ["None ", f"None {jitter.HELD_START}"]
+
+
+@pytest.mark.parametrize("gain", [40.0, -25.0])
+def test_balance_level_starts_each_level_from_the_nearest(monkeypatch, tmp_path, gain):
+    vcc, crossing = 2.625, 2.4596
+    guesses = []
+
+    def starting_points(folder, name, deck, guess):
+        text = deck(guess, "")
+        level = float(re.search(r"^vck8p ck8p_src 0 dc ([-+\d.]+)$", text, re.M)[1])
+        guesses.append((level, guess))
+        output = np.tanh(gain * (level - crossing))
+        return f"output_left_v = {output:.9g}\n"
+
+    def read_raw(path):
+        level = guesses[-1][0]
+        return {"v(ser_p)": np.array([np.tanh(gain * (level - crossing))]), "v(ser_n)": np.array([0.0]),
+                "v(level)": np.array([level])}
+
+    monkeypatch.setattr(jitter, "starting_points", starting_points)
+    monkeypatch.setattr(jitter, "read_raw", read_raw)
+    level, state = jitter.balance_level("header", "cells", tmp_path, 1.26, vcc)
+    # 120 mv over 2**14 steps, so within 7.3 uv
+    assert abs(level - crossing) < 7.4e-6
+    assert state["v(level)"] == pytest.approx(level, abs=1e-7)
+    assert guesses[0][1] is None
+    for k, (at, guess) in enumerate(guesses[1:], 1):
+        nearest = min(abs(known - at) for known, _ in guesses[:k])
+        assert abs(guess["v(level)"] - at) == pytest.approx(nearest, abs=2e-7)
+
+
+def test_nodesets_choose_the_solution_of_a_bistable_pair(tmp_path):
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "ngspice"))
+    deck = ("two inverters in a ring\n"
+            "bb b 0 v=2.5/(1+exp(20*(v(c)-1.25)))\n"
+            "bc c 0 v=2.5/(1+exp(20*(v(b)-1.25)))\n"
+            "rb b 0 1meg\nrc c 0 1meg\n"
+            "{nodesets}\n"
+            ".control\nop\necho \"ring_b_v = $&v(b)\"\n.endc\n.end\n")
+    levels = {}
+    for high in ("b", "c"):
+        guess = {f"v({high})": 2.4, f"v({'c' if high == 'b' else 'b'})": 0.1}
+        text = pulse.ngspice(tmp_path, f"ring_{high}", deck.format(nodesets="\n".join(jitter.nodeset_lines(guess))))
+        levels[high] = jitter.figures(text, ["ring_b_v"])["ring_b_v"]
+    assert levels["b"] == pytest.approx(2.5, abs=1e-3)
+    assert levels["c"] == pytest.approx(0.0, abs=1e-3)
