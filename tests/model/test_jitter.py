@@ -177,3 +177,27 @@ def test_nodesets_choose_the_solution_of_a_bistable_pair(tmp_path):
         levels[high] = jitter.figures(text, ["ring_b_v"])["ring_b_v"]
     assert levels["b"] == pytest.approx(2.5, abs=1e-3)
     assert levels["c"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_an_unbalanced_noise_run_stops_the_bench(monkeypatch, tmp_path):
+    from suilo.model import bench
+
+    driver = "noise_balance_v = 2e-3\nnoise_one_v = 4e-4\nnoise_zero_v = 2e-4\n"
+    monkeypatch.setattr(pulse, "ngspice", lambda folder, name, text: driver)
+    monkeypatch.setattr(jitter, "balance_level", lambda *args: (2.4596, {"v(ser_p)": 2.47, "v(ser_n)": 2.47}))
+    monkeypatch.setattr(jitter, "starting_points",
+                        lambda folder, name, deck, guess: "output_left_v = 0.014\nnoise_serialiser_v = 2.2e-3\n")
+    with pytest.raises(RuntimeError, match="off its crossing"):
+        jitter.measure_noise("header", "cells", tmp_path, 1.26, 2.625, response=None)
+
+    def model(*args, **kwargs):
+        jitter.measure_noise("header", "cells", tmp_path, 1.26, 2.625, response=None)
+
+    monkeypatch.setattr(bench, "model", model)
+    for name, value in {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "cells", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.26", "SIGNOFF_VCC": "2.625"}.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit) as stopped:
+        bench.main([])
+    assert stopped.value.code not in (0, None)
+    assert "off its crossing" in str(stopped.value.code)
