@@ -249,15 +249,15 @@ C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C6 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 1100 570 0 0 {name=p70 lab=out_n}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=p71 lab=gnd}
 T {local wire} 1110 590 0 0 0.2 0.2 {}
-T {offset trim, 4 bits, code 8 at mid-scale} 160 760 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2v.sym} 200 900 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {devices/lab_pin.sym} 220 870 0 1 {name=lt1 sig_type=std_logic lab=mid_n}
+T {offset trim on the inputs, 4 bits, sign and magnitude, code 8 at zero} 160 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2v.sym} 200 900 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {devices/lab_pin.sym} 220 870 0 1 {name=lt1 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 180 900 0 0 {name=lt2 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 220 930 0 1 {name=lt3 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 220 900 0 1 {name=lt4 sig_type=std_logic lab=gnd}
-T {keeps switch drains near 1 v, npn13G2v since vce reaches 1.67 v at ss} 160 948 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 400 900 0 0 {name=Q8 model=npn13G2v spiceprefix=X Nx=1 El=1}
-C {devices/lab_pin.sym} 420 870 0 1 {name=lt5 sig_type=std_logic lab=mid_p}
+T {pulls in_n, nx 2 keeps 0.9 ma clear of quasi-saturation, vce to 1.5 v} 160 948 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 400 900 0 0 {name=Q8 model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {devices/lab_pin.sym} 420 870 0 1 {name=lt5 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 380 900 0 0 {name=lt6 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 420 930 0 1 {name=lt7 sig_type=std_logic lab=steer_p}
 C {devices/lab_pin.sym} 420 900 0 1 {name=lt8 sig_type=std_logic lab=gnd}
@@ -271,35 +271,35 @@ C {devices/lab_pin.sym} 600 950 0 0 {name=lt11 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 600 1010 0 0 {name=lt12 sig_type=std_logic lab=gnd}
 T {lower leg of divider} 560 1028 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=lt13 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=lt13 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=lt14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=lt15 sig_type=std_logic lab=fixed_p}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=lt15 sig_type=std_logic lab=fixed}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=lt16 sig_type=std_logic lab=gnd}
 T {always on, matches bit switches} 760 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1330 0 1 {name=lt17 sig_type=std_logic lab=fixed_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=lt17 sig_type=std_logic lab=fixed}
 C {devices/lab_pin.sym} 780 1360 0 0 {name=lt18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 1390 0 1 {name=lt19 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 1360 0 1 {name=lt20 sig_type=std_logic lab=gnd}
-T {one unit balances code 8} 760 1408 0 0 0.2 0.2 {}
+T {11 um gives 110 ua, about 1.5 ps a code at tt} 760 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1170 0 1 {name=lt21 sig_type=std_logic lab=steer_n}
+C {devices/lab_pin.sym} 1020 1170 0 1 {name=lt21 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=lt22 sig_type=std_logic lab=la0}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=lt23 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=lt24 sig_type=std_logic lab=gnd}
 T {one switch per unit} 960 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=lt25 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=lt25 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=lt26 sig_type=std_logic lab=la0_b}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=lt27 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=lt28 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1160 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1330 0 1 {name=lt29 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1080 1360 0 0 {name=lt30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1120 1390 0 1 {name=lt31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1120 1360 0 1 {name=lt32 sig_type=std_logic lab=gnd}
-T {1 unit of 135 ua} 1060 1408 0 0 0.2 0.2 {}
+T {1 unit of 110 ua} 1060 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=lt33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=lt34 sig_type=std_logic lab=la0}
@@ -313,23 +313,23 @@ C {devices/lab_pin.sym} 1120 1110 0 1 {name=lt39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1120 1080 0 1 {name=lt40 sig_type=std_logic lab=gnd}
 T {minimum inverter} 1060 1128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1200 0 0 {name=M10 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1470 1170 0 1 {name=lt41 sig_type=std_logic lab=steer_n}
+C {devices/lab_pin.sym} 1470 1170 0 1 {name=lt41 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 1430 1200 0 0 {name=lt42 sig_type=std_logic lab=la1}
 C {devices/lab_pin.sym} 1470 1230 0 1 {name=lt43 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1470 1200 0 1 {name=lt44 sig_type=std_logic lab=gnd}
 T {one switch per unit} 1410 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1200 0 0 {name=M11 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 1170 0 1 {name=lt45 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 1670 1170 0 1 {name=lt45 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 1630 1200 0 0 {name=lt46 sig_type=std_logic lab=la1_b}
 C {devices/lab_pin.sym} 1670 1230 0 1 {name=lt47 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1670 1200 0 1 {name=lt48 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1610 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=11u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 1330 0 1 {name=lt49 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1530 1360 0 0 {name=lt50 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1570 1390 0 1 {name=lt51 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 1360 0 1 {name=lt52 sig_type=std_logic lab=gnd}
-T {2 units of 135 ua} 1510 1408 0 0 0.2 0.2 {}
+T {2 units of 110 ua} 1510 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 1000 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 970 0 1 {name=lt53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1530 1000 0 0 {name=lt54 sig_type=std_logic lab=la1}
@@ -343,23 +343,23 @@ C {devices/lab_pin.sym} 1570 1110 0 1 {name=lt59 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 1080 0 1 {name=lt60 sig_type=std_logic lab=gnd}
 T {minimum inverter} 1510 1128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1200 0 0 {name=M15 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1170 0 1 {name=lt61 sig_type=std_logic lab=steer_n}
+C {devices/lab_pin.sym} 1920 1170 0 1 {name=lt61 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=lt62 sig_type=std_logic lab=la2}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=lt63 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 1920 1200 0 1 {name=lt64 sig_type=std_logic lab=gnd}
 T {one switch per unit} 1860 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=M16 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 0 1 {name=lt65 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=lt65 sig_type=std_logic lab=node_b}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=lt66 sig_type=std_logic lab=la2_b}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=lt67 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=lt68 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2060 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=11u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=lt69 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 1980 1360 0 0 {name=lt70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2020 1390 0 1 {name=lt71 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2020 1360 0 1 {name=lt72 sig_type=std_logic lab=gnd}
-T {4 units of 135 ua} 1960 1408 0 0 0.2 0.2 {}
+T {4 units of 110 ua} 1960 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=lt73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=lt74 sig_type=std_logic lab=la2}
@@ -375,42 +375,60 @@ T {minimum inverter} 1960 1128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1200 0 0 {name=M20 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2370 1170 0 1 {name=lt81 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 2330 1200 0 0 {name=lt82 sig_type=std_logic lab=la3}
-C {devices/lab_pin.sym} 2370 1230 0 1 {name=lt83 sig_type=std_logic lab=cell3}
+C {devices/lab_pin.sym} 2370 1230 0 1 {name=lt83 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 2370 1200 0 1 {name=lt84 sig_type=std_logic lab=gnd}
-T {one switch per unit} 2310 1248 0 0 0.2 0.2 {}
+T {sign switch, up to 7 units} 2310 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1200 0 0 {name=M21 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2570 1170 0 1 {name=lt85 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 2570 1170 0 1 {name=lt85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2530 1200 0 0 {name=lt86 sig_type=std_logic lab=la3_b}
-C {devices/lab_pin.sym} 2570 1230 0 1 {name=lt87 sig_type=std_logic lab=cell3}
+C {devices/lab_pin.sym} 2570 1230 0 1 {name=lt87 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 2570 1200 0 1 {name=lt88 sig_type=std_logic lab=gnd}
-T {same density as unit cells} 2510 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1360 0 0 {name=M22 l=0.5u w=13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2470 1330 0 1 {name=lt89 sig_type=std_logic lab=cell3}
-C {devices/lab_pin.sym} 2430 1360 0 0 {name=lt90 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 2470 1390 0 1 {name=lt91 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2470 1360 0 1 {name=lt92 sig_type=std_logic lab=gnd}
-T {8 units of 135 ua} 2410 1408 0 0 0.2 0.2 {}
+T {dumps node a below code 8} 2510 1248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 1200 0 0 {name=M22 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2770 1170 0 1 {name=lt89 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 2730 1200 0 0 {name=lt90 sig_type=std_logic lab=la3_b}
+C {devices/lab_pin.sym} 2770 1230 0 1 {name=lt91 sig_type=std_logic lab=node_b}
+C {devices/lab_pin.sym} 2770 1200 0 1 {name=lt92 sig_type=std_logic lab=gnd}
+T {sign switch, up to 8 units} 2710 1248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 1200 0 0 {name=M25 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2970 1170 0 1 {name=lt93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2930 1200 0 0 {name=lt94 sig_type=std_logic lab=la3}
+C {devices/lab_pin.sym} 2970 1230 0 1 {name=lt95 sig_type=std_logic lab=node_b}
+C {devices/lab_pin.sym} 2970 1200 0 1 {name=lt96 sig_type=std_logic lab=gnd}
+T {dumps node b from code 8} 2910 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 1000 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2470 970 0 1 {name=lt93 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2430 1000 0 0 {name=lt94 sig_type=std_logic lab=la3}
-C {devices/lab_pin.sym} 2470 1030 0 1 {name=lt95 sig_type=std_logic lab=la3_b}
-C {devices/lab_pin.sym} 2470 1000 0 1 {name=lt96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2470 970 0 1 {name=lt97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2430 1000 0 0 {name=lt98 sig_type=std_logic lab=la3}
+C {devices/lab_pin.sym} 2470 1030 0 1 {name=lt99 sig_type=std_logic lab=la3_b}
+C {devices/lab_pin.sym} 2470 1000 0 1 {name=lt100 sig_type=std_logic lab=vdd}
 T {minimum inverter} 2410 1048 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1080 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2470 1050 0 1 {name=lt97 sig_type=std_logic lab=la3_b}
-C {devices/lab_pin.sym} 2430 1080 0 0 {name=lt98 sig_type=std_logic lab=la3}
-C {devices/lab_pin.sym} 2470 1110 0 1 {name=lt99 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2470 1080 0 1 {name=lt100 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2470 1050 0 1 {name=lt101 sig_type=std_logic lab=la3_b}
+C {devices/lab_pin.sym} 2430 1080 0 0 {name=lt102 sig_type=std_logic lab=la3}
+C {devices/lab_pin.sym} 2470 1110 0 1 {name=lt103 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2470 1080 0 1 {name=lt104 sig_type=std_logic lab=gnd}
 T {minimum inverter} 2410 1128 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M26 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=lt105 sig_type=std_logic lab=steer_n}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=lt106 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=lt107 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=lt108 sig_type=std_logic lab=gnd}
+T {10 ua keeps q7 on at code 8} 160 1248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=lt109 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lt110 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=lt111 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=lt112 sig_type=std_logic lab=gnd}
+T {matches m26} 360 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=lt101 sig_type=std_logic lab=steer_n}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=lt102 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=lt113 sig_type=std_logic lab=steer_n}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=lt114 sig_type=std_logic lab=gnd}
 T {trim bus} 160 1548 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=lt103 sig_type=std_logic lab=steer_p}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=lt104 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=lt115 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=lt116 sig_type=std_logic lab=gnd}
 T {trim bus} 360 1548 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=lt105 sig_type=std_logic lab=trim_bias}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=lt106 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=lt117 sig_type=std_logic lab=trim_bias}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=lt118 sig_type=std_logic lab=gnd}
 T {bias wire} 560 1548 0 0 0.2 0.2 {}
