@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import held
 from .lane import pwl, square
 from .netlist import instances, subcircuits
 from .raw import read_raw
@@ -48,13 +49,10 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
-# held transients for an operating point that Newton, gmin and source stepping miss: 20 ns settles
-# the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
-# a try fails at its first point or not at all, and which steps pass changes with the corner rather
-# than with the step's size (lane's notes), so several are tried in turn
-HELD_OPERATING_POINT = {False: ["optran 0 0 0 20p 20n 0", "optran 0 0 0 100p 20n 0", "optran 0 0 0 5p 20n 0"],
-                        True: ["optran 0 0 0 1n 2u 0", "optran 0 0 0 300p 2u 0", "optran 0 0 0 200p 2u 0",
-                               "optran 0 0 0 100p 2u 0"]}
+# a plain operating point first, then held transients where Newton, gmin and source stepping miss:
+# 20 ns settles the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
+HELD_OPERATING_POINT = {False: (None, (20e-12, 20e-9), (100e-12, 20e-9), (5e-12, 20e-9)),
+                        True: (None, (1e-9, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))}
 
 DUTY_BITS = 6
 LA_BITS = 4
@@ -240,19 +238,22 @@ def run_deck(folder, name, text):
     """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
     the deck runs again with the operating point taken from held transients."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    fallbacks = [None] + HELD_OPERATING_POINT["xdac_mod" in text]
-    for held in fallbacks:
-        attempt = text if held is None else text.replace("set filetype=binary\n", f"set filetype=binary\n{held}\n", 1)
-        deck.write_text(attempt)
+
+    def attempt(entry):
+        start = held.command(entry)
+        deck.write_text(text.replace("set filetype=binary\n", f"set filetype=binary\n{start}\n", 1) if start else text)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        output = log.read_text(errors="replace")
-        trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
-        if not (done.returncode or trouble):
-            return output
-        if not re.search(r"operating point could not be simulated|Transient op failed", output):
-            break
-    raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
+        return done.returncode, log.read_text(errors="replace")
+
+    try:
+        _, status, output = held.first_point(HELD_OPERATING_POINT["xdac_mod" in text], attempt, report=None)
+    except RuntimeError as error:
+        raise RuntimeError(f"ngspice failed on {deck}: {error}; see {log}") from None
+    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
+    if status or trouble:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {status}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
+    return output
 
 
 def read_run(folder, name, stop):
@@ -432,10 +433,15 @@ def interpolated(measured, count):
     return [float(value) for value in np.interp(np.arange(count), codes, [measured[code] for code in codes])]
 
 
+def difference_mv(averages):
+    """The detector's settled average difference in mV."""
+    return 1e3 * (averages["p"] - averages["n"])
+
+
 def detector_gain(points, limit=12.0):
     """Gain in mV per ps and intercept in mV of the detector's settled difference against the width,
     fitted over the runs [(width_ps, averages)] within limit of zero width."""
-    used = [(width, 1e3 * (averages["p"] - averages["n"])) for width, averages in points if abs(width) <= limit]
+    used = [(width, difference_mv(averages)) for width, averages in points if abs(width) <= limit]
     if len(used) < 4:
         raise RuntimeError(f"only {len(used)} duty codes give a width within {limit:g} ps, too few for the detector's gain")
     gain, intercept = linear_fit(*zip(*used))
@@ -483,13 +489,16 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     la_run = dict(zip(la_codes, la_results[:len(la_codes)]))
     crossed = la_results[len(la_codes):]
     straight[zero] = la_run[LA_MIDDLE]
-    duty_ps = interpolated({code: width for code, (width, _) in straight.items()}, count)
+
+    # the chop reaches only the detector, so the crossed runs add the codes beside zero to the widths
+    widths = {code: width for code, (width, _) in zip(near, crossed)}
+    widths.update({code: width for code, (width, _) in straight.items()})
+    duty_ps = interpolated(widths, count)
     la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _) in la_run.items()}, 1 << LA_BITS)
 
     # detector gain and offsets from the straight sweep near zero width and the crossed runs
-    difference = lambda averages: 1e3 * (averages["p"] - averages["n"])
     gain, straight_intercept = detector_gain(straight.values())
-    crossed_intercept = float(np.mean([difference(averages) + gain * width for width, averages in crossed]))
+    crossed_intercept = float(np.mean([difference_mv(averages) + gain * width for width, averages in crossed]))
     input_offset_ps = (straight_intercept - crossed_intercept) / (2 * gain)
     shift_offset_mv = (straight_intercept + crossed_intercept) / 2
 
@@ -500,7 +509,7 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
             "detector_mv_per_ps": gain, "detector_offset_mv": shift_offset_mv + comparator_mv,
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
             "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
-            "detector_common_v": common, "duty_codes_run": sorted(straight), "la_codes_run": sorted(la_run)}
+            "detector_common_v": common, "duty_codes_run": sorted(widths), "la_codes_run": sorted(la_run)}
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import held, measure
 from .netlist import instances, logical_lines, subcircuits, TERMINALS
 from .raw import read_raw
 
@@ -40,11 +40,11 @@ CML_SWING = 0.3
 STEP = 2e-12
 MAX_STEP = 4e-12
 
-# held-source transient for the operating point, step and length, tried in this order
-# it fails or not at its first point, where an hbt's self-heating can turn to nan from the state that
-# newton left, and which steps pass there changes with the corner and the codes rather than with the
-# step's size, so the cheap steps come first and a failed try costs little more than the parse
-SETTLE = [(1e-9, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6)]
+# held-source transient for the operating point, step and length, tried in this order; a try fails
+# at its first point, where an hbt's self-heating can turn to nan from the state that newton left,
+# so the cheap steps come first and a failed try costs little more than the parse. the length is
+# what ss_hot needs: dac_bias's reference is up only after 1.5 us there
+SETTLE = ((1e-9, 2e-6), (400e-12, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period;
 # the run lasts until the latest centre it allows, and the centre sat 5.02 ns after the launch at tt
@@ -198,7 +198,7 @@ def lane_codes(training):
 
 def bias_solution(folder):
     """DC solution of the bias and dac part alone, and the nodes that follow the held tail and pad."""
-    log = run_ngspice(BIAS_DECK, folder, "lane_bias")
+    log = check_run(BIAS_DECK, folder, "lane_bias", *ngspice(BIAS_DECK, folder, "lane_bias"))
     solution, moved = read_raw(folder / "lane_bias.raw"), read_raw(folder / "lane_bias_moved.raw")
     nodes, following = {}, []
     for name, values in solution.items():
@@ -291,22 +291,37 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-OPERATING_POINT_FAILED = r"operating point could not be simulated|transient op failed"
 FAILED = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|initial timepoint"
 
 
-def run_ngspice(deck, folder, name, retry=False):
-    """ngspice on a deck in the run folder; exits on any failure, except that with retry a failed
-    operating point returns None."""
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+def ngspice(deck, folder, name):
+    """Exit status and log text of ngspice on a deck in the run folder."""
+    with open(folder / f"{name}.log", "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if retry and re.search(OPERATING_POINT_FAILED, text, re.I):
-        return None
-    if done.returncode or re.search(FAILED, text) or re.search(OPERATING_POINT_FAILED, text, re.I):
-        sys.exit(f"lane: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
+    return done.returncode, (folder / f"{name}.log").read_text(errors="replace")
+
+
+def check_run(deck, folder, name, status, text):
+    """Exits on a failed run; returns its log."""
+    log = folder / f"{name}.log"
+    if status or re.search(FAILED, text) or held.FIRST_POINT_FAILED.search(text):
+        sys.exit(f"lane: ngspice failed on {deck.name} (exit {status}); see {log}")
     return log
+
+
+def settled_run(folder, write_stimulus, schedule=SETTLE):
+    """The lane deck with the first held transient of the schedule that gets past its first point;
+    exits when none does or the run fails otherwise. Returns the entry used and the log."""
+    def attempt(settle):
+        (folder / "lane.raw").unlink(missing_ok=True)
+        write_stimulus(settle)
+        return ngspice(DECK, folder, "lane")
+
+    try:
+        settle, status, text = held.first_point(schedule, attempt)
+    except RuntimeError as error:
+        sys.exit(f"lane: {error}; see {folder / 'lane.log'}")
+    return settle, check_run(DECK, folder, "lane", status, text)
 
 
 def transistor_lane(folder, header, netlist, volts, codes, data):
@@ -334,13 +349,10 @@ def transistor_lane(folder, header, netlist, volts, codes, data):
     (folder / "lane_probes.spice").write_text("".join(f".save {name}\n" for name in saved))
 
     # transistor lane, with a finer held transient where the first one fails
-    for attempt, settle in enumerate(SETTLE):
-        (folder / "lane.raw").unlink(missing_ok=True)
+    def write_stimulus(settle):
         (folder / "lane_stimulus.spice").write_text(stimulus(data, codes, vdd, vcc, stop, settle))
-        log = run_ngspice(DECK, folder, "lane", retry=attempt < len(SETTLE) - 1)
-        if log:
-            break
-        print(f"operating point failed with {1e12 * settle[0]:.0f} ps steps over {1e6 * settle[1]:.1f} us")
+
+    settle, log = settled_run(folder, write_stimulus)
     raw = read_raw(folder / "lane.raw")
     time = raw["time"]
     if time[-1] < stop - 2 * STEP:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import held, measure
 from .lane import clock_sources, pwl, square
 from .netlist import subcircuits
 from .prbs import prbs, words
@@ -32,8 +32,7 @@ IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.s
 # held-source transients for the operating point, since Newton and gmin stepping stall on the bistable
 # latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls
 # takes the next
-SETTLE = ["optran 0 0 0 500p 300n 0", "optran 0 0 0 1n 300n 0", "optran 0 0 0 200p 300n 0", "optran 0 0 0 300p 300n 0",
-          "optran 0 0 0 100p 300n 0", "optran 0 0 0 2n 300n 0"]
+SETTLE = ((500e-12, 300e-9), (1e-9, 300e-9), (200e-12, 300e-9), (300e-12, 300e-9), (100e-12, 300e-9), (2e-9, 300e-9))
 
 # falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every corner
 WINDOW = {2: (0.6221e-9, 0.6675e-9), 4: (0.7315e-9, 0.7463e-9), 8: (0.7733e-9, 0.7881e-9)}
@@ -196,17 +195,17 @@ def run(name, falls, data, folder, header, netlist, vdd, vcc):
     stop = first_bit_search(falls)[1] + len(compared) * UI + 0.2e-9
     raw_name = f"window_{name}.raw"
     log = folder / f"window_{name}.log"
-    for settle in SETTLE:
+
+    def attempt(settle):
         (folder / raw_name).unlink(missing_ok=True)
-        (folder / f"window_{name}.sp").write_text(deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, settle))
+        (folder / f"window_{name}.sp").write_text(deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, held.command(settle)))
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", f"window_{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if not re.search(r"operating point could not be simulated|initial timepoint", text):
-            break
-        print(f"operating point of run {name} not found with '{settle}'")
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {log}")
+        return done.returncode, log.read_text(errors="replace")
+
+    _, status, text = held.first_point(SETTLE, attempt, report=lambda line: print(f"run {name}: {line}"))
+    if status or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
+        raise RuntimeError(f"ngspice failed (exit {status}); see {log}")
     raw = read_raw(folder / raw_name)
     if raw["time"][-1] < stop - 2 * STEP:
         raise RuntimeError(f"the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s; see {log}")

@@ -159,10 +159,13 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     assert zero == 33
     la_run = [points for name, points in asked if name == "la"][0]
     assert [point for point in la_run if not point[2]] == [(zero, la, 0) for la in (0, 4, 8, 12, 15)]
-    assert tables["duty_codes_run"] == [0, 8, 16, 24, 32, 33, 40, 48, 56, 63]
+    assert tables["duty_codes_run"] == [0, 8, 16, 24, 29, 32, 33, 37, 40, 48, 56, 63]
 
-    # exact at the codes run, straight between them
+    # exact at the codes run, the crossed runs' codes beside zero among them, straight between them
     assert tables["duty_ps"][zero] == pytest.approx(width(zero, 8))
+    assert tables["duty_ps"][zero - 4] == pytest.approx(width(zero - 4, 8))
+    assert tables["duty_ps"][zero + 4] == pytest.approx(width(zero + 4, 8))
+    assert tables["duty_ps"][31] == pytest.approx(width(29, 8) + 2 / 3 * (width(32, 8) - width(29, 8)))
     assert tables["duty_ps"][8] == pytest.approx(width(8, 8))
     assert tables["duty_ps"][4] == pytest.approx((width(0, 8) + width(8, 8)) / 2)
     assert tables["duty_ps"][4] != pytest.approx(width(4, 8), abs=0.01)

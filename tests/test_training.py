@@ -172,7 +172,7 @@ def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
     dac.replica_tables = lambda header, netlist, folder, trims: asked.append(trims) or {
         "replica_mod_ua": tables["replica_mod_ua"], "replica_bias_ua": tables["replica_bias_ua"], "settle_us": 0.4}
     duty = types.ModuleType("suilo.duty")
-    duty.duty_tables = lambda header, netlist, folder: {"offset": 0.5}
+    duty.duty_tables = lambda header, netlist, folder, codes: asked.append(codes) or {"offset": 0.5}
     duty.training_parameters = lambda found: dict(
         {key: tables[key] for key in ("duty_ps", "la_ps", "detector_mv_per_ps", "detector_offset_mv")},
         replica_mod_ua=[1.0] * 32, la_offset_ps=found["offset"])
@@ -183,7 +183,7 @@ def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
     assert parameters["replica_mod_ua"][0] == 80
     assert parameters["la_offset_ps"] == 0.5
     assert parameters["comparator"] == "normal"
-    assert asked == [(0, 4, 8, 12, 16, 20, 24, 28, 31)]
+    assert asked == [(0, 4, 8, 12, 16, 20, 24, 28, 31), (0, 8, 16, 24, 32, 40, 48, 56, 63)]
     duty.training_parameters = lambda found: {"duty_ps": tables["duty_ps"]}
     with pytest.raises(KeyError):
         training.corner_parameters("header", "netlist", tmp_path)

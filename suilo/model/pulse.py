@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import held
 from ..lane import DEFAULTS
 from ..raw import read_raw
 
@@ -27,10 +28,10 @@ SETTLED = 0.5e-9
 # PRBS7 eye at tt by 0.003 of Imod from a run limited to 0.25 ps, at under half the CPU time
 MAX_STEP = 1e-12
 
-# held transients tried in turn where the run's first point fails, as in the lane: a try fails at its
-# first point or not at all, and which steps pass changes with the corner and the codes
-HELD_STARTS = ["optran 0 0 0 1n 2u 0", "optran 0 0 0 300p 2u 0", "optran 0 0 0 200p 2u 0", "optran 0 0 0 100p 2u 0"]
-FIRST_POINT_FAILED = r"initial timepoint|Transient op failed|operating point could not be simulated"
+# a plain operating point, then held transients, tried in turn where the run's first point fails;
+# a failed held transient here costs its whole length, as the first point that fails is the analysis's,
+# so 300 ps, which passes at tt where 400 ps to 1 ns fail, comes first
+HELD_STARTS = (None, (300e-12, 2e-6), (1e-9, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))
 
 # ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
 FAILURE = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bignored\b"
@@ -125,17 +126,24 @@ def deck(header, cells, vdd, vcc, bits, codes=None, start=""):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(folder, name, text):
-    """Runs one deck in the folder and returns its log, raising on any failure."""
+def simulate(folder, name, text):
+    """Runs one deck in the folder and returns its exit status and log."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    with open(folder / f"{name}.log", "w") as handle:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode or re.search(FAILURE, output):
-        raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {log}")
+    return done.returncode, (folder / f"{name}.log").read_text(errors="replace")
+
+
+def checked(folder, name, status, output):
+    if status or re.search(FAILURE, output):
+        raise RuntimeError(f"ngspice failed on {name} (exit {status}); see {Path(folder) / f'{name}.log'}")
     return output
+
+
+def ngspice(folder, name, text):
+    """Runs one deck in the folder and returns its log, raising on any failure."""
+    return checked(folder, name, *simulate(folder, name, text))
 
 
 def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
@@ -146,14 +154,17 @@ def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
         if not Path(path).is_file():
             raise FileNotFoundError(path)
     raw_path = folder / "pulse.raw"
-    for start in [""] + HELD_STARTS:
+
+    def attempt(start):
         raw_path.unlink(missing_ok=True)
-        try:
-            ngspice(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes, start))
-            break
-        except RuntimeError:
-            if start == HELD_STARTS[-1] or not re.search(FIRST_POINT_FAILED, (folder / "pulse.log").read_text(errors="replace")):
-                raise
+        return simulate(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes,
+                                              held.command(start)))
+
+    try:
+        _, status, output = held.first_point(HELD_STARTS, attempt, report=None)
+    except RuntimeError as error:
+        raise RuntimeError(f"pulse run: {error}; see {folder / 'pulse.log'}") from None
+    checked(folder, "pulse", status, output)
     if not raw_path.is_file():
         raise RuntimeError(f"the pulse run wrote no raw file; see {folder / 'pulse.log'}")
     raw = read_raw(raw_path)

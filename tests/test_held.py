@@ -1,0 +1,70 @@
+import pytest
+
+from suilo import held
+
+HELD_FAILED = "The temperature limiting function received NaN.\nError: Transient op failed, timestep too small\n"
+FIRST_POINT = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xla.xq2\n"
+PASSED = "Note: Transient op finished successfully\nNo. of Data Rows : 10057\n"
+
+
+def runs(logs):
+    tried = []
+
+    def attempt(entry):
+        tried.append(entry)
+        return 0, logs[len(tried) - 1]
+
+    return tried, attempt
+
+
+def test_command_of_a_held_transient():
+    assert held.command((300e-12, 2e-6)) == "optran 0 0 0 3e-10 2e-06 0"
+    assert held.command(None) == ""
+    for entry in ((0, 2e-6), (2e-6, 300e-12), (-1e-9, 2e-6)):
+        with pytest.raises(ValueError):
+            held.command(entry)
+
+
+def test_the_first_entry_that_gets_past_its_first_point_is_kept():
+    schedule = (None, (1e-9, 2e-6), (300e-12, 2e-6), (100e-12, 2e-6))
+    tried, attempt = runs([HELD_FAILED, FIRST_POINT, PASSED, PASSED])
+    reported = []
+    entry, status, text = held.first_point(schedule, attempt, report=reported.append)
+    assert entry == (300e-12, 2e-6) and status == 0 and text == PASSED
+    assert tried == list(schedule[:3])
+    assert reported == ["no first point with a plain operating point", "no first point with 1000 ps steps over 2000 ns"]
+
+
+def test_another_failure_ends_the_schedule_for_the_caller():
+    tried, attempt = runs(["Error: unknown subckt: xlane\n", PASSED])
+    entry, _, text = held.first_point(((1e-9, 2e-6), (300e-12, 2e-6)), attempt, report=None)
+    assert entry == (1e-9, 2e-6) and "unknown subckt" in text
+    assert len(tried) == 1
+
+
+def test_a_schedule_that_never_passes_fails():
+    tried, attempt = runs([HELD_FAILED, FIRST_POINT])
+    with pytest.raises(RuntimeError, match="no first point with 1000 ps steps over 2000 ns, 300 ps steps over 2000 ns"):
+        held.first_point(((1e-9, 2e-6), (300e-12, 2e-6)), attempt, report=None)
+    assert len(tried) == 2
+    with pytest.raises(ValueError):
+        held.first_point((), attempt)
+
+
+def test_a_lane_that_passes_no_held_transient_exits(monkeypatch, tmp_path):
+    from suilo import lane
+    written = []
+    monkeypatch.setattr(lane, "ngspice", lambda deck, folder, name: (1, HELD_FAILED))
+    with pytest.raises(SystemExit) as stop:
+        lane.settled_run(tmp_path, written.append)
+    assert stop.value.code != 0 and "no first point" in str(stop.value.code)
+    assert written == list(lane.SETTLE)
+
+
+def test_a_lane_run_that_fails_after_its_operating_point_exits(monkeypatch, tmp_path):
+    from suilo import lane
+    monkeypatch.setattr(lane, "ngspice", lambda deck, folder, name: (0, PASSED + "tran simulation(s) aborted\n"))
+    with pytest.raises(SystemExit):
+        lane.settled_run(tmp_path, lambda entry: None)
+    monkeypatch.setattr(lane, "ngspice", lambda deck, folder, name: (0, PASSED))
+    assert lane.settled_run(tmp_path, lambda entry: None)[0] == lane.SETTLE[0]
