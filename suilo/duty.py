@@ -45,10 +45,9 @@ THERMAL_WINDOW = (0.5e-9, 1.5e-9)
 THERMAL_STOP = 1.6e-9
 THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 
-# the comparator decides right after t = 0, while its inputs still hold their initial values; with
-# 0.35 mV between them it had decided by 0.7 ns at tt, and one still undecided sits on its trip point
+# the comparator decides right after t = 0, while its inputs still hold their initial values
 DECISION_EDGE = 30e-12
-DECISION_STOP = 0.7e-9
+DECISION_STOP = 1.0e-9
 
 # a plain operating point first, then held transients where Newton, gmin and source stepping miss:
 # 20 ns settles the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
