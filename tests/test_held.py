@@ -68,3 +68,26 @@ def test_a_lane_run_that_fails_after_its_operating_point_exits(monkeypatch, tmp_
         lane.settled_run(tmp_path, lambda entry: None)
     monkeypatch.setattr(lane, "ngspice", lambda deck, folder, name: (0, PASSED))
     assert lane.settled_run(tmp_path, lambda entry: None)[0] == lane.SETTLE[0]
+
+
+def test_duty_decks_take_a_held_transient_where_the_operating_point_fails(monkeypatch, tmp_path):
+    import subprocess
+    from suilo import duty
+    logs, decks = [HELD_FAILED, FIRST_POINT, PASSED], []
+
+    def run(command, cwd, stdout, stderr):
+        decks.append((tmp_path / command[-1]).read_text())
+        stdout.write(logs[len(decks) - 1])
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(duty.subprocess, "run", run)
+    text = "deck\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
+    assert duty.run_deck(tmp_path, "sweep", text) == PASSED
+    assert "optran" not in decks[0]
+    assert "set filetype=binary\noptran 0 0 0 2e-11 2e-08 0\ntran" in decks[1]
+    assert "optran 0 0 0 1e-10 2e-08 0" in decks[2]
+
+    logs, decks = [HELD_FAILED] * 4, []
+    with pytest.raises(RuntimeError, match="no first point"):
+        duty.run_deck(tmp_path, "sweep", text)
+    assert len(decks) == len(duty.HELD_OPERATING_POINT[False])
