@@ -145,7 +145,7 @@ def clock_sources(vcc, stop):
             f"vck8n ck8n_source 0 pwl({pwl(low)})", "rck8n ck8n_source ck8_n 50"]
 
 
-def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None):
+def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None):
     """The 1010 (or 0101) path from the bench clock through final_mux, limiting_amp and output_stage
     to the vcsel, with the duty detector on the driver output.
 
@@ -212,6 +212,9 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
     if initial:
         lines += ["", "* temperatures and averages started at their values in steady operation"]
         lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+    if guess:
+        lines += ["", "* newton started at the solution of the same path without the dacs"]
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(guess.items())]
     lines += ["", ".control", "set filetype=binary"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -234,22 +237,30 @@ def header_supplies(header):
     return {name.lower(): float(value) for name, value in found.items()}
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, guessed=None):
     """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
-    the deck runs again with the operating point taken from held transients."""
+    the deck runs again from guessed, the same deck with nodesets at a nearby solution, if given,
+    and then with the operating point taken from held transients."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
 
-    def attempt(entry):
+    def attempt(body, entry):
         start = held.command(entry)
-        deck.write_text(text.replace("set filetype=binary\n", f"set filetype=binary\n{start}\n", 1) if start else text)
+        deck.write_text(body.replace("set filetype=binary\n", f"set filetype=binary\n{start}\n", 1) if start else body)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         return done.returncode, log.read_text(errors="replace")
 
-    try:
-        _, status, output = held.first_point(HELD_OPERATING_POINT["xdac_mod" in text], attempt, report=None)
-    except RuntimeError as error:
-        raise RuntimeError(f"ngspice failed on {deck}: {error}; see {log}") from None
+    schedule = HELD_OPERATING_POINT["xdac_mod" in text]
+    tries = [(text, schedule[:1])] + ([(guessed, schedule[:1])] if guessed else []) + [(text, schedule[1:])]
+    failures = []
+    for body, entries in tries:
+        try:
+            _, status, output = held.first_point(entries, lambda entry: attempt(body, entry), report=None)
+            break
+        except RuntimeError as error:
+            failures.append(str(error))
+    else:
+        raise RuntimeError(f"ngspice failed on {deck}: {'; '.join(failures)}; see {log}")
     trouble = re.search(r"(?im)^\s*(error|fatal)\b.*|simulation\(s\) aborted|timestep too small", output)
     if status or trouble:
         raise RuntimeError(f"ngspice failed on {deck} (exit {status}{', ' + trouble[0].strip() if trouble else ''}); see {log}")
@@ -289,13 +300,14 @@ def stepped(pins, control, vdd):
     return base, (["op"] + changes if changes else []) + control
 
 
-def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False):
+def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None):
     """Temperature of every HBT's thermal node in steady operation of the pattern.
 
     The kit's HBTs heat by up to 30 K with a time constant near 5 ns, and the operating point puts
     half of each pair at full current, so a short run from it reads widths several ps off. A node
     obeys cth dT/dt = P - T / rth, so its steady temperature rth x mean(P) is its mean over a
-    window plus rth cth times its slope there."""
+    window plus rth cth times its slope there. A dict given as solution receives the node voltages
+    at the start of the last pass."""
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
     for attempt in range(THERMAL_PASSES):
@@ -310,8 +322,24 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
                         for node, key in nodes.items()}
         passes.append(temperatures)
+        if solution is not None:
+            solution.clear()
+            solution.update(starting_voltages(raw))
         Path(folder, f"{name}_{attempt}.raw").unlink()
     return {node: extrapolate(*(found[node] for found in passes[-3:])) for node in temperatures}
+
+
+def starting_voltages(raw):
+    """Node voltages at the first point of a run, less thermal nodes and nodes inside devices."""
+    found = re.compile(r"v\(([^#()]+)\)")
+    voltages = {}
+    for key, values in raw.items():
+        node = found.fullmatch(key)
+        if node and not node[1].endswith(".t"):
+            voltages[node[1]] = float(values[0])
+    if not voltages or not all(np.isfinite(value) for value in voltages.values()):
+        raise RuntimeError("the run's first point holds no node voltages or one that is not finite")
+    return voltages
 
 
 def steady_temperature(time, temperature, window, thermal_time, period=PERIOD):
@@ -521,7 +549,8 @@ def final_run(header, netlist, folder, duty_code, la_trim):
     pins = pins_at(duty_code, la_trim, 0)
 
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
-    temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins)
+    solution = {}
+    temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins, solution=solution)
 
     # the held patterns follow in the same deck, each from the last solution, since an operating
     # point of its own with the dacs can fail; the clock runs, since a latch that holds at the
@@ -535,7 +564,11 @@ def final_run(header, netlist, folder, duty_code, la_trim):
         control += [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
                     f"meas tran held_{name} avg current from={window[0]:.4e} to={window[1]:.4e}"]
     start, control = stepped(pins, control, supplies["vdd"])
-    output = run_deck(folder, "final", path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures))
+    # a held transient would start the 1010 run with every HBT at the temperature of static data
+    # instead of the steady temperatures found above, so newton is tried from the path's own solution first
+    deck = path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures)
+    guessed = path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures, guess=solution)
+    output = run_deck(folder, "final", deck, guessed)
     settled = {}
     for name in ("one", "zero"):
         found = re.search(rf"(?m)^held_{name}\s*=\s*(\S+)", output)

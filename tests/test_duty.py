@@ -181,3 +181,17 @@ def test_duty_tables_refuse_codes_that_miss_an_end_or_the_middle_la_code(tmp_pat
                                  ((0, 32, 62), (0, 8, 15))):
         with pytest.raises(ValueError):
             duty.duty_tables(tmp_path / "header.spice", None, tmp_path, duty_codes, la_codes)
+
+
+def test_starting_voltages_keep_nodes_at_the_first_point():
+    raw = {"time": np.array([0.0, 1e-12]), "v(tail)": np.array([0.61, 0.7]), "v(xla.xq1.t)": np.array([12.0, 12.5]),
+           "v(q.xla.xq1.qnpn13g2#collci)": np.array([2.1, 2.2]), "i(vvcc)": np.array([-0.03, -0.03]),
+           "v(pad)": np.array([1.8, 1.2])}
+    assert duty.starting_voltages(raw) == {"tail": 0.61, "pad": 1.8}
+
+
+def test_starting_voltages_refuse_an_empty_or_failed_run():
+    with pytest.raises(RuntimeError):
+        duty.starting_voltages({"time": np.array([0.0]), "i(vvcc)": np.array([0.1])})
+    with pytest.raises(RuntimeError):
+        duty.starting_voltages({"time": np.array([0.0]), "v(tail)": np.array([np.nan])})

@@ -91,3 +91,29 @@ def test_duty_decks_take_a_held_transient_where_the_operating_point_fails(monkey
     with pytest.raises(RuntimeError, match="no first point"):
         duty.run_deck(tmp_path, "sweep", text)
     assert len(decks) == len(duty.HELD_OPERATING_POINT[False])
+
+
+def test_duty_decks_try_newton_from_a_nearby_solution_before_a_held_transient(monkeypatch, tmp_path):
+    import subprocess
+    from suilo import duty
+    logs, decks = [HELD_FAILED, PASSED], []
+
+    def run(command, cwd, stdout, stderr):
+        decks.append((tmp_path / command[-1]).read_text())
+        stdout.write(logs[len(decks) - 1])
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(duty.subprocess, "run", run)
+    text = "deck\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
+    guessed = "deck\n.nodeset v(tail)=0.6\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
+    assert duty.run_deck(tmp_path, "final", text, guessed) == PASSED
+    assert decks == [text, guessed]
+
+    logs, decks = [HELD_FAILED, FIRST_POINT, PASSED], []
+    assert duty.run_deck(tmp_path, "final", text, guessed) == PASSED
+    assert decks[:2] == [text, guessed] and "optran 0 0 0 2e-11 2e-08 0" in decks[2] and ".nodeset" not in decks[2]
+
+    logs, decks = [HELD_FAILED] * 5, []
+    with pytest.raises(RuntimeError, match="no first point"):
+        duty.run_deck(tmp_path, "final", text, guessed)
+    assert len(decks) == len(duty.HELD_OPERATING_POINT[False]) + 1
