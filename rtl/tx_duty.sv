@@ -12,6 +12,7 @@ module tx_duty #(
     input  logic       duty_high,
     input  logic       duty_write,
     input  logic [5:0] written_code,
+    input  logic [3:0] duty_offset,
     output logic [5:0] duty_code,
     output logic [3:0] la_trim,
     output logic       chop,
@@ -41,6 +42,8 @@ module tx_duty #(
     logic [6:0]  trip;
     logic [8:0]  duty_total;
     logic [5:0]  la_total;
+    logic [7:0]  offset_code;
+    logic [5:0]  shifted_code;
 
     // searches 0 to 3 on duty_code (1010 straight, crossed, 0101 straight,
     // crossed), 4 and 5 on la_trim with 1010
@@ -53,6 +56,10 @@ module tx_duty #(
     assign trip = upward ? {code, 1'b0} - 7'd1 : {code, 1'b0} + 7'd1;
     assign duty_total = duty_sum + 9'(trip);
     assign la_total = la_sum + 6'(trip);
+
+    // the loop's code less the signed offset, clamped to the trim's range
+    assign offset_code = {2'b00, duty_code} - {{4{duty_offset[3]}}, duty_offset};
+    assign shifted_code = offset_code[7] ? 6'd0 : offset_code[6] ? 6'd63 : offset_code[5:0];
 
     always_ff @(posedge ph0 or negedge reset_n)
         if (!reset_n) begin
@@ -128,7 +135,9 @@ module tx_duty #(
                             if (on_la) la_sum <= la_total;
                             else       duty_sum <= duty_total;
                             if (search == 3'd5) begin
+                                // la_trim was searched at the mean, which the offset now leaves
                                 la_trim <= 4'((la_total + 6'd2) >> 2);
+                                duty_code <= shifted_code;
                                 train_pattern <= 1'b0;
                                 chop <= 1'b0;
                                 finished <= 1'b1;

@@ -44,6 +44,7 @@ module tx_logic #(
     logic [4:0] bias_written;
     logic       sum_clamped;
     logic       duty_write;
+    logic [3:0] duty_offset;
     logic       cal_start;
     logic       cal_select;
     logic       cal_abort;
@@ -70,7 +71,7 @@ module tx_logic #(
         .enable(enable), .start_cal(start_cal), .start_duty(start_duty),
         .prbs31(prbs31), .source(source),
         .mod_code(mod_written), .bias_code(bias_written), .sum_clamped(sum_clamped),
-        .duty_write(duty_write), .reg_rdata(reg_rdata));
+        .duty_write(duty_write), .duty_offset(duty_offset), .reg_rdata(reg_rdata));
 
     tx_sequencer #(
         .BIAS_SETTLE(BIAS_SETTLE), .CAL_TIMEOUT(CAL_TIMEOUT), .DUTY_TIMEOUT(DUTY_TIMEOUT)
@@ -92,7 +93,7 @@ module tx_logic #(
     tx_duty #(.SETTLE(DUTY_SETTLE)) duty (
         .ph0(ph0), .reset_n(reset_n),
         .start(duty_start), .abort(duty_abort), .duty_high(duty_high),
-        .duty_write(duty_write), .written_code(reg_wdata[5:0]),
+        .duty_write(duty_write), .written_code(reg_wdata[5:0]), .duty_offset(duty_offset),
         .duty_code(duty_code), .la_trim(la_trim), .chop(chop), .duty_clk(duty_clk),
         .train_pattern(train_pattern), .train_inverted(train_inverted),
         .finished(duty_finished), .failed(duty_failed));

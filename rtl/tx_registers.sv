@@ -19,6 +19,7 @@ module tx_registers (
     output logic [4:0] bias_code,
     output logic       sum_clamped,
     output logic       duty_write,
+    output logic [3:0] duty_offset,
     output logic [7:0] reg_rdata
 );
 
@@ -31,6 +32,12 @@ module tx_registers (
     localparam logic [3:0] ADDRESS_STATUS = 4'd6;
     localparam logic [3:0] ADDRESS_STATE = 4'd7;
     localparam logic [3:0] ADDRESS_LA_TRIM = 4'd8;
+    localparam logic [3:0] ADDRESS_DUTY_OFFSET = 4'd9;
+
+    // duty_code steps taken off the loop's code, signed. the output stage shortens the high at
+    // the VCSEL by 1.7 to 4.4 ps, which the detector does not see, and five steps lengthen it
+    // by 2.4 to 3.6 ps
+    localparam logic [3:0] DUTY_OFFSET_RESET = 4'd5;
 
     // targets in units of 1/1953 mA above the 3 mA floor, 248 a mod code and
     // 126 a bias code, so the 12 mA cap is 17577 units
@@ -53,6 +60,7 @@ module tx_registers (
     logic       write_ctrl;
     logic       write_mod;
     logic       write_bias;
+    logic       write_offset;
     logic [5:0] mod_allowed;
     logic [4:0] bias_allowed;
     logic [7:0] status;
@@ -61,6 +69,7 @@ module tx_registers (
     assign write_mod = reg_we && reg_addr == ADDRESS_MOD_CODE;
     assign write_bias = reg_we && reg_addr == ADDRESS_BIAS_CODE;
     assign duty_write = reg_we && reg_addr == ADDRESS_DUTY_CODE;
+    assign write_offset = reg_we && reg_addr == ADDRESS_DUTY_OFFSET;
     assign mod_allowed = mod_limit(bias_code);
     assign bias_allowed = bias_limit(mod_code);
     assign status = {status_flags[7:6], sum_clamped, status_flags[4:0]};
@@ -97,6 +106,11 @@ module tx_registers (
             sum_clamped <= reg_wdata[4:0] > bias_allowed;
         end
 
+    // duty offset
+    always_ff @(posedge ph0 or negedge reset_n)
+        if (!reset_n)          duty_offset <= DUTY_OFFSET_RESET;
+        else if (write_offset) duty_offset <= reg_wdata[3:0];
+
     // read port
     always_comb
         case (reg_addr)
@@ -109,6 +123,7 @@ module tx_registers (
             ADDRESS_STATUS:    reg_rdata = status;
             ADDRESS_STATE:     reg_rdata = {4'b0000, state};
             ADDRESS_LA_TRIM:   reg_rdata = {4'b0000, la_trim};
+            ADDRESS_DUTY_OFFSET: reg_rdata = {{4{duty_offset[3]}}, duty_offset};
             default:           reg_rdata = 8'h00;
         endcase
 

@@ -13,6 +13,7 @@ from . import held
 from .lane import pwl, square
 from .netlist import instances, subcircuits
 from .raw import read_raw
+from .training import DUTY_OFFSET_RESET, Model, duty_loop
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 125e-12
@@ -577,30 +578,6 @@ def training_parameters(tables):
             "la_offset_ps": tables["la_offset_ps"] + seen}
 
 
-def trip_codes(parameters, duty_code):
-    """Where the model's detector changes its decision in each search: the four duty searches
-    (1010 and 0101, chop straight and crossed) at la_trim 8 and the two la_trim searches at the
-    duty code found, as half codes, or None where a search never trips."""
-    from .training import Model
-
-    model = Model(parameters)
-
-    def boundary(decide, count):
-        for code in range(count - 1):
-            if decide(code) != decide(code + 1):
-                return code + 0.5
-        return None
-
-    trips = {}
-    for pattern in ("1010", "0101"):
-        for chop, label in ((0, "straight"), (1, "crossed")):
-            trips[f"duty_trip_{pattern}_{label}"] = boundary(
-                lambda code: model.duty_high(pattern, chop, code, LA_MIDDLE), 1 << DUTY_BITS)
-    for chop, label in ((0, "straight"), (1, "crossed")):
-        trips[f"la_trip_{label}"] = boundary(lambda code: model.duty_high("1010", chop, duty_code, code), 1 << LA_BITS)
-    return trips
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suilo.duty")
     parser.parse_args(argv)
@@ -632,14 +609,21 @@ def main(argv=None):
                  "la_offset_ps", "zero_code", "detector_common_v"):
         print(f"{name} = {tables[name]:.4g}")
 
-    trained = train(training_parameters(tables), folder / "logic")
+    parameters = training_parameters(tables)
+    trained = train(parameters, folder / "logic")
     if not trained["duty_done"] or trained["duty_fail"]:
         print("duty training did not end in duty_done")
     for name in ("duty_code", "la_trim", "duty_done", "duty_fail", "cycles"):
         print(f"{name} = {int(trained[name])}")
-    parameters = training_parameters(tables)
-    for name, value in trip_codes(parameters, int(trained["duty_code"])).items():
+    loop = duty_loop(Model(parameters), DUTY_OFFSET_RESET)
+    for name, value in loop["trips"].items():
         print(f"{name} = {value}" if value is not None else f"{name}: the model's search never trips")
+    print(f"duty_offset = {DUTY_OFFSET_RESET}")
+    if loop["mean_code"] is not None:
+        print(f"mean_code = {loop['mean_code']}")
+    if (loop["duty_code"], loop["la_trim"]) != (int(trained["duty_code"]), int(trained["la_trim"])):
+        print(f"the model's loop gives duty_code {loop['duty_code']} and la_trim {loop['la_trim']}, the logic "
+              f"{int(trained['duty_code'])} and {int(trained['la_trim'])}")
 
     try:
         figures = final_run(header, netlist, folder, int(trained["duty_code"]), int(trained["la_trim"]))

@@ -9,7 +9,8 @@ import numpy as np
 
 from .prbs import prbs
 from .tree import serialise
-from .training import Model, load_parameters, mod_target_ma, bias_target_ma
+from .training import (DUTY_CODES, DUTY_OFFSET_RESET, LA_MIDDLE, Model, bias_target_ma, duty_loop, load_parameters,
+                       mod_target_ma)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -217,12 +218,26 @@ def residual_ps(parameters, result):
     return model.detector.width_ps("1010", result["duty_code"], result["la_trim"])
 
 
-def check_duty(label, parameters, result):
+def check_duty(label, parameters, result, offset=DUTY_OFFSET_RESET, la_start=LA_MIDDLE, clamped=False):
+    """The loop's codes against the model's searches, and the 1010 width left at the mean of its trips.
+
+    la_start is la_trim when the duty searches begin, which a restart leaves at its last value.
+    clamped marks a case whose mean less offset lies outside the trim's range."""
     failed = []
     if not result["duty_done"] or result["duty_fail"]:
         failed.append(f"{label}: expected duty_done, got duty_done {result['duty_done']} "
                       f"duty_fail {result['duty_fail']} at duty_code {result['duty_code']} la_trim {result['la_trim']}")
-    width = residual_ps(parameters, result)
+    loop = duty_loop(Model(parameters), offset, la_start)
+    if loop["duty_code"] is None:
+        return failed + [f"{label}: a search of the model's loop never trips"]
+    found = (result["duty_code"], result["la_trim"])
+    if found != (loop["duty_code"], loop["la_trim"]):
+        failed.append(f"{label}: duty_code {found[0]} and la_trim {found[1]}, where the model's loop gives "
+                      f"{loop['duty_code']} and {loop['la_trim']}")
+    if clamped == (0 <= loop["mean_code"] - offset < DUTY_CODES):
+        failed.append(f"{label}: mean code {loop['mean_code']} less offset {offset} "
+                      f"{'lies within' if clamped else 'leaves'} the trim's range")
+    width = residual_ps(parameters, {"duty_code": loop["mean_code"], "la_trim": result["la_trim"]})
     if abs(width) > DCD_PS:
         failed.append(f"{label}: residual 1010 width {width:.2f} ps")
     return failed
@@ -297,7 +312,8 @@ def cases(parameters):
     training(label, {"mod_gain_error": 0.18, "bias_gain_error": 0.18},
              lambda settings, result, label=label: (check_cap(label, result, 63, 15)
                                                      + check_calibration(label, settings, result, "done")
-                                                     + check_duty(label, settings, result)),
+                                                     + check_duty(label, settings, result,
+                                                                  la_start=duty_loop(Model(settings))["la_trim"])),
              writes=full, restarts=["cal", "duty"])
 
     for offset in (-3.0, 3.0):
@@ -309,6 +325,20 @@ def cases(parameters):
         label = f"amplifier offset {amplifier:+g} ps with detector offset {offset:+g} mV"
         training(label, {"la_offset_ps": amplifier, "detector_offset_mv": offset},
                  lambda settings, result, label=label: check_duty(label, settings, result))
+
+    # duty_offset written during power-up, and at either end of the trim with the null moved there
+    null = int(np.argmin(np.abs(parameters["duty_ps"])))
+    for offset, moved, clamped in ((-5, None, False), (7, 3, True), (-8, 60, True)):
+        label = f"duty offset {offset:+d}" + (f" with the null at code {moved}" if moved is not None else "")
+        changes = {}
+        if moved is not None:
+            shift = moved - null
+            changes["duty_ps"] = [parameters["duty_ps"][min(max(code - shift, 0), DUTY_CODES - 1)]
+                                  for code in range(DUTY_CODES)]
+        training(label, changes,
+                 lambda settings, result, label=label, offset=offset, clamped=clamped:
+                 check_duty(label, settings, result, offset, clamped=clamped),
+                 writes=[{"cycle": 10, "register": "duty_offset", "value": offset & 0xFF}])
 
     for offset in (-15.0, -6.0, -0.3, 0.0, 0.4, 6.0, 15.0):
         label = f"detector offset {offset:+g} mV"
@@ -379,7 +409,11 @@ def run_bench(folder, parameters, workers=2):
         "bias_trim": baseline["bias_trim"],
         "duty_code": baseline["duty_code"],
         "la_trim": baseline["la_trim"],
-        "residual_width_ps": round(residual_ps(variant(parameters, detector_offset_mv=0.0), baseline), 3),
+        "duty_offset": DUTY_OFFSET_RESET,
+        "mean_code": duty_loop(Model(variant(parameters, detector_offset_mv=0.0)))["mean_code"],
+        "residual_width_ps": round(residual_ps(variant(parameters, detector_offset_mv=0.0),
+                                               {"duty_code": baseline["duty_code"] + DUTY_OFFSET_RESET,
+                                                "la_trim": baseline["la_trim"]}), 3),
         "peak_vcsel_ma": round(max(float(np.max(result["trace"]["vcsel_ma"])) for label, result in results.items()
                                    if "mod 63 bias 15" in label), 3),
     })

@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from .training import Model
+from .training import DUTY_OFFSET_RESET, Model
 
 PH0_NS = 4
 WORD_NS = 8
@@ -20,7 +20,7 @@ OUTPUTS = ("reg_rdata", "out_word", "mod_code", "bias_code", "mod_trim", "bias_t
 TRACED = ("mod_code", "bias_code", "mod_trim", "bias_trim", "mod_rtrim", "bias_rtrim", "duty_code",
           "la_trim", "en")
 ADDRESS = {"ctrl": 0, "mod_code": 1, "bias_code": 2, "mod_trim": 3, "bias_trim": 4, "duty_code": 5,
-           "status": 6, "state": 7, "la_trim": 8}
+           "status": 6, "state": 7, "la_trim": 8, "duty_offset": 9}
 STATUS_BITS = ("ready", "cal_done", "cal_fail", "duty_done", "duty_fail", "sum_clamped", "timed_out")
 
 
@@ -323,7 +323,7 @@ async def registers_job(dut):
             failed.append(f"{check}: {name} read {read}, expected {value}")
 
     for name, value in (("ctrl", 0x01), ("mod_code", 47), ("bias_code", 16), ("mod_trim", 16),
-                        ("bias_trim", 16), ("duty_code", 32), ("la_trim", 8)):
+                        ("bias_trim", 16), ("duty_code", 32), ("la_trim", 8), ("duty_offset", DUTY_OFFSET_RESET)):
         await expect(name, value, "reset value")
     if await bench.read("state") != 1:
         failed.append("state after reset is not bias settling")
@@ -337,6 +337,14 @@ async def registers_job(dut):
     await bench.write("duty_code", 21)
     await expect("duty_code", 21, "duty_code read-back")
     await bench.write("duty_code", 32)
+
+    # signed, read back with its sign extended
+    await bench.write("duty_offset", 0x0D)
+    await expect("duty_offset", 0xFD, "duty_offset read-back")
+    await bench.write("duty_offset", 0xF7)
+    await expect("duty_offset", 7, "duty_offset read-back")
+    await expect("duty_code", 32, "duty_code after a duty_offset write")
+    await bench.write("duty_offset", DUTY_OFFSET_RESET)
 
     for name in ("mod_trim", "bias_trim", "la_trim"):
         await bench.write(name, 3)

@@ -16,6 +16,8 @@ TRIM_CODES = 32
 DUTY_CODES = 64
 LA_CODES = 16
 LA_MIDDLE = 8
+DUTY_OFFSET_RESET = 5
+OFFSET_LOW, OFFSET_HIGH = -8, 7
 MOD_DEFAULT = 47
 BIAS_DEFAULT = 16
 COMPARATOR_MODES = ("normal", "stuck_high", "stuck_low")
@@ -165,6 +167,43 @@ class Model:
             return 0.0
         return (mod_target_ma(mod_code) * self.mod.gain(mod_trim)
                 + bias_target_ma(bias_code) * self.bias.gain(bias_trim))
+
+
+def boundary(decide, count):
+    """Half code where the decision first changes, or None."""
+    for code in range(count - 1):
+        if decide(code) != decide(code + 1):
+            return code + 0.5
+    return None
+
+
+def duty_loop(model, offset=DUTY_OFFSET_RESET, la_start=LA_MIDDLE):
+    """Trips, codes and mean of tx_duty's searches on the model, or None codes where a search
+    never trips.
+
+    The four duty searches (1010 and 0101, chop straight and crossed) run at la_start and their
+    mean rounds half up, the two la_trim searches run at that mean, and duty_code ends at the
+    mean less offset, held within 0 to 63."""
+    if isinstance(offset, bool) or int(offset) != offset or not OFFSET_LOW <= offset <= OFFSET_HIGH:
+        raise ValueError(f"duty_offset {offset} is outside {OFFSET_LOW} to {OFFSET_HIGH}")
+    detector = model.detector
+    trips = {}
+    for pattern in PATTERNS:
+        for chop, label in ((0, "straight"), (1, "crossed")):
+            trips[f"duty_trip_{pattern}_{label}"] = boundary(
+                lambda code: detector.high(pattern, chop, code, la_start), DUTY_CODES)
+    found = {"trips": trips, "mean_code": None, "duty_code": None, "la_trim": None}
+    if None in trips.values():
+        return found
+    mean = int(2 * sum(trips.values()) + 4) // 8
+    for chop, label in ((0, "straight"), (1, "crossed")):
+        trips[f"la_trip_{label}"] = boundary(lambda code: detector.high("1010", chop, mean, code), LA_CODES)
+    found["mean_code"] = mean
+    if trips["la_trip_straight"] is None or trips["la_trip_crossed"] is None:
+        return found
+    found["la_trim"] = int(2 * (trips["la_trip_straight"] + trips["la_trip_crossed"]) + 2) // 4
+    found["duty_code"] = min(max(mean - int(offset), 0), DUTY_CODES - 1)
+    return found
 
 
 REQUIRED = ("replica_mod_ua", "replica_bias_ua", "iref_ua", "comparator_offset_ua", "comparator",

@@ -7,7 +7,7 @@ import pytest
 
 from suilo import logic
 from suilo.prbs import prbs, words
-from suilo.training import Model
+from suilo.training import DUTY_OFFSET_RESET, Model
 
 ROOT = Path(__file__).resolve().parents[1]
 from tests.test_training import flat_parameters  # noqa: E402
@@ -113,19 +113,46 @@ def test_check_cap():
 
 def test_residual_width_and_duty_check():
     parameters = flat_parameters()
-    # duty_ps is 10 - 0.5 code, la_ps 0.7 per code from 8
+    # duty_ps is 10 - 0.5 code, la_ps 0.7 per code from 8, so the loop's mean is code 20
     assert logic.residual_ps(parameters, result(duty_code=20, la_trim=8)) == pytest.approx(0.0)
     assert logic.residual_ps(parameters, result(duty_code=16, la_trim=10)) == pytest.approx(3.4)
-    assert logic.check_duty("case", parameters, result(duty_code=20)) == []
-    assert logic.check_duty("case", parameters, result(duty_code=24)) == ["case: residual 1010 width -2.00 ps"]
-    assert logic.check_duty("case", parameters, result(duty_done=False, duty_fail=True))
+    assert logic.check_duty("case", parameters, result(duty_code=20 - DUTY_OFFSET_RESET)) == []
+    assert logic.check_duty("case", parameters, result(duty_code=16), offset=4) == []
+    assert logic.check_duty("case", parameters, result(duty_code=20), offset=0) == []
+    assert logic.check_duty("case", parameters, result(duty_code=25), offset=-5) == []
+    assert logic.check_duty("case", parameters, result(duty_code=20), offset=4) == [
+        "case: duty_code 20 and la_trim 8, where the model's loop gives 16 and 8"]
+    assert logic.check_duty("case", parameters, result(duty_code=24), offset=4) == [
+        "case: duty_code 24 and la_trim 8, where the model's loop gives 16 and 8"]
+    assert logic.check_duty("case", parameters, result(duty_code=16, la_trim=11), offset=4) == [
+        "case: duty_code 16 and la_trim 11, where the model's loop gives 16 and 8",
+        "case: residual 1010 width 2.10 ps"]
+    assert logic.check_duty("case", parameters, result(duty_done=False, duty_fail=True, duty_code=16))
+
+
+def test_duty_check_of_the_clamp():
+    low = flat_parameters(duty_ps=[1 - 0.5 * code for code in range(64)])
+    assert logic.check_duty("case", low, result(duty_code=0), offset=7, clamped=True) == []
+    assert logic.check_duty("case", low, result(duty_code=0), offset=7) == [
+        "case: mean code 2 less offset 7 leaves the trim's range"]
+    assert logic.check_duty("case", flat_parameters(), result(duty_code=16), offset=4, clamped=True) == [
+        "case: mean code 20 less offset 4 lies within the trim's range"]
+    high = flat_parameters(duty_ps=[30.5 - 0.5 * code for code in range(64)])
+    assert logic.check_duty("case", high, result(duty_code=63), offset=-8, clamped=True) == []
+    assert logic.check_duty("case", high, result(duty_code=61), offset=-8, clamped=True)
+
+
+def test_duty_check_fails_where_the_model_never_trips():
+    parameters = flat_parameters(duty_ps=[10.0] * 64)
+    assert logic.check_duty("case", parameters, result()) == ["case: a search of the model's loop never trips"]
 
 
 def test_bench_cases_cover_the_required_ones():
     labels = [label for label, _, _, _ in logic.cases(flat_parameters())]
     for label in ("calibration gain -25%", "calibration gain -15%", "calibration gain +20%",
                   "calibration gain +40%", "open mod replica", "comparator stuck high", "comparator stuck low",
-                  "detector offset -15 mV", "detector offset +0 mV", "detector offset +15 mV"):
+                  "detector offset -15 mV", "detector offset +0 mV", "detector offset +15 mV", "duty offset -5",
+                  "duty offset +7 with the null at code 3", "duty offset -8 with the null at code 60"):
         assert label in labels
 
 

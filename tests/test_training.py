@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from suilo.training import (Comparator, DutyDetector, Model, Replica, load_parameters, read_figures,
+from suilo.training import (DUTY_OFFSET_RESET, Comparator, DutyDetector, Model, Replica, duty_loop, load_parameters, read_figures,
                             seed_parameters, write_parameters, mod_target_ma, bias_target_ma)
 
 
@@ -187,3 +187,40 @@ def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
     duty.training_parameters = lambda found: {"duty_ps": tables["duty_ps"]}
     with pytest.raises(KeyError):
         training.corner_parameters("header", "netlist", tmp_path)
+
+
+def test_duty_loop_known_answers():
+    model = Model(flat_parameters())
+    loop = duty_loop(model, 0)
+    assert loop["trips"] == {"duty_trip_1010_straight": 19.5, "duty_trip_1010_crossed": 20.5,
+                             "duty_trip_0101_straight": 20.5, "duty_trip_0101_crossed": 19.5,
+                             "la_trip_straight": 8.5, "la_trip_crossed": 7.5}
+    assert (loop["mean_code"], loop["duty_code"], loop["la_trim"]) == (20, 20, 8)
+    assert duty_loop(model, 4)["duty_code"] == 16
+    assert duty_loop(model, -5)["duty_code"] == 25
+    assert duty_loop(model)["duty_code"] == 20 - DUTY_OFFSET_RESET
+
+
+def test_duty_loop_with_an_amplifier_offset():
+    # 1010 trips where the width is 0, 0101 where it is 2 ps, so the mean falls between at code 18
+    model = Model(flat_parameters(la_offset_ps=1.0))
+    loop = duty_loop(model, 0)
+    assert loop["trips"]["duty_trip_0101_straight"] == 16.5
+    assert loop["trips"]["duty_trip_0101_crossed"] == 15.5
+    assert (loop["mean_code"], loop["la_trim"]) == (18, 7)
+
+
+def test_duty_loop_clamps_to_the_trim():
+    low = Model(flat_parameters(duty_ps=[1 - 0.5 * code for code in range(64)]))
+    assert (duty_loop(low, 7)["mean_code"], duty_loop(low, 7)["duty_code"]) == (2, 0)
+    assert duty_loop(low, -7)["duty_code"] == 9
+    high = Model(flat_parameters(duty_ps=[30.5 - 0.5 * code for code in range(64)]))
+    assert (duty_loop(high, -8)["mean_code"], duty_loop(high, -8)["duty_code"]) == (61, 63)
+    assert duty_loop(high, 7)["duty_code"] == 54
+
+
+def test_duty_loop_without_a_trip_and_with_a_bad_offset():
+    assert duty_loop(Model(flat_parameters(duty_ps=[10.0] * 64)))["duty_code"] is None
+    for offset in (8, -9, 1.5, True):
+        with pytest.raises(ValueError):
+            duty_loop(Model(flat_parameters()), offset)
