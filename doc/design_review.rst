@@ -108,8 +108,13 @@ Findings of the first review
    * - R13
      - DCD after the detector is not trained.
      - minor
-     - The duty bench prints DCD at the limiting_amp output and at the VCSEL.
-     - Duty bench figures ``dcd_la_ps`` and ``dcd_ps``.
+     - The duty bench prints DCD at the limiting_amp output and at the VCSEL. The skew that
+       the output stage adds after the detector is pre-compensated by the duty_offset
+       register, five duty_code steps at reset, taken off the loop's result after the
+       la_trim search.
+     - Duty bench figures ``dcd_la_ps`` and ``dcd_ps`` at four corners and in five mismatch
+       samples (rows ``dcd`` and ``dcd_mismatch``); logic bench cases of the offset at its
+       reset value, at a written value and at the clamp.
    * - R14
      - Model and transistor eyes of different kinds.
      - minor
@@ -260,10 +265,10 @@ Findings of the review of the revised plan
      - An unchopped la_trim search put the detector's offset into the DCD.
      - serious
      - la_trim is searched twice, chopper straight and crossed, and loaded with the mean.
-     - Logic bench detector offsets of -15, 0 and +15 mV, where the cases at -15 and
-       +15 mV fail on la_trim's range with the tables of the present limiting_amp (listed
-       in the open items); duty bench la_trim trips at four corners and in mismatch
-       samples.
+     - Logic bench detector offsets of -15, 0 and +15 mV, on tables from transistor runs
+       of the present limiting_amp at tt (every case ends in duty_done, la_trim 7 at -15
+       and +15 mV); duty bench la_trim trips at four corners and in five mismatch samples,
+       each inside the trim's range.
    * - R25
      - The clamp limited targets, not currents, while calibration ran.
      - serious
@@ -291,9 +296,10 @@ Findings of the review of the revised plan
      - serious
      - mux8_cmos cut from 138 to 106 MOS, a 4 ps step limit and KLU, word 1 launched at
        0.25 ns, faults aimed at short benches; the lane's tables run every fourth duty
-       code and replica trim and every second la_trim and interpolate the rest; the
-       driver pulse runs with 1 ps steps; held transients of 1 ns, 300, 200 and 100 ps
-       steps are tried in turn, and the bench prints the one used (``settle_step_ps``).
+       code and replica trim, plus the codes around zero width from the la_trim runs, and
+       interpolate the rest; the driver pulse runs with 1 ps steps; held-transient
+       schedules are data for one helper, the lane trying 5 ns, 1 ns, 600, 400, 300, 200
+       and 100 ps steps over 2 us in turn and printing the one used (``settle_step_ps``).
      - Lane figure ``cpu_seconds``; CPU time per compared bit and CI's wall time recorded
        in the README.
    * - R29
