@@ -70,10 +70,11 @@ def test_a_lane_run_that_fails_after_its_operating_point_exits(monkeypatch, tmp_
     assert lane.settled_run(tmp_path, lambda entry: None)[0] == lane.SETTLE[0]
 
 
-def test_duty_decks_take_a_held_transient_where_the_operating_point_fails(monkeypatch, tmp_path):
+def faked_ngspice(monkeypatch, tmp_path, logs):
+    """Stands in for ngspice in the duty decks: prints the next of logs and keeps each deck's text."""
     import subprocess
     from suilo import duty
-    logs, decks = [HELD_FAILED, FIRST_POINT, PASSED], []
+    decks = []
 
     def run(command, cwd, stdout, stderr):
         decks.append((tmp_path / command[-1]).read_text())
@@ -81,39 +82,37 @@ def test_duty_decks_take_a_held_transient_where_the_operating_point_fails(monkey
         return subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(duty.subprocess, "run", run)
+    return decks
+
+
+def test_duty_decks_take_a_held_transient_where_the_operating_point_fails(monkeypatch, tmp_path):
+    from suilo import duty
+    decks = faked_ngspice(monkeypatch, tmp_path, [HELD_FAILED, FIRST_POINT, PASSED])
     text = "deck\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
     assert duty.run_deck(tmp_path, "sweep", text) == PASSED
     assert "optran" not in decks[0]
     assert "set filetype=binary\noptran 0 0 0 2e-11 2e-08 0\ntran" in decks[1]
     assert "optran 0 0 0 1e-10 2e-08 0" in decks[2]
 
-    logs, decks = [HELD_FAILED] * 4, []
+    decks = faked_ngspice(monkeypatch, tmp_path, [HELD_FAILED] * 4)
     with pytest.raises(RuntimeError, match="no first point"):
         duty.run_deck(tmp_path, "sweep", text)
     assert len(decks) == len(duty.HELD_OPERATING_POINT[False])
 
 
 def test_duty_decks_try_newton_from_a_nearby_solution_before_a_held_transient(monkeypatch, tmp_path):
-    import subprocess
     from suilo import duty
-    logs, decks = [HELD_FAILED, PASSED], []
-
-    def run(command, cwd, stdout, stderr):
-        decks.append((tmp_path / command[-1]).read_text())
-        stdout.write(logs[len(decks) - 1])
-        return subprocess.CompletedProcess(command, 0)
-
-    monkeypatch.setattr(duty.subprocess, "run", run)
     text = "deck\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
     guessed = "deck\n.nodeset v(tail)=0.6\n.control\nset filetype=binary\ntran 2e-12 1e-9\n.endc\n"
+    decks = faked_ngspice(monkeypatch, tmp_path, [HELD_FAILED, PASSED])
     assert duty.run_deck(tmp_path, "final", text, guessed) == PASSED
     assert decks == [text, guessed]
 
-    logs, decks = [HELD_FAILED, FIRST_POINT, PASSED], []
+    decks = faked_ngspice(monkeypatch, tmp_path, [HELD_FAILED, FIRST_POINT, PASSED])
     assert duty.run_deck(tmp_path, "final", text, guessed) == PASSED
     assert decks[:2] == [text, guessed] and "optran 0 0 0 2e-11 2e-08 0" in decks[2] and ".nodeset" not in decks[2]
 
-    logs, decks = [HELD_FAILED] * 5, []
+    decks = faked_ngspice(monkeypatch, tmp_path, [HELD_FAILED] * 5)
     with pytest.raises(RuntimeError, match="no first point"):
         duty.run_deck(tmp_path, "final", text, guessed)
     assert len(decks) == len(duty.HELD_OPERATING_POINT[False]) + 1
