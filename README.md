@@ -38,24 +38,24 @@ sources, with one set of clock phases at every corner.
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.527 | 0.508 | 0.528 | 0.550 | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.74, 2.15 | 7.60, 2.16 | 7.75, 2.10 | 7.76, 2.16 | |
+| eye height over low-frequency Imod | 0.537 | 0.524 | 0.542 | 0.556 | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.75, 2.14 | 7.61, 2.16 | 7.76, 2.10 | 7.77, 2.16 | |
 | model's eye on the same bits (model) | 0.555 | 0.534 | 0.549 | 0.568 | |
-| eye agreement (%) | 5.2 | 5.2 | 4.1 | 3.3 | at most 20 |
-| transistor delay (ns) | 4.97 | 4.98 | 4.98 | 4.97 | |
-| latency (ns) | 8.97 | 8.98 | 8.98 | 8.97 | at most 24 |
+| eye agreement (%) | 3.2 | 1.9 | 1.4 | 2.1 | at most 20 |
+| transistor delay (ns) | 4.97 | 4.98 | 4.98 | 4.96 | |
+| latency (ns) | 8.97 | 8.98 | 8.98 | 8.96 | at most 24 |
 | energy per bit (pJ) | 13.0 | 11.6 | 11.2 | 14.7 | at most 20 at tt |
 | least stress margin (V) | 0.078 | 0.132 | 0.126 | 0.025 | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.23 | 0.40 | 0.29 | 0.21 | at most 0.5, the project's row |
+| worst bias or DAC node from its DC solution (%) | 0.24 | 0.39 | 0.29 | 0.21 | at most 0.5, the project's row |
 | held-transient step of the operating point (ps) | 5000 | 600 | 5000 | 300 | |
-| trims mod and bias, duty_code, la_trim | 14, 13, 35, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | 10, 11, 38, 8 | |
-| CPU seconds, and per compared bit | 650, 2.5 | 724, 2.8 | 721, 2.8 | 1155, 4.5 | at most 900, the plan's budget |
+| trims mod and bias, duty_code, la_trim | 14, 13, 30, 8 | 17, 16, 26, 8 | 20, 16, 27, 8 | 10, 11, 33, 8 | |
+| CPU seconds, and per compared bit | 608, 2.4 | 666, 2.6 | 657, 2.6 | 1064, 4.2 | at most 900, the plan's budget |
 
 Every column comes from the clean-clone `.ci/run` of 2026-12-20 described below. At ff_cold
 the lane's held transient fails with 5 ns, 1 ns, 600 ps and 400 ps steps and settles with
-300 ps, and the duty tables' runs of the flipped pattern need held transients after Newton,
-gmin and source stepping fail slowly, so that corner takes 1155 CPU seconds against the 900
-that the plan allows.
+300 ps, and the duty tables' runs of the flipped pattern reach their operating point through
+a held transient after Newton, gmin and source stepping fail slowly, so that corner takes
+1064 CPU seconds against the 900 that the plan allows.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
 ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
@@ -82,17 +82,14 @@ the first compared bit.
 | model total jitter at 1e-12 (UI, model, stretch) | 0.247 | 0.268 | 0.298 | 0.238 | at most 0.3 |
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
-The DAC, model and mux8 figures and the la_trim ranges come from the same clean-clone run.
-The DCD rows come from `signoff sim signoff/suilo.toml duty --samples 0` at each corner on
-the design with the duty_offset register at its reset value of 5 steps (tt, ss_hot and
-ss_cold on its own branch, ff_cold after the merge with the final run's operating point
-from the last thermal pass). The loop nulls the width at the limiting_amp output, and
-duty_offset then lengthens the high there by five duty_code steps, which cancels most of
-the skew that the output stage adds (design notes, Duty correction, attempt 4). In five
-mismatch samples at tt the worst Imod error was 1.09% and the worst Ibias error 3.71%
-(clean-clone run), and the duty bench gave -0.29 to +1.21 ps of DCD at the VCSEL current.
-The model assumes 1.875 ps of DCD and random jitter from .noise of the blocks, with bench
-clocks free of jitter; the model's figures are estimates.
+The DAC, duty, model and mux8 figures and the la_trim ranges come from the same clean-
+clone run, with the duty_offset register at its reset value of 5 steps. The loop nulls the
+width at the limiting_amp output, and duty_offset then lengthens the high there by five
+duty_code steps, which cancels most of the skew that the output stage adds (design notes,
+Duty correction, attempt 4). In five mismatch samples at tt the worst Imod error was 1.09%
+and the worst Ibias error 3.71%, and the duty bench gave -0.29 to +1.21 ps of DCD at the
+VCSEL current. The model assumes 1.875 ps of DCD and random jitter from .noise of the
+blocks, with bench clocks free of jitter; the model's figures are estimates.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
 the comparator and the detector whose parameters come from transistor tables at tt) gives
@@ -117,12 +114,10 @@ not built yet: the powerup bench, the layouts, the OpenROAD flow, the IBIS-AMI m
 datasheet and two of the four faults. The lane's CPU time at ff_cold is over the plan's
 budget.
 
-The `.ci/run` on a clean clone with an empty HOME took 37 minutes of wall time on 8 cores
-(2064 s in the spec check) on the design before the duty_offset register and before the
-final run's new operating point, and ended SIGNOFF OPEN with 26 of 37 spec items and both
-faults passed. The lane's CPU time per corner is in its table; 190 to 201 s of it go to
-the block tables at tt, ss_hot and ss_cold (401 s at ff_cold) and 42 to 59 s to the
-model's pulse run.
+The `.ci/run` on a clean clone with an empty HOME took 30 minutes of wall time on 8 cores
+(1660 s in the spec check) and ended SIGNOFF OPEN, with 28 of 37 spec items and both faults
+passed. The lane's CPU time per corner is in its table; 166 to 178 s of it go to the block
+tables at tt, ss_hot and ss_cold (342 s at ff_cold) and 40 to 58 s to the model's pulse run.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
@@ -177,7 +172,7 @@ deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
 |---|---|---|---|---|---|
-| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold), registers with the clamp, power-up sequencer, both calibrations, duty loop | | | 2226 generic cells and 417 flip-flops in Yosys; trained at tt in 24661 cycles |
+| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold), registers with the clamp, power-up sequencer, both calibrations, duty loop with its offset register | | | 2316 generic cells and 421 flip-flops in Yosys; trained at tt in 27742 cycles |
 | mux8_cmos (x8) | vdd | six static latches (slots 0 to 2 open on ph3, 4 to 6 on ph7) and two latch pairs for slots 3 and 7, pass-gate slot tree, true and complement outputs | 106 | 0 | 306 to 351 ps from ph to output, 14 to 21 ps skew, no wrong slot |
 | lvl_cmos2cml (x8) | vdd, vcc | lv NMOS pair with npn13G2 cascodes, 0.6 mA | 3 | 2 | 297 mV swing, 43 ps edges |
 | cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
