@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac duty logic training-plot training-parameters model check test clean mux8 window crossed
+.PHONY: all netlists blocks lane dac duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed
 
 all: netlists
 
@@ -57,6 +57,17 @@ dac: netlists
 # the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
 duty: netlists
 	signoff sim signoff/suilo.toml duty --corner tt --samples 0
+
+# the duty bench at the lowest modulation code, where the pad swings about a third as far,
+# through a scratch copy of the configuration, outside sign-off
+MOD_CODE ?= 0
+CORNER ?= tt
+duty-low-code: netlists
+	@mkdir -p build/duty_low_code
+	sed 's/^command = "python3 -m suilo.duty"$$/command = "python3 -m suilo.duty --mod-code $(MOD_CODE)"/' \
+		signoff/suilo.toml > build/duty_low_code/suilo.toml
+	grep -q 'suilo.duty --mod-code' build/duty_low_code/suilo.toml
+	signoff sim build/duty_low_code/suilo.toml duty --corner $(CORNER) --samples 0
 
 # tx_logic in icarus with its loops closed around the model
 logic:

@@ -37,7 +37,7 @@ module tx_registers (
     // duty_code steps taken off the loop's code, signed. the output stage shortens the high at
     // the VCSEL by 1.7 to 4.4 ps, which the detector does not see, and five steps lengthen it
     // by 2.4 to 3.6 ps
-    localparam logic [3:0] DUTY_OFFSET_RESET = 4'd5;
+    localparam logic [3:0] DUTY_OFFSET_RESET = 4'd0;
 
     // targets in units of 1/1953 mA above the 3 mA floor, 248 a mod code and
     // 126 a bias code, so the 12 mA cap is 17577 units

@@ -4,7 +4,8 @@
 + ph7 ck2_p ck2_n ck4_p ck4_n ck8_p ck8_n duty0 duty1 duty2 duty3 duty4 duty5 la0 la1 la2 la3 mod0 mod1 mod2 mod3
 + mod4 mod5 bias0 bias1 bias2 bias3 bias4 modtrim0 modtrim1 modtrim2 modtrim3 modtrim4 modrtrim0
 + modrtrim1 modrtrim2 modrtrim3 modrtrim4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4
-+ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en cal_sel cal_clk cal_high iref pad vdd vcc
++ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en cal_sel cal_clk cal_high chop duty_clk
++ duty_high iref pad vdd vcc
 + vanode gnd
 
 * bias
@@ -49,6 +50,9 @@ xdac_mod mod0 mod1 mod2 mod3 mod4 mod5 modtrim0 modtrim1 modtrim2 modtrim3 modtr
 xdac_bias bias0 bias1 bias2 bias3 bias4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4 biasrtrim0
 + biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en ibias_ref pad sense_bias vdd vcc gnd dac_bias
 xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high vdd gnd cal_comparator
+
+* duty detector on the pad
+xdetector pad chop duty_clk duty_high nbias vdd vcc gnd duty_detector
 
 * wires
 xwm0p m0_p gnd cparasitic C=15f

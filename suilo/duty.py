@@ -13,7 +13,7 @@ from . import held
 from .lane import pwl, square
 from .netlist import instances, subcircuits
 from .raw import read_raw
-from .training import DUTY_OFFSET_RESET, Model, duty_loop
+from .training import DUTY_OFFSET_RESET, Model, duty_loop, mod_target_ma
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 125e-12
@@ -68,10 +68,13 @@ WORKERS = 2
 
 IP_FILES = ["spice/final_mux.spice"]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
+PHASES = ("1010", "0101")
 DAC_DEFAULTS = {"mod": 47, "bias": 16, "trim": 16, "rtrim": 16}
-SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
+# the sweeps' mirror sink, 50 ua a unit from bias_gen's 100 ua reference into two
+SINK_UNIT_MA = 0.05
+SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(xdetector.mean)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
                "v(xdetector.average_p)", "v(xdetector.average_n)"]
-FINAL_SAVED = ["v(la_p)", "v(la_n)", "v(xvcsel.jn)", "v(far)"]
+FINAL_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(xvcsel.jn)", "v(far)"]
 
 
 def code_bits(prefix, value, width):
@@ -186,7 +189,7 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                                                           "nbias": "nbias", **rails, **{f"la{bit}": f"la{bit}" for bit in range(LA_BITS)}}),
               instance_line("xout", "output_stage", cells, {"in_p": "la_p", "in_n": "la_n", "pad": "pad", "tail": "tail",
                                                            "vanode": "supply_vanode", **rails}),
-              instance_line("xdetector", "duty_detector", cells, {"in_p": "la_p", "in_n": "la_n", "chop": "chop",
+              instance_line("xdetector", "duty_detector", cells, {"pad": "pad", "chop": "chop",
                                                                   "duty_clk": "duty_clk", "duty_high": "duty_high",
                                                                   "nbias": "nbias", **rails})]
     lines += ["", "* wires", "xwc8_p c8_p 0 cparasitic C=30f", "xwc8_n c8_n 0 cparasitic C=30f",
@@ -204,9 +207,10 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                   "vrep_bias rep_bias_source 0 1.5", "rrep_bias rep_bias_source irep_bias 1k"]
     else:
         # the dacs' 230 lv MOS would cost three quarters of every sweep run and change no width
-        lines += ["", "* mirror sink and resistor in place of the dacs, 8 ma and about 2 ma",
+        units = round(mod_target_ma(DAC_DEFAULTS["mod"]) / SINK_UNIT_MA)
+        lines += ["", f"* mirror sink and resistor in place of the dacs, {units * SINK_UNIT_MA:g} ma and about 2 ma",
                   "xmod_reference imod_ref imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
-                  "xmod_sink tail imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160",
+                  f"xmod_sink tail imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m={units}",
                   "xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
                   "xbias_load pad 0 0 rppd w=2e-6 l=6e-6 m=1 b=0"]
 
@@ -275,16 +279,29 @@ def read_run(folder, name, stop):
     return raw
 
 
+def pad_width(time, raw, start, periods):
+    """High-minus-low width of the vcsel current as the detector sees it: the time the pad spends
+    below its mean, less the time above."""
+    return width_difference(time, raw["v(xdetector.mean)"] - raw["v(pad)"], start, periods)
+
+
 def sweep_figures(raw):
-    """Width at the driver output and the detector's settled average difference, from one sweep run."""
+    """Width at the pad about its own mean, the detector's settled average difference, and the width
+    about the detector's reference in the run, from one sweep run.
+
+    The reference settles through 4 ns from the value it starts at, so in a short run it can sit
+    several mV from the pad's mean. The detector's difference answers to the width about the
+    reference, while the settled loop sees the width about the mean."""
     time = raw["time"]
-    width = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], SETTLE_TIME, MEASURED_PERIODS)
+    middle = period_average(time, raw["v(pad)"], SETTLE_TIME, MEASURED_PERIODS)
+    width = width_difference(time, middle - raw["v(pad)"], SETTLE_TIME, MEASURED_PERIODS)
+    seen = pad_width(time, raw, SETTLE_TIME, MEASURED_PERIODS)
     averages = {}
     for side in ("p", "n"):
         # the divider's ratio at the operating point gives the average's dc value from the follower's mean
         ratio = raw[f"v(xdetector.average_{side})"][0] / raw[f"v(xdetector.shift_{side})"][0]
         averages[side] = ratio * period_average(time, raw[f"v(xdetector.shift_{side})"], SETTLE_TIME, MEASURED_PERIODS)
-    return width, averages
+    return width, averages, seen
 
 
 def linear_fit(x, y):
@@ -302,7 +319,8 @@ def stepped(pins, control, vdd):
 
 
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None):
-    """Temperature of every HBT's thermal node in steady operation of the pattern.
+    """Temperature of every HBT's thermal node in steady operation of the pattern, and the
+    detector's reference at the pad's mean.
 
     The kit's HBTs heat by up to 30 K with a time constant near 5 ns, and the operating point puts
     half of each pair at full current, so a short run from it reads widths several ps off. A node
@@ -322,6 +340,9 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
             raise RuntimeError(f"thermal nodes of the run and HBTs of the netlist differ: {sorted(set(nodes) ^ set(models))[:4]}")
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
                         for node, key in nodes.items()}
+        # the detector's reference settles to the pad's mean through 4 ns, slower than the run
+        periods = int(round((THERMAL_WINDOW[1] - THERMAL_WINDOW[0]) / PERIOD))
+        temperatures["xdetector.mean"] = period_average(raw["time"], raw["v(pad)"], THERMAL_WINDOW[0], periods)
         passes.append(temperatures)
         if solution is not None:
             solution.clear()
@@ -388,7 +409,7 @@ def pins_at(duty_code, la_trim, chop):
 
 def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
     """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
-    Returns [(width_ps, {side: average_volts})] in order."""
+    Returns [(width_ps, {side: average_volts}, width_ps about the reference)] in order."""
     first = pins_at(*points[0])
     runs, current = [], dict(first)
     for index, point in enumerate(points):
@@ -399,8 +420,8 @@ def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures
     run_deck(folder, name, path_deck(header, netlist, supplies, first, pattern, control, initial=temperatures))
     results = []
     for run_name, _ in runs:
-        width, averages = sweep_figures(read_run(folder, run_name, SWEEP_STOP))
-        results.append((1e12 * width, averages))
+        width, averages, seen = sweep_figures(read_run(folder, run_name, SWEEP_STOP))
+        results.append((1e12 * width, averages, 1e12 * seen))
     return results
 
 
@@ -469,8 +490,8 @@ def difference_mv(averages):
 
 def detector_gain(points, limit=12.0):
     """Gain in mV per ps and intercept in mV of the detector's settled difference against the width,
-    fitted over the runs [(width_ps, averages)] within limit of zero width."""
-    used = [(width, difference_mv(averages)) for width, averages in points if abs(width) <= limit]
+    fitted over the runs [(width_ps, averages, width_ps about the reference)] within limit of zero width."""
+    used = [(seen, difference_mv(averages)) for _, averages, seen in points if abs(seen) <= limit]
     if len(used) < 4:
         raise RuntimeError(f"only {len(used)} duty codes give a width within {limit:g} ps, too few for the detector's gain")
     gain, intercept = linear_fit(*zip(*used))
@@ -482,7 +503,8 @@ def detector_gain(points, limit=12.0):
 def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     """Transistor tables of the duty loop at the header's corner and mismatch sample.
 
-    duty_ps: 1010 high-minus-low width at the driver output for each duty_code, la_trim 8, 45% clock.
+    duty_ps: 1010 high-minus-low width at the pad about its mean, in the sense of the vcsel current,
+    for each duty_code, la_trim 8, 45% clock.
     la_ps: its change for each la_trim, 0 at code 8, at the duty code nearest zero width.
     Both are run at the given codes and at the zero-width code, and interpolated between them.
     detector_mv_per_ps, detector_offset_mv: the detector's settled average difference at the
@@ -501,7 +523,7 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
         parts = list(pool.map(lambda part: sweep(header, netlist, supplies, folder, f"duty_{part[0]}", "1010",
                                                  [(code, LA_MIDDLE, 0) for code in part[1]], temperatures), enumerate(halves)))
     straight = dict(zip(codes, [result for part in parts for result in part]))
-    zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _) in straight.items()}, count))))
+    zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _, _) in straight.items()}, count))))
 
     # the la sweep runs at the zero-width code, so its middle run adds that code to the duty table
     near = [code for code in (zero - 4, zero, zero + 4) if 0 <= code < count]
@@ -520,14 +542,14 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     straight[zero] = la_run[LA_MIDDLE]
 
     # the chop reaches only the detector, so the crossed runs add the codes beside zero to the widths
-    widths = {code: width for code, (width, _) in zip(near, crossed)}
-    widths.update({code: width for code, (width, _) in straight.items()})
+    widths = {code: width for code, (width, _, _) in zip(near, crossed)}
+    widths.update({code: width for code, (width, _, _) in straight.items()})
     duty_ps = interpolated(widths, count)
-    la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _) in la_run.items()}, 1 << LA_BITS)
+    la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _, _) in la_run.items()}, 1 << LA_BITS)
 
     # detector gain and offsets from the straight sweep near zero width and the crossed runs
     gain, straight_intercept = detector_gain(straight.values())
-    crossed_intercept = float(np.mean([difference_mv(averages) + gain * width for width, averages in crossed]))
+    crossed_intercept = float(np.mean([difference_mv(averages) + gain * seen for _, averages, seen in crossed]))
     input_offset_ps = (straight_intercept - crossed_intercept) / (2 * gain)
     shift_offset_mv = (straight_intercept + crossed_intercept) / 2
 
@@ -542,58 +564,89 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
 
 
 def final_run(header, netlist, folder, duty_code, la_trim):
-    """The 1010 path with the dacs at their defaults and the codes found: DCD, high width less low
-    width in ps, at the driver output and at the VCSEL current's mid-level, halfway between its
-    levels with ones and with zeros held."""
+    """Both phases of the alternating pattern with the dacs at their defaults and the codes found:
+    high width less low width in ps at the limiting_amp output, at the pad and at the VCSEL
+    current, each at its mid-level, halfway between its levels with ones and with zeros held."""
     supplies = header_supplies(header)
-    vcc = supplies["vcc"]
     pins = pins_at(duty_code, la_trim, 0)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {pattern: pool.submit(pattern_run, header, netlist, supplies, folder, pins, pattern) for pattern in PHASES}
+        runs = {pattern: job.result() for pattern, job in jobs.items()}
 
+    # the dacs sit at uncalibrated codes, within a few tens of percent of their targets
+    held = runs["1010"]["held"]
+    if not (held["current_one"] - held["current_zero"] > 0.5e-3 * mod_target_ma(DAC_DEFAULTS["mod"])
+            and held["current_zero"] > 1e-3):
+        raise RuntimeError(f"VCSEL currents of {held['current_one']:.4g} A with ones and {held['current_zero']:.4g} A "
+                           "with zeros held are far from the dacs' power-up currents")
+    figures = {}
+    for pattern, run in runs.items():
+        raw, time = run["raw"], run["raw"]["time"]
+        current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+        middle = (held["current_one"] + held["current_zero"]) / 2
+        pad_middle = (held["pad_one"] + held["pad_zero"]) / 2
+        figures[f"dcd_la_{pattern}_ps"] = 1e12 * width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"dcd_pad_{pattern}_ps"] = 1e12 * width_difference(time, pad_middle - raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"dcd_vcsel_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
+
+        # about each waveform's own mean, where the settled detector compares the pad
+        pad_mean = period_average(time, raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
+        current_mean = period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"width_pad_mean_{pattern}_ps"] = 1e12 * width_difference(time, pad_mean - raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"width_vcsel_mean_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=current_mean)
+    raw, time = runs["1010"]["raw"], runs["1010"]["raw"]["time"]
+    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
+    current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+    figures.update({"ione_ma": 1e3 * held["current_one"], "izero_ma": 1e3 * held["current_zero"],
+                    "pad_one_v": held["pad_one"], "pad_zero_v": held["pad_zero"],
+                    "imod_1010_ma": 1e3 * (current[window].max() - current[window].min())})
+    return figures
+
+
+def worse_phase(figures, place):
+    """The larger magnitude of the two phases' widths at a place, and the phase that gives it."""
+    values = {pattern: figures[f"dcd_{place}_{pattern}_ps"] for pattern in PHASES}
+    pattern = max(values, key=lambda name: abs(values[name]))
+    return abs(values[pattern]), pattern
+
+
+def pattern_run(header, netlist, supplies, folder, pins, pattern):
+    """One phase of the path with the dacs, from the steady temperatures of that phase; the 1010
+    run goes on with ones and then zeros held and reads the VCSEL current and the pad there."""
+    vcc = supplies["vcc"]
+    name = f"final_{pattern}"
     # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
     solution = {}
-    temperatures = thermal_state(header, netlist, supplies, folder, "final_thermal", pins, solution=solution)
+    temperatures = thermal_state(header, netlist, supplies, folder, f"{name}_thermal", pins, pattern, solution=solution)
 
     # the held patterns follow in the same deck, each from the last solution, since an operating
     # point of its own with the dacs can fail; the clock runs, since a latch that holds at the
     # operating point may hold either state
-    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED), "write final.raw " + " ".join(FINAL_SAVED)]
+    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
+               f"write {name}.raw " + " ".join(FINAL_SAVED)]
+    levels = ("one", "zero") if pattern == "1010" else ()
     window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
-    for name, level in (("one", True), ("zero", False)):
+    for level in levels:
         for data in ("d0", "d1"):
-            control += [f"alter v{data}p dc = {vcc if level else vcc - CML_SWING:g}",
-                        f"alter v{data}n dc = {vcc - CML_SWING if level else vcc:g}"]
+            control += [f"alter v{data}p dc = {vcc if level == 'one' else vcc - CML_SWING:g}",
+                        f"alter v{data}n dc = {vcc - CML_SWING if level == 'one' else vcc:g}"]
         control += [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
-                    f"meas tran held_{name} avg current from={window[0]:.4e} to={window[1]:.4e}"]
+                    f"meas tran current_{level} avg current from={window[0]:.4e} to={window[1]:.4e}",
+                    f"meas tran pad_{level} avg v(pad) from={window[0]:.4e} to={window[1]:.4e}"]
     start, control = stepped(pins, control, supplies["vdd"])
-    # a held transient would start the 1010 run with every HBT at the temperature of static data
+    # a held transient would start the run with every HBT at the temperature of static data
     # instead of the steady temperatures found above, so newton is tried from the path's own solution first
-    deck = path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures)
-    guessed = path_deck(header, netlist, supplies, start, "1010", control, dacs=True, initial=temperatures, guess=solution)
-    output = run_deck(folder, "final", deck, guessed)
-    settled = {}
-    for name in ("one", "zero"):
-        found = re.search(rf"(?m)^held_{name}\s*=\s*(\S+)", output)
-        if not found:
-            raise RuntimeError(f"the run with {name}s held printed no VCSEL current")
-        settled[name] = float(found[1])
-    # the dacs sit at their uncalibrated power-up codes, 7.97 and 2.03 mA
-    if not (settled["one"] - settled["zero"] > 4e-3 and settled["zero"] > 1e-3):
-        raise RuntimeError(f"VCSEL currents of {settled['one']:.4g} A with ones and {settled['zero']:.4g} A with zeros held "
-                           "are far from the dacs' power-up currents")
-    middle = (settled["one"] + settled["zero"]) / 2
-
-    raw = read_run(folder, "final", FINAL_STOP)
-    time = raw["time"]
-    driver = width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
-    current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
-    vcsel = width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
-    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
-    peaks = 0.5 * (current[window].max() + current[window].min())
-    return {"dcd_la_signed_ps": 1e12 * driver, "dcd_signed_ps": 1e12 * vcsel,
-            "dcd_peaks_signed_ps": 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=peaks),
-            "ione_ma": 1e3 * settled["one"], "izero_ma": 1e3 * settled["zero"],
-            "imod_1010_ma": 1e3 * (current[window].max() - current[window].min()),
-            "mean_1010_ma": 1e3 * period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)}
+    deck = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures)
+    guessed = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures, guess=solution)
+    output = run_deck(folder, name, deck, guessed)
+    held = {}
+    for level in levels:
+        for quantity in ("current", "pad"):
+            found = re.search(rf"(?m)^{quantity}_{level}\s*=\s*(\S+)", output)
+            if not found:
+                raise RuntimeError(f"the run with {level}s held printed no {quantity}")
+            held[f"{quantity}_{level}"] = float(found[1])
+    return {"raw": read_run(folder, name, FINAL_STOP), "held": held}
 
 
 def training_parameters(tables):
@@ -613,7 +666,11 @@ def training_parameters(tables):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suilo.duty")
-    parser.parse_args(argv)
+    parser.add_argument("--mod-code", type=int, default=DAC_DEFAULTS["mod"],
+                        help="modulation code of the whole bench, outside sign-off")
+    arguments = parser.parse_args(argv)
+    code_bits("mod", arguments.mod_code, 6)
+    DAC_DEFAULTS["mod"] = arguments.mod_code
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
         sys.exit(f"duty: {', '.join(missing)} not set")
@@ -664,8 +721,10 @@ def main(argv=None):
         sys.exit(f"duty: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"dcd_la_ps = {abs(figures['dcd_la_signed_ps']):.4g}")
-    print(f"dcd_ps = {abs(figures['dcd_signed_ps']):.4g}")
+    for place, name in (("la", "dcd_la_ps"), ("pad", "dcd_pad_ps"), ("vcsel", "dcd_ps")):
+        value, pattern = worse_phase(figures, place)
+        print(f"{name} = {value:.4g}")
+        print(f"{name} is the {pattern} phase's")
 
 
 if __name__ == "__main__":

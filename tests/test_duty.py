@@ -120,14 +120,15 @@ def averages(difference_mv, common=1.0):
 
 
 def test_detector_gain_fits_the_runs_near_zero_width():
-    points = [(width, averages(2.5 * width - 3.0)) for width in (-10.0, -4.0, 1.0, 6.0, 11.0)]
+    # the detector answers to the width about its reference, here 1.5 ps from the width about the mean
+    points = [(width - 1.5, averages(2.5 * width - 3.0), width) for width in (-10.0, -4.0, 1.0, 6.0, 11.0)]
     # a run beyond 12 ps is left out of the fit
-    points.append((20.0, averages(0.0)))
+    points.append((20.0, averages(0.0), 20.0))
     assert duty.detector_gain(points) == pytest.approx((2.5, -3.0))
     with pytest.raises(RuntimeError):
         duty.detector_gain(points[:3] + points[-1:])
     with pytest.raises(RuntimeError):
-        duty.detector_gain([(width, averages(-width)) for width in (-3.0, -1.0, 1.0, 3.0)])
+        duty.detector_gain([(width, averages(-width), width) for width in (-3.0, -1.0, 1.0, 3.0)])
 
 
 def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path):
@@ -143,7 +144,8 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
         for code, la, chop in points:
             seen = width(code, la) if pattern == "1010" else -width(code, la) + 0.2
             sign = -1 if chop else 1
-            results.append((seen, averages(sign * gain * (seen + input_offset) + shift)))
+            # the reference starts 0.3 ps of width away from the pad's mean
+            results.append((seen, averages(sign * gain * (seen + 0.3 + input_offset) + shift), seen + 0.3))
         return results
 
     monkeypatch.setattr(duty, "sweep", sweep)
@@ -195,3 +197,12 @@ def test_starting_voltages_refuse_an_empty_or_failed_run():
         duty.starting_voltages({"time": np.array([0.0]), "i(vvcc)": np.array([0.1])})
     with pytest.raises(RuntimeError):
         duty.starting_voltages({"time": np.array([0.0]), "v(tail)": np.array([np.nan])})
+
+
+def test_worse_phase_takes_the_larger_width_of_either_phase():
+    figures = {"dcd_vcsel_1010_ps": 0.9, "dcd_vcsel_0101_ps": -5.92}
+    assert duty.worse_phase(figures, "vcsel") == (pytest.approx(5.92), "0101")
+    figures = {"dcd_vcsel_1010_ps": -5.92, "dcd_vcsel_0101_ps": 0.9}
+    assert duty.worse_phase(figures, "vcsel") == (pytest.approx(5.92), "1010")
+    with pytest.raises(KeyError):
+        duty.worse_phase({"dcd_vcsel_1010_ps": 0.9}, "vcsel")

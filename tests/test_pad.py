@@ -40,6 +40,9 @@ vlow low 0 0
 vhigh high 0 1.2
 xbias low low low low high low low low low high low low low low high high iref pad irep vdd vcc 0 dac_bias
 vrep irep 0 1.5
+iref_detector vdd iref_detector 100u
+xbias_detector iref_detector nbias imod_ref ibias_ref ical_mod ical_bias vdd vcc 0 bias_gen
+xdetector pad 0 0 high nbias vdd vcc 0 duty_detector
 .control
 ac lin 1 {frequency} {frequency}
 let c = imag(-i(vpad)) / (2 * pi * {frequency})
@@ -58,7 +61,7 @@ print c
 
 
 def test_pad_load_adds_up_to_150_ff(tmp_path):
-    netlists = [ROOT / "build/netlist/output_stage.spice", ROOT / "build/netlist/dac_bias.spice"]
+    netlists = [ROOT / f"build/netlist/{cell}.spice" for cell in ("output_stage", "dac_bias", "duty_detector", "bias_gen")]
     ip = capacitance_ff(tmp_path, netlists)
     assert 20 < ip < TOTAL_FF
     assert ip + pad_extra_ff() == pytest.approx(TOTAL_FF, abs=5)

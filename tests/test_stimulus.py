@@ -57,7 +57,7 @@ def test_deck_instance_matches_the_lane_ports():
 
 
 def test_every_code_pin_is_tied():
-    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, la=8, en=1, cal_sel=0, cal_clk=0)
+    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, la=8, en=1, cal_sel=0, cal_clk=0, chop=0, duty_clk=0)
     levels = lane.code_levels(codes)
     assert [levels[f"mod{bit}"] for bit in range(6)] == [1, 1, 1, 1, 0, 1]
     assert [levels[f"modrtrim{bit}"] for bit in range(5)] == [0, 0, 1, 1, 1]
@@ -66,7 +66,7 @@ def test_every_code_pin_is_tied():
     text = lane.stimulus(np.zeros((2, 64), dtype=int), codes, 1.2, 2.5, 10e-9)
     driven = {line.split()[1] for line in text.splitlines() if line[:1] in "rv" and len(line.split()) > 2}
     driven |= {line.split()[2] for line in text.splitlines() if line[:1] in "ri" and len(line.split()) > 2}
-    assert set(ports) - {"pad", "cal_high", "vdd", "vcc", "vanode", "gnd"} <= driven
+    assert set(ports) - {"pad", "cal_high", "duty_high", "vdd", "vcc", "vanode", "gnd"} <= driven
     with pytest.raises(ValueError):
         lane.code_levels(dict(codes, duty=64))
 

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=in_p}
-C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=in_n}
+C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=pad}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=chop}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=duty_clk}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=duty_high}
@@ -13,16 +12,16 @@ C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=nbias}
 C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=gnd}
-T {input pair, limits at the crossing of the driver output} 0 -500 0 0 0.3 0.3 {}
+T {input pair, limits at the crossing of the followers} 0 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -350 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l1 sig_type=std_logic lab=pair_n}
-C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 sig_type=std_logic lab=follow_p}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l3 sig_type=std_logic lab=pair_emitter}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {small load on the driver} -40 -302 0 0 0.2 0.2 {}
+T {on while the vcsel current is high} -40 -302 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 250 -350 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 270 -380 0 1 {name=l5 sig_type=std_logic lab=pair_p}
-C {devices/lab_pin.sym} 230 -350 0 0 {name=l6 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 230 -350 0 0 {name=l6 sig_type=std_logic lab=follow_n}
 C {devices/lab_pin.sym} 270 -320 0 1 {name=l7 sig_type=std_logic lab=pair_emitter}
 C {devices/lab_pin.sym} 270 -350 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {matches q1} 210 -302 0 0 0.2 0.2 {}
@@ -356,13 +355,13 @@ C {devices/lab_pin.sym} 2820 1150 0 1 {name=l213 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2820 1120 0 1 {name=l214 sig_type=std_logic lab=gnd}
 T {output driver} 2760 1168 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l215 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l215 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l216 sig_type=std_logic lab=gnd}
-T {wire from the driver output} -40 948 0 0 0.2 0.2 {}
+T {wire from the pad} -40 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l217 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l217 sig_type=std_logic lab=follow_n}
 C {devices/lab_pin.sym} 200 930 0 0 {name=l218 sig_type=std_logic lab=gnd}
-T {wire from the driver output} 160 948 0 0 0.2 0.2 {}
+T {local wire} 160 948 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l219 sig_type=std_logic lab=pair_p}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l220 sig_type=std_logic lab=gnd}
@@ -391,3 +390,75 @@ C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=C11 model=cparasitic C=20f spicep
 C {devices/lab_pin.sym} 1400 870 0 0 {name=l231 sig_type=std_logic lab=average_n}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l232 sig_type=std_logic lab=gnd}
 T {wire to the comparator} 1360 948 0 0 0.2 0.2 {}
+T {pad mean, the preamplifier's reference} 0 -1550 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -1400 0 0 {name=R14 w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -1430 0 0 {name=l233 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 0 -1370 0 0 {name=l234 sig_type=std_logic lab=mean}
+T {2.1 k, little load on the pad} -40 -1352 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 -1400 0 0 {name=C12 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 250 -1430 0 0 {name=l235 sig_type=std_logic lab=mean}
+C {devices/lab_pin.sym} 250 -1370 0 0 {name=l236 sig_type=std_logic lab=gnd}
+T {2 pf, 4 ns} 210 -1352 0 0 0.2 0.2 {}
+T {preamplifier, a constant high level for the input pair} 0 -1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -1130 0 1 {name=l237 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 -1100 0 0 {name=l238 sig_type=std_logic lab=mean}
+C {devices/lab_pin.sym} 20 -1070 0 1 {name=l239 sig_type=std_logic lab=pre_emitter}
+C {devices/lab_pin.sym} 20 -1100 0 1 {name=l240 sig_type=std_logic lab=gnd}
+T {on while the pad is below its mean} -40 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 250 -1100 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 270 -1130 0 1 {name=l241 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 230 -1100 0 0 {name=l242 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 270 -1070 0 1 {name=l243 sig_type=std_logic lab=pre_emitter}
+C {devices/lab_pin.sym} 270 -1100 0 1 {name=l244 sig_type=std_logic lab=gnd}
+T {small load on the pad, matches q13} 210 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -1100 0 0 {name=R15 w=2e-6 l=1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 -1130 0 0 {name=l245 sig_type=std_logic lab=pre_emitter}
+C {devices/lab_pin.sym} 500 -1070 0 0 {name=l246 sig_type=std_logic lab=pre_tail}
+T {keeps the tail drain up} 460 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -1100 0 0 {name=M35 l=0.5u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 -1130 0 1 {name=l247 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 730 -1100 0 0 {name=l248 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 770 -1070 0 1 {name=l249 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 770 -1100 0 1 {name=l250 sig_type=std_logic lab=gnd}
+T {1 ma, so the emitter keeps up with the pad} 710 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -1100 0 0 {name=R16 w=2e-6 l=3.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 -1130 0 0 {name=l251 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1000 -1070 0 0 {name=l252 sig_type=std_logic lab=pre_n}
+T {0.45 v at 1 ma} 960 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 -1100 0 0 {name=R17 w=2e-6 l=3.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1250 -1130 0 0 {name=l253 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1250 -1070 0 0 {name=l254 sig_type=std_logic lab=pre_p}
+T {matches r16} 1210 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 -1100 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1520 -1130 0 1 {name=l255 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1480 -1100 0 0 {name=l256 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1520 -1070 0 1 {name=l257 sig_type=std_logic lab=follow_p}
+C {devices/lab_pin.sym} 1520 -1100 0 1 {name=l258 sig_type=std_logic lab=gnd}
+T {follower, one vbe down} 1460 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1750 -1100 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1770 -1130 0 1 {name=l259 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1730 -1100 0 0 {name=l260 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1770 -1070 0 1 {name=l261 sig_type=std_logic lab=follow_n}
+C {devices/lab_pin.sym} 1770 -1100 0 1 {name=l262 sig_type=std_logic lab=gnd}
+T {matches q15} 1710 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1100 0 0 {name=M36 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -1130 0 1 {name=l263 sig_type=std_logic lab=follow_p}
+C {devices/lab_pin.sym} 1980 -1100 0 0 {name=l264 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2020 -1070 0 1 {name=l265 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2020 -1100 0 1 {name=l266 sig_type=std_logic lab=gnd}
+T {0.2 ma} 1960 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -1100 0 0 {name=M37 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -1130 0 1 {name=l267 sig_type=std_logic lab=follow_n}
+C {devices/lab_pin.sym} 2230 -1100 0 0 {name=l268 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2270 -1070 0 1 {name=l269 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2270 -1100 0 1 {name=l270 sig_type=std_logic lab=gnd}
+T {matches m36} 2210 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 -1100 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -1130 0 0 {name=l271 sig_type=std_logic lab=follow_p}
+C {devices/lab_pin.sym} 2500 -1070 0 0 {name=l272 sig_type=std_logic lab=gnd}
+T {matches c4} 2460 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2750 -1100 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2750 -1130 0 0 {name=l273 sig_type=std_logic lab=pre_emitter}
+C {devices/lab_pin.sym} 2750 -1070 0 0 {name=l274 sig_type=std_logic lab=gnd}
+T {local wire} 2710 -1052 0 0 0.2 0.2 {}

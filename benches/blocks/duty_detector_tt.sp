@@ -1,4 +1,4 @@
-duty_detector at tt, 1010 at 16 gb/s with widths of +-5 ps, chopper straight and crossed
+duty_detector at tt, 1010 at the pad at 16 gb/s with widths of +-5 ps, chopper straight and crossed
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -6,16 +6,15 @@ duty_detector at tt, 1010 at 16 gb/s with widths of +-5 ps, chopper straight and
 .lib cornerCAP.lib cap_typ
 .include build/netlist/duty_detector.spice
 
-* driver output levels of limiting_amp at tt, 20 ohm like its followers
-.param low=1.13 high=1.56 edge=20p
+* pad levels at tt with the power-up codes, 50 ohm like the trace
+.param low=1.15 high=1.64 edge=20p
 
-* one detector with its own 1010 source, width = high time less low time
+* one detector with its own 1010 source; width is the time of high current, with the pad low,
+* less the time of low current
 .subckt detector_copy chop duty_high nbias vdd vcc width=0
-vsource_p source_p 0 pulse({low} {high} 0 {edge} {edge} {62.5p+width/2-edge} 125p)
-vsource_n source_n 0 pulse({high} {low} 0 {edge} {edge} {62.5p+width/2-edge} 125p)
-rsource_p source_p in_p 20
-rsource_n source_n in_n 20
-xdut in_p in_n chop duty_clk duty_high nbias vdd vcc 0 duty_detector
+vsource source 0 pulse({high} {low} 0 {edge} {edge} {62.5p+width/2-edge} 125p)
+rsource source pad 50
+xdut pad chop duty_clk duty_high nbias vdd vcc 0 duty_detector
 xload duty_high 0 cparasitic C=5f
 vclock duty_clk 0 pulse(0 1.2 20n 50p 50p 2n 4n)
 .ends
@@ -32,11 +31,11 @@ xnarrow 0 duty_high_narrow nbias vdd vcc detector_copy width=-5p
 xwide_crossed vdd duty_high_wide_crossed nbias vdd vcc detector_copy width=5p
 xnarrow_crossed vdd duty_high_narrow_crossed nbias vdd vcc detector_copy width=-5p
 
-* the averages start level and settle for 20 ns, 1.7 time constants
-.ic v(xwide.xdut.average_p)=0.83 v(xwide.xdut.average_n)=0.83
-.ic v(xnarrow.xdut.average_p)=0.83 v(xnarrow.xdut.average_n)=0.83
-.ic v(xwide_crossed.xdut.average_p)=0.83 v(xwide_crossed.xdut.average_n)=0.83
-.ic v(xnarrow_crossed.xdut.average_p)=0.83 v(xnarrow_crossed.xdut.average_n)=0.83
+* the averages start level and settle for 20 ns, 1.7 time constants, the reference at the pad's mean
+.ic v(xwide.xdut.average_p)=0.83 v(xwide.xdut.average_n)=0.83 v(xwide.xdut.mean)=1.395
+.ic v(xnarrow.xdut.average_p)=0.83 v(xnarrow.xdut.average_n)=0.83 v(xnarrow.xdut.mean)=1.395
+.ic v(xwide_crossed.xdut.average_p)=0.83 v(xwide_crossed.xdut.average_n)=0.83 v(xwide_crossed.xdut.mean)=1.395
+.ic v(xnarrow_crossed.xdut.average_p)=0.83 v(xnarrow_crossed.xdut.average_n)=0.83 v(xnarrow_crossed.xdut.mean)=1.395
 
 .tran 2p 21n
 
