@@ -108,13 +108,12 @@ Findings of the first review
    * - R13
      - DCD after the detector is not trained.
      - minor
-     - The duty bench prints DCD at the limiting_amp output and at the VCSEL. The skew that
-       the output stage adds after the detector is pre-compensated by the duty_offset
-       register, five duty_code steps at reset, taken off the loop's result after the
-       la_trim search.
-     - Duty bench figures ``dcd_la_ps`` and ``dcd_ps`` at four corners and in five mismatch
-       samples (rows ``dcd`` and ``dcd_mismatch``); logic bench cases of the offset at its
-       reset value, at a written value and at the clamp.
+     - The duty bench prints DCD at the limiting_amp output, at the pad and at the VCSEL,
+       on both data phases. The detector senses the pad, so the output stage's share lies
+       inside the loop (R31).
+     - Duty bench figures ``dcd_la_ps``, ``dcd_pad_ps`` and ``dcd_ps`` at four corners and
+       in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``); logic bench cases of
+       the duty_offset register at its reset value, at a written value and at the clamp.
    * - R14
      - Model and transistor eyes of different kinds.
      - minor
@@ -314,3 +313,37 @@ Findings of the review of the revised plan
      - Latency counts the logic cycles to the launching ph[0] edge and the transistor delay
        from that edge.
      - Lane ``latency_ns``; logic bench ``latency_cycles``.
+
+Findings of the review of the trained lane
+------------------------------------------
+
+The trained lane was reviewed by reading its netlists, RTL and model and the waveforms of
+a clean-clone run, and by short runs outside CI. The rows below are those repaired so far.
+The other findings of that review come with the parts that they concern, and stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R31
+     - The duty offset traded the output stage's pulse-width error for an even/odd error.
+       At tt the 1010 width at the VCSEL current was +0.90 ps and the 0101 width
+       -5.92 ps.
+     - serious
+     - duty_detector senses the pad through a preamplifier that compares the pad with its
+       own mean, so the duty_code searches null the even/odd error and the la_trim
+       searches the pulse-width error where the VCSEL current sees them. duty_offset
+       resets to 0. About its own mean the pad follows the VCSEL current within 0.3 ps on
+       both phases at four corners, but row ``dcd`` reads the current about the mid-level
+       of its held levels, where the output stage's overshoot leaves 1.7 to 5.3 ps (design
+       notes, Duty correction, attempt 5).
+     - Duty bench ``dcd_ps``, the worse of 1010 and 0101 at the VCSEL current, at four
+       corners and in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``, both
+       pending); the detector's load in ``tests/test_pad.py``; ``make duty-low-code`` at
+       the lowest modulation code.

@@ -410,14 +410,15 @@ def pins_at(duty_code, la_trim, chop):
 def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
     """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
     Returns [(width_ps, {side: average_volts}, width_ps about the reference)] in order."""
-    first = pins_at(*points[0])
-    runs, current = [], dict(first)
+    # the operating point is found at mid-scale codes, from which the first run's converges
+    base = pins_at(DUTY_MIDDLE, LA_MIDDLE, points[0][2])
+    runs, current = [], dict(base)
     for index, point in enumerate(points):
         wanted = pins_at(*point)
         runs.append((f"{name}_{index}", {pin: level for pin, level in wanted.items() if current[pin] != level or not index}))
         current = wanted
-    control = sweep_control(runs, SWEEP_SAVED, supplies["vdd"])
-    run_deck(folder, name, path_deck(header, netlist, supplies, first, pattern, control, initial=temperatures))
+    control = ["op"] + sweep_control(runs, SWEEP_SAVED, supplies["vdd"])
+    run_deck(folder, name, path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures))
     results = []
     for run_name, _ in runs:
         width, averages, seen = sweep_figures(read_run(folder, run_name, SWEEP_STOP))

@@ -326,13 +326,15 @@ def cases(parameters):
         training(label, {"la_offset_ps": amplifier, "detector_offset_mv": offset},
                  lambda settings, result, label=label: check_duty(label, settings, result))
 
-    # duty_offset written during power-up, and at either end of the trim with the null moved there
-    null = int(np.argmin(np.abs(parameters["duty_ps"])))
+    # duty_offset written during power-up, and at either end of the trim with the loop's mean moved
+    # there; the pad's pulse width and the detector's offset put the searches' trips several codes
+    # either side of the mean, so those cases run without them
     for offset, moved, clamped in ((-5, None, False), (7, 3, True), (-8, 60, True)):
-        label = f"duty offset {offset:+d}" + (f" with the null at code {moved}" if moved is not None else "")
+        label = f"duty offset {offset:+d}" + (f" with the loop's mean at code {moved}" if moved is not None else "")
         changes = {}
         if moved is not None:
-            shift = moved - null
+            changes = {"la_offset_ps": 0.0, "detector_offset_mv": 0.0}
+            shift = moved - duty_loop(Model(variant(parameters, **changes)), 0)["mean_code"]
             changes["duty_ps"] = [parameters["duty_ps"][min(max(code - shift, 0), DUTY_CODES - 1)]
                                   for code in range(DUTY_CODES)]
         training(label, changes,

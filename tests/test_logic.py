@@ -152,7 +152,7 @@ def test_bench_cases_cover_the_required_ones():
     for label in ("calibration gain -25%", "calibration gain -15%", "calibration gain +20%",
                   "calibration gain +40%", "open mod replica", "comparator stuck high", "comparator stuck low",
                   "detector offset -15 mV", "detector offset +0 mV", "detector offset +15 mV", "duty offset -5",
-                  "duty offset +7 with the null at code 3", "duty offset -8 with the null at code 60"):
+                  "duty offset +7 with the loop's mean at code 3", "duty offset -8 with the loop's mean at code 60"):
         assert label in labels
 
 

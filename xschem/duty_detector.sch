@@ -401,13 +401,13 @@ C {devices/lab_pin.sym} 250 -1370 0 0 {name=l236 sig_type=std_logic lab=gnd}
 T {2 pf, 4 ns} 210 -1352 0 0 0.2 0.2 {}
 T {preamplifier, a constant high level for the input pair} 0 -1250 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 -1130 0 1 {name=l237 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 20 -1130 0 1 {name=l237 sig_type=std_logic lab=casc_n}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=l238 sig_type=std_logic lab=mean}
 C {devices/lab_pin.sym} 20 -1070 0 1 {name=l239 sig_type=std_logic lab=pre_emitter}
 C {devices/lab_pin.sym} 20 -1100 0 1 {name=l240 sig_type=std_logic lab=gnd}
 T {on while the pad is below its mean} -40 -1052 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 250 -1100 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 270 -1130 0 1 {name=l241 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 270 -1130 0 1 {name=l241 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 230 -1100 0 0 {name=l242 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 270 -1070 0 1 {name=l243 sig_type=std_logic lab=pre_emitter}
 C {devices/lab_pin.sym} 270 -1100 0 1 {name=l244 sig_type=std_logic lab=gnd}
@@ -462,3 +462,25 @@ C {sg13g2_pr/cap_cpara.sym} 2750 -1100 0 0 {name=C14 model=cparasitic C=10f spic
 C {devices/lab_pin.sym} 2750 -1130 0 0 {name=l273 sig_type=std_logic lab=pre_emitter}
 C {devices/lab_pin.sym} 2750 -1070 0 0 {name=l274 sig_type=std_logic lab=gnd}
 T {local wire} 2710 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -800 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l275 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l276 sig_type=std_logic lab=pre_cascode}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l277 sig_type=std_logic lab=casc_n}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l278 sig_type=std_logic lab=gnd}
+T {cascode, keeps q13 under 1.6 v} -40 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 250 -800 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 270 -830 0 1 {name=l279 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 230 -800 0 0 {name=l280 sig_type=std_logic lab=pre_cascode}
+C {devices/lab_pin.sym} 270 -770 0 1 {name=l281 sig_type=std_logic lab=casc_p}
+C {devices/lab_pin.sym} 270 -800 0 1 {name=l282 sig_type=std_logic lab=gnd}
+T {matches q17} 210 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -800 0 0 {name=R18 w=0.5e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 -830 0 0 {name=l283 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 500 -770 0 0 {name=l284 sig_type=std_logic lab=pre_cascode}
+T {3 k, cascode base 0.2 v below vcc} 460 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -800 0 0 {name=M38 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 -830 0 1 {name=l285 sig_type=std_logic lab=pre_cascode}
+C {devices/lab_pin.sym} 730 -800 0 0 {name=l286 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 770 -770 0 1 {name=l287 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 770 -800 0 1 {name=l288 sig_type=std_logic lab=gnd}
+T {standing unit, 50 ua} 710 -752 0 0 0.2 0.2 {}

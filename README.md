@@ -107,7 +107,7 @@ la_trim at 7.
 | status | 6 | 7:0 | | ready, cal_done, cal_fail, duty_done, duty_fail, sum_clamped |
 | state | 7 | 3:0 | | power-up sequencer state |
 | la_trim | 8 | 3:0 | 8 | limiting_amp offset trim, read-only |
-| duty_offset | 9 | 3:0 | 5 | signed duty_code steps taken off the duty loop's result after the la_trim search, read back sign-extended |
+| duty_offset | 9 | 3:0 | 0 | signed duty_code steps taken off the duty loop's result after the la_trim search, read back sign-extended; for duty margin scans, 0 leaves the trained code |
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: the powerup bench, the layouts, the OpenROAD flow, the IBIS-AMI model, the
@@ -167,7 +167,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are installed by `.ci/run`.
 
 Every block of the data path is transistors in the lane: leaf cells are xschem schematics
 netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
-1231 lv MOS and 226 HBTs. The figures in the last column are printed by the block's own
+1270 lv MOS and 244 HBTs. The figures in the last column are printed by the block's own
 deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
@@ -181,17 +181,17 @@ deck at tt on the schematic, or by the bench named.
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
-| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit sign and magnitude offset trim pulling from the first stage's inputs | 27 | 8 | 442 mV swing, 7.0 ps delay, 13.0 mA from vcc (Gear integration) |
+| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit sign and magnitude offset trim pulling from the first stage's inputs, two units always on to centre it on the pad's pulse width | 28 | 8 | 442 mV swing, 7.0 ps delay, 13.0 mA from vcc (Gear integration) |
 | output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
 | dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, code cells on one gate line with steered drains, trims, replica of four parallel cells with a clamp on its output | 110 | 15 | 2.08 mA at code 16 and trim 16, 19.3 fF on the pad |
 | cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
-| duty_detector | vdd, vcc | HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 34 | 12 | 2.43 mV per ps, 1.28 mA |
+| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 38 | 18 | 1.62 mV per ps at the pad, 2.91 mA |
 | bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
-The pad's 150 fF counts the output stage's ESD diodes and collector and the bias sink's
-collector (72 fF in all, from `tests/test_pad.py`); the bench adds the remaining 78 fF with
-the kit's cparasitic. The lane does not hold duty_detector yet.
+The pad's 150 fF counts the output stage's ESD diodes and collector, the bias sink's
+collector and the duty detector's input (92 fF in all at 1 GHz, from `tests/test_pad.py`);
+the bench adds the remaining 58 fF with the kit's cparasitic.
 
 Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL is met
 only through the duty_offset register, a fixed pre-compensation of the output stage's
