@@ -27,8 +27,21 @@ CAP_MA = 12.0
 CML_SWING = 0.3
 # step limits of the settling run, the first none
 SETTLE_STEP_LIMITS = (None, 1e-9)
-# injected current that moves a sense node through its threshold, in uA
-SWEEP_UA = (-40.0, 40.0, 0.5)
+# comparator offset search: replica current over the reference in uA per reference, first
+# across the span in even levels, then each round across the step where the decision turned
+OFFSET_SPAN_UA = 1.0
+OFFSET_LEVELS = 5
+OFFSET_ROUNDS = 3
+# cal_comparator's output latch holds the last decision, and the comparator trips higher after a
+# low decision than after a high one, so each trip is read with the latch set either way
+HISTORIES = ("rising", "falling")
+# the logic clocks the comparator 513 cycles of 4 ns (2.052 us) after each trim step; the settling
+# run watches each trim for longer, so that a slow compare is measured rather than cut off
+COMPARE_WINDOW_US = 2.6
+# an offset compare: one clock of 4 ns as the logic gives it, read two cycles after the rise
+# where the logic takes the decision
+COMPARE_CLOCK = 10e-9
+COMPARE_READ = COMPARE_CLOCK + 8e-9
 
 DUT = """* bias and calibration references
 xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen
@@ -102,11 +115,14 @@ def sources(vdd, vcc, codes, one=True):
     # the clamps are open unless a run closes them to read a replica at its threshold
     lines += ["", "* sense-node clamps", "vclamp_mod clamp_mod 0 0.5", "rclamp_mod sense_mod clamp_mod 1e12",
               "vclamp_bias clamp_bias 0 0.9", "rclamp_bias sense_bias clamp_bias 1e12"]
+    # a positive test current is drawn out of the sense node, as more replica current would be
+    lines += ["", "* sense-node test currents", "iinject_mod sense_mod 0 0", "iinject_bias sense_bias 0 0"]
     return lines
 
 
-def deck(header, netlist, title, body, vdd, vcc, codes, one=True, waveforms=None):
-    """A deck of the whole bench; waveforms maps a code pin to pwl points in place of its level."""
+def deck(header, netlist, title, body, vdd, vcc, codes, one=True, waveforms=None, cards=()):
+    """A deck of the whole bench; waveforms maps a code pin to pwl points in place of its level,
+    and cards are further netlist lines."""
     lines = [title, f".include {header}", f".include {netlist}"] + [f".include {ROOT / name}" for name in PART_FILES]
     lines += [""] + sources(vdd, vcc, codes, one)
     for pin, points in (waveforms or {}).items():
@@ -114,7 +130,7 @@ def deck(header, netlist, title, body, vdd, vcc, codes, one=True, waveforms=None
         lines = [f"v{pin} {pin}_src 0 pwl({text})" if line.startswith(f"v{pin} {pin}_src ") else line for line in lines]
     # the reference chains of dac_bias hold nodes between kit resistors that carry no current while
     # their switch is off, and gmin stepping stalled on them once at ss_hot
-    lines += ["", DUT, LOAD, ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", DUT, LOAD] + list(cards) + [".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += body + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -173,7 +189,7 @@ def printed(text, names, kind=None):
     given kind (all when None) must carry every name."""
     blocks, current = {}, None
     for line in text.splitlines():
-        found = re.match(r"^(replica|state) (.+)$", line.strip())
+        found = re.match(r"^(replica|state|compare) (.+)$", line.strip())
         if found:
             current = blocks.setdefault(line.strip(), {})
             continue
@@ -223,6 +239,136 @@ def header_supplies(header):
             raise ValueError(f"{header}: no .param {name}")
         values[name] = float(found[1])
     return values["vdd"], values["vcc"]
+
+
+def decisions(voltages, vdd):
+    """cal_high levels read as decisions; a level in the middle half of vdd is no decision."""
+    voltages = np.asarray(voltages, dtype=float)
+    if voltages.ndim != 1 or voltages.size == 0 or not np.all(np.isfinite(voltages)):
+        raise ValueError("no comparator decision was read")
+    undecided = np.abs(voltages / vdd - 0.5) < 0.25
+    if np.any(undecided):
+        raise ValueError(f"cal_high sat at {voltages[undecided][0]:.3f} V, between its levels")
+    return voltages > vdd / 2
+
+
+def trip_bracket(levels, highs):
+    """Neighbouring levels between which the decisions turn once from low to high."""
+    levels, highs = np.asarray(levels, dtype=float), np.asarray(highs)
+    if levels.ndim != 1 or levels.size < 2 or highs.shape != levels.shape:
+        raise ValueError(f"{highs.size} decisions at {levels.size} levels")
+    if highs.dtype != bool:
+        raise ValueError("a decision is neither high nor low")
+    if not np.all(np.diff(levels) > 0):
+        raise ValueError("the levels do not rise")
+    turns = np.nonzero(highs[1:] != highs[:-1])[0]
+    if turns.size == 0:
+        side = "high" if highs[0] else "low"
+        raise ValueError(f"the comparator decides {side} from {levels[0]:+.3f} to {levels[-1]:+.3f} uA")
+    if turns.size > 1 or highs[0]:
+        raise ValueError("the decisions do not turn once from low to high")
+    return float(levels[turns[0]]), float(levels[turns[0] + 1])
+
+
+def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFSET_LEVELS, rounds=OFFSET_ROUNDS):
+    """Level at which each side's decision turns high, with the half width of the last step left.
+
+    decide takes a list of levels for each side and returns a decision at each level."""
+    if count < 2 or rounds < 1 or not span > 0:
+        raise ValueError(f"{count} levels over {span} uA in {rounds} rounds is no search")
+    brackets = {}
+    levels = {side: [float(level) for level in np.linspace(-span, span, count)] for side in sides}
+    for index in range(rounds):
+        highs = decide(levels)
+        for side in sides:
+            found = highs.get(side)
+            if found is None or len(found) != len(levels[side]):
+                raise ValueError(f"round {index + 1} gave no decision at some {side} level")
+            if index == 0:
+                points, answers = levels[side], list(found)
+            else:
+                low, high = brackets[side]
+                points, answers = [low] + levels[side] + [high], [False] + list(found) + [True]
+            brackets[side] = trip_bracket(points, answers)
+        levels = {side: [float(level) for level in np.linspace(*brackets[side], count + 2)[1:-1]] for side in sides}
+    return {side: ((low + high) / 2, (high - low) / 2) for side, (low, high) in brackets.items()}
+
+
+def compare_body(vdd, trims, tables, levels):
+    """Control lines: one compare from the operating point at each level of each side, a level
+    being the replica current over the reference that the clamped reading gives."""
+    body = ["option method=gear"]
+    for side, select in (("mod", 0), ("bias", 1)):
+        scale = MOD_REPLICA_SCALE if side == "mod" else 1
+        replica = tables[f"replica_{side}_ua"][trims[side]]
+        body.append(f"alter vcal_sel dc={vdd * select:g}")
+        for index, level in enumerate(levels.get(side, [])):
+            current = 1e-6 * scale * (IREF_UA + level - replica)
+            body += [f"alter iinject_{side} dc={current:.6e}", f"tran 0.1n {COMPARE_READ + 2e-9:.4e}",
+                     f"meas tran high find v(cal_high) at={COMPARE_READ:.4e}", f"echo compare {side} {index}", "print high"]
+        body.append(f"alter iinject_{side} dc=0")
+    return body
+
+
+def comparator_trips(header, netlist, folder, tables):
+    """Trips of the clocked comparator, in uA per reference over the reference, for each side after a
+    low decision (rising) and after a high one (falling), each with the half width of the search's last
+    step, and the replica trims they were read at.
+
+    The replica tables are read with the sense nodes clamped at the threshold, so a trip is the
+    replica current over the reference, by that reading, at which cal_high turns. Each compare
+    follows an operating point, as the logic's follows a settled sense node, with the output latch
+    held at the previous decision while the operating point is found."""
+    vdd, vcc = header_supplies(header)
+    trims = {side: int(np.argmin(np.abs(np.asarray(tables[f"replica_{side}_ua"]) - IREF_UA))) for side in ("mod", "bias")}
+    codes = default_codes(modrtrim=trims["mod"], biasrtrim=trims["bias"])
+    edge = 0.2e-9
+    clock = {"cal_clk": [(0.0, 0.0), (COMPARE_CLOCK, 0.0), (COMPARE_CLOCK + edge, vdd), (COMPARE_CLOCK + 4e-9, vdd),
+                         (COMPARE_CLOCK + 4e-9 + edge, 0.0)]}
+    # cal_high is the inverse of the latch node keep
+    held = {"rising": (vdd, 0.0), "falling": (0.0, vdd)}
+    rounds = iter(range(1, OFFSET_ROUNDS + 1))
+
+    def decide(levels):
+        index, highs = next(rounds), {}
+        for history in HISTORIES:
+            name = f"offset{index}_{history}"
+            keep, inverse = held[history]
+            asked = {side: points for (side, kind), points in levels.items() if kind == history}
+            text = deck(header, netlist, f"one compare at each sense-node test current, {history}",
+                        compare_body(vdd, trims, tables, asked), vdd, vcc, codes, True, clock,
+                        [f".ic v(xcmp.keep)={keep:g} v(xcmp.keepb)={inverse:g}"])
+            blocks = printed(run(folder, name, text), ["high"], "compare")
+            for side, points in asked.items():
+                values = [blocks.get(f"compare {side} {index}", {}).get("high") for index in range(len(points))]
+                if None in values:
+                    raise ValueError(f"{name} printed no decision at some {side} level")
+                highs[side, history] = list(decisions(values, vdd))
+        return highs
+
+    found = offset_search(decide, [(side, history) for side in ("mod", "bias") for history in HISTORIES])
+    return {side: {history: found[side, history] for history in HISTORIES} for side in ("mod", "bias")}, trims
+
+
+def model_offsets(trips):
+    """Each side's offset for the logic's model, which has no hysteresis: midway between its trips."""
+    return {side: (found["rising"][0] + found["falling"][0]) / 2 for side, found in trips.items()}
+
+
+def trip_neighbours(table, offset, trim):
+    """The calibrated trim and its neighbour across the trip of the comparator with its offset,
+    the one decided low first."""
+    high = np.asarray(table, dtype=float) > IREF_UA + offset
+    if high.shape != (len(TRIMS),):
+        raise ValueError(f"a replica table of {high.size} trims")
+    if isinstance(trim, bool) or int(trim) != trim or not 0 <= trim < len(TRIMS):
+        raise ValueError(f"trim {trim} is outside 0 to {TRIMS[-1]}")
+    trim = int(trim)
+    if not high[trim] and trim < TRIMS[-1] and high[trim + 1]:
+        return trim, trim + 1
+    if high[trim] and trim > 0 and not high[trim - 1]:
+        return trim - 1, trim
+    raise ValueError(f"the comparator does not trip next to trim {trim}")
 
 
 def state_levels(vcc, one):
@@ -369,17 +515,9 @@ def compare_wait(instants, right, begin):
     return (0.0 if misses.size == 0 else float(instants[misses[-1] + 1] - begin)), True
 
 
-def trip_codes(table, margin=0.5):
-    """The replica trims nearest the reference on either side, at least margin uA from it."""
-    below = [trim for trim, current in enumerate(table) if current <= IREF_UA - margin]
-    above = [trim for trim, current in enumerate(table) if current >= IREF_UA + margin]
-    if not below or not above:
-        raise ValueError("the replica does not cross the reference inside its trim range")
-    return below[-1], above[0]
-
-
-def settle_run(header, netlist, folder, trims, tables):
-    """Transient of code steps at the vcsel, and of replica trim steps at the comparator."""
+def settle_run(header, netlist, folder, trims, tables, trips):
+    """Transient of code steps at the vcsel, and of replica trim steps at the comparator to either
+    side of the trip next to the calibrated trims."""
     vdd, vcc = header_supplies(header)
     edge = 1e-9
 
@@ -396,22 +534,27 @@ def settle_run(header, netlist, folder, trims, tables):
     def pins_of(group, width, changes):
         return {f"{group}{bit}": steps([(time, vdd * (code >> bit & 1)) for time, code in changes]) for bit in range(width)}
 
-    mod_low, mod_high = trip_codes(tables["replica_mod_ua"])
-    bias_low, bias_high = trip_codes(tables["replica_bias_ua"])
+    offsets = model_offsets(trips)
+    codes_at = {dac: trip_neighbours(tables[f"replica_{dac}_ua"], offsets[dac], trims[f"{dac}rtrim"])
+                for dac in ("mod", "bias")}
     code_windows = {"mod_rise": (0.2e-6, 1.7e-6), "mod_fall": (1.7e-6, 3.2e-6), "bias_rise": (3.4e-6, 4.9e-6),
                     "bias_fall": (4.9e-6, 6.4e-6)}
-    compare_windows = [("mod", True, 6.6e-6, 8.1e-6), ("mod", False, 8.3e-6, 9.8e-6), ("bias", True, 9.9e-6, 11.4e-6),
-                       ("bias", False, 11.6e-6, 13.1e-6)]
-    stop = 13.1e-6
+    # each side steps from trim 31 to the code below the trip, then from trim 0 to the code above it
+    window = 1e-6 * COMPARE_WINDOW_US
+    compare_windows = []
+    for dac, start in (("mod", 6.6e-6), ("bias", 6.9e-6 + 2 * window)):
+        below, above = codes_at[dac]
+        compare_windows += [(dac, below, start, start + window), (dac, above, start + window + 0.2e-6, start + 2 * window + 0.2e-6)]
+    stop = compare_windows[-1][3]
     waveforms = {}
     waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.3e-6, MOD_DEFAULT)]))
     waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
                                                  (6.4e-6, BIAS_DEFAULT)]))
-    waveforms.update(pins_of("modrtrim", TRIM_BITS, [(0, trims["modrtrim"]), (6.45e-6, 31), (6.6e-6, mod_low),
-                                                     (8.1e-6, 0), (8.3e-6, mod_high)]))
-    waveforms.update(pins_of("biasrtrim", TRIM_BITS, [(0, trims["biasrtrim"]), (9.6e-6, 31), (9.9e-6, bias_low),
-                                                      (11.4e-6, 0), (11.6e-6, bias_high)]))
-    waveforms["cal_sel"] = steps([(0, 0), (9.8e-6, vdd)])
+    for dac, lead in (("mod", 0.15e-6), ("bias", 0.3e-6)):
+        (_, below, first, end), (_, above, second, _) = [item for item in compare_windows if item[0] == dac]
+        waveforms.update(pins_of(f"{dac}rtrim", TRIM_BITS, [(0, trims[f"{dac}rtrim"]), (first - lead, 31), (first, below),
+                                                            (end, 0), (second, above)]))
+    waveforms["cal_sel"] = steps([(0, 0), (compare_windows[2][2] - 0.1e-6, vdd)])
     # the logic raises cal_clk for one 4 ns cycle of ph0 at each compare
     period, high = 32e-9, 4e-9
     clock = [(0.0, 0.0)]
@@ -440,18 +583,22 @@ def settle_run(header, netlist, folder, trims, tables):
                for name, (begin, end) in code_windows.items()}
     figures["settle_us"] = max(figures.values())
 
-    # after a trim step that leaves the replica half a microamp or more from balance, the comparator
-    # has to report the right side at every compare from then on; it is read just after each clock
+    # the decision expected at each trim is the one of the trip measured after the decisions at the
+    # rail before it, high at trim 31 and low at trim 0; the comparator has to give it at every
+    # compare from then on, read just after each clock
     rises = np.array([k * period + period / 2 for k in range(int(stop / period))])
-    waits, wrong = [], 0
-    for dac, rising, begin, end in compare_windows:
+    waits, wrong, margins = [], 0, []
+    for (dac, code, begin, end), history in zip(compare_windows, ("falling", "rising") * 2):
+        margin = tables[f"replica_{dac}_ua"][code] - IREF_UA - trips[dac][history][0]
         instants = rises[(rises > begin + edge) & (rises < end)]
-        decisions = np.interp(instants + high, time, columns["v(cal_high)"]) > vdd / 2
-        wait, last_right = compare_wait(instants, decisions == (not rising), begin)
+        found = np.interp(instants + high, time, columns["v(cal_high)"]) > vdd / 2
+        wait, last_right = compare_wait(instants, found == (margin > 0), begin)
         waits.append(wait)
         wrong += int(not last_right)
+        margins.append(abs(margin))
     figures["compare_settle_us"] = 1e6 * max(waits)
     figures["comparator_wrong_decisions"] = wrong
+    figures["compare_least_margin_ua"] = min(margins)
     return figures
 
 
@@ -462,13 +609,15 @@ DUTY_STAND_IN = {"duty_ps": [-24.0 + 48.0 * code / 63 for code in range(64)],
                  "detector_offset_mv": 0.0}
 
 
-def calibrate(tables, folder):
+def calibrate(tables, offsets, folder):
     """Trims that the logic finds on the model of the replicas and the comparator."""
     from .logic import train
 
-    parameters = dict(DUTY_STAND_IN, replica_mod_ua=list(tables["replica_mod_ua"]),
-                      replica_bias_ua=list(tables["replica_bias_ua"]), iref_ua=IREF_UA, comparator_offset_ua=0.0,
-                      comparator="normal")
+    # the model takes one comparator offset for both sides, so each side's own offset is taken out
+    # of its table instead: replica - offset > iref decides as replica > iref + offset
+    folded = {dac: [value - offsets[dac] for value in tables[f"replica_{dac}_ua"]] for dac in ("mod", "bias")}
+    parameters = dict(DUTY_STAND_IN, replica_mod_ua=folded["mod"], replica_bias_ua=folded["bias"], iref_ua=IREF_UA,
+                      comparator_offset_ua=0.0, comparator="normal")
     result = train(parameters, folder)
     for name in ("mod_trim", "mod_rtrim", "bias_trim", "bias_rtrim", "cal_done", "cal_fail"):
         if name not in result:
@@ -557,6 +706,14 @@ def main(argv=None):
             print(f"replica_{dac}_trim0_ua = {table[0]:.4g}")
             print(f"replica_{dac}_trim16_ua = {table[TRIM_DEFAULT]:.4g}")
             print(f"replica_{dac}_trim31_ua = {table[-1]:.4g}")
+        trips, read_at = comparator_trips(header, netlist, folder, tables)
+        offsets = model_offsets(trips)
+        for dac, found in trips.items():
+            # to 0.001 uA, finer than the last step, so that the mean of two opposite trips reads zero
+            print(f"comparator_offset_{dac}_ua = {round(offsets[dac], 3) + 0.0:.3f}")
+            print(f"comparator_hysteresis_{dac}_ua = {(found['rising'][0] - found['falling'][0]) / 2:.3f}")
+            print(f"comparator trips of {dac} at replica trim {read_at[dac]}: {found['rising'][0]:+.3f} uA rising and "
+                  f"{found['falling'][0]:+.3f} uA falling, each to {max(step for _, step in found.values()):.3f} uA")
 
         if args.trims:
             given = dict(item.split("=") for item in args.trims.split(","))
@@ -564,7 +721,7 @@ def main(argv=None):
                      "biastrim": int(given["bias"]), "biasrtrim": int(given["bias"])}
             print("trims given on the command line, not found by the logic")
         else:
-            result = calibrate(tables, folder / "logic")
+            result = calibrate(tables, offsets, folder / "logic")
             trims = {"modtrim": int(result["mod_trim"]), "modrtrim": int(result["mod_rtrim"]),
                      "biastrim": int(result["bias_trim"]), "biasrtrim": int(result["bias_rtrim"])}
             print(f"cal_done = {int(result['cal_done'])}")
@@ -574,10 +731,12 @@ def main(argv=None):
         print(f"trim_rail_distance = {min(min(value, 31 - value) for value in trims.values())}")
 
         figures, details = sweep(header, netlist, folder, trims, tables)
-        figures.update(settle_run(header, netlist, folder, trims, tables))
+        figures.update(settle_run(header, netlist, folder, trims, tables, trips))
     except (RuntimeError, ValueError, KeyError, ImportError) as error:
         sys.exit(f"dac: {error}")
 
+    details["comparator_trips_ua"] = {dac: {history: value for history, (value, _) in found.items()}
+                                      for dac, found in trips.items()}
     (folder / "dac.json").write_text(json.dumps(dict(figures, **details, **tables), indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

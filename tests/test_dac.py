@@ -82,15 +82,106 @@ def test_compare_wait_after_the_last_wrong_decision():
         dac.compare_wait([], [], 0.0)
 
 
-def test_trip_codes_either_side_of_the_reference():
+def test_decisions_read_the_levels_and_refuse_a_level_between_them():
+    assert list(dac.decisions([0.01, 1.19, 0.2], 1.2)) == [False, True, False]
+    with pytest.raises(ValueError):
+        dac.decisions([0.0, 0.6], 1.2)
+    with pytest.raises(ValueError):
+        dac.decisions([], 1.2)
+    with pytest.raises(ValueError):
+        dac.decisions([0.0, float("nan")], 1.2)
+
+
+def test_trip_bracket_finds_the_turn_and_refuses_garbled_decisions():
+    assert dac.trip_bracket([-1.0, 0.0, 1.0, 2.0], [False, False, True, True]) == (0.0, 1.0)
+    for levels, highs in (([-1.0, 0.0, 1.0], [False, False, False]), ([-1.0, 0.0, 1.0], [True, True, True]),
+                          ([-1.0, 0.0, 1.0], [True, False, False]), ([-1.0, 0.0, 1.0, 2.0], [False, True, False, True]),
+                          ([-1.0, 0.0, 1.0], [False, True]), ([1.0, 0.0, -1.0], [False, True, True]),
+                          ([-1.0, 0.0, 1.0], [0.0, 1.2, 1.2]), ([0.0], [False])):
+        with pytest.raises(ValueError):
+            dac.trip_bracket(levels, highs)
+
+
+def test_offset_search_finds_a_known_trip_on_each_side():
+    trips = {"mod": 0.137, "bias": -0.21}
+    calls = []
+
+    def decide(levels):
+        calls.append(levels)
+        return {side: [level > trips[side] for level in points] for side, points in levels.items()}
+
+    found = dac.offset_search(decide)
+    assert len(calls) == dac.OFFSET_ROUNDS
+    for side, trip in trips.items():
+        offset, step = found[side]
+        assert step < 0.01
+        assert abs(offset - trip) <= step + 1e-12
+    with pytest.raises(ValueError):
+        dac.offset_search(lambda levels: {"mod": [True] * len(levels["mod"]), "bias": [False] * len(levels["bias"])})
+    with pytest.raises(ValueError):
+        dac.offset_search(lambda levels: {"mod": [level > 0 for level in levels["mod"]]})
+    with pytest.raises(ValueError):
+        dac.offset_search(lambda levels: {side: [level > 0 for level in points][1:] for side, points in levels.items()})
+
+
+def test_comparator_trips_inject_the_current_per_reference_with_the_latch_held(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
+    tables = {"replica_mod_ua": [80 + 1.3 * trim for trim in range(32)],
+              "replica_bias_ua": [81 + 1.25 * trim for trim in range(32)]}
+    # the transistor comparator: replica plus test current against the reference, its offset and a
+    # hysteresis that raises the trip after a low decision
+    offsets, hysteresis = {"mod": 0.4, "bias": -0.3}, {"mod": 0.05, "bias": 0.12}
+    scales = {"mod": 4, "bias": 1}
+    trims = {"mod": 15, "bias": 15}
+
+    def run(folder, name, text):
+        assert "iinject_mod sense_mod 0 0" in text and f"modrtrim0_src 0 {1.2:g}" in text
+        after_low = ".ic v(xcmp.keep)=1.2 v(xcmp.keepb)=0" in text
+        assert after_low or ".ic v(xcmp.keep)=0 v(xcmp.keepb)=1.2" in text
+        lines, current = [], {}
+        for line in text.splitlines():
+            if line.startswith("alter iinject_"):
+                side = line.split()[1][len("iinject_"):]
+                current[side] = float(line.split("dc=")[1])
+            elif line.startswith("echo compare "):
+                side = line.split()[2]
+                seen = tables[f"replica_{side}_ua"][trims[side]] + 1e6 * current[side] / scales[side]
+                trip = 100 + offsets[side] + (hysteresis[side] if after_low else -hysteresis[side])
+                lines += [line[5:], f"high = {1.2 if seen > trip else 0.0:.3e}"]
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(dac, "run", run)
+    trips, read_at = dac.comparator_trips(header, None, tmp_path, tables)
+    assert read_at == trims
+    offsets_found = dac.model_offsets(trips)
+    for side, offset in offsets.items():
+        assert trips[side]["rising"][0] == pytest.approx(offset + hysteresis[side], abs=0.01)
+        assert trips[side]["falling"][0] == pytest.approx(offset - hysteresis[side], abs=0.01)
+        assert offsets_found[side] == pytest.approx(offset, abs=0.01)
+
+    def silent(folder, name, text):
+        return "\n".join(line for line in run(folder, name, text).splitlines() if line != "compare bias 3") + "\n"
+
+    monkeypatch.setattr(dac, "run", silent)
+    with pytest.raises(ValueError):
+        dac.comparator_trips(header, None, tmp_path, tables)
+
+
+def test_trip_neighbours_take_the_offset_with_its_sign():
     table = [90.0 + trim for trim in range(32)]
-    assert dac.trip_codes(table) == (9, 11)
-    assert dac.trip_codes([90.6 + trim for trim in range(32)]) == (8, 10)
-    assert dac.trip_codes([89.0 + trim for trim in range(32)]) == (10, 12)
+    assert dac.trip_neighbours(table, 0.3, 10) == (10, 11)
+    assert dac.trip_neighbours(table, 0.3, 11) == (10, 11)
+    assert dac.trip_neighbours(table, -0.3, 10) == (9, 10)
+    assert dac.trip_neighbours(table, -0.3, 9) == (9, 10)
     with pytest.raises(ValueError):
-        dac.trip_codes([101.0 + trim for trim in range(32)])
+        dac.trip_neighbours(table, 0.3, 5)
     with pytest.raises(ValueError):
-        dac.trip_codes([50.0 + trim for trim in range(32)])
+        dac.trip_neighbours(table, 0.3, 32)
+    with pytest.raises(ValueError):
+        dac.trip_neighbours(table[:-1], 0.3, 10)
+    with pytest.raises(ValueError):
+        dac.trip_neighbours([101.0 + trim for trim in range(32)], 0.0, 0)
 
 
 def test_code_levels_put_bit_0_on_pin_0():
@@ -174,3 +265,29 @@ def test_replica_tables_interpolate_between_the_trims_run(monkeypatch, tmp_path)
     # a trim that the run asked for but did not print fails
     with pytest.raises(ValueError):
         dac.replica_tables(header, None, tmp_path, trims=(0, 12, 31))
+
+
+def test_calibrate_folds_each_side_offset_into_its_table(monkeypatch, tmp_path):
+    from suilo import logic
+    from suilo.training import Comparator, Model
+
+    tables = {"replica_mod_ua": [80 + 1.3 * trim for trim in range(32)],
+              "replica_bias_ua": [81 + 1.25 * trim for trim in range(32)]}
+    offsets = {"mod": 0.6, "bias": -0.4}
+    seen = {}
+
+    def train(parameters, folder):
+        seen.update(parameters)
+        return {"mod_trim": 15, "mod_rtrim": 15, "bias_trim": 15, "bias_rtrim": 15, "cal_done": True, "cal_fail": False}
+
+    monkeypatch.setattr(logic, "train", train)
+    dac.calibrate(tables, offsets, tmp_path)
+    Model(seen)
+    assert seen["comparator_offset_ua"] == 0.0
+    for side, offset in offsets.items():
+        folded = seen[f"replica_{side}_ua"]
+        assert folded == pytest.approx([value - offset for value in tables[f"replica_{side}_ua"]])
+        # the model on the folded table decides as a comparator with the offset on the measured one
+        with_offset, without = Comparator(offset), Comparator(0.0)
+        for value, shifted in zip(tables[f"replica_{side}_ua"], folded):
+            assert with_offset.high(value, 100.0) == without.high(shifted, 100.0)
