@@ -42,6 +42,9 @@ COMPARE_WINDOW_US = 2.6
 # where the logic takes the decision
 COMPARE_CLOCK = 10e-9
 COMPARE_READ = COMPARE_CLOCK + 8e-9
+# step limits of the compare runs, the first none: at ff_cold one compare stopped on a time step
+# too small in the limiting amplifier at the clock edge, and ran through with the step held to 20 ps
+COMPARE_STEP_LIMITS = (None, 20e-12)
 
 DUT = """* bias and calibration references
 xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen
@@ -294,7 +297,7 @@ def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFS
     return {side: ((low + high) / 2, (high - low) / 2) for side, (low, high) in brackets.items()}
 
 
-def compare_body(vdd, trims, tables, levels):
+def compare_body(vdd, trims, tables, levels, limit=None):
     """Control lines: one compare from the operating point at each level of each side, a level
     being the replica current over the reference that the clamped reading gives."""
     body = ["option method=gear"]
@@ -304,7 +307,8 @@ def compare_body(vdd, trims, tables, levels):
         body.append(f"alter vcal_sel dc={vdd * select:g}")
         for index, level in enumerate(levels.get(side, [])):
             current = 1e-6 * scale * (IREF_UA + level - replica)
-            body += [f"alter iinject_{side} dc={current:.6e}", f"tran 0.1n {COMPARE_READ + 2e-9:.4e}",
+            body += [f"alter iinject_{side} dc={current:.6e}",
+                     f"tran 0.1n {COMPARE_READ + 2e-9:.4e}" + (f" 0 {limit:.4e}" if limit else ""),
                      f"meas tran high find v(cal_high) at={COMPARE_READ:.4e}", f"echo compare {side} {index}", "print high"]
         body.append(f"alter iinject_{side} dc=0")
     return body
@@ -335,10 +339,18 @@ def comparator_trips(header, netlist, folder, tables):
             name = f"offset{index}_{history}"
             keep, inverse = held[history]
             asked = {side: points for (side, kind), points in levels.items() if kind == history}
-            text = deck(header, netlist, f"one compare at each sense-node test current, {history}",
-                        compare_body(vdd, trims, tables, asked), vdd, vcc, codes, True, clock,
-                        [f".ic v(xcmp.keep)={keep:g} v(xcmp.keepb)={inverse:g}"])
-            blocks = printed(run(folder, name, text), ["high"], "compare")
+            for attempt, limit in enumerate(COMPARE_STEP_LIMITS):
+                text = deck(header, netlist, f"one compare at each sense-node test current, {history}",
+                            compare_body(vdd, trims, tables, asked, limit), vdd, vcc, codes, True, clock,
+                            [f".ic v(xcmp.keep)={keep:g} v(xcmp.keepb)={inverse:g}"])
+                try:
+                    output = run(folder, name, text)
+                    break
+                except RuntimeError:
+                    if attempt == len(COMPARE_STEP_LIMITS) - 1:
+                        raise
+                    print(f"{name} failed, repeated with a step limit of {1e12 * COMPARE_STEP_LIMITS[attempt + 1]:g} ps")
+            blocks = printed(output, ["high"], "compare")
             for side, points in asked.items():
                 values = [blocks.get(f"compare {side} {index}", {}).get("high") for index in range(len(points))]
                 if None in values:

@@ -291,3 +291,37 @@ def test_calibrate_folds_each_side_offset_into_its_table(monkeypatch, tmp_path):
         with_offset, without = Comparator(offset), Comparator(0.0)
         for value, shifted in zip(tables[f"replica_{side}_ua"], folded):
             assert with_offset.high(value, 100.0) == without.high(shifted, 100.0)
+
+
+def test_comparator_trips_repeat_a_failed_run_once_with_the_step_held(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
+    tables = {"replica_mod_ua": [80 + 1.3 * trim for trim in range(32)],
+              "replica_bias_ua": [81 + 1.25 * trim for trim in range(32)]}
+    limited = []
+
+    def run(folder, name, text):
+        if " 0 2.0000e-11" not in text:
+            raise RuntimeError(f"{name}: timestep too small")
+        limited.append(name)
+        lines, current = [], {}
+        for line in text.splitlines():
+            if line.startswith("alter iinject_"):
+                current[line.split()[1]] = float(line.split("dc=")[1])
+            elif line.startswith("echo compare "):
+                side = line.split()[2]
+                lines += [line[5:], f"high = {1.2 if current[f'iinject_{side}'] > 0 else 0.0:.3e}"]
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(dac, "run", run)
+    trips, _ = dac.comparator_trips(header, None, tmp_path, tables)
+    assert len(limited) == 2 * dac.OFFSET_ROUNDS
+    # a comparator that turns at no test current trips at the clamped reading of trim 15
+    assert trips["bias"]["rising"][0] == pytest.approx(tables["replica_bias_ua"][15] - 100, abs=0.01)
+
+    def broken(folder, name, text):
+        raise RuntimeError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(dac, "run", broken)
+    with pytest.raises(RuntimeError):
+        dac.comparator_trips(header, None, tmp_path, tables)
