@@ -339,11 +339,22 @@ The other findings of that review come with the parts that they concern, and sta
      - duty_detector senses the pad through a preamplifier that compares the pad with its
        own mean, so the duty_code searches null the even/odd error and the la_trim
        searches the pulse-width error where the VCSEL current sees them. duty_offset
-       resets to 0. About its own mean the pad follows the VCSEL current within 0.3 ps on
+       resets to 0. About its own mean the pad follows the VCSEL current within 0.7 ps on
        both phases at four corners, but row ``dcd`` reads the current about the mid-level
-       of its held levels, where the output stage's overshoot leaves 1.7 to 5.3 ps (design
+       of its held levels, where the output stage's overshoot leaves 2.8 to 5.8 ps (design
        notes, Duty correction, attempt 5).
      - Duty bench ``dcd_ps``, the worse of 1010 and 0101 at the VCSEL current, at four
        corners and in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``, both
        pending); the detector's load in ``tests/test_pad.py``; ``make duty-low-code`` at
        the lowest modulation code.
+   * - R43
+     - The calibration bench never used the transistor comparator's decisions, and its
+       model had no offset.
+     - minor
+     - The dac bench reads cal_comparator's trips on each side after a low and after a high
+       decision, takes their mean out of the replica tables before the logic calibrates,
+       and judges the transistor comparator's compares after replica trim steps to the
+       neighbours of the calibrated trims. The trips lie 0.05 to 0.13 uA either side of
+       balance from the output latch's hysteresis, and their mean within 0.007 uA of it.
+     - Dac bench rows ``comparator_decisions`` (no wrong decision) and ``compare_settle``
+       (inside the logic's 2.052 us wait) at four corners; ``tests/test_dac.py``.

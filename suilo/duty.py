@@ -206,7 +206,8 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                   "vrep_mod rep_mod_source 0 0.4", "rrep_mod rep_mod_source irep_mod 1k",
                   "vrep_bias rep_bias_source 0 1.5", "rrep_bias rep_bias_source irep_bias 1k"]
     else:
-        # the dacs' 230 lv MOS would cost three quarters of every sweep run and change no width
+        # the dacs' 230 lv MOS would cost three quarters of every sweep run; the resistor in place
+        # of dac_bias reads the pad's width about 1.5 ps low at tt (design notes, attempt 5)
         units = round(mod_target_ma(DAC_DEFAULTS["mod"]) / SINK_UNIT_MA)
         lines += ["", f"* mirror sink and resistor in place of the dacs, {units * SINK_UNIT_MA:g} ma and about 2 ma",
                   "xmod_reference imod_ref imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",

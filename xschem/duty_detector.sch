@@ -474,13 +474,11 @@ C {devices/lab_pin.sym} 230 -800 0 0 {name=l280 sig_type=std_logic lab=pre_casco
 C {devices/lab_pin.sym} 270 -770 0 1 {name=l281 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 270 -800 0 1 {name=l282 sig_type=std_logic lab=gnd}
 T {matches q17} 210 -752 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -800 0 0 {name=R18 w=0.5e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -800 0 0 {name=R18 w=0.5e-6 l=3.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -830 0 0 {name=l283 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 500 -770 0 0 {name=l284 sig_type=std_logic lab=pre_cascode}
-T {3 k, cascode base 0.2 v below vcc} 460 -752 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -800 0 0 {name=M38 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 770 -830 0 1 {name=l285 sig_type=std_logic lab=pre_cascode}
-C {devices/lab_pin.sym} 730 -800 0 0 {name=l286 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 770 -770 0 1 {name=l287 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 770 -800 0 1 {name=l288 sig_type=std_logic lab=gnd}
-T {standing unit, 50 ua} 710 -752 0 0 0.2 0.2 {}
+T {2 k, cascode base 0.2 v below vcc} 460 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 -800 0 0 {name=R19 w=0.5e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 750 -830 0 0 {name=l285 sig_type=std_logic lab=pre_cascode}
+C {devices/lab_pin.sym} 750 -770 0 0 {name=l286 sig_type=std_logic lab=gnd}
+T {lower leg, 0.1 ma, no lv device near vcc} 710 -752 0 0 0.2 0.2 {}

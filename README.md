@@ -167,7 +167,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are installed by `.ci/run`.
 
 Every block of the data path is transistors in the lane: leaf cells are xschem schematics
 netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
-1270 lv MOS and 244 HBTs. The figures in the last column are printed by the block's own
+1269 lv MOS and 244 HBTs. The figures in the last column are printed by the block's own
 deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
@@ -186,7 +186,7 @@ deck at tt on the schematic, or by the bench named.
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
 | dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, code cells on one gate line with steered drains, trims, replica of four parallel cells with a clamp on its output | 110 | 15 | 2.08 mA at code 16 and trim 16, 19.3 fF on the pad |
 | cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
-| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 38 | 18 | 1.62 mV per ps at the pad, 2.91 mA |
+| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 37 | 18 | 1.62 mV per ps at the pad, 2.94 mA |
 | bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes and collector, the bias sink's
