@@ -339,10 +339,11 @@ The other findings of that review come with the parts that they concern, and sta
      - duty_detector senses the pad through a preamplifier that compares the pad with its
        own mean, so the duty_code searches null the even/odd error and the la_trim
        searches the pulse-width error where the VCSEL current sees them. duty_offset
-       resets to 0. About its own mean the pad follows the VCSEL current within 0.7 ps on
-       both phases at four corners, but row ``dcd`` reads the current about the mid-level
-       of its held levels, where the output stage's overshoot leaves 2.8 to 5.8 ps (design
-       notes, Duty correction, attempt 5).
+       resets to 0. About its own mean the pad follows the VCSEL current within 1.2 ps on
+       both phases at four corners, but the duty sweeps' stand-ins for the dacs leave up to
+       3.9 ps at the pad, and row ``dcd`` reads the current about the mid-level of its held
+       levels, where the output stage's overshoot adds 3.2 to 5.9 ps (design notes, Duty
+       correction, attempt 5).
      - Duty bench ``dcd_ps``, the worse of 1010 and 0101 at the VCSEL current, at four
        corners and in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``, both
        pending); the detector's load in ``tests/test_pad.py``; ``make duty-low-code`` at

@@ -319,7 +319,7 @@ def stepped(pins, control, vdd):
     return base, (["op"] + changes if changes else []) + control
 
 
-def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None):
+def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None, guess=None):
     """Temperature of every HBT's thermal node in steady operation of the pattern, and the
     detector's reference at the pad's mean.
 
@@ -327,14 +327,17 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     half of each pair at full current, so a short run from it reads widths several ps off. A node
     obeys cth dT/dt = P - T / rth, so its steady temperature rth x mean(P) is its mean over a
     window plus rth cth times its slope there. A dict given as solution receives the node voltages
-    at the start of the last pass."""
+    at the start of the last pass; a dict given as guess, such voltages of a nearby run, starts
+    Newton again from them where a pass fails its operating point."""
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
     for attempt in range(THERMAL_PASSES):
         start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
                                  supplies["vdd"])
+        guessed = path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs, initial=temperatures,
+                            guess=guess) if guess else None
         run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
-                                                         initial=temperatures))
+                                                         initial=temperatures), guessed)
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
         nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
         if set(nodes) != set(models):
@@ -408,7 +411,7 @@ def pins_at(duty_code, la_trim, chop):
     return {**code_bits("duty", duty_code, DUTY_BITS), **code_bits("la", la_trim, LA_BITS), "chop": chop}
 
 
-def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
+def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures, guess=None):
     """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
     Returns [(width_ps, {side: average_volts}, width_ps about the reference)] in order."""
     # the operating point is found at mid-scale codes, from which the first run's converges
@@ -419,7 +422,8 @@ def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures
         runs.append((f"{name}_{index}", {pin: level for pin, level in wanted.items() if current[pin] != level or not index}))
         current = wanted
     control = ["op"] + sweep_control(runs, SWEEP_SAVED, supplies["vdd"])
-    run_deck(folder, name, path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures))
+    guessed = path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures, guess=guess) if guess else None
+    run_deck(folder, name, path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures), guessed)
     results = []
     for run_name, _ in runs:
         width, averages, seen = sweep_figures(read_run(folder, run_name, SWEEP_STOP))
@@ -518,12 +522,17 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     supplies = header_supplies(header)
-    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0))
+    # where a later deck fails its operating point, newton starts again from this solution, since a held
+    # transient there has left bias_gen's lines off their dc solution and the path static
+    solution = {}
+    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0),
+                                 solution=solution)
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
         parts = list(pool.map(lambda part: sweep(header, netlist, supplies, folder, f"duty_{part[0]}", "1010",
-                                                 [(code, LA_MIDDLE, 0) for code in part[1]], temperatures), enumerate(halves)))
+                                                 [(code, LA_MIDDLE, 0) for code in part[1]], temperatures, solution),
+                                       enumerate(halves)))
     straight = dict(zip(codes, [result for part in parts for result in part]))
     zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _, _) in straight.items()}, count))))
 
@@ -532,11 +541,12 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
     la_points = [(zero, la, 0) for la in la_codes] + [(code, LA_MIDDLE, 1) for code in near]
     def flipped_sweep():
         # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
-        flipped_temperatures = thermal_state(header, netlist, supplies, folder, "flipped_thermal", pins_at(zero, LA_MIDDLE, 0), "0101")
-        return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures)
+        flipped_temperatures = thermal_state(header, netlist, supplies, folder, "flipped_thermal", pins_at(zero, LA_MIDDLE, 0),
+                                             "0101", guess=solution)
+        return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures, solution)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        la_job = pool.submit(sweep, header, netlist, supplies, folder, "la", "1010", la_points, temperatures)
+        la_job = pool.submit(sweep, header, netlist, supplies, folder, "la", "1010", la_points, temperatures, solution)
         flipped_job = pool.submit(flipped_sweep)
         la_results, flipped = la_job.result(), flipped_job.result()
     la_run = dict(zip(la_codes, la_results[:len(la_codes)]))

@@ -138,7 +138,7 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     width = lambda code, la: 20.0 - 0.6 * code - 0.004 * (code - 32) ** 2 + 0.7 * (la - duty.LA_MIDDLE)
     asked = []
 
-    def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures):
+    def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures, guess=None):
         asked.append((name, points))
         results = []
         for code, la, chop in points:

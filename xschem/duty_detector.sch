@@ -442,18 +442,14 @@ C {devices/lab_pin.sym} 1730 -1100 0 0 {name=l260 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1770 -1070 0 1 {name=l261 sig_type=std_logic lab=follow_n}
 C {devices/lab_pin.sym} 1770 -1100 0 1 {name=l262 sig_type=std_logic lab=gnd}
 T {matches q15} 1710 -1052 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -1100 0 0 {name=M36 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -1130 0 1 {name=l263 sig_type=std_logic lab=follow_p}
-C {devices/lab_pin.sym} 1980 -1100 0 0 {name=l264 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 2020 -1070 0 1 {name=l265 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2020 -1100 0 1 {name=l266 sig_type=std_logic lab=gnd}
-T {0.2 ma} 1960 -1052 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -1100 0 0 {name=M37 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -1130 0 1 {name=l267 sig_type=std_logic lab=follow_n}
-C {devices/lab_pin.sym} 2230 -1100 0 0 {name=l268 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 2270 -1070 0 1 {name=l269 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2270 -1100 0 1 {name=l270 sig_type=std_logic lab=gnd}
-T {matches m36} 2210 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -1100 0 0 {name=R20 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -1130 0 0 {name=l263 sig_type=std_logic lab=follow_p}
+C {devices/lab_pin.sym} 2000 -1070 0 0 {name=l264 sig_type=std_logic lab=sink_p}
+T {3.4 k keeps m36 under 1.32 v} 1960 -1052 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2250 -1100 0 0 {name=R21 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2250 -1130 0 0 {name=l267 sig_type=std_logic lab=follow_n}
+C {devices/lab_pin.sym} 2250 -1070 0 0 {name=l268 sig_type=std_logic lab=sink_n}
+T {matches r20} 2210 -1052 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 -1100 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -1130 0 0 {name=l271 sig_type=std_logic lab=follow_p}
 C {devices/lab_pin.sym} 2500 -1070 0 0 {name=l272 sig_type=std_logic lab=gnd}
@@ -482,3 +478,15 @@ C {sg13g2_pr/rppd.sym} 750 -800 0 0 {name=R19 w=0.5e-6 l=44e-6 model=rppd body=g
 C {devices/lab_pin.sym} 750 -830 0 0 {name=l285 sig_type=std_logic lab=pre_cascode}
 C {devices/lab_pin.sym} 750 -770 0 0 {name=l286 sig_type=std_logic lab=gnd}
 T {lower leg, 0.1 ma, no lv device near vcc} 710 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -800 0 0 {name=M36 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -830 0 1 {name=l287 sig_type=std_logic lab=sink_p}
+C {devices/lab_pin.sym} 1980 -800 0 0 {name=l288 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2020 -770 0 1 {name=l289 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2020 -800 0 1 {name=l290 sig_type=std_logic lab=gnd}
+T {0.2 ma} 1960 -752 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -800 0 0 {name=M37 l=0.5u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -830 0 1 {name=l291 sig_type=std_logic lab=sink_n}
+C {devices/lab_pin.sym} 2230 -800 0 0 {name=l292 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2270 -770 0 1 {name=l293 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2270 -800 0 1 {name=l294 sig_type=std_logic lab=gnd}
+T {matches m36} 2210 -752 0 0 0.2 0.2 {}

@@ -74,8 +74,9 @@ the first compared bit.
 | highest VCSEL current over the allowed code pairs (mA) | 11.93 | 11.81 | 11.86 | 11.94 | at most 12.6 |
 | least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.039 | at least 0 |
 | trims' distance from a rail (codes) | 13 | 14 | 11 | 10 | at least 4 |
-| DCD of 1010 at the VCSEL current, duty_offset 5 (ps) | 0.90 | 1.05 | 0.39 | 1.59 | at most 1.875 |
-| DCD of 1010 at the limiting_amp output, duty_offset 5 (ps) | 3.08 | 4.05 | 3.31 | 2.87 | |
+| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | @@DCD | at most 1.875 |
+| 1010 and 0101 at the VCSEL current about its own mean (ps) | @@MEAN | |
+| DCD at the limiting_amp output, worse of 1010 and 0101 (ps) | @@LA | |
 | la_trim range (ps) | -12.1, +10.4 | -16.8, +14.6 | -15.2, +13.1 | -8.8, +7.7 | |
 | model PRBS7 eye over low-frequency Imod (model) | 0.555 | 0.534 | 0.549 | 0.568 | at least 0.5 |
 | model eye at BER 1e-12 (model, stretch) | 0.522 | 0.495 | 0.510 | 0.538 | at least 0.5 |
@@ -83,19 +84,18 @@ the first compared bit.
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
 The DAC, duty, model and mux8 figures and the la_trim ranges come from the same clean-
-clone run, with the duty_offset register at its reset value of 5 steps. The loop nulls the
-width at the limiting_amp output, and duty_offset then lengthens the high there by five
-duty_code steps, which cancels most of the skew that the output stage adds (design notes,
-Duty correction, attempt 4). In five mismatch samples at tt the worst Imod error was 1.09%
-and the worst Ibias error 3.71%, and the duty bench gave -0.29 to +1.21 ps of DCD at the
-VCSEL current. The model assumes 1.875 ps of DCD and random jitter from .noise of the
+clone run. The duty detector senses the pad and compares it with the pad's own mean, so
+the loop nulls the even/odd and the pulse-width errors there, and the VCSEL current about
+its own mean follows the pad within 1.2 ps on both phases. The DCD row reads the VCSEL
+current about the mid-level of its held levels, which lies 0.19 to 0.35 mA below the 1010
+current's mean because the switch current overshoots at turn-on, so DCD there is not met
+(design notes, Duty correction, attempt 5). @@MISMATCH The model assumes 1.875 ps of DCD and random jitter from .noise of the
 blocks, with bench clocks free of jitter; the model's figures are estimates.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
 the comparator and the detector whose parameters come from transistor tables at tt) gives
 0 failed checks, 0 unknown outputs after reset and 100 resets at random phases with a
-latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train, with
-la_trim at 7.
+latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train.
 
 | register | addr | bits | reset | meaning |
 |---|---|---|---|---|
@@ -181,21 +181,24 @@ deck at tt on the schematic, or by the bench named.
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
-| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit sign and magnitude offset trim pulling from the first stage's inputs, two units always on to centre it on the pad's pulse width | 28 | 8 | 442 mV swing, 7.0 ps delay, 13.0 mA from vcc (Gear integration) |
+| limiting_amp | vdd, vcc | two CML stages, emitter followers to the output pair, 4-bit sign and magnitude offset trim pulling from the first stage's inputs, four units always on to centre it on the pad's pulse width | 28 | 8 | 442 mV swing, 7.0 ps delay, 13.0 mA from vcc (Gear integration) |
 | output_stage | vcc, vanode | npn13G2 Nx=4 pair, npn13G2v cascode to a 50 Ohm pull-up, ESD to gnd and vanode | 0 | 3 | eye 0.90 of Imod at the VCSEL, 53 fF on the pad |
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
 | dac_bias | vdd, vcc | 5-bit DAC into one degenerated npn13G2v sink on the pad, code cells on one gate line with steered drains, trims, replica of four parallel cells with a clamp on its output | 110 | 15 | 2.08 mA at code 16 and trim 16, 19.3 fF on the pad |
-| cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | +4.9 and +12.4 mV of offset, 0.62 ns to a decision |
-| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 37 | 18 | 1.62 mV per ps at the pad, 2.94 mA |
+| cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | trips 0.05 to 0.13 uA either side of balance from its output latch's hysteresis (dac bench), 0.62 ns to a decision |
+| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 37 | 18 | 1.69 mV per ps at the pad, 2.86 mA |
 | bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes and collector, the bias sink's
 collector and the duty detector's input (92 fF in all at 1 GHz, from `tests/test_pad.py`);
 the bench adds the remaining 58 fF with the kit's cparasitic.
 
-Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL is met
-only through the duty_offset register, a fixed pre-compensation of the output stage's
-skew that the detector cannot see; la_trim reaches -8.8 to +7.7 ps at ff_cold; the dac_bias
+Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL
+current about the mid-level of its held levels is 5.1 to 9.0 ps, since the 1010 current's
+mean, about which the detector nulls the width, sits above that level from the switch
+current's turn-on overshoot; the duty sweeps' stand-ins for the DACs read the pad's width
+about 1.5 ps narrower than the final run with the DACs at tt, so the loop leaves 0.7 to
+3.9 ps at the pad; la_trim's step near the null is about 1.2 ps; the dac_bias
 sink's ratio to its own reference lies outside the calibration loop (about 1.2% one
 sigma); the lane's operating point needs held transients of 600 ps steps at ss_hot and
 300 ps at ff_cold, where longer steps fail at the first point on an HBT's self-heating;
