@@ -292,7 +292,13 @@ def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFS
             else:
                 low, high = brackets[side]
                 points, answers = [low] + levels[side] + [high], [False] + list(found) + [True]
-            brackets[side] = trip_bracket(points, answers)
+            try:
+                brackets[side] = trip_bracket(points, answers)
+            except ValueError:
+                if index == 0:
+                    raise
+                # decisions that turn more than once inside the last bracket, whose ends decided low
+                # and high, leave that bracket as the finest
         levels = {side: [float(level) for level in np.linspace(*brackets[side], count + 2)[1:-1]] for side in sides}
     return {side: ((low + high) / 2, (high - low) / 2) for side, (low, high) in brackets.items()}
 

@@ -325,3 +325,21 @@ def test_comparator_trips_repeat_a_failed_run_once_with_the_step_held(monkeypatc
     monkeypatch.setattr(dac, "run", broken)
     with pytest.raises(RuntimeError):
         dac.comparator_trips(header, None, tmp_path, tables)
+
+
+def test_offset_search_keeps_the_last_bracket_where_a_finer_round_turns_twice():
+    def decide(levels):
+        decide.rounds += 1
+        if decide.rounds == 3:
+            return {side: [True, False, True, True, True] for side in levels}
+        return {side: [level > 0.3 for level in points] for side, points in levels.items()}
+    decide.rounds = 0
+    found = dac.offset_search(decide, sides=("mod",))
+    trip, half = found["mod"]
+    assert trip - half <= 0.3 <= trip + half
+    assert 0.03 < half < 0.1
+
+    def garbled(levels):
+        return {side: [True, False, True, True, True] for side in levels}
+    with pytest.raises(ValueError):
+        dac.offset_search(garbled, sides=("mod",))

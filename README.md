@@ -38,24 +38,23 @@ sources, with one set of clock phases at every corner.
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.537 | 0.524 | 0.542 | 0.556 | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.75, 2.14 | 7.61, 2.16 | 7.76, 2.10 | 7.77, 2.16 | |
-| model's eye on the same bits (model) | 0.555 | 0.534 | 0.549 | 0.568 | |
-| eye agreement (%) | 3.2 | 1.9 | 1.4 | 2.1 | at most 20 |
+| eye height over low-frequency Imod | 0.550 | 0.528 | 0.554 | 0.552 | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.53, 2.29 | 7.42, 2.31 | 7.57, 2.24 | 7.52, 2.31 | |
+| model's eye on the same bits (model) | 0.573 | 0.558 | 0.573 | 0.578 | |
+| eye agreement (%) | 4.0 | 5.7 | 3.4 | 4.8 | at most 20 |
 | transistor delay (ns) | 4.97 | 4.98 | 4.98 | 4.96 | |
 | latency (ns) | 8.97 | 8.98 | 8.98 | 8.96 | at most 24 |
-| energy per bit (pJ) | 13.0 | 11.6 | 11.2 | 14.7 | at most 20 at tt |
+| energy per bit (pJ) | 13.6 | 12.1 | 11.7 | 15.3 | at most 20 at tt |
 | least stress margin (V) | 0.078 | 0.132 | 0.126 | 0.025 | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.24 | 0.39 | 0.29 | 0.21 | at most 0.5, the project's row |
+| worst bias or DAC node from its DC solution (%) | 0.15 | 0.39 | 0.29 | 0.16 | at most 0.5, the project's row |
 | held-transient step of the operating point (ps) | 5000 | 600 | 5000 | 300 | |
-| trims mod and bias, duty_code, la_trim | 14, 13, 30, 8 | 17, 16, 26, 8 | 20, 16, 27, 8 | 10, 11, 33, 8 | |
-| CPU seconds, and per compared bit | 608, 2.4 | 666, 2.6 | 657, 2.6 | 1064, 4.2 | at most 900, the plan's budget |
+| trims mod and bias, duty_code, la_trim | 14, 13, 35, 8 | 17, 16, 31, 8 | 20, 16, 31, 7 | 10, 11, 39, 9 | |
+| CPU seconds, and per compared bit | 1047, 4.1 | 1201, 4.7 | 1176, 4.6 | 1486, 5.8 | at most 900, the plan's budget |
 
-Every column comes from the clean-clone `.ci/run` of 2026-12-20 described below. At ff_cold
-the lane's held transient fails with 5 ns, 1 ns, 600 ps and 400 ps steps and settles with
-300 ps, and the duty tables' runs of the flipped pattern reach their operating point through
-a held transient after Newton, gmin and source stepping fail slowly, so that corner takes
-1064 CPU seconds against the 900 that the plan allows.
+Every column comes from the clean-clone `.ci/run` of 2026-12-21 described below. The lane
+holds the duty detector on the pad since that run, and its CPU time grew at every corner,
+with 266 to 342 s of it in the DAC and duty tables and 102 to 112 s in the model's pulse
+run. At ff_cold the lane's held transient settles only with 300 ps steps.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
 ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
@@ -69,18 +68,20 @@ the first compared bit.
 | other figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | Imod error over every code after calibration (%) | 0.39 | 1.27 | 1.12 | 0.48 | at most 5 |
-| Ibias error over every code after calibration (%) | 1.60 | 2.74 | 2.74 | 1.66 | at most 5 |
+| Ibias error over every code after calibration (%) | 1.60 | 2.73 | 2.74 | 1.66 | at most 5 |
 | codes not above the previous one, Imod and Ibias | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 | highest VCSEL current over the allowed code pairs (mA) | 11.93 | 11.81 | 11.86 | 11.94 | at most 12.6 |
 | least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.039 | at least 0 |
 | trims' distance from a rail (codes) | 13 | 14 | 11 | 10 | at least 4 |
-| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | @@DCD | at most 1.875 |
-| 1010 and 0101 at the VCSEL current about its own mean (ps) | @@MEAN | |
-| DCD at the limiting_amp output, worse of 1010 and 0101 (ps) | @@LA | |
-| la_trim range (ps) | -12.1, +10.4 | -16.8, +14.6 | -15.2, +13.1 | -8.8, +7.7 | |
-| model PRBS7 eye over low-frequency Imod (model) | 0.555 | 0.534 | 0.549 | 0.568 | at least 0.5 |
-| model eye at BER 1e-12 (model, stretch) | 0.522 | 0.495 | 0.510 | 0.538 | at least 0.5 |
-| model total jitter at 1e-12 (UI, model, stretch) | 0.247 | 0.268 | 0.298 | 0.238 | at most 0.3 |
+| calibration comparator's wrong decisions, and compare settling (us) | 0, 0.57 | 0, 0.33 | 0, 0.67 | 0, 0.35 | 0, at most 2.052, the project's rows |
+| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 6.18 | 8.95 | 5.11 | 5.76 | at most 1.875 |
+| 1010 and 0101 at the VCSEL current (ps) | +5.75, +6.18 | +8.95, +8.59 | +5.11, +3.71 | +5.76, +5.58 | |
+| 1010 and 0101 at the VCSEL current about its own mean (ps) | +2.14, +2.26 | +3.09, +2.82 | +1.02, +0.54 | +2.56, +2.37 | |
+| DCD at the limiting_amp output, worse of 1010 and 0101 (ps) | 8.07 | 11.24 | 8.35 | 7.07 | |
+| la_trim range at the pad (ps) | -9.9, +9.1 | -13.4, +12.2 | -12.1, +11.5 | -7.4, +6.9 | |
+| model PRBS7 eye over low-frequency Imod (model) | 0.573 | 0.558 | 0.573 | 0.578 | at least 0.5 |
+| model eye at BER 1e-12 (model, stretch) | 0.494 | 0.473 | 0.509 | 0.504 | at least 0.5 |
+| model total jitter at 1e-12 (UI, model, stretch) | 0.252 | 0.274 | 0.222 | 0.247 | at most 0.3 |
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
 The DAC, duty, model and mux8 figures and the la_trim ranges come from the same clean-
@@ -89,7 +90,10 @@ the loop nulls the even/odd and the pulse-width errors there, and the VCSEL curr
 its own mean follows the pad within 1.2 ps on both phases. The DCD row reads the VCSEL
 current about the mid-level of its held levels, which lies 0.19 to 0.35 mA below the 1010
 current's mean because the switch current overshoots at turn-on, so DCD there is not met
-(design notes, Duty correction, attempt 5). @@MISMATCH The model assumes 1.875 ps of DCD and random jitter from .noise of the
+(design notes, Duty correction, attempt 5). In five mismatch samples at tt the duty bench
+gave 6.43 to 9.84 ps of DCD at the VCSEL current, and the dac bench 0.39 to 2.03% of Imod
+error and 1.67 to 3.59% of Ibias error in samples 1 to 4; its fifth sample stopped in the
+comparator's trip search in that run (see below). The model assumes 1.875 ps of DCD and random jitter from .noise of the
 blocks, with bench clocks free of jitter; the model's figures are estimates.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
@@ -111,13 +115,16 @@ latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train.
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: the powerup bench, the layouts, the OpenROAD flow, the IBIS-AMI model, the
-datasheet and two of the four faults. The lane's CPU time at ff_cold is over the plan's
-budget.
+datasheet and two of the four faults. DCD is not met, and the lane's CPU time is over the
+plan's budget at every corner.
 
-The `.ci/run` on a clean clone with an empty HOME took 30 minutes of wall time on 8 cores
-(1660 s in the spec check) and ended SIGNOFF OPEN, with 28 of 37 spec items and both faults
-passed. The lane's CPU time per corner is in its table; 166 to 178 s of it go to the block
-tables at tt, ss_hot and ss_cold (342 s at ff_cold) and 40 to 58 s to the model's pulse run.
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 took 57 minutes of wall time
+on 8 cores (3169 s in the spec check) and 381 CPU minutes (user and system). It ended
+SIGNOFF FAIL, with 26 of 39 spec items and both faults passed: every failed item was on
+the list of open items but imod_error_mismatch and ibias_error_mismatch, whose fifth dac
+sample stopped in the comparator's trip search. The search was mended after that run
+(design notes, Trip search in the fifth mismatch sample), and the dac bench with its five
+samples was run again with `signoff sim` on the mended code; the whole `.ci/run` was not.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
