@@ -92,8 +92,9 @@ current about the mid-level of its held levels, which lies 0.19 to 0.35 mA below
 current's mean because the switch current overshoots at turn-on, so DCD there is not met
 (design notes, Duty correction, attempt 5). In five mismatch samples at tt the duty bench
 gave 6.43 to 9.84 ps of DCD at the VCSEL current, and the dac bench 0.39 to 2.03% of Imod
-error and 1.67 to 3.59% of Ibias error in samples 1 to 4; its fifth sample stopped in the
-comparator's trip search in that run (see below). The model assumes 1.875 ps of DCD and random jitter from .noise of the
+error and 1.67 to 3.59% of Ibias error in samples 1 to 4. Its fifth sample stopped in the
+comparator's trip search in that run, and on the mended search (`signoff sim`) it gave
+1.49 and 2.06%. The model assumes 1.875 ps of DCD and random jitter from .noise of the
 blocks, with bench clocks free of jitter; the model's figures are estimates.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
