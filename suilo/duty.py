@@ -331,6 +331,7 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     Newton again from them where a pass fails its operating point."""
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
+    periods = int(round((THERMAL_WINDOW[1] - THERMAL_WINDOW[0]) / PERIOD))
     for attempt in range(THERMAL_PASSES):
         start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
                                  supplies["vdd"])
@@ -345,7 +346,6 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
                         for node, key in nodes.items()}
         # the detector's reference settles to the pad's mean through 4 ns, slower than the run
-        periods = int(round((THERMAL_WINDOW[1] - THERMAL_WINDOW[0]) / PERIOD))
         temperatures["xdetector.mean"] = period_average(raw["time"], raw["v(pad)"], THERMAL_WINDOW[0], periods)
         passes.append(temperatures)
         if solution is not None:
@@ -591,12 +591,12 @@ def final_run(header, netlist, folder, duty_code, la_trim):
             and held["current_zero"] > 1e-3):
         raise RuntimeError(f"VCSEL currents of {held['current_one']:.4g} A with ones and {held['current_zero']:.4g} A "
                            "with zeros held are far from the dacs' power-up currents")
+    middle = (held["current_one"] + held["current_zero"]) / 2
+    pad_middle = (held["pad_one"] + held["pad_zero"]) / 2
     figures = {}
     for pattern, run in runs.items():
         raw, time = run["raw"], run["raw"]["time"]
         current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
-        middle = (held["current_one"] + held["current_zero"]) / 2
-        pad_middle = (held["pad_one"] + held["pad_zero"]) / 2
         figures[f"dcd_la_{pattern}_ps"] = 1e12 * width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
         figures[f"dcd_pad_{pattern}_ps"] = 1e12 * width_difference(time, pad_middle - raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
         figures[f"dcd_vcsel_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
