@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed
+.PHONY: all netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed
 
 all: netlists
 
@@ -53,6 +53,14 @@ lane: netlists
 # the dac bench at tt, calibration by the logic included
 dac: netlists
 	signoff sim signoff/suilo.toml dac --corner tt
+
+# supplies ramped in every order at tt; powerup-hot once at fast and hot with vanode at 3.465 v,
+# outside sign-off
+powerup: netlists
+	signoff sim signoff/suilo.toml powerup --corner tt
+
+powerup-hot: netlists
+	signoff sim signoff/suilo.toml powerup --corner ff_cold --at temp=85
 
 # the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
 duty: netlists

@@ -75,8 +75,8 @@ Findings of the first review
      - vanode before vcc lights the VCSEL through an ESD diode to vcc.
      - serious
      - The pad's up-diode goes to vanode.
-     - ``xschem/output_stage.sch`` has its up-diode on vanode; the powerup bench is not
-       built yet.
+     - ``xschem/output_stage.sch`` has its up-diode on vanode; the powerup bench reads the
+       VCSEL current in all six supply orders at four corners (row ``powerup_current``).
    * - R8
      - ESD diodes and collectors added on top of the 150 fF pad close the eye.
      - serious
@@ -304,9 +304,17 @@ Findings of the review of the revised plan
    * - R29
      - Pad devices exceed their limits in states with no current.
      - serious
-     - Every collector on the pad an npn13G2v, and a bleeder in the VCSEL.
-     - Not built yet: the output stage's pad devices and the powerup bench come with the
-       layout of the output stage.
+     - Every collector on the pad is an npn13G2v: the output pair (two of Nx 4 and El 5 a
+       side) and dac_bias's sink (two of Nx 4). A bleeder of about 52 kOhm from the pad
+       keeps 21 to 35 uA in the VCSEL at 1.5 V whenever vanode is up, and dac_bias's base
+       gives up one of its 31 units for it.
+     - Powerup bench: vanode, vcc and vdd ramped in all six orders with enable from reset
+       and then written low, in both data states, at four corners (rows
+       ``powerup_current`` and ``powerup_stress``), and once at ff_cold at 85 C
+       (``make powerup-hot``); ``tests/test_pad.py``; the lane at four corners on the new
+       stage. The pad stays within 1.70 to 2.07 V in every order and state, and the
+       VCSEL current within 9.5 to 10.9 mA; row ``powerup_stress`` is pending on lv MOS
+       in the vcc domain (design notes, Power-up).
    * - R30
      - The latency table counted the register launch.
      - minor
@@ -348,6 +356,28 @@ The other findings of that review come with the parts that they concern, and sta
        corners and in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``, both
        pending); the detector's load in ``tests/test_pad.py``; ``make duty-low-code`` at
        the lowest modulation code.
+   * - R34
+     - The pad-device swap of R29 unbalances the output pair.
+     - serious
+     - Both sides of the pair and the cascode are two npn13G2v of Nx 4 and El 5. One on
+       each side quasi-saturated at 12 mA at ss_cold (eye 0.23 in the output_stage deck on
+       the package parts). The pair's lower Vbe lifted the tail by about 0.1 V, so
+       limiting_amp's loads now shift its output down by 0.14 V, which leaves the pad side
+       at 0.52 V of Vce at 12 mA at ss_cold with its base current within 3% of its value
+       with 0.3 V more. The larger bases slowed the followers' falling edges, which now run
+       at 6 mA. The pad's 150 fF is recounted at 147.2 fF of IP, and the duty loop retrained
+       (design notes, Pad devices on npn13G2v, in Blocks and in Duty correction).
+     - The output_stage deck on the package parts (``make blocks``, tt); scratch copies of
+       it at four corners and at 12 mA (design notes); ``tests/test_pad.py``; powerup; the
+       duty, dac, model and lane benches at four corners. Row ``dcd`` stays pending, and
+       worse than on the npn13G2 pair.
+   * - R42
+     - The output_stage deck could not fail its eye: it drove a lossless line and its own
+       diode (0.894 of Imod at ss_hot).
+     - minor
+     - The deck drives the benches' package trace, pad and VCSEL parts with the rest of
+       the 150 fF beside the stage, and reads its eye over the modulation sink's current.
+     - ``benches/blocks/output_stage_tt.sp`` in ``make blocks``: 0.50 at tt.
    * - R43
      - The calibration bench never used the transistor comparator's decisions, and its
        model had no offset.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {first pair, 4 ma} 160 -120 0 0 0.3 0.3 {}
 T {second pair, 4 ma} 560 -120 0 0 0.3 0.3 {}
-T {output followers, 2 x 2 ma} 940 -120 0 0 0.3 0.3 {}
+T {output followers, 2 x 6 ma} 940 -120 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 0 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -120 -40 0 0 {name=p3 lab=out_p}
@@ -28,7 +28,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 200 70 0 0 {name=p8 lab=vcc}
+C {devices/lab_pin.sym} 200 70 0 0 {name=p8 lab=load1}
 C {devices/lab_pin.sym} 200 130 0 0 {name=p9 lab=mid_n}
 T {4 ma at 75 r gives 0.3 v} 210 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R2
@@ -40,7 +40,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 400 70 0 0 {name=p10 lab=vcc}
+C {devices/lab_pin.sym} 400 70 0 0 {name=p10 lab=load1}
 C {devices/lab_pin.sym} 400 130 0 0 {name=p11 lab=mid_p}
 T {matches r1} 410 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 180 200 0 0 {name=Q1
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 300 400 0 0 {name=p25 lab=gnd}
 T {80 fingers of 50 ua} 310 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R4
 w=20e-6
-l=0.65e-6
+l=2.6e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -99,7 +99,7 @@ m=1
 }
 C {devices/lab_pin.sym} 700 -30 0 0 {name=p26 lab=vcc}
 C {devices/lab_pin.sym} 700 30 0 0 {name=p27 lab=load2}
-T {12 r, 0.05 v shift sets output level} 710 -10 0 0 0.2 0.2 {}
+T {0.19 v shift sets output level, output pair's tail at 0.41 v at ss_cold} 710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R5
 w=4e-6
 l=1.27e-6
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 700 400 0 0 {name=p45 lab=gnd}
 T {80 fingers of 50 ua} 710 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R8
 w=10e-6
-l=1.65e-6
+l=0.55e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -184,17 +184,17 @@ T {0.2 v off the follower vce} 1110 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 980 150 0 0 {name=Q5
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=3
 }
 C {devices/lab_pin.sym} 1000 120 0 0 {name=p48 lab=follow}
 C {devices/lab_pin.sym} 960 150 0 0 {name=p49 lab=stage_p}
 C {devices/lab_pin.sym} 1000 180 0 0 {name=p50 lab=out_p}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=p51 lab=gnd}
-T {2 ma, low output impedance} 900 190 0 0 0.2 0.2 {}
+T {6 ma below the knee of nx 3, so that the pull-down discharges the pair's bases nearly as fast as the follower charges them} 900 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1180 150 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=3
 }
 C {devices/lab_pin.sym} 1200 120 0 0 {name=p52 lab=follow}
 C {devices/lab_pin.sym} 1160 150 0 0 {name=p53 lab=stage_n}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1200 180 0 0 {name=p54 lab=out_n}
 C {devices/lab_pin.sym} 1200 150 0 0 {name=p55 lab=gnd}
 T {matches q5} 1210 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R9
-w=1e-6
+w=3e-6
 l=2.53e-6
 model=rppd
 body=gnd
@@ -212,9 +212,9 @@ m=1
 }
 C {devices/lab_pin.sym} 1000 270 0 0 {name=p56 lab=out_p}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=p57 lab=gnd}
-T {2 ma from 1.45 v} 1010 290 0 0 0.2 0.2 {}
+T {6 ma from 1.45 v} 1010 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R10
-w=1e-6
+w=3e-6
 l=2.53e-6
 model=rppd
 body=gnd
@@ -432,9 +432,21 @@ C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C9 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 600 1470 0 0 {name=lt117 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=lt118 sig_type=std_logic lab=gnd}
 T {bias wire} 560 1548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=11u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=11u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 1 {name=lt119 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=lt120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=lt121 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=lt122 sig_type=std_logic lab=gnd}
-T {four units always on, centre the trim on the pad's pulse width} 160 1548 0 0 0.2 0.2 {}
+T {eight units always on, centre the trim on the pad's pulse width} 160 1548 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=R13
+w=20e-6
+l=1.95e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 -90 0 0 {name=p90 lab=vcc}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=p91 lab=load1}
+T {0.14 v shift, holds the second pair's vbc near 0.45 v under r4's shift} 310 -70 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {switching pair} 160 -160 0 0 0.3 0.3 {}
 T {dummy side and cascode bias} 440 -160 0 0 0.3 0.3 {}
-T {pad protection} 60 320 0 0 0.3 0.3 {}
+T {pad protection and bleeder} 60 320 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 0 0 0 {name=p2 lab=in_n}
 C {devices/iopin.sym} -120 -40 0 0 {name=p3 lab=pad}
@@ -14,27 +14,29 @@ C {devices/iopin.sym} -120 0 0 0 {name=p4 lab=tail}
 C {devices/iopin.sym} -120 40 0 0 {name=p5 lab=vcc}
 C {devices/iopin.sym} -120 80 0 0 {name=p6 lab=vanode}
 C {devices/iopin.sym} -120 120 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1
-model=npn13G2
+C {sg13g2_pr/npn13G2v.sym} 200 200 0 0 {name=Q1[1:0]
+model=npn13G2v
 spiceprefix=X
 Nx=4
+El=5
 }
 C {devices/lab_pin.sym} 220 170 0 0 {name=p8 lab=pad}
 C {devices/lab_pin.sym} 180 200 0 0 {name=p9 lab=in_p}
 C {devices/lab_pin.sym} 220 230 0 0 {name=p10 lab=tail}
 C {devices/lab_pin.sym} 220 200 0 0 {name=p11 lab=gnd}
-T {10 ma below the knee, vce under 1.5 v} 100 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 200 0 0 {name=Q2
-model=npn13G2
+T {two of the kit's largest npn13G2v: 5 ma each at 12 ma, out of quasi-saturation at ss_cold; 2.2 v with the pad unloaded} 100 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 500 200 0 0 {name=Q2[1:0]
+model=npn13G2v
 spiceprefix=X
 Nx=4
+El=5
 }
 C {devices/lab_pin.sym} 520 170 0 0 {name=p12 lab=casc}
 C {devices/lab_pin.sym} 480 200 0 0 {name=p13 lab=in_n}
 C {devices/lab_pin.sym} 520 230 0 0 {name=p14 lab=tail}
 C {devices/lab_pin.sym} 520 200 0 0 {name=p15 lab=gnd}
 T {matches q1} 530 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 500 60 0 0 {name=Q3
+C {sg13g2_pr/npn13G2v.sym} 500 60 0 0 {name=Q3[1:0]
 model=npn13G2v
 spiceprefix=X
 Nx=4
@@ -44,7 +46,7 @@ C {devices/lab_pin.sym} 520 30 0 0 {name=p16 lab=dump}
 C {devices/lab_pin.sym} 480 60 0 0 {name=p17 lab=cascode_bias}
 C {devices/lab_pin.sym} 520 90 0 0 {name=p18 lab=casc}
 C {devices/lab_pin.sym} 520 60 0 0 {name=p19 lab=gnd}
-T {long emitter, low rci at 10 ma} 530 50 0 0 0.2 0.2 {}
+T {as q1, so that 10 ma leaves it out of quasi-saturation at ss_hot} 530 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=R1
 w=10e-6
 l=1.65e-6
@@ -133,3 +135,15 @@ C {sg13g2_pr/cap_cpara.sym} 900 60 0 0 {name=C4 model=cparasitic C=10f spicepref
 C {devices/lab_pin.sym} 900 30 0 0 {name=p40 lab=tail}
 C {devices/lab_pin.sym} 900 90 0 0 {name=p41 lab=gnd}
 T {emitters to dac drain} 910 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 400 0 0 {name=R5
+w=0.5e-6
+l=15.6e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 500 370 0 0 {name=p42 lab=pad}
+C {devices/lab_pin.sym} 500 430 0 0 {name=p43 lab=gnd}
+T {bleeder, one dac_bias unit near 1.5 v; 20 ua holds the pad 0.1 v inside 2.2 v with no other current} 510 390 0 0 0.2 0.2 {}

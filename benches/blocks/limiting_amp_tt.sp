@@ -8,7 +8,7 @@ limiting_amp at 16 gb/s driving the output stage, typical corner
 .include build/netlist/limiting_amp.spice
 .include build/netlist/output_stage.spice
 
-.param out_high=1.56 out_low=1.12 swing=0.44
+.param out_high=1.41 out_low=0.99 swing=0.42
 
 * supplies, offset trim at code 8
 vvcc vcc 0 2.5

@@ -7,8 +7,10 @@ output_stage at 16 gb/s into the vcsel, typical corner
 .lib cornerDIO.lib dio_tt
 .include build/netlist/limiting_amp.spice
 .include build/netlist/output_stage.spice
+.include benches/parts/channel.spice
+.include benches/parts/vcsel.spice
 
-.param ui=62.5p latency=118p
+.param ui=62.5p latency=133p
 .param ibias_nominal=2m imod_nominal=8m pattern_middle=2.35
 
 * supplies, offset trim at code 8
@@ -69,14 +71,12 @@ xbias_filter bias_base 0 cap_cmim w=40e-6 l=40e-6 m=1
 xbias_sink pad bias_base bias_emit 0 npn13G2v Nx=1 El=2.5
 xbias_degen bias_emit 0 0 rppd w=2e-6 l=0.887e-6 m=1 b=0
 
-* pad remainder after esd and collector, package trace, vcsel
-xpad pad 0 cparasitic c=97f
-ttrace pad 0 far 0 z0=50 td=100p
-rvcsel far junction 50
-cvcsel vanode junction 250f
-vsense vanode anode 0
-dvcsel anode junction vcsel
-.model vcsel d is=4e-29 n=1
+* the rest of the 150 ff pad load beside this stage (dac_bias, duty_detector and the pad part,
+* tests/test_pad.py), the package trace and the vcsel of the benches
+xpad pad 0 cparasitic c=43f
+xtrace pad far 0 channel
+vsense cathode far 0
+xvcsel vanode cathode vcsel
 
 * bit-centre strobe on the delayed pattern
 * outside a strobe the samples read 1 a or -1 a, so the min and max below skip them
@@ -86,23 +86,30 @@ vstrobe strobe 0 pulse(0 1 {100p+latency+ui/2-1p} 0.1p 0.1p 2p {ui})
 bone sample_one 0 v = (v(strobe) > 0.5 && v(pattern) > pattern_middle) ? i(vsense) : 1
 bzero sample_zero 0 v = (v(strobe) > 0.5 && v(pattern) < pattern_middle) ? i(vsense) : -1
 
-* pad capacitance near 1.5 v from a slow ramp, stage held with q1 off
+* pad capacitance near 1.5 v from a slow ramp up and one down, stage held with q1 off; half the
+* difference of the two currents is the capacitance, since the bleeder draws the same on both
 vvcc_probe vcc_probe 0 2.5
 vramp_esd esd_pad 0 pwl(0 1.45 3.3n 1.55)
 xesd_low vanode esd_pad 0 diodevss_2kv
 xesd_high vanode esd_pad 0 diodevdd_2kv
 vramp_stage stage_pad 0 pwl(0 1.45 3.3n 1.55)
 xstage base_low base_high stage_pad stage_tail vcc_probe vanode 0 output_stage
+vramp_down down_pad 0 pwl(0 1.55 3.3n 1.45)
+xstage_down base_low base_high down_pad down_tail vcc_probe vanode 0 output_stage
 vbase_low base_low 0 1.12
 vbase_high base_high 0 1.56
 istage_tail stage_tail 0 8m
+idown_tail down_tail 0 8m
 
+* with trapezoidal integration the channel's ladder rings on the pad's edges
+.options method=gear
 .tran 2p 3.3n 0 2p
 
 .meas tran esd_current avg i(vramp_esd) from=1n to=3n
 .meas tran stage_current avg i(vramp_stage) from=1n to=3n
+.meas tran down_current avg i(vramp_down) from=1n to=3n
 .meas tran pad_esd_ff param='-esd_current*3.3n/0.1*1e15'
-.meas tran pad_collector_ff param='-(stage_current-esd_current)*3.3n/0.1*1e15'
+.meas tran pad_collector_ff param='-((stage_current-down_current)/2-esd_current)*3.3n/0.1*1e15'
 .meas tran ivcsel_high avg i(vsense) from={100p+latency+26.25*ui} to={100p+latency+26.75*ui}
 .meas tran ivcsel_low avg i(vsense) from={100p+latency+32.25*ui} to={100p+latency+32.75*ui}
 .meas tran imod param='ivcsel_high-ivcsel_low'
@@ -112,7 +119,10 @@ istage_tail stage_tail 0 8m
 + targ i(vsense) val={ibias_nominal+0.2*imod_nominal} fall=1 td={100p+latency+26.5*ui}
 .meas tran one_min min v(sample_one) from={100p+latency+3*ui} to={100p+latency+48*ui}
 .meas tran zero_max max v(sample_zero) from={100p+latency+3*ui} to={100p+latency+48*ui}
-.meas tran eye_ratio param='(one_min-zero_max)/imod'
+* the eye over the modulation sink's current, since the channel's slow tail leaves the
+* windows above short of the held levels
+.meas tran i_tail avg i(vtail_sense) from=300p to=3.3n
+.meas tran eye_ratio param='(one_min-zero_max)/i_tail'
 .meas tran pad_min min v(pad) from=300p to=3.3n
 .meas tran pad_max max v(pad) from=300p to=3.3n
 .meas tran vce_q1_max max par('v(pad)-v(tail)') from=300p to=3.3n
@@ -120,7 +130,6 @@ istage_tail stage_tail 0 8m
 .meas tran vce_q2_max max par('v(xdut.casc)-v(tail)') from=300p to=3.3n
 .meas tran vce_q3_max max par('v(xdut.dump)-v(xdut.casc)') from=300p to=3.3n
 .meas tran tail_min min v(tail) from=300p to=3.3n
-.meas tran i_tail avg i(vtail_sense) from=300p to=3.3n
 .meas tran i_vcc_stage avg i(vvcc) from=300p to=3.3n
 .meas tran i_vcc_drive avg i(vvcc_drive) from=300p to=3.3n
 .meas tran i_vanode avg i(vvanode) from=300p to=3.3n
