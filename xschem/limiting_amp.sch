@@ -99,7 +99,7 @@ m=1
 }
 C {devices/lab_pin.sym} 700 -30 0 0 {name=p26 lab=vcc}
 C {devices/lab_pin.sym} 700 30 0 0 {name=p27 lab=load2}
-T {0.19 v shift sets output level, output pair's tail at 0.41 v at ss_cold} 710 -10 0 0 0.2 0.2 {}
+T {0.19 v shift sets output level, output pair's tail near 0.37 v at ss_cold} 710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R5
 w=4e-6
 l=1.27e-6
