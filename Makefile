@@ -7,9 +7,18 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed
+.PHONY: all requirements netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed
 
 all: netlists
+
+# the pinned python packages, installed once for each change of requirements.txt
+REQUIREMENTS := build/requirements.stamp
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+requirements: $(REQUIREMENTS)
 
 netlists: $(NETLISTS) $(SPICEINIT)
 
@@ -27,7 +36,7 @@ $(SPICEINIT):
 
 # block decks at tt; a deck fails on an error or on a figure that is missing or failed
 BLOCK_DECKS ?= $(wildcard benches/blocks/*.sp)
-blocks: netlists
+blocks: netlists $(REQUIREMENTS)
 	$(PYTHON) -m suilo.blocks $(BLOCK_DECKS)
 
 clean:
@@ -38,7 +47,7 @@ clean:
 SIGNOFF ?= signoff
 LANE_OUT ?= build/lane
 LANE_RUN := build/signoff/suilo.sim.lane/spec/lane/tt
-lane: netlists
+lane: netlists $(REQUIREMENTS)
 	@mkdir -p $(LANE_OUT)
 	@rm -f $(LANE_OUT)/eye_tt.png $(LANE_OUT)/status
 	@touch $(LANE_OUT)/started
@@ -51,26 +60,26 @@ lane: netlists
 	cp $(LANE_OUT)/eye_tt.png doc/plots/eye_tt.png
 
 # the dac bench at tt, calibration by the logic included
-dac: netlists
+dac: netlists $(REQUIREMENTS)
 	signoff sim signoff/suilo.toml dac --corner tt
 
 # supplies ramped in every order at tt; powerup-hot once at fast and hot with vanode at 3.465 v,
 # outside sign-off
-powerup: netlists
+powerup: netlists $(REQUIREMENTS)
 	signoff sim signoff/suilo.toml powerup --corner tt
 
-powerup-hot: netlists
+powerup-hot: netlists $(REQUIREMENTS)
 	signoff sim signoff/suilo.toml powerup --corner ff_cold --at temp=85
 
 # the duty bench at tt: tables on transistors, the loop on the model, dcd at the vcsel
-duty: netlists
+duty: netlists $(REQUIREMENTS)
 	signoff sim signoff/suilo.toml duty --corner tt --samples 0
 
 # the duty bench at the lowest modulation code, where the pad swings about a third as far,
 # through a scratch copy of the configuration, outside sign-off
 MOD_CODE ?= 0
 CORNER ?= tt
-duty-low-code: netlists
+duty-low-code: netlists $(REQUIREMENTS)
 	@mkdir -p build/duty_low_code
 	sed 's/^command = "python3 -m suilo.duty"$$/command = "python3 -m suilo.duty --mod-code $(MOD_CODE)"/' \
 		signoff/suilo.toml > build/duty_low_code/suilo.toml
@@ -78,13 +87,13 @@ duty-low-code: netlists
 	signoff sim build/duty_low_code/suilo.toml duty --corner $(CORNER) --samples 0
 
 # tx_logic in icarus with its loops closed around the model
-logic:
+logic: $(REQUIREMENTS)
 	$(PYTHON) -m suilo.logic build/logic
 
 # training parameters from the dac and duty tables at tt, through a bench of a scratch copy of
 # the configuration, so that sign-off never runs it
 TRAINING_CELLS := "bias_gen", "clkbuf_8g", "cml_latch", "cml_sel", "limiting_amp", "output_stage", "duty_detector", "dac_mod", "dac_bias", "cal_comparator"
-training-parameters: netlists
+training-parameters: netlists $(REQUIREMENTS)
 	@mkdir -p build/training
 	cp signoff/suilo.toml build/training/suilo.toml
 	printf '%s\n' '' '[[bench]]' 'name = "training"' \
@@ -93,12 +102,12 @@ training-parameters: netlists
 	signoff sim build/training/suilo.toml training --corner tt
 
 # one power-up training at tt on the committed parameters
-training-plot:
+training-plot: $(REQUIREMENTS)
 	$(PYTHON) -m suilo.trainplot doc/plots/training_trace.png
 
 # the model bench at tt and its bathtub; the plot is drawn into build/ and copied only when the run and the plot pass
 MODEL_RUN := build/signoff/suilo.sim.model/spec/model/tt
-model: netlists
+model: netlists $(REQUIREMENTS)
 	rm -f $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png
 	signoff sim signoff/suilo.toml model --corner tt
 	$(PYTHON) -m suilo.model.bathtub $(MODEL_RUN)/bathtub.npz build/bathtub_tt.png tt
@@ -106,7 +115,7 @@ model: netlists
 
 # the mux8_cmos bench and the serialiser's clock window at every corner of the specification
 CORNERS := tt ss_hot ss_cold ff_cold
-mux8 window: netlists
+mux8 window: netlists $(REQUIREMENTS)
 	@for corner in $(CORNERS); do signoff sim signoff/suilo.toml $@ --corner $$corner || exit 1; done
 
 # block decks at crossings of the specification's ranges, outside CI; every bench runs, and the
@@ -114,7 +123,7 @@ mux8 window: netlists
 CROSSINGS := tt,fs_cold,sf_hot,ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs,ff_hbt_wcs,ss_hbt_bcs
 CROSSED := mux8_cmos mux8_slices lvl_cmos2cml cml_latch mux2_cml clkbuf_2g clkbuf_8g limiting_amp output_stage \
 	dac_mod dac_bias bias_gen cal_comparator duty_detector
-crossed: netlists
+crossed: netlists $(REQUIREMENTS)
 	@mkdir -p build/crossed
 	@status=0; for bench in $(CROSSED); do \
 		signoff sim benches/crossed.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossed/$$bench \
@@ -122,7 +131,7 @@ crossed: netlists
 		grep "^row" build/crossed/$$bench.txt | grep -qv ", met " && status=1; \
 	done; exit $$status
 
-test: netlists
+test: netlists $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 # tests, then sign-off of every configuration; the open items are printed either way

@@ -356,6 +356,16 @@ The other findings of that review come with the parts that they concern, and sta
        corners and in five mismatch samples (rows ``dcd`` and ``dcd_mismatch``, both
        pending); the detector's load in ``tests/test_pad.py``; ``make duty-low-code`` at
        the lowest modulation code.
+   * - R32
+     - The eye had about 0.02 of margin for extraction (ss_hot lane 0.524).
+     - serious
+     - On the npn13G2v pair with limiting_amp's followers at 6 mA the lane reads 0.553 at
+       ss_hot. With the estimated wire loads of final_mux and output_stage doubled it read
+       0.552 at ss_hot and 0.601 at ss_cold, above 0.52, so no de-emphasis tap was added.
+     - The lane at ss_hot and ss_cold on a scratch copy with the loads doubled, outside CI
+       (design notes, Eye with doubled wire loads); the lane's ``eye_height`` at four
+       corners. The runs used the lane's present clock phases; the window from setup and
+       hold (R33) is not built yet.
    * - R34
      - The pad-device swap of R29 unbalances the output pair.
      - serious

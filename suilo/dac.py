@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import instances, logical_lines, TERMINALS
+from .netlist import header_params, instances, logical_lines, TERMINALS
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -234,13 +234,7 @@ def replica_tables(header, netlist, folder, trims=TRIMS):
 
 def header_supplies(header):
     """vdd and vcc of the corner, from the .param lines of its header."""
-    text = Path(header).read_text().lower()
-    values = {}
-    for name in ("vdd", "vcc"):
-        found = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
-        if not found:
-            raise ValueError(f"{header}: no .param {name}")
-        values[name] = float(found[1])
+    values = header_params(header, ("vdd", "vcc"))
     return values["vdd"], values["vcc"]
 
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import held
 from .lane import pwl, square
-from .netlist import instances, subcircuits
+from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
 from .training import DUTY_OFFSET_RESET, Model, duty_loop, mod_target_ma
 
@@ -236,11 +236,7 @@ def sweep_control(runs, saved, vdd, stop=SWEEP_STOP):
 
 def header_supplies(header):
     """vdd, vcc and vanode from the .param lines of a corner header."""
-    found = dict(re.findall(r"(?im)^\s*\.param\s+(vdd|vcc|vanode)\s*=\s*([0-9.eE+-]+)", Path(header).read_text()))
-    missing = {"vdd", "vcc", "vanode"} - {name.lower() for name in found}
-    if missing:
-        raise ValueError(f"{header}: no .param for {', '.join(sorted(missing))}")
-    return {name.lower(): float(value) for name, value in found.items()}
+    return header_params(header, ("vdd", "vcc", "vanode"))
 
 
 def run_deck(folder, name, text, guessed=None):

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 TERMINALS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "npn13g2": "cbes", "npn13g2v": "cbes"}
 GROUNDS = {"0", "gnd"}
@@ -88,3 +89,15 @@ def instances(text, top_line, opaque=()):
 def devices(text, top_line, opaque=()):
     """Every kit MOS and HBT below one instance line, with the saved node name of each terminal."""
     return {path: (name, nodes) for path, name, nodes in instances(text, top_line, opaque) if name in TERMINALS}
+
+
+def header_params(header, names):
+    """Values of the named .param lines of a corner's header."""
+    text = Path(header).read_text().lower()
+    values = {}
+    for name in names:
+        found = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not found:
+            raise ValueError(f"{header}: no .param {name}")
+        values[name] = float(found[1])
+    return values

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import instances, logical_lines, TERMINALS
+from .netlist import header_params, instances, logical_lines, TERMINALS
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,18 +44,6 @@ def schedule(order):
 
 def ramp(start, level):
     return f"pwl(0 0 {start:.4e} 0 {start + RAMP:.4e} {level:g})"
-
-
-def header_supplies(header):
-    """vdd, vcc and vanode of the corner, from the .param lines of its header."""
-    text = Path(header).read_text().lower()
-    values = {}
-    for name in SUPPLIES:
-        found = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
-        if not found:
-            raise ValueError(f"{header}: no .param {name}")
-        values[name] = float(found[1])
-    return values
 
 
 def stimulus(order, one, volts, saved):
@@ -146,7 +134,7 @@ def main(argv=None):
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    volts = header_supplies(header)
+    volts = header_params(header, SUPPLIES)
     print("supplies: " + ", ".join(f"{name} {value:g} V" for name, value in volts.items()))
 
     try:

@@ -27,3 +27,21 @@ def test_make_blocks_fails_on_a_failed_figure(tmp_path):
     done = subprocess.run(["make", "-s", "blocks", f"BLOCK_DECKS={deck}"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "rc_tt: delay not printed" in done.stdout
+
+
+def test_lane_and_check_install_the_pinned_packages_first():
+    for target in ("lane", "check"):
+        done = subprocess.run(["make", "-n", "-W", "requirements.txt", target], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        lines = done.stdout.splitlines()
+        install = [index for index, line in enumerate(lines) if "pip install" in line and "-r requirements.txt" in line]
+        assert len(install) == 1, target
+        first_run = [index for index, line in enumerate(lines) if "signoff" in line or "pytest" in line]
+        assert first_run and install[0] < first_run[0], target
+
+
+def test_requirements_are_pinned():
+    lines = [line.strip() for line in (ROOT / "requirements.txt").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    assert {line.split("==")[0] for line in lines} >= {"numpy", "scipy", "scikit-rf", "matplotlib", "pytest", "cocotb"}
+    assert all("==" in line for line in lines)

@@ -1,5 +1,6 @@
 import pytest
 
+from suilo import netlist
 from suilo.netlist import devices
 
 CELLS = """
@@ -51,3 +52,11 @@ def test_devices_do_not_enter_an_opaque_cell():
     stand_in = CELLS.replace("XQ1 vcc a tail gnd npn13G2 Nx=1", "B1 tail 0 i = v(a) - v(b)")
     found = devices(stand_in, "xlane p n supply 0 top", opaque={"pair"})
     assert set(found) == {"xlane.xm1"}
+
+
+def test_header_params_read_and_refuse(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text(".temp 25\n.PARAM vdd=1.14\n.param vcc = 2.375\n")
+    assert netlist.header_params(header, ("vcc", "vdd")) == {"vcc": 2.375, "vdd": 1.14}
+    with pytest.raises(ValueError):
+        netlist.header_params(header, ("vdd", "vanode"))

@@ -77,12 +77,3 @@ def test_worst_picks_across_cases_in_either_order(first):
 def test_worst_refuses_no_case():
     with pytest.raises(ValueError):
         powerup.worst([])
-
-
-def test_header_supplies_read_and_refuse(tmp_path):
-    header = tmp_path / "h.spice"
-    header.write_text(".param vdd=1.14\n.param vcc=2.375\n.param vanode=3.135\n")
-    assert powerup.header_supplies(header) == {"vanode": 3.135, "vcc": 2.375, "vdd": 1.14}
-    header.write_text(".param vdd=1.14\n.param vcc=2.375\n")
-    with pytest.raises(ValueError):
-        powerup.header_supplies(header)

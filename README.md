@@ -160,7 +160,8 @@ The project needs these tools of the machine image: ngspice 45, xschem, Icarus V
 Yosys, make, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list of open items, `signoff/pending`, which CI prints. The Python packages (numpy,
-scipy, scikit-rf, matplotlib, pytest, cocotb) are installed by `.ci/run`.
+scipy, scikit-rf, matplotlib, pytest, cocotb) are pinned in `requirements.txt`, which
+`make check`, `make lane` and every other bench target install first.
 
 ## Layout of the sources
 
