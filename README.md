@@ -129,7 +129,10 @@ lane's CPU time is over the plan's budget at some corners.
 The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit bde1814) took 52
 minutes of wall time on 8 cores (2931 s in the spec check) and 358 CPU minutes (user and
 system). It ended SIGNOFF OPEN, with 29 of 39 spec items and both faults passed; every
-failed item is on the list of open items.
+failed item is on the list of open items. The next commit (f3548ab), which adds the pinned
+`requirements.txt` and one reader of the corners' headers, ran the same way in 54 minutes
+and 367 CPU minutes, ended SIGNOFF OPEN with the same figures, and its lane took 1017, 1245,
+1082 and 1163 CPU seconds at the four corners.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
