@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import header_params, instances, logical_lines, TERMINALS
+from .netlist import devices, header_params, logical_lines
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +42,11 @@ def schedule(order):
     return starts, powered, powered + HOLD
 
 
+def stop_time(order):
+    """End of the run: enable has been low for HOLD."""
+    return schedule(order)[2] + HOLD
+
+
 def ramp(start, level):
     return f"pwl(0 0 {start:.4e} 0 {start + RAMP:.4e} {level:g})"
 
@@ -49,8 +54,7 @@ def ramp(start, level):
 def stimulus(order, one, volts, saved):
     """Supplies in the given order, a reference and a data state that follow vcc, the reset codes
     that follow vdd with enable written low at the end, and the saved nodes."""
-    starts, powered, disable = schedule(order)
-    stop = disable + HOLD
+    starts, _, disable = schedule(order)
     lines = ["* supplies, in the order " + ", ".join(order)]
     lines += [f"v{name} supply_{name} 0 {ramp(starts[name], volts[name])}" for name in SUPPLIES]
     scale = f"min(1, max(0, v(supply_vcc) / {volts['vcc']:g}))"
@@ -70,18 +74,17 @@ def stimulus(order, one, volts, saved):
               "ben en_src 0 v = v(supply_vdd) * v(enable_written)", "ren en_src en 1k"]
     for pin in ("cal_sel", "cal_clk"):
         lines += [f"r{pin} {pin} zero 1k"]
-    lines += ["", "* transient", f".csparam step={STEP:.4e}", f".csparam stop={stop:.6e}", f".csparam max_step={MAX_STEP:.4e}"]
+    lines += ["", "* transient", f".csparam step={STEP:.4e}", f".csparam stop={stop_time(order):.6e}", f".csparam max_step={MAX_STEP:.4e}"]
     lines += [""] + [f".save {name}" for name in saved]
     return "\n".join(lines) + "\n"
 
 
-def devices(netlist_text):
+def bench_devices(netlist_text):
     """Every kit MOS and HBT of the bench, with the saved names of their terminals."""
-    deck = DECK.read_text()
     found = {}
-    for line in logical_lines(deck):
+    for line in logical_lines(DECK.read_text()):
         if line.split()[0] in TOP:
-            found.update({path: (cell, pins) for path, cell, pins in instances(netlist_text, line) if cell in TERMINALS})
+            found.update(devices(netlist_text, line))
     if not found:
         raise ValueError("no kit device in the bench")
     return found
@@ -138,7 +141,7 @@ def main(argv=None):
     print("supplies: " + ", ".join(f"{name} {value:g} V" for name, value in volts.items()))
 
     try:
-        found = devices(netlist.read_text())
+        found = bench_devices(netlist.read_text())
     except ValueError as error:
         sys.exit(f"powerup: {error}")
     saved = ["i(vsense)", "v(pad)"] + sorted({f"v({node})" for _, pins in found.values() for node in pins.values() if node != "0"})
@@ -155,7 +158,7 @@ def main(argv=None):
             try:
                 run(case_folder, name)
                 raw = read_raw(case_folder / "powerup.raw")
-                stop = schedule(order)[2] + HOLD
+                stop = stop_time(order)
                 if raw["time"][-1] < stop * 0.999:
                     raise RuntimeError(f"{name}: the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s")
                 figures, device = figures_of(raw, found)
