@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .netlist import header_params, instances, logical_lines, TERMINALS
+from .netlist import header_params, instances, logical_lines, mismatch_sample, TERMINALS
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -743,7 +743,11 @@ def main(argv=None):
         print(f"trim_rail_distance = {min(min(value, 31 - value) for value in trims.values())}")
 
         figures, details = sweep(header, netlist, folder, trims, tables)
-        figures.update(settle_run(header, netlist, folder, trims, tables, trips))
+        # the trim-step transient feeds only rows held at the corners, so a mismatch sample leaves it out
+        if mismatch_sample(header):
+            print("mismatch sample: the code and trim step transient is run at the corners only")
+        else:
+            figures.update(settle_run(header, netlist, folder, trims, tables, trips))
     except (RuntimeError, ValueError, KeyError, ImportError) as error:
         sys.exit(f"dac: {error}")
 

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from . import held
-from .lane import pwl, square
+from .clocking import pwl, square
 from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
-from .training import DUTY_OFFSET_RESET, Model, duty_loop, mod_target_ma
+from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, Model, duty_loop, mod_target_ma
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 125e-12
@@ -62,7 +62,6 @@ DUTY_MIDDLE = 32
 
 # codes run on transistors; the widths between them are interpolated, since both trims are smooth
 # in their codes. la_trim is run more densely, as its step nearly doubles towards the middle
-DUTY_RUN = tuple(range(0, 1 << DUTY_BITS, 4)) + (63,)
 LA_RUN = (0, 2, 4, 6, 8, 10, 12, 14, 15)
 WORKERS = 2
 
@@ -502,7 +501,7 @@ def detector_gain(points, limit=12.0):
     return gain, intercept
 
 
-def duty_tables(header, netlist, folder, duty_codes=DUTY_RUN, la_codes=LA_RUN):
+def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=LA_RUN):
     """Transistor tables of the duty loop at the header's corner and mismatch sample.
 
     duty_ps: 1010 high-minus-low width at the pad about its mean, in the sense of the vcsel current,

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import held, measure
+from .clocking import PHASE_EDGE, WORD, centre, clock_sources, pwl, square
 from .netlist import instances, logical_lines, subcircuits, TERMINALS
 from .raw import read_raw
 
@@ -17,8 +18,6 @@ DECK = ROOT / "benches/lane.sp"
 BIAS_DECK = ROOT / "benches/lane_bias.sp"
 UI = 62.5e-12
 BIT_RATE = 1 / UI
-WORD = 4e-9
-SLOT = 0.5e-9
 WORDS = 5
 
 # first rising edge of ph0, the launch of word 1; word 0 sits in the register from the start
@@ -28,13 +27,9 @@ FIRST_LAUNCH = 0.25e-9
 # edge of ph0 and slots 4 to 7 on its falling edge, each 120 ps after the edge
 REGISTER_DELAY = 120e-12
 DATA_EDGE = 50e-12
-PHASE_EDGE = 60e-12
 
-# falling edges of the cml clocks after a rising ph edge, one set for every corner
-CLOCK_FALL = {2: 0.632e-9, 4: 0.7705e-9, 8: 0.8365e-9}
-CLOCK_PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
-CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
-CML_SWING = 0.3
+# falling edges of the cml clocks after a rising ph edge, at the centre of the published window
+CLOCK_FALL = centre()
 
 # transient grid
 STEP = 2e-12
@@ -84,31 +79,6 @@ def lane_words(count=WORDS, folder=None):
         return output_words("prbs7", count, place)[0]
 
 
-def pwl(points):
-    """A PWL list from (time, value) pairs, dropping repeated times."""
-    text, last = [], -1.0
-    for time, value in points:
-        if time <= last:
-            continue
-        text.append(f"{time:.6e} {value:.6g}")
-        last = time
-    return " ".join(text)
-
-
-def square(period, first_rise, high_time, edge, low, high, stop):
-    """(time, value) corners of a clock that starts at its level at t = 0."""
-    phase = (-first_rise) % period
-    level = high if phase < high_time else low
-    points = [(0.0, level)]
-    rise = first_rise - period * np.ceil(first_rise / period)
-    while rise < stop:
-        for start, target in ((rise, high), (rise + high_time, low)):
-            if start > 0:
-                points += [(start - edge / 2, low if target == high else high), (start + edge / 2, target)]
-        rise += period
-    return points
-
-
 def launch_time(word, bit):
     """Time at which the register moves word bit `bit` of word `word` (word 1 is launched first)."""
     edge = FIRST_LAUNCH + (word - 1) * WORD
@@ -139,24 +109,6 @@ def code_levels(codes):
         for bit in range(width):
             pins[name if width == 1 else f"{name}{bit}"] = value >> bit & 1
     return pins
-
-
-def clock_sources(first_launch, falls, vdd, vcc, stop):
-    """Phases through 100 ohm and cml clocks from 50 ohm sources, falling edges at falls after a rising ph edge."""
-    lines = ["* ph phases through the clock tree's drive"]
-    for k in range(8):
-        points = square(WORD, first_launch + k * SLOT, WORD / 2, PHASE_EDGE, 0, vdd, stop)
-        lines += [f"vph{k} ph{k}_src 0 pwl({pwl(points)})", f"rph{k} ph{k}_src ph{k} 100"]
-
-    lines += ["", "* cml clocks from 50 ohm sources"]
-    for rate, fall in falls.items():
-        period = CLOCK_PERIOD[rate]
-        rise = first_launch + fall + period / 2
-        high = square(period, rise, period / 2, CLOCK_EDGE[rate], vcc - CML_SWING, vcc, stop)
-        low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
-        lines += [f"vck{rate}p ck{rate}p_src 0 pwl({pwl(high)})", f"rck{rate}p ck{rate}p_src ck{rate}_p 50",
-                  f"vck{rate}n ck{rate}n_src 0 pwl({pwl(low)})", f"rck{rate}n ck{rate}n_src ck{rate}_n 50"]
-    return lines
 
 
 def stimulus(data, codes, vdd, vcc, stop, settle=SETTLE[0]):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .lane import pwl, square
+from .clocking import pwl, square
 from .netlist import instances, TERMINALS
 from .prbs import prbs
 from .raw import read_raw

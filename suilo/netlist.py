@@ -101,3 +101,11 @@ def header_params(header, names):
             raise ValueError(f"{header}: no .param {name}")
         values[name] = float(found[1])
     return values
+
+
+def mismatch_sample(header):
+    """Whether a corner's header draws device mismatch: any of its model sections is a mismatch one."""
+    sections = re.findall(r"^\s*\.lib\s+\S+\s+(\S+)", Path(header).read_text().lower(), re.M)
+    if not sections:
+        raise ValueError(f"{header}: no .lib line")
+    return any(section.endswith("_mismatch") for section in sections)

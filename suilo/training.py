@@ -31,9 +31,10 @@ TRIM_MIDDLE_UNITS = 80
 # 0.005 uA of a straight line between every fourth trim, against 1.2 uA a code
 REPLICA_TRIMS = tuple(range(0, TRIM_CODES, 4)) + (TRIM_CODES - 1,)
 
-# duty codes run for a corner's tables: every eighth, with the zero-width code and the codes four
-# either side of it from the la_trim and crossed runs, where the training's searches trip
-LANE_DUTY_CODES = tuple(range(0, DUTY_CODES, 8)) + (DUTY_CODES - 1,)
+# duty codes run for a corner's tables, in the lane and the duty bench: every eighth, with the
+# zero-width code and the codes four either side of it from the la_trim and crossed runs, where the
+# training's searches trip
+DUTY_TABLE_CODES = tuple(range(0, DUTY_CODES, 8)) + (DUTY_CODES - 1,)
 
 # the bench clock enters at 45% duty, 12.5 ps short of high at 8 GHz
 INPUT_DUTY_PS = -12.5
@@ -307,7 +308,7 @@ def corner_parameters(header, netlist, folder):
     from .duty import duty_tables, training_parameters
     folder = Path(folder)
     replicas = replica_tables(header, netlist, folder / "dac", REPLICA_TRIMS)
-    duty = training_parameters(duty_tables(header, netlist, folder / "duty", LANE_DUTY_CODES))
+    duty = training_parameters(duty_tables(header, netlist, folder / "duty", DUTY_TABLE_CODES))
     parameters = {key: duty[key] for key in REQUIRED + ("la_offset_ps",) if key in duty}
     parameters.update({key: replicas[key] for key in ("replica_mod_ua", "replica_bias_ua")})
     parameters.update({"iref_ua": 100.0, "comparator_offset_ua": 0.0, "comparator": "normal"})

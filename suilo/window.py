@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import held, measure
-from .lane import clock_sources, pwl, square
-from .netlist import subcircuits
+from .clocking import CLOCK_PERIOD, WINDOW, centre, clock_sources, ends, pwl
+from .netlist import instance, subcircuits
 from .prbs import prbs, words
 from .raw import read_raw
 
@@ -22,36 +22,39 @@ STEP = 4e-12
 FIRST_LAUNCH = 0.75e-9
 REGISTER_DELAY = 120e-12
 DATA_EDGE = 50e-12
-PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
 DUTY_CODE = 32
 # bits of word 0 before this one leave while the tree is still filling
 FIRST_COMPARED = 16
 WORDS = 2
 LAST_COMPARED = 96
 IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice"]
+RATES = {"ck2": 2, "ck4": 4, "ck8": 8}
 # held-source transients for the operating point, since Newton and gmin stepping stall on the bistable
 # latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls
 # takes the next
 SETTLE = ((500e-12, 300e-9), (1e-9, 300e-9), (200e-12, 300e-9), (300e-12, 300e-9), (100e-12, 300e-9), (2e-9, 300e-9))
 
-# falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every corner
-WINDOW = {2: (0.6221e-9, 0.6675e-9), 4: (0.7315e-9, 0.7463e-9), 8: (0.7733e-9, 0.7881e-9)}
+# a node has settled once its differential is past half its settled swing; 80% is not reached by every
+# isolated 8 Gb/s bit at ss_hot, where the cml swing is two thirds of tt's
+SETTLED = 0.5
+# every input whose timing the clock placement sets keeps 12.5 ps of setup and of hold, a tenth of
+# the 8 GHz period, for the skew and mismatch of the clock buffers that the bench does not hold
+MARGIN = 12.5e-12
 
-# the input nets and the clock pins of each stage
-STAGES = {2: (["s0", "s1", "s2", "s3", "s4", "s5", "s6", "s7"], "c2"), 4: (["xser.n00", "xser.n01", "xser.n10", "xser.n11"], "c4"),
-          8: (["xser.n0", "xser.n1"], "c8")}
-
-
-def centre():
-    return {rate: 0.5 * (low + high) for rate, (low, high) in WINDOW.items()}
-
-
-def ends():
-    """The two runs that put every clock at an end of its window, with neighbours at opposite ends,
-    so that the spacing between each stage's clock and the clock of the stage ahead of it reaches both of its limits."""
-    first = {2: WINDOW[2][0], 4: WINDOW[4][1], 8: WINDOW[8][0]}
-    second = {2: WINDOW[2][1], 4: WINDOW[4][0], 8: WINDOW[8][1]}
-    return {"early_2g": first, "late_2g": second}
+# each input of a 2:1 stage and the clock edges that end its setup and start its hold: the d0 and d1
+# latches close on the falling edge and the second d1 latch on the rising edge; the selector passes a0
+# from the falling edge to the rising edge and b2 from the rising edge to the falling edge
+TAKEN = {"d0": ("fall", "fall"), "d1": ("fall", "fall"), "b1": ("rise", "rise"), "a0": ("fall", "rise"),
+         "b2": ("rise", "fall")}
+INNER = ("b1", "a0", "b2")
+# margins that move with a clock against the clock of the stage ahead: the inputs' setup and hold, and
+# the setup of the latch outputs that follow a late input through an open latch
+PLACED = {"setup": ("d0", "d1", "b1", "a0"), "hold": ("d0", "d1")}
+# margins that the cells set themselves: b2's setup, which runs from the falling edge that opens its
+# latch, and each latch output's hold, its clock-to-output race against the edge that stops its
+# reader, which needs only to stay positive
+RACES = {"setup": ("b2",), "hold": ("b1", "a0", "b2")}
+MUX_CELLS = ("mux2_cml", "final_mux")
 
 
 def word_bits(count):
@@ -117,7 +120,7 @@ def serialiser_lines():
     lines += ["", "* clock buffers", "xck2 ck2_p ck2_n c2_p c2_n nbias supply_vcc 0 clkbuf_2g",
               "xck4 ck4_p ck4_n c4_p c4_n nbias supply_vcc 0 clkbuf_4g",
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g"]
-    lines += [f"xwc{rate}{side} c{rate}_{side} 0 cparasitic C=30f" for rate in PERIOD for side in "pn"]
+    lines += [f"xwc{rate}{side} c{rate}_{side} 0 cparasitic C=30f" for rate in CLOCK_PERIOD for side in "pn"]
     streams = " ".join(f"s{k}_p s{k}_n" for k in range(8))
     lines += ["", "* serialiser", f"xser {streams} c2_p c2_n c4_p c4_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 serialiser",
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f", "",
@@ -127,11 +130,37 @@ def serialiser_lines():
     return lines
 
 
+def muxes():
+    """Every 2:1 stage of the serialiser: rate, saved path and the saved nets of its d0 and d1.
+
+    The serialiser's inputs s0 to s7 are the bench's nets of those names, and its inner nets sit under xser."""
+    text = "\n".join((ROOT / name).read_text() for name in IP_FILES)
+    cells = subcircuits(text)
+    top = cells["serialiser"]["ports"]
+    found = []
+    for words in cells["serialiser"]["lines"]:
+        cell, nodes = instance(words, cells)
+        if cell not in MUX_CELLS:
+            continue
+        net = lambda node: node[:-2] if node in top else f"xser.{node[:-2]}"
+        found.append((RATES[nodes[4][:-2]], f"xser.{words[0]}", net(nodes[0]), net(nodes[2])))
+    if not found:
+        raise ValueError("the serialiser holds no 2:1 stage")
+    return found
+
+
+def timed_nodes():
+    """(rate, node, input name) of every latch and selector input of the serialiser."""
+    nodes = []
+    for rate, path, d0, d1 in muxes():
+        nodes += [(rate, d0, "d0"), (rate, d1, "d1")] + [(rate, f"{path}.{name}", name) for name in INNER]
+    return nodes
+
+
 def saved_vectors():
     names = ["ser_p", "ser_n", "c2_p", "c2_n", "c4_p", "c4_n", "c8_p", "c8_n", "nbias"]
-    for inputs, _ in STAGES.values():
-        names += [f"{net}_p" for net in inputs] + [f"{net}_n" for net in inputs]
-    return [f"v({name})" for name in names]
+    names += [f"{node}_{side}" for _, node, _ in timed_nodes() for side in "pn"]
+    return [f"v({name})" for name in dict.fromkeys(names)]
 
 
 def deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, settle):
@@ -144,49 +173,80 @@ def deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, settle):
     return "\n".join(lines) + "\n"
 
 
-def transitions(time, difference, start):
-    """Intervals after start in which a differential signal passes through half its settled swing
-    from one side to the other."""
+def crossing(time, signal, index, level):
+    """Time between points index and index + 1 at which signal passes level."""
+    fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def transitions(time, difference, start, settled=SETTLED):
+    """(begin, end) of each change of sign of a differential after start: it begins where the signal
+    last left the settled part of its swing on the old side and ends where it reaches that part on the
+    new side. A change that never settles ends at the next change of sign, and one that never settled
+    before begins at the change before it."""
     keep = time >= start
     time, difference = time[keep], difference[keep]
     if len(time) < 2:
         raise ValueError("no points after the start of the timed part")
-    half = 0.5 * np.percentile(np.abs(difference), 90)
-    inside = np.abs(difference) < half
-    changes = np.flatnonzero(inside[1:] != inside[:-1]) + 1
-    intervals = []
-    for enter, leave in zip(changes[:-1], changes[1:]):
-        if inside[enter] and np.sign(difference[enter - 1]) != np.sign(difference[leave]):
-            intervals.append((time[enter], time[leave]))
-    return intervals
-
-
-def falling_edges(time, clock, start):
-    """Times at which a differential clock crosses zero going down, after start."""
-    above = clock > 0
-    index = np.flatnonzero((time[1:] >= start) & above[:-1] & ~above[1:])
-    fraction = clock[index] / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def stage_margins(intervals, edges, period):
-    """Least setup and least lead of the transitions against the falling edges of their clock.
-
-    Each transition belongs to the first falling edge after its middle; setup runs from its end to that
-    edge, and lead from the rising edge half a period earlier to its start. Both are positive when the
-    transition lies inside the half period before its sampling edge."""
-    if not intervals or len(edges) < 2:
-        raise ValueError("no transition or too few clock edges to time a stage")
-    setups, leads = [], []
-    for begin, end in intervals:
-        after = edges[edges > 0.5 * (begin + end)]
-        if not len(after):
+    level = settled * np.percentile(np.abs(difference), 90)
+    if level <= 0:
+        raise ValueError("the signal has no swing")
+    magnitude = np.abs(difference)
+    signs = np.flatnonzero((difference[1:] > 0) != (difference[:-1] > 0))
+    out = np.flatnonzero((magnitude[:-1] >= level) & (magnitude[1:] < level))
+    into = np.flatnonzero((magnitude[:-1] < level) & (magnitude[1:] >= level))
+    found = []
+    for number, index in enumerate(signs):
+        previous = signs[number - 1] if number else None
+        following = signs[number + 1] if number + 1 < len(signs) else None
+        left = out[(out <= index) & (out >= (previous if previous is not None else 0))]
+        reached = into[(into >= index) & (into < (following if following is not None else len(time)))]
+        if len(left):
+            begin = crossing(time, magnitude, left[-1], level)
+        elif previous is not None:
+            begin = crossing(time, difference, previous, 0.0)
+        else:
             continue
-        setups.append(after[0] - end)
-        leads.append(begin - (after[0] - period / 2))
+        if len(reached):
+            end = crossing(time, magnitude, reached[0], level)
+        elif following is not None:
+            end = crossing(time, difference, following, 0.0)
+        else:
+            continue
+        found.append((begin, end))
+    return found
+
+
+def clock_edges(time, clock, start, falling):
+    """Times at which a differential clock crosses zero, going down or up, after start."""
+    above = clock > 0
+    moved = above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:]
+    index = np.flatnonzero((time[1:] >= start) & moved)
+    return np.array([crossing(time, clock, n, 0.0) for n in index])
+
+
+def setup_hold(intervals, setup_edges, hold_edges):
+    """Least setup and hold of a node's transitions against the edges that take it.
+
+    The node must hold still from each setup edge to the hold edge after it. A transition between a
+    hold edge and the next setup edge has setup from its end to that setup edge and hold from the hold
+    edge to its begin; one inside a still part has both negative, by its depth into it."""
+    setups, holds = [], []
+    for begin, end in intervals:
+        middle = 0.5 * (begin + end)
+        last_setup, last_hold = setup_edges[setup_edges <= middle], hold_edges[hold_edges <= middle]
+        next_setup, next_hold = setup_edges[setup_edges > middle], hold_edges[hold_edges > middle]
+        if not len(last_hold) or not len(next_setup) or not len(next_hold):
+            continue
+        if len(last_setup) and last_setup[-1] > last_hold[-1]:
+            setups.append(last_setup[-1] - end)
+            holds.append(begin - next_hold[0])
+        else:
+            setups.append(next_setup[0] - end)
+            holds.append(begin - last_hold[-1])
     if not setups:
-        raise ValueError("no transition is followed by a clock edge")
-    return min(setups), min(leads)
+        raise ValueError("no transition lies between the clock edges")
+    return min(setups), min(holds)
 
 
 def run(name, falls, data, folder, header, netlist, vdd, vcc):
@@ -223,17 +283,41 @@ def analyse(raw, falls, compared):
                "nbias_drift_mv": 1e3 * (raw["v(nbias)"][-1] - raw["v(nbias)"][0])}
 
     start = FIRST_LAUNCH + 1e-9
-    for rate, (inputs, clock) in STAGES.items():
-        edges = falling_edges(time, raw[f"v({clock}_p)"] - raw[f"v({clock}_n)"], start)
-        setups, leads = [], []
-        for net in inputs:
-            intervals = transitions(time, raw[f"v({net}_p)"] - raw[f"v({net}_n)"], start)
-            setup, lead = stage_margins(intervals, edges, PERIOD[rate])
-            setups.append(setup)
-            leads.append(lead)
-        figures[f"setup_{rate}g_ps"] = 1e12 * min(setups)
-        figures[f"lead_{rate}g_ps"] = 1e12 * min(leads)
+    edges = {}
+    for rate in CLOCK_PERIOD:
+        clock = raw[f"v(c{rate}_p)"] - raw[f"v(c{rate}_n)"]
+        edges[rate] = {"fall": clock_edges(time, clock, start, True), "rise": clock_edges(time, clock, start, False)}
+    least = {}
+    for rate, node, name in timed_nodes():
+        intervals = transitions(time, raw[f"v({node}_p)"] - raw[f"v({node}_n)"], start)
+        setup, hold = setup_hold(intervals, *(edges[rate][edge] for edge in TAKEN[name]))
+        for kind, value in (("setup", setup), ("hold", hold)):
+            least[(rate, name, kind)] = min(least.get((rate, name, kind), np.inf), value)
+    for rate in CLOCK_PERIOD:
+        for group, names in (("input", ("d0", "d1")), ("inner", INNER)):
+            for kind in ("setup", "hold"):
+                figures[f"{group}_{kind}_{rate}g_ps"] = 1e12 * min(least[(rate, name, kind)] for name in names)
+    placed = [least[(rate, name, kind)] - MARGIN for rate in CLOCK_PERIOD for kind, names in PLACED.items() for name in names]
+    races = [least[(rate, name, kind)] - (MARGIN if kind == "setup" else 0.0)
+             for rate in CLOCK_PERIOD for kind, names in RACES.items() for name in names]
+    figures["timing_margin_ps"] = 1e12 * min(placed)
+    figures["race_margin_ps"] = 1e12 * min(races)
+    figures.update(spacing_limits(falls, least))
     return figures
+
+
+def spacing_limits(falls, least):
+    """Limits, in ps, of each clock's falling edge against the clock of the stage ahead of it (against the
+    rising ph edge for the 2 GHz clock) that this run's placed margins imply: a later clock adds to
+    their setups and takes from their holds, one for one."""
+    limits = {}
+    for rate in CLOCK_PERIOD:
+        spacing = falls[rate] - falls.get(rate // 2, 0.0)
+        setup = min(least[(rate, name, "setup")] for name in PLACED["setup"]) - MARGIN
+        hold = min(least[(rate, name, "hold")] for name in PLACED["hold"]) - MARGIN
+        limits[f"spacing_low_{rate}g_ps"] = 1e12 * (spacing - setup)
+        limits[f"spacing_high_{rate}g_ps"] = 1e12 * (spacing + hold)
+    return limits
 
 
 def parse_falls(text):
@@ -256,17 +340,21 @@ def main(argv=None):
     data = word_bits(WORDS)
     runs = {"design": parse_falls(args.falls)} if args.falls else ends()
 
-    total = 0
+    total, margins, races = 0, [], []
     for name, falls in runs.items():
         try:
             figures = run(name, falls, data, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcc)
         except (RuntimeError, ValueError) as error:
             sys.exit(f"window {name}: {error}")
         total += figures["errors"]
+        margins.append(figures["timing_margin_ps"])
+        races.append(figures["race_margin_ps"])
         print(f"clock falls of run {name}: " + ", ".join(f"{rate} GHz {1e12 * fall:.1f} ps" for rate, fall in falls.items()))
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.6g}")
     print(f"errors = {total}")
+    print(f"timing_margin_ps = {min(margins):.6g}")
+    print(f"race_margin_ps = {min(races):.6g}")
     print(f"bits_compared = {(LAST_COMPARED - FIRST_COMPARED) * len(runs)}")
 
 

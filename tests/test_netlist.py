@@ -1,7 +1,7 @@
 import pytest
 
 from suilo import netlist
-from suilo.netlist import devices
+from suilo.netlist import devices, mismatch_sample
 
 CELLS = """
 .subckt pair a b tail vcc gnd
@@ -60,3 +60,16 @@ def test_header_params_read_and_refuse(tmp_path):
     assert netlist.header_params(header, ("vcc", "vdd")) == {"vcc": 2.375, "vdd": 1.14}
     with pytest.raises(ValueError):
         netlist.header_params(header, ("vdd", "vanode"))
+
+
+def test_mismatch_sample_from_the_model_sections(tmp_path):
+    corner = tmp_path / "corner.spice"
+    corner.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerHBT.lib hbt_typ\n.temp 25\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text("* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerHBT.lib hbt_typ_mismatch\n")
+    assert not mismatch_sample(corner)
+    assert mismatch_sample(sample)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* tt\n.temp 25\n")
+    with pytest.raises(ValueError):
+        mismatch_sample(empty)
