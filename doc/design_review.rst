@@ -361,7 +361,7 @@ The other findings of that review come with the parts that they concern, and sta
      - serious
      - On the npn13G2v pair with limiting_amp's followers at 6 mA the lane reads 0.553 at
        ss_hot. With the estimated wire loads of final_mux and output_stage doubled it read
-       0.552 at ss_hot and 0.601 at ss_cold at the earlier clock phases, and EYE_DOUBLED at the
+       0.552 at ss_hot and 0.601 at ss_cold at the earlier clock phases, and 0.543 and 0.587 at the
        published window's centre, above 0.52, so no de-emphasis tap was added.
      - The lane at ss_hot and ss_cold on a scratch copy with the loads doubled, outside CI
        (design notes, Eye with doubled wire loads); the lane's ``eye_height`` at four

@@ -33,7 +33,26 @@ runs the whole transistor lane with PRBS7 words from the RTL's own generator and
 codes that the logic found. The words enter through 500 Ohm register drivers with 50 ps
 edges (slots 0 to 3 launched on the rising edge of ph0, slots 4 to 7 on its falling edge,
 120 ps after each edge), the phases through 100 Ohm, and the CML clocks from 50 Ohm
-sources, with one set of clock phases at every corner.
+sources, with their falling edges at the centre of the published clock window at every
+corner.
+
+The clock window is where each CML clock's falling edge may lie after a rising ph edge,
+at the bench pins, common to the four corners. The window bench (`python3 -m suilo.window`)
+times every latch and selector input of the seven 2:1 stages against the edges that take
+it, and its runs at both ends of the window hold at least 12.5 ps of setup and hold for
+every input whose timing the clocks' placement sets (row `serialiser_timing`, 1.7 to 24.1 ps
+beyond that at four corners on the schematic). At ss_hot final_mux's b2 leaves half its
+swing 4.8 to 8.4 ps before the falling edge that should still hold it (row
+`serialiser_races`, open). The window's narrowness at 4 and 8 GHz is set by that race and
+by a0's setup (design notes, Clock window).
+
+| clock | falling edge after a rising ph edge (ps) | centre, where the lane runs (ps) |
+|---|---|---|
+| ck2 | 639.8 to 697.9 | 668.85 |
+| ck4 | 821.575 to 825.525 | 823.55 |
+| ck8 | 873.625 to 877.575 | 875.6 |
+
+The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code moves it too.
 
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
