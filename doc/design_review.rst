@@ -294,13 +294,20 @@ Findings of the review of the revised plan
      - The lane could not meet the CPU budget as planned.
      - serious
      - mux8_cmos cut from 138 to 106 MOS, a 4 ps step limit and KLU, word 1 launched at
-       0.25 ns, faults aimed at short benches; the lane's tables run every fourth duty
-       code and replica trim, plus the codes around zero width from the la_trim runs, and
-       interpolate the rest; the driver pulse runs with 1 ps steps; held-transient
+       0.25 ns, faults aimed at short benches; the lane's tables run every fourth replica
+       trim and every eighth duty code, plus the codes around zero width from the la_trim
+       runs, and interpolate the rest; the driver pulse runs with 1 ps steps; held-transient
        schedules are data for one helper, the lane trying 5 ns, 1 ns, 600, 400, 300, 200
        and 100 ps steps over 2 us in turn and printing the one used (``settle_step_ps``).
-     - Lane figure ``cpu_seconds``; CPU time per compared bit and CI's wall time recorded
-       in the README.
+       Then: the dac bench's mismatch samples without the trim-step transient, the circuit
+       fault on the model's eye at tt alone, the duty bench on the lane's duty codes, and
+       the window bench on KLU (design notes, CPU time of CI). Neither budget is met: the
+       lane took 1386, 1676, 1472 and 1595 CPU seconds at tt, ss_hot, ss_cold and ff_cold,
+       and CI 448 CPU minutes and 63 minutes of wall time on 8 cores, on a machine that ran
+       the earlier code's lane at tt in 1451 seconds against 919 in the earlier run (both
+       open items).
+     - Lane figure ``cpu_seconds``; CPU time per compared bit, and CI's wall time and CPU
+       minutes, recorded in the README.
    * - R29
      - Pad devices exceed their limits in states with no current.
      - serious

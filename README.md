@@ -57,23 +57,24 @@ The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code move
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.574 | 0.553 | 0.597 | 0.567 | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.56, 2.23 | 7.49, 2.22 | 7.62, 2.14 | 7.63, 2.24 | |
+| eye height over low-frequency Imod | 0.568 | 0.543 | 0.588 | 0.557 | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.55, 2.23 | 7.48, 2.23 | 7.61, 2.15 | 7.61, 2.25 | |
 | model's eye on the same bits (model) | 0.585 | 0.579 | 0.611 | 0.577 | |
-| eye agreement (%) | 2.0 | 4.8 | 2.3 | 1.9 | at most 20 |
-| transistor delay (ns) | 4.97 | 4.98 | 4.98 | 4.96 | |
-| latency (ns) | 8.97 | 8.98 | 8.98 | 8.96 | at most 24 |
+| eye agreement (%) | 3.0 | 6.6 | 3.9 | 3.7 | at most 20 |
+| transistor delay (ns) | 5.01 | 5.02 | 5.02 | 5.00 | |
+| latency (ns) | 9.01 | 9.02 | 9.02 | 9.00 | at most 24 |
 | energy per bit (pJ) | 14.6 | 12.9 | 12.4 | 16.6 | at most 20 at tt |
-| least stress margin (V) | 0.078 | 0.132 | 0.125 | 0.024 | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.20 | 0.44 | 0.32 | 0.15 | at most 0.5, the project's row |
+| least stress margin (V) | 0.079 | 0.132 | 0.126 | 0.024 | at least 0 |
+| worst bias or DAC node from its DC solution (%) | 0.20 | 0.45 | 0.32 | 0.17 | at most 0.5, the project's row |
 | held-transient step of the operating point (ps) | 5000 | 400 | 5000 | 1000 | |
 | trims mod and bias, duty_code, la_trim | 14, 13, 34, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | 11, 10, 38, 8 | |
-| CPU seconds, and per compared bit | 919, 3.6 | 1146, 4.5 | 979, 3.8 | 1051, 4.1 | at most 900, the plan's budget |
+| CPU seconds, and per compared bit | 1386, 5.4 | 1676, 6.5 | 1472, 5.8 | 1595, 6.2 | at most 900, the plan's budget |
 
-Every column comes from the clean-clone `.ci/run` of 2026-12-21 described below, on the
-output pair of two npn13G2v a side. The eye rose at every corner against the npn13G2 pair
-(0.550, 0.528, 0.554 and 0.552), with limiting_amp's followers at 6 mA; energy per bit rose
-by 1.0 pJ at tt. The lane's block tables, training and model pulse are part of its CPU time.
+Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 9989fd2
+described below, with the clocks at the centre of the published window. At the earlier
+clock phases (632, 770.5 and 836.5 ps), which lay outside that window at ss_hot and
+ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. The lane's block tables, training and
+model pulse are part of its CPU time.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
 ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
@@ -142,16 +143,17 @@ latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train.
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: the layouts, the OpenROAD flow, the IBIS-AMI model, the datasheet and two of
-the four faults. DCD and the stress margin while the supplies come up are not met, and the
-lane's CPU time is over the plan's budget at some corners.
+the four faults. DCD, the stress margin while the supplies come up and final_mux's b2 race
+at ss_hot are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
-The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit bde1814) took 52
-minutes of wall time on 8 cores (2931 s in the spec check) and 358 CPU minutes (user and
-system). It ended SIGNOFF OPEN, with 29 of 39 spec items and both faults passed; every
-failed item is on the list of open items. The next commit (f3548ab), which adds the pinned
-`requirements.txt` and one reader of the corners' headers, ran the same way in 54 minutes
-and 367 CPU minutes, ended SIGNOFF OPEN with the same figures, and its lane took 1017, 1245,
-1082 and 1163 CPU seconds at the four corners.
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 9989fd2) took 63
+minutes of wall time on 8 cores (3496 s in the spec check) and 448 CPU minutes (user and
+system), against the plan's 200. It ended SIGNOFF OPEN, with 31 of 42 spec items and both
+faults passed; every failed item is on the list of open items. That machine ran the same
+code more slowly than the one of the earlier runs: the lane at tt of the commit before
+these changes took 1451 CPU seconds there, with other benches running, against 919 in the
+clean-clone run of commit bde1814, which took 52 minutes and 358 CPU minutes in all (design
+notes, CPU time of CI).
 
 ![eye at tt](doc/plots/eye_tt.png)
 
