@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .clocking import CML_SWING
 from .netlist import header_params, instances, logical_lines, mismatch_sample, TERMINALS
 from .raw import read_raw
 
@@ -24,7 +25,6 @@ IREF_UA = 100.0
 # given per reference, as the logic compares both replicas with one reference
 MOD_REPLICA_SCALE = 4
 CAP_MA = 12.0
-CML_SWING = 0.3
 # step limits of the settling run, the first none
 SETTLE_STEP_LIMITS = (None, 1e-9)
 # comparator offset search: replica current over the reference in uA per reference, first

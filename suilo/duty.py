@@ -10,16 +10,15 @@ from pathlib import Path
 import numpy as np
 
 from . import held
-from .clocking import pwl, square
+from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, pwl, square
 from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
 from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, Model, duty_loop, mod_target_ma
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 125e-12
+PERIOD = CLOCK_PERIOD[8]
 CLOCK_DUTY = 0.45
-CLOCK_EDGE = 25e-12
-CML_SWING = 0.3
+CLOCK_EDGE = CML_CLOCK_EDGE[8]
 
 STEP = 2e-12
 

@@ -7,16 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .clocking import pwl, square
+from .clocking import PHASE_EDGE, SLOT, WORD, pwl, square
 from .netlist import instances, TERMINALS
 from .prbs import prbs
 from .raw import read_raw
 
-WORD = 4e-9
-SLOT = 0.5e-9
 SLOTS = 8
 FIRST_RISE = 1.0e-9
-PHASE_EDGE = 60e-12
 DATA_EDGE = 50e-12
 STEP = 2e-12
 # no slice answers within a quarter slot of its edge, so edges are looked for from there on

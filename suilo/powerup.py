@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .clocking import CML_SWING
 from .netlist import devices, header_params, logical_lines
 from .raw import read_raw
 
@@ -20,7 +21,6 @@ SUPPLIES = ("vanode", "vcc", "vdd")
 RESET_CODES = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5), "biastrim": (16, 5),
                "biasrtrim": (16, 5)}
 IREF = 100e-6
-CML_SWING = 0.3
 # each supply ramps in RAMP after the one before it has settled for GAP; the chip is then held
 # powered for HOLD, and the logic writes enable low for the last HOLD
 RAMP, GAP, HOLD = 0.5e-6, 0.3e-6, 0.6e-6

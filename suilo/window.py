@@ -8,14 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from . import held, measure
-from .clocking import CLOCK_PERIOD, WINDOW, centre, clock_sources, ends, pwl
+from .clocking import CLOCK_PERIOD, WORD, centre, clock_sources, ends, pwl
 from .netlist import instance, subcircuits
 from .prbs import prbs, words
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
-WORD = 4e-9
 # a 4 ps step moves the stage margins by at most 2 ps against a 2 ps step, at three quarters of the cost
 STEP = 4e-12
 # word 0 stands in the register from the start, and word 1 leaves at the first rising edge of ph0

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pulse
+from ..clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD as CML_CLOCK_PERIOD, CML_SWING
 from ..raw import read_raw
 
 
@@ -12,9 +13,9 @@ from ..raw import read_raw
 BAND = (9.6e6, 100e9)
 POINTS_PER_DECADE = 20
 
-CLOCK_SWING = 0.3
-CLOCK_EDGE = 25e-12
-CLOCK_PERIOD = 125e-12
+CLOCK_SWING = CML_SWING
+CLOCK_EDGE = CML_CLOCK_EDGE[8]
+CLOCK_PERIOD = CML_CLOCK_PERIOD[8]
 DATA_SWING = 0.3
 # the final mux's inputs come from 4 ghz mux outputs, whose m=5 loads are about 220 ohm, and
 # the selector's from latches at m=10, about 120 ohm
