@@ -302,8 +302,9 @@ Findings of the review of the revised plan
        Then: the dac bench's mismatch samples without the trim-step transient, the circuit
        fault on the model's eye at tt alone, the duty bench on the lane's duty codes, and
        the window bench on KLU (design notes, CPU time of CI). Neither budget is met: the
-       lane took 1386, 1676, 1472 and 1595 CPU seconds at tt, ss_hot, ss_cold and ff_cold,
-       and CI 448 CPU minutes and 63 minutes of wall time on 8 cores, on a machine that ran
+       lane took 1264, 1585, 1374 and 1485 CPU seconds at tt, ss_hot, ss_cold and ff_cold,
+       and CI 430 CPU minutes and 62 minutes of wall time on 8 cores (clean-clone run of
+       811ec59), on a machine that ran
        the earlier code's lane at tt in 1451 seconds against 919 in the earlier run (both
        open items).
      - Lane figure ``cpu_seconds``; CPU time per compared bit, and CI's wall time and CPU

@@ -68,10 +68,10 @@ The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code move
 | worst bias or DAC node from its DC solution (%) | 0.20 | 0.45 | 0.32 | 0.17 | at most 0.5, the project's row |
 | held-transient step of the operating point (ps) | 5000 | 400 | 5000 | 1000 | |
 | trims mod and bias, duty_code, la_trim | 14, 13, 34, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | 11, 10, 38, 8 | |
-| CPU seconds, and per compared bit | 1386, 5.4 | 1676, 6.5 | 1472, 5.8 | 1595, 6.2 | at most 900, the plan's budget |
+| CPU seconds, and per compared bit | 1264, 4.9 | 1585, 6.2 | 1374, 5.4 | 1485, 5.8 | at most 900, the plan's budget |
 
-Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 9989fd2
-described below, with the clocks at the centre of the published window. At the earlier
+Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 811ec59
+described below (the run of 9989fd2 gave the same figures but CPU time), with the clocks at the centre of the published window. At the earlier
 clock phases (632, 770.5 and 836.5 ps), which lay outside that window at ss_hot and
 ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. The lane's block tables, training and
 model pulse are part of its CPU time.
@@ -146,9 +146,10 @@ not built yet: the layouts, the OpenROAD flow, the IBIS-AMI model, the datasheet
 the four faults. DCD, the stress margin while the supplies come up and final_mux's b2 race
 at ss_hot are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
-The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 9989fd2) took 63
-minutes of wall time on 8 cores (3496 s in the spec check) and 448 CPU minutes (user and
-system), against the plan's 200. It ended SIGNOFF OPEN, with 31 of 42 spec items and both
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 811ec59) took 62
+minutes of wall time on 8 cores (3400 s in the spec check) and 430 CPU minutes (user and
+system), against the plan's 200; the run of commit 9989fd2 took 63 minutes and 448 CPU
+minutes. It ended SIGNOFF OPEN, with 31 of 42 spec items and both
 faults passed; every failed item is on the list of open items. That machine ran the same
 code more slowly than the one of the earlier runs: the lane at tt of the commit before
 these changes took 1451 CPU seconds there, with other benches running, against 919 in the
