@@ -7,6 +7,9 @@ module tx_gearbox (
     input  logic         prbs31,
     input  logic         train_pattern,
     input  logic         train_inverted,
+    input  logic         train_alternating,
+    input  logic         train_levels,
+    input  logic         train_level,
     output logic [63:0]  out_word
 );
 
@@ -16,6 +19,8 @@ module tx_gearbox (
     localparam logic [2:0] SOURCE_CLOCK_INVERTED = 3'd3;
     localparam logic [2:0] SOURCE_HOLD = 3'd4;
     localparam logic [63:0] CLOCK_PATTERN = {32{2'b01}};
+    // 1010 in slots 0 to 3 and 0101 in slots 4 to 7, so every word holds one block of each
+    localparam logic [63:0] ALTERNATING_PATTERN = {~CLOCK_PATTERN[63:32], CLOCK_PATTERN[31:0]};
 
     logic         word_phase;
     logic         capture;
@@ -51,9 +56,11 @@ module tx_gearbox (
         .ph0(ph0), .reset_n(reset_n), .run(prbs_selected && prbs31), .bits(prbs31_bits));
 
     always_comb
-        if (train_pattern)
-            next_word = train_inverted ? ~CLOCK_PATTERN : CLOCK_PATTERN;
-        else
+        if (train_pattern) begin
+            if (train_levels)           next_word = {64{train_level}};
+            else if (train_alternating) next_word = ALTERNATING_PATTERN;
+            else                        next_word = train_inverted ? ~CLOCK_PATTERN : CLOCK_PATTERN;
+        end else
             case (source)
                 SOURCE_PRBS:           next_word = prbs31 ? prbs31_bits : prbs7_bits;
                 SOURCE_CLOCK:          next_word = CLOCK_PATTERN;

@@ -1,7 +1,8 @@
 module tx_logic #(
     parameter int BIAS_SETTLE = 4096,
     parameter int CAL_SETTLE = 512,
-    parameter int DUTY_SETTLE = 1024
+    parameter int DUTY_SETTLE = 1024,
+    parameter int REFERENCE_WORDS = 64
 ) (
     input  logic         ph0,
     input  logic         rst_n,
@@ -20,19 +21,23 @@ module tx_logic #(
     output logic [4:0]   bias_rtrim,
     output logic         en,
     output logic [5:0]   duty_code,
-    output logic [3:0]   la_trim,
+    output logic [4:0]   la_trim,
     output logic         cal_sel,
     output logic         cal_clk,
     input  logic         cal_high,
     output logic         chop,
     output logic         duty_clk,
+    output logic         duty_sample_one,
+    output logic         duty_sample_zero,
+    output logic         duty_share,
     input  logic         duty_high
 );
 
     // six compares at most, each its settling wait and three cycles
     localparam int CAL_TIMEOUT = 8 * (CAL_SETTLE + 4);
-    // 4 x 64 duty_code decisions and 2 x 16 la_trim decisions at most
-    localparam int DUTY_TIMEOUT = 320 * (DUTY_SETTLE + 4);
+    // the reference's levels and strobes, then 4 x 64 duty_code decisions and 2 x 32 la_trim
+    // decisions at most
+    localparam int DUTY_TIMEOUT = DUTY_SETTLE + 2 * REFERENCE_WORDS + 8 + 320 * (DUTY_SETTLE + 4);
 
     logic       reset_n;
     logic       enable;
@@ -56,6 +61,9 @@ module tx_logic #(
     logic       duty_failed;
     logic       train_pattern;
     logic       train_inverted;
+    logic       train_alternating;
+    logic       train_levels;
+    logic       train_level;
     logic       codes_live;
     logic [3:0] state;
     logic [7:0] status_flags;
@@ -90,18 +98,21 @@ module tx_logic #(
         .mod_trim(mod_trim), .bias_trim(bias_trim), .mod_rtrim(mod_rtrim), .bias_rtrim(bias_rtrim),
         .cal_sel(cal_sel), .cal_clk(cal_clk), .finished(cal_finished), .failed(cal_failed));
 
-    tx_duty #(.SETTLE(DUTY_SETTLE)) duty (
+    tx_duty #(.SETTLE(DUTY_SETTLE), .REFERENCE_WORDS(REFERENCE_WORDS)) duty (
         .ph0(ph0), .reset_n(reset_n),
         .start(duty_start), .abort(duty_abort), .duty_high(duty_high),
         .duty_write(duty_write), .written_code(reg_wdata[5:0]), .duty_offset(duty_offset),
         .duty_code(duty_code), .la_trim(la_trim), .chop(chop), .duty_clk(duty_clk),
         .train_pattern(train_pattern), .train_inverted(train_inverted),
+        .train_alternating(train_alternating), .train_levels(train_levels), .train_level(train_level),
+        .sample_one(duty_sample_one), .sample_zero(duty_sample_zero), .share(duty_share),
         .finished(duty_finished), .failed(duty_failed));
 
     tx_gearbox gearbox (
         .ph0(ph0), .reset_n(reset_n), .clk_word(clk_word), .word(word),
         .source(source), .prbs31(prbs31),
         .train_pattern(train_pattern), .train_inverted(train_inverted),
+        .train_alternating(train_alternating), .train_levels(train_levels), .train_level(train_level),
         .out_word(out_word));
 
     // written codes reach the DACs once both calibrations have ended

@@ -7,7 +7,7 @@ module tx_registers (
     input  logic [4:0] mod_trim,
     input  logic [4:0] bias_trim,
     input  logic [5:0] duty_code,
-    input  logic [3:0] la_trim,
+    input  logic [4:0] la_trim,
     input  logic [7:0] status_flags,
     input  logic [3:0] state,
     output logic       enable,
@@ -122,7 +122,7 @@ module tx_registers (
             ADDRESS_DUTY_CODE: reg_rdata = {2'b00, duty_code};
             ADDRESS_STATUS:    reg_rdata = status;
             ADDRESS_STATE:     reg_rdata = {4'b0000, state};
-            ADDRESS_LA_TRIM:   reg_rdata = {4'b0000, la_trim};
+            ADDRESS_LA_TRIM:   reg_rdata = {3'b000, la_trim};
             ADDRESS_DUTY_OFFSET: reg_rdata = {{4{duty_offset[3]}}, duty_offset};
             default:           reg_rdata = 8'h00;
         endcase

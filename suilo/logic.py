@@ -9,8 +9,8 @@ import numpy as np
 
 from .prbs import prbs
 from .tree import serialise
-from .training import (DUTY_CODES, DUTY_OFFSET_RESET, LA_MIDDLE, Model, bias_target_ma, duty_loop, load_parameters,
-                       mod_target_ma)
+from .training import (ALTERNATING, DUTY_CODES, DUTY_OFFSET_RESET, LA_CODES, LA_MIDDLE, PATTERNS, Model,
+                       bias_target_ma, boundary, duty_loop, load_parameters, mod_target_ma)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -23,6 +23,16 @@ RESETS = 100
 # a marker not seen within this many cycles counts as this latency
 MARKER_LIMIT = 16
 SEED = 20261220
+# a word's run reaches the pad this long after the rising ph0 edge that launches it: 5.0 ns to the
+# VCSEL current in the lane at every corner (transistor delay), less the trace's 0.1 ns
+PAD_DELAY_PS = 4900
+# each strobe must lie inside its run at the pad by this much at either end, which covers the
+# strobes' launch delay and the spread of the lane's delay
+STROBE_MARGIN_PS = 400
+SEARCH_ORDER = tuple((pattern, chop) for pattern in PATTERNS + (ALTERNATING,) for chop in (0, 1))
+# straight duty tables (ps a code, and the code of the null) whose null lies between two codes, so
+# that the mean of the duty searches leaves a clock error at the rounded code
+ROUNDING_TABLES = ((2.0, 32.4), (1.0, 32.6))
 RESULT_KEYS = ("mod_trim", "mod_rtrim", "bias_trim", "bias_rtrim", "duty_code", "la_trim", "cal_done",
                "cal_fail", "duty_done", "duty_fail", "ready", "cycles", "trace")
 
@@ -214,8 +224,10 @@ def check_cap(label, result, mod_code, bias_code):
 
 
 def residual_ps(parameters, result):
+    """The worse of the 1010 and 0101 widths at the codes of result, signed."""
     model = Model(parameters)
-    return model.detector.width_ps("1010", result["duty_code"], result["la_trim"])
+    widths = [model.detector.width_ps(pattern, result["duty_code"], result["la_trim"]) for pattern in PATTERNS]
+    return max(widths, key=abs)
 
 
 def check_duty(label, parameters, result, offset=DUTY_OFFSET_RESET, la_start=LA_MIDDLE, clamped=False):
@@ -239,12 +251,145 @@ def check_duty(label, parameters, result, offset=DUTY_OFFSET_RESET, la_start=LA_
                       f"{'lies within' if clamped else 'leaves'} the trim's range")
     width = residual_ps(parameters, {"duty_code": loop["mean_code"], "la_trim": result["la_trim"]})
     if abs(width) > DCD_PS:
-        failed.append(f"{label}: residual 1010 width {width:.2f} ps")
+        failed.append(f"{label}: residual width {width:.2f} ps on the worse of 1010 and 0101")
     return failed
 
 
-def check_run(label, result):
+def common_trim(parameters):
+    """la_trim that the common pulse-width error alone asks for: the la searches with the clock's
+    part of every width taken out. The model's alternating pattern cancels that part exactly, so
+    this tells whether the RTL searched la_trim on that pattern or on one phase."""
+    settings = variant(parameters, duty_ps=[parameters.get("la_offset_ps", 0.0)] * DUTY_CODES)
+    detector = Model(settings).detector
+    trips = [boundary(lambda code: detector.high(ALTERNATING, chop, 0, code), LA_CODES) for chop in (0, 1)]
+    if None in trips:
+        return None
+    return int(2 * sum(trips) + 2) // 4
+
+
+def single_phase_trim(parameters):
+    """la_trim that searches on 1010 alone at the rounded mean would give, which takes up the
+    rounding."""
+    model = Model(parameters)
+    mean = duty_loop(model)["mean_code"]
+    trips = [boundary(lambda code: model.detector.high("1010", chop, mean, code), LA_CODES) for chop in (0, 1)]
+    if None in trips or mean is None:
+        return None
+    return int(2 * sum(trips) + 2) // 4
+
+
+def rounding_table(parameters, step_ps, null):
+    return [parameters.get("la_offset_ps", 0.0) + step_ps * (null - code) for code in range(DUTY_CODES)]
+
+
+def rounding_error_ps(parameters):
+    model = Model(parameters)
+    mean = duty_loop(model)["mean_code"]
+    return float(model.detector.duty_ps[mean] - model.detector.la_offset_ps)
+
+
+def check_rounding(label, parameters, result):
+    """la_trim lands where the common error alone puts it, in a case where 1010 alone would not."""
+    expected = common_trim(parameters)
     failed = []
+    if expected is None:
+        return [f"{label}: the common error alone never trips la_trim"]
+    if single_phase_trim(parameters) == expected:
+        failed.append(f"{label}: the case leaves la_trim {expected} on 1010 alone too, so it tests no rounding")
+    if result["la_trim"] != expected:
+        failed.append(f"{label}: la_trim {result['la_trim']}, where the common error alone gives {expected}")
+    return failed
+
+
+def pulses(edges, name):
+    """(rise, fall) times of a strobe from its recorded edges, and the problems found."""
+    found, problems = [], []
+    rise = None
+    for time, value in edges:
+        if value not in (0, 1):
+            problems.append(f"{name} unknown at {time} ps")
+        elif value and rise is None:
+            rise = time
+        elif not value and rise is not None:
+            found.append((rise, time))
+            rise = None
+    if rise is not None:
+        problems.append(f"{name} still high at the end of the run")
+    return found, problems
+
+
+def run_at_pad(words, time):
+    """Kind of the words at the pad at time, and the start and end of their run there, from the
+    launches where the kind changed."""
+    launches = [launch for launch, _ in words]
+    index = int(np.searchsorted(launches, time - PAD_DELAY_PS, side="right")) - 1
+    if index < 0:
+        return None, None, None
+    end = words[index + 1][0] + PAD_DELAY_PS if index + 1 < len(words) else None
+    return words[index][1], words[index][0] + PAD_DELAY_PS, end
+
+
+def check_reference(label, result):
+    """The reference's strobes, share and the searches' order in every duty training of result.
+
+    Each training samples reference_words ones words and as many zeros words, alternating, each
+    strobe inside its run at the pad by STROBE_MARGIN_PS, on levels words that ran settle_cycles
+    before the first; share then rises after the last strobe and stays high through the six
+    searches, in SEARCH_ORDER, and every decision sees it high. Returns the problems and the
+    least margin of a strobe in ps."""
+    failed = []
+    strobes = {}
+    for name in ("one", "zero", "share"):
+        strobes[name], problems = pulses(result["strobes"][name], name)
+        failed += [f"{label}: {problem}" for problem in problems]
+    words = result["words"]
+    ph0_ps = result["ph0_ps"]
+    if not strobes["share"]:
+        return failed + [f"{label}: share never rose"], None
+    least = None
+    earlier = -1
+    for rise, fall in strobes["share"]:
+        taken = sorted([(start, end, "ones", "sample_one") for start, end in strobes["one"] if earlier < start < rise]
+                       + [(start, end, "zeros", "sample_zero") for start, end in strobes["zero"] if earlier < start < rise])
+        counts = [sum(entry[2] == level for entry in taken) for level in ("ones", "zeros")]
+        if counts != [result["reference_words"]] * 2:
+            failed.append(f"{label}: {counts[0]} ones and {counts[1]} zeros sampled, expected {result['reference_words']} each")
+        for (start, end, level, name), following in zip(taken, taken[1:] + [None]):
+            if following is not None and (following[2] == level or following[0] <= end):
+                failed.append(f"{label}: {name} at {start} ps is followed by {following[3]} at {following[0]} ps")
+                break
+            kind, run_start, run_end = run_at_pad(words, (start + end) // 2)
+            margin = None if kind != level or run_end is None else min(start - run_start, run_end - end)
+            if margin is None or margin < STROBE_MARGIN_PS:
+                failed.append(f"{label}: {name} from {start} to {end} ps meets {kind} words at the pad "
+                              f"from {run_start} to {run_end} ps")
+                break
+            least = margin if least is None else min(least, margin)
+        if taken:
+            # levels words change kind every word
+            settled = taken[0][0] - PAD_DELAY_PS - result["settle_cycles"] * ph0_ps
+            early = [kind for launch, kind in words if settled <= launch < taken[0][0] - PAD_DELAY_PS]
+            if len(early) < result["settle_cycles"] or set(early) - {"ones", "zeros"}:
+                failed.append(f"{label}: the levels ran less than {result['settle_cycles']} cycles before the first strobe")
+            if taken[-1][1] >= rise:
+                failed.append(f"{label}: share rose at {rise} ps before the last strobe fell at {taken[-1][1]} ps")
+        decided = [entry for entry in result["decided"] if rise < entry[0] < fall]
+        order = [tuple(entry[1:3]) for index, entry in enumerate(decided)
+                 if index == 0 or tuple(entry[1:3]) != tuple(decided[index - 1][1:3])]
+        if tuple(order) != SEARCH_ORDER:
+            failed.append(f"{label}: searches ran as {order}")
+        earlier = fall
+    late = [start for start, _ in strobes["one"] + strobes["zero"] if start > earlier]
+    if late:
+        failed.append(f"{label}: a strobe at {late[0]} ps after the last training")
+    unshared = sum(1 for entry in result["decided"] if not entry[3])
+    if unshared:
+        failed.append(f"{label}: {unshared} decisions without share")
+    return failed, least
+
+
+def check_run(label, result):
+    failed = check_reference(label, result)[0]
     if not result["ready"]:
         failed.append(f"{label}: not ready after {result['cycles']} cycles")
     if result["unknown_patterns"]:
@@ -342,6 +487,14 @@ def cases(parameters):
                  check_duty(label, settings, result, offset, clamped=clamped),
                  writes=[{"cycle": 10, "register": "duty_offset", "value": offset & 0xFF}])
 
+    # la_trim must leave duty_code's rounding alone
+    for step, null in ROUNDING_TABLES:
+        changes = {"duty_ps": rounding_table(parameters, step, null)}
+        label = f"duty_code rounding error of {rounding_error_ps(variant(parameters, **changes)):+.2f} ps"
+        training(label, changes,
+                 lambda settings, result, label=label: (check_duty(label, settings, result)
+                                                         + check_rounding(label, settings, result)))
+
     for offset in (-15.0, -6.0, -0.3, 0.0, 0.4, 6.0, 15.0):
         label = f"detector offset {offset:+g} mV"
         training(label, {"detector_offset_mv": offset},
@@ -407,6 +560,9 @@ def run_bench(folder, parameters, workers=2):
         "latency_spread_cycles": spread,
         "latency_cycles": latency,
         "train_cycles": baseline["cycles"],
+        "duty_decisions": baseline["decisions"],
+        "reference_words": baseline["reference_words"],
+        "strobe_margin_ns": round(min(check_reference(label, result)[1] or 0 for label, result in results.items()) / 1000, 3),
         "mod_trim": baseline["mod_trim"],
         "bias_trim": baseline["bias_trim"],
         "duty_code": baseline["duty_code"],

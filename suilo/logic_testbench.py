@@ -7,16 +7,22 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from .training import DUTY_OFFSET_RESET, Model
+from .training import ALTERNATING, BLOCK_BITS, DUTY_OFFSET_RESET, LA_MIDDLE, Model
 
 PH0_NS = 4
 WORD_NS = 8
 READY = 5
+ALL_ONES = 2**64 - 1
 CLOCK_PATTERN = int("01" * 32, 2)
-PATTERNS = {CLOCK_PATTERN: "1010", CLOCK_PATTERN ^ (2**64 - 1): "0101"}
+BLOCK_MASK = 2**BLOCK_BITS - 1
+PATTERNS = {CLOCK_PATTERN: "1010", CLOCK_PATTERN ^ ALL_ONES: "0101",
+            (CLOCK_PATTERN & BLOCK_MASK) | ((CLOCK_PATTERN ^ ALL_ONES) & ~BLOCK_MASK & ALL_ONES): ALTERNATING}
+WORD_KINDS = {**PATTERNS, ALL_ONES: "ones", 0: "zeros"}
 SOURCES = {"data": 0, "prbs7": 1, "prbs31": 1, "1010": 2, "0101": 3, "hold": 4}
 OUTPUTS = ("reg_rdata", "out_word", "mod_code", "bias_code", "mod_trim", "bias_trim", "mod_rtrim",
-           "bias_rtrim", "en", "duty_code", "la_trim", "cal_sel", "cal_clk", "chop", "duty_clk")
+           "bias_rtrim", "en", "duty_code", "la_trim", "cal_sel", "cal_clk", "chop", "duty_clk",
+           "duty_sample_one", "duty_sample_zero", "duty_share")
+STROBES = {"one": "duty_sample_one", "zero": "duty_sample_zero", "share": "duty_share"}
 TRACED = ("mod_code", "bias_code", "mod_trim", "bias_trim", "mod_rtrim", "bias_rtrim", "duty_code",
           "la_trim", "en")
 ADDRESS = {"ctrl": 0, "mod_code": 1, "bias_code": 2, "mod_trim": 3, "bias_trim": 4, "duty_code": 5,
@@ -108,6 +114,9 @@ class Loops:
         self.unknown_patterns = 0
         self.compares = 0
         self.decisions = 0
+        self.decided = []
+        self.words = []
+        self.edges = {name: [] for name in STROBES}
 
     async def comparator(self):
         dut = self.dut
@@ -123,12 +132,30 @@ class Loops:
             await RisingEdge(dut.duty_clk)
             self.decisions += 1
             pattern = PATTERNS.get(int(dut.out_word.value))
+            self.decided.append([get_sim_time("ps"), pattern, int(dut.chop.value), int(dut.duty_share.value)])
             if pattern is None:
                 self.unknown_patterns += 1
                 dut.duty_high.value = 0
                 continue
             dut.duty_high.value = int(self.model.duty_high(pattern, int(dut.chop.value),
                                                            int(dut.duty_code.value), int(dut.la_trim.value)))
+
+    async def launched(self):
+        # the word in the output register, read on the falling edge after the rising edge that
+        # launched it, kept where its kind changes
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ph0)
+            value = dut.gearbox.word_register.value
+            kind = WORD_KINDS.get(int(value), "other") if value.is_resolvable else "unknown"
+            if not self.words or self.words[-1][1] != kind:
+                self.words.append([get_sim_time("ps") - PH0_NS * 500, kind])
+
+    async def strobe(self, name):
+        signal = getattr(self.dut, STROBES[name])
+        while True:
+            await signal.value_change
+            self.edges[name].append([get_sim_time("ps"), int(signal.value) if signal.value.is_resolvable else -1])
 
 
 @cocotb.test()
@@ -140,6 +167,9 @@ async def train_job(dut):
     await bench.start()
     cocotb.start_soon(loops.comparator())
     cocotb.start_soon(loops.detector())
+    cocotb.start_soon(loops.launched())
+    for name in STROBES:
+        cocotb.start_soon(loops.strobe(name))
     await bench.reset()
 
     writes = sorted(settings.get("writes", []), key=lambda entry: entry["cycle"])
@@ -209,6 +239,12 @@ async def train_job(dut):
         "compares": loops.compares,
         "decisions": loops.decisions,
         "restarts_left": len(restarts) + int(waiting_restart),
+        "words": loops.words,
+        "strobes": loops.edges,
+        "decided": loops.decided,
+        "reference_words": int(dut.REFERENCE_WORDS.value),
+        "settle_cycles": int(dut.DUTY_SETTLE.value),
+        "ph0_ps": PH0_NS * 1000,
     })
     finish(result)
 
@@ -323,7 +359,7 @@ async def registers_job(dut):
             failed.append(f"{check}: {name} read {read}, expected {value}")
 
     for name, value in (("ctrl", 0x01), ("mod_code", 47), ("bias_code", 16), ("mod_trim", 16),
-                        ("bias_trim", 16), ("duty_code", 32), ("la_trim", 8), ("duty_offset", DUTY_OFFSET_RESET)):
+                        ("bias_trim", 16), ("duty_code", 32), ("la_trim", LA_MIDDLE), ("duty_offset", DUTY_OFFSET_RESET)):
         await expect(name, value, "reset value")
     if await bench.read("state") != 1:
         failed.append("state after reset is not bias settling")
@@ -350,7 +386,7 @@ async def registers_job(dut):
         await bench.write(name, 3)
     await expect("mod_trim", 16, "read-only trim")
     await expect("bias_trim", 16, "read-only trim")
-    await expect("la_trim", 8, "read-only trim")
+    await expect("la_trim", LA_MIDDLE, "read-only trim")
 
     await bench.write("mod_code", 63)
     await expect("mod_code", 62, "mod_code clamped by bias 16")

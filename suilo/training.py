@@ -14,14 +14,17 @@ SEED_FILE = ROOT / "tests" / "cases" / "training_tt.toml"
 
 TRIM_CODES = 32
 DUTY_CODES = 64
-LA_CODES = 16
-LA_MIDDLE = 8
+LA_CODES = 32
+LA_MIDDLE = 16
 DUTY_OFFSET_RESET = 0
 OFFSET_LOW, OFFSET_HIGH = -8, 7
 MOD_DEFAULT = 47
 BIAS_DEFAULT = 16
 COMPARATOR_MODES = ("normal", "stuck_high", "stuck_low")
 PATTERNS = ("1010", "0101")
+# la_trim's pattern: each 64-bit word holds a 32-bit block of 1010 and one of 0101
+ALTERNATING = "alternating"
+BLOCK_BITS = 32
 
 # trim of dac_mod and dac_bias: 64 fixed units plus the code, 80 units at code 16
 TRIM_FIXED_UNITS = 64
@@ -40,8 +43,8 @@ DUTY_TABLE_CODES = tuple(range(0, DUTY_CODES, 8)) + (DUTY_CODES - 1,)
 INPUT_DUTY_PS = -12.5
 
 # while neither cell exists: a limiting_amp offset trim step wide enough for 15 mV of
-# detector offset, and the detector gain the design aims at
-LA_STEP_PS = 0.7
+# detector offset, half the 4-bit trim's 0.7 ps, and the detector gain the design aims at
+LA_STEP_PS = 0.35
 DETECTOR_MV_PER_PS = 3.7
 
 
@@ -104,9 +107,9 @@ class Comparator:
 
 
 class DutyDetector:
-    """Chopped duty detector at the limiting_amp output.
+    """Chopped duty detector on the pad, sliced at the reference held from the pad's levels.
 
-    duty_ps is the 1010 high-minus-low width against duty_code at la_trim 8, la_ps its change
+    duty_ps is the 1010 high-minus-low width against duty_code at la_trim 16, la_ps its change
     against la_trim. la_offset_ps is the part of duty_ps that the amplifier's own offset gives,
     which keeps its sign when the pattern turns to 0101 while the clock's part reverses.
     """
@@ -129,7 +132,12 @@ class DutyDetector:
             return clock + amplifier
         if pattern == "0101":
             return -clock + amplifier
-        raise ValueError(f"pattern {pattern!r} is none of {PATTERNS}")
+        if pattern == ALTERNATING:
+            # the mean of both phases, where the clock's part cancels slot for slot. the seam from
+            # 0101 to 1010 joins two high bits into one pulse, so a block pair holds BLOCK_BITS - 1
+            # pulses where 1010 holds BLOCK_BITS, and the common part counts that much less
+            return (BLOCK_BITS - 1) / BLOCK_BITS * amplifier
+        raise ValueError(f"pattern {pattern!r} is none of {PATTERNS + (ALTERNATING,)}")
 
     def high(self, pattern, chop, duty_code, la_trim):
         sign = -1 if chop else 1
@@ -183,8 +191,8 @@ def duty_loop(model, offset=DUTY_OFFSET_RESET, la_start=LA_MIDDLE):
     never trips.
 
     The four duty searches (1010 and 0101, chop straight and crossed) run at la_start and their
-    mean rounds half up, the two la_trim searches run at that mean, and duty_code ends at the
-    mean less offset, held within 0 to 63."""
+    mean rounds half up, the two la_trim searches run on the alternating pattern at that mean,
+    and duty_code ends at the mean less offset, held within 0 to 63."""
     if isinstance(offset, bool) or int(offset) != offset or not OFFSET_LOW <= offset <= OFFSET_HIGH:
         raise ValueError(f"duty_offset {offset} is outside {OFFSET_LOW} to {OFFSET_HIGH}")
     detector = model.detector
@@ -198,7 +206,7 @@ def duty_loop(model, offset=DUTY_OFFSET_RESET, la_start=LA_MIDDLE):
         return found
     mean = int(2 * sum(trips.values()) + 4) // 8
     for chop, label in ((0, "straight"), (1, "crossed")):
-        trips[f"la_trip_{label}"] = boundary(lambda code: detector.high("1010", chop, mean, code), LA_CODES)
+        trips[f"la_trip_{label}"] = boundary(lambda code: detector.high(ALTERNATING, chop, mean, code), LA_CODES)
     found["mean_code"] = mean
     if trips["la_trip_straight"] is None or trips["la_trip_crossed"] is None:
         return found

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .logic import ROOT, train  # noqa: E402
-from .training import load_parameters  # noqa: E402
+from .training import LA_CODES, load_parameters  # noqa: E402
 
 
 def plot(result, path):
@@ -29,7 +29,7 @@ def plot(result, path):
 
     axes[2].step(cycles, trace["la_trim"], where="post", color="tab:red", label="la_trim")
     axes[2].set_ylabel("la_trim")
-    axes[2].set_ylim(-1, 16)
+    axes[2].set_ylim(-1, LA_CODES)
     axes[2].set_xlabel("cycles of ph0 after reset")
 
     for axis in axes:

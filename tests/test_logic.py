@@ -7,7 +7,7 @@ import pytest
 
 from suilo import logic
 from suilo.prbs import prbs, words
-from suilo.training import DUTY_OFFSET_RESET, Model
+from suilo.training import ALTERNATING, DUTY_OFFSET_RESET, LA_MIDDLE, Model
 
 ROOT = Path(__file__).resolve().parents[1]
 from tests.test_training import flat_parameters  # noqa: E402
@@ -74,7 +74,7 @@ def test_calibrated_picks_the_highest_trim_under_the_reference():
 
 def result(**changes):
     values = {"cal_done": True, "cal_fail": False, "mod_trim": 20, "mod_rtrim": 20, "bias_trim": 31,
-              "bias_rtrim": 31, "duty_code": 20, "la_trim": 8, "duty_done": True, "duty_fail": False}
+              "bias_rtrim": 31, "duty_code": 20, "la_trim": LA_MIDDLE, "duty_done": True, "duty_fail": False}
     values.update(changes)
     return values
 
@@ -113,20 +113,23 @@ def test_check_cap():
 
 def test_residual_width_and_duty_check():
     parameters = flat_parameters()
-    # duty_ps is 10 - 0.5 code, la_ps 0.7 per code from 8, so the loop's mean is code 20
-    assert logic.residual_ps(parameters, result(duty_code=20, la_trim=8)) == pytest.approx(0.0)
-    assert logic.residual_ps(parameters, result(duty_code=16, la_trim=10)) == pytest.approx(3.4)
+    # duty_ps is 10 - 0.5 code, la_ps 0.7 per code from 16, so the loop's mean is code 20
+    assert logic.residual_ps(parameters, result(duty_code=20, la_trim=16)) == pytest.approx(0.0)
+    # 1010 at +3.4 and 0101 at -0.6 ps, then 1010 at -0.6 and 0101 at +3.4 ps: the worse either way
+    assert logic.residual_ps(parameters, result(duty_code=16, la_trim=18)) == pytest.approx(3.4)
+    assert logic.residual_ps(parameters, result(duty_code=24, la_trim=18)) == pytest.approx(3.4)
+    assert logic.residual_ps(parameters, result(duty_code=24, la_trim=14)) == pytest.approx(-3.4)
     assert logic.check_duty("case", parameters, result(duty_code=20 - DUTY_OFFSET_RESET)) == []
     assert logic.check_duty("case", parameters, result(duty_code=16), offset=4) == []
     assert logic.check_duty("case", parameters, result(duty_code=20), offset=0) == []
     assert logic.check_duty("case", parameters, result(duty_code=25), offset=-5) == []
     assert logic.check_duty("case", parameters, result(duty_code=20), offset=4) == [
-        "case: duty_code 20 and la_trim 8, where the model's loop gives 16 and 8"]
+        "case: duty_code 20 and la_trim 16, where the model's loop gives 16 and 16"]
     assert logic.check_duty("case", parameters, result(duty_code=24), offset=4) == [
-        "case: duty_code 24 and la_trim 8, where the model's loop gives 16 and 8"]
-    assert logic.check_duty("case", parameters, result(duty_code=16, la_trim=11), offset=4) == [
-        "case: duty_code 16 and la_trim 11, where the model's loop gives 16 and 8",
-        "case: residual 1010 width 2.10 ps"]
+        "case: duty_code 24 and la_trim 16, where the model's loop gives 16 and 16"]
+    assert logic.check_duty("case", parameters, result(duty_code=16, la_trim=19), offset=4) == [
+        "case: duty_code 16 and la_trim 19, where the model's loop gives 16 and 16",
+        "case: residual width 2.10 ps on the worse of 1010 and 0101"]
     assert logic.check_duty("case", parameters, result(duty_done=False, duty_fail=True, duty_code=16))
 
 
@@ -154,6 +157,105 @@ def test_bench_cases_cover_the_required_ones():
                   "detector offset -15 mV", "detector offset +0 mV", "detector offset +15 mV", "duty offset -5",
                   "duty offset +7 with the loop's mean at code 3", "duty offset -8 with the loop's mean at code 60"):
         assert label in labels
+    assert sum(label.startswith("duty_code rounding error of -") for label in labels) == 2
+
+
+def test_rounding_check_against_the_common_error():
+    # a 2 ps duty step with its null at 20.4 rounds to 20: 1010 alone would take up +0.8 ps
+    rounded = flat_parameters(la_offset_ps=1.0)
+    rounded["duty_ps"] = logic.rounding_table(rounded, 2.0, 20.4)
+    assert logic.rounding_error_ps(rounded) == pytest.approx(0.8)
+    assert logic.common_trim(rounded) == 15
+    assert logic.single_phase_trim(rounded) == 14
+    assert logic.check_rounding("case", rounded, result(la_trim=15)) == []
+    assert logic.check_rounding("case", rounded, result(la_trim=14)) == [
+        "case: la_trim 14, where the common error alone gives 15"]
+    rounded["duty_ps"] = logic.rounding_table(rounded, 2.0, 20.6)
+    assert logic.rounding_error_ps(rounded) == pytest.approx(-0.8)
+    assert logic.single_phase_trim(rounded) == 16
+    assert logic.check_rounding("case", rounded, result(la_trim=16))
+    # a table whose null sits on a code leaves nothing to round, so the case would test nothing
+    exact = flat_parameters(la_offset_ps=1.0)
+    exact["duty_ps"] = logic.rounding_table(exact, 2.0, 20.0)
+    assert logic.check_rounding("case", exact, result(la_trim=15)) == [
+        "case: the case leaves la_trim 15 on 1010 alone too, so it tests no rounding"]
+    assert logic.check_rounding("case", flat_parameters(la_ps=[5.0] * 16 + [0.0] + [5.0] * 15), result()) == [
+        "case: the common error alone never trips la_trim"]
+
+
+def training_record(reference_words=2, settle=3, shift=0, swap=False, order=logic.SEARCH_ORDER, unshared=0,
+                    late_share=0, strobes=None):
+    """Records of one duty training as the testbench writes them, laid out as tx_duty runs it."""
+    ph0 = 4000
+    first = 10 * ph0
+    levels = settle + 2 * reference_words + 3
+    words = [[0, "zeros"]] + [[first + ph0 * n, "ones" if n % 2 == 0 else "zeros"] for n in range(levels)]
+    sampled = [first + ph0 * (settle + n) for n in range(2 * reference_words)]
+    edges = {"one": [], "zero": [], "share": []}
+    for launch, kind in [entry for entry in words if entry[0] in sampled]:
+        name = "one" if (kind == "ones") != swap else "zero"
+        edges[name] += [[launch + 6000 + shift, 1], [launch + 8000 + shift, 0]]
+    if strobes is not None:
+        edges.update(strobes)
+    start = first + ph0 * levels
+    share = start - late_share
+    decided = []
+    time = start
+    for pattern, chop in order:
+        words.append([time, pattern])
+        for _ in range(2):
+            time += 1000 * ph0
+            decided.append([time, pattern, chop, 1])
+    for entry in decided[:unshared]:
+        entry[3] = 0
+    words.append([time + ph0, "zeros"])
+    edges["share"] += [[share, 1], [time + 2 * ph0, 0]]
+    return {"words": words, "strobes": edges, "decided": decided, "reference_words": reference_words,
+            "settle_cycles": settle, "ph0_ps": ph0}
+
+
+def test_reference_check_known_answer():
+    # each strobe starts 1.1 ns into its run at the pad and ends 0.9 ns before it ends
+    assert logic.check_reference("case", training_record()) == ([], 900)
+    assert logic.check_reference("case", training_record(reference_words=3, settle=5)) == ([], 900)
+
+
+def test_reference_check_catches_misplaced_strobes():
+    # half a cycle late, a cycle early, and the two strobes swapped
+    for record in (training_record(shift=2000), training_record(shift=-4000), training_record(swap=True)):
+        failed, _ = logic.check_reference("case", record)
+        assert len(failed) == 1 and "meets" in failed[0]
+    # 0.5 ns late leaves 0.4 ns at the end, the least allowed; 0.6 ns does not
+    assert logic.check_reference("case", training_record(shift=500)) == ([], 400)
+    assert logic.check_reference("case", training_record(shift=600))[0]
+
+
+def test_reference_check_catches_order_share_and_counts():
+    swapped = (logic.SEARCH_ORDER[1], logic.SEARCH_ORDER[0]) + logic.SEARCH_ORDER[2:]
+    assert logic.check_reference("case", training_record(order=swapped))[0][0].startswith("case: searches ran as")
+    assert logic.check_reference("case", training_record(order=logic.SEARCH_ORDER[:4]))[0]
+    assert logic.check_reference("case", training_record(unshared=1))[0] == ["case: 1 decisions without share"]
+    # share raised before the last strobe fell
+    assert logic.check_reference("case", training_record(late_share=16000))[0]
+    record = training_record()
+    record["reference_words"] = 3
+    assert logic.check_reference("case", record)[0] == ["case: 2 ones and 2 zeros sampled, expected 3 each"]
+    record = training_record()
+    record["settle_cycles"] = 6
+    assert logic.check_reference("case", record)[0] == ["case: the levels ran less than 6 cycles before the first strobe"]
+    record = training_record()
+    record["strobes"]["share"] = []
+    assert logic.check_reference("case", record) == (["case: share never rose"], None)
+    record = training_record()
+    record["strobes"]["one"].append([10**9, 1])
+    assert "case: one still high at the end of the run" in logic.check_reference("case", record)[0]
+    with pytest.raises(KeyError):
+        logic.check_reference("case", {"strobes": {"one": [], "zero": []}})
+
+
+def test_search_order_runs_both_chops_on_each_pattern():
+    assert logic.SEARCH_ORDER == (("1010", 0), ("1010", 1), ("0101", 0), ("0101", 1), (ALTERNATING, 0),
+                                  (ALTERNATING, 1))
 
 
 def test_rtl_synthesises_with_yosys(tmp_path):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from suilo.training import (DUTY_OFFSET_RESET, Comparator, DutyDetector, Model, Replica, duty_loop, load_parameters, read_figures,
-                            seed_parameters, write_parameters, mod_target_ma, bias_target_ma)
+from suilo.training import (ALTERNATING, DUTY_OFFSET_RESET, LA_CODES, LA_MIDDLE, Comparator, DutyDetector, Model, Replica,
+                            duty_loop, load_parameters, read_figures, seed_parameters, write_parameters, mod_target_ma,
+                            bias_target_ma)
 
 
 def flat_parameters(**changes):
@@ -13,7 +14,7 @@ def flat_parameters(**changes):
         "comparator_offset_ua": 0.0,
         "comparator": "normal",
         "duty_ps": [10 - 0.5 * code for code in range(64)],
-        "la_ps": [0.7 * (code - 8) for code in range(16)],
+        "la_ps": [0.7 * (code - 16) for code in range(32)],
         "detector_mv_per_ps": 4.0,
         "detector_offset_mv": 0.0,
     }
@@ -59,30 +60,47 @@ def test_comparator_offset_in_both_directions():
 
 
 def test_detector_width_by_pattern_with_amplifier_offset():
-    detector = DutyDetector([4.0] * 64, [0.5 * (code - 8) for code in range(16)], 4.0, 0.0, la_offset_ps=1.0)
-    assert detector.width_ps("1010", 10, 8) == pytest.approx(4.0)
-    assert detector.width_ps("0101", 10, 8) == pytest.approx(-3.0 + 1.0)
-    assert detector.width_ps("1010", 10, 10) == pytest.approx(5.0)
-    assert detector.width_ps("0101", 10, 10) == pytest.approx(-1.0)
+    detector = DutyDetector([4.0] * 64, [0.5 * (code - 16) for code in range(32)], 4.0, 0.0, la_offset_ps=1.0)
+    assert detector.width_ps("1010", 10, 16) == pytest.approx(4.0)
+    assert detector.width_ps("0101", 10, 16) == pytest.approx(-3.0 + 1.0)
+    assert detector.width_ps("1010", 10, 18) == pytest.approx(5.0)
+    assert detector.width_ps("0101", 10, 18) == pytest.approx(-1.0)
     with pytest.raises(ValueError):
-        detector.width_ps("1100", 10, 8)
+        detector.width_ps("1100", 10, 16)
+
+
+def test_alternating_width_is_the_common_part_less_the_seam():
+    # 1010 and 0101 at 4.0 and -2.0 ps: the mean is the amplifier's 1.0 ps, of which a block pair
+    # counts 31 pulses of 32
+    detector = DutyDetector([4.0] * 64, [0.5 * (code - 16) for code in range(32)], 4.0, 0.0, la_offset_ps=1.0)
+    assert detector.width_ps(ALTERNATING, 10, 16) == pytest.approx(31 / 32)
+    assert detector.width_ps(ALTERNATING, 10, 20) == pytest.approx(3.0 * 31 / 32)
+    assert detector.width_ps(ALTERNATING, 10, 12) == pytest.approx(-1.0 * 31 / 32)
+    sloped = DutyDetector([20 - 0.6 * code for code in range(64)], [0.0] * 32, 4.0, 0.0, la_offset_ps=-0.5)
+    assert sloped.width_ps(ALTERNATING, 0, 16) == pytest.approx(sloped.width_ps(ALTERNATING, 63, 16))
+    assert sloped.width_ps(ALTERNATING, 0, 16) == pytest.approx(-0.5 * 31 / 32)
 
 
 def test_detector_chop_flips_the_signal_but_not_the_offset():
     duty = [2.0] * 64
-    la = [0.0] * 16
-    assert DutyDetector(duty, la, 4.0, 0.0).high("1010", 0, 0, 8)
-    assert not DutyDetector(duty, la, 4.0, 0.0).high("1010", 1, 0, 8)
+    la = [0.0] * 32
+    assert DutyDetector(duty, la, 4.0, 0.0).high("1010", 0, 0, 16)
+    assert not DutyDetector(duty, la, 4.0, 0.0).high("1010", 1, 0, 16)
     # 8 mV of signal against 10 mV of offset: the offset wins in both chop states
-    assert DutyDetector(duty, la, 4.0, 10.0).high("1010", 1, 0, 8)
-    assert not DutyDetector(duty, la, 4.0, -10.0).high("1010", 0, 0, 8)
+    assert DutyDetector(duty, la, 4.0, 10.0).high("1010", 1, 0, 16)
+    assert not DutyDetector(duty, la, 4.0, -10.0).high("1010", 0, 0, 16)
 
 
 def test_detector_rejects_a_trim_table_not_zero_at_the_middle():
     with pytest.raises(ValueError):
-        DutyDetector([0.0] * 64, [0.1] * 16, 4.0, 0.0)
+        DutyDetector([0.0] * 64, [0.1] * 32, 4.0, 0.0)
     with pytest.raises(ValueError):
-        DutyDetector([0.0] * 64, [0.0] * 16, 0.0, 0.0)
+        DutyDetector([0.0] * 64, [0.0] * 32, 0.0, 0.0)
+    # a table of the 4-bit trim
+    with pytest.raises(ValueError):
+        DutyDetector([0.0] * 64, [0.0] * 16, 4.0, 0.0)
+    with pytest.raises(ValueError):
+        DutyDetector([0.0] * 64, [0.0] * 32, 4.0, 0.0).width_ps("1010", 0, 32)
 
 
 def test_model_vcsel_current_known_answer():
@@ -131,7 +149,9 @@ def test_seed_parameters_from_block_figures():
     assert parameters["duty_ps"][32] == pytest.approx(12.5)
     assert parameters["duty_ps"][63] == pytest.approx(-18.5)
     assert parameters["duty_ps"][16] == pytest.approx(22.5)
-    assert parameters["la_ps"][8] == 0.0
+    assert parameters["la_ps"][LA_MIDDLE] == 0.0
+    assert len(parameters["la_ps"]) == LA_CODES == 32
+    assert parameters["la_ps"][LA_MIDDLE + 2] == pytest.approx(0.7)
     Model(parameters)
 
 
@@ -159,7 +179,9 @@ def test_parameters_round_trip(tmp_path):
 def test_committed_parameters_load():
     parameters = load_parameters()
     assert len(parameters["duty_ps"]) == 64
+    assert len(parameters["la_ps"]) == 32
     assert np.all(np.diff(parameters["replica_mod_ua"]) > 0)
+    assert np.all(np.diff(parameters["la_ps"]) > 0)
 
 
 def test_corner_parameters_merge_the_bench_tables(monkeypatch, tmp_path):
@@ -194,8 +216,8 @@ def test_duty_loop_known_answers():
     loop = duty_loop(model, 0)
     assert loop["trips"] == {"duty_trip_1010_straight": 19.5, "duty_trip_1010_crossed": 20.5,
                              "duty_trip_0101_straight": 20.5, "duty_trip_0101_crossed": 19.5,
-                             "la_trip_straight": 8.5, "la_trip_crossed": 7.5}
-    assert (loop["mean_code"], loop["duty_code"], loop["la_trim"]) == (20, 20, 8)
+                             "la_trip_straight": 16.5, "la_trip_crossed": 15.5}
+    assert (loop["mean_code"], loop["duty_code"], loop["la_trim"]) == (20, 20, 16)
     assert duty_loop(model, 4)["duty_code"] == 16
     assert duty_loop(model, -5)["duty_code"] == 25
     assert duty_loop(model)["duty_code"] == 20 - DUTY_OFFSET_RESET
@@ -207,7 +229,23 @@ def test_duty_loop_with_an_amplifier_offset():
     loop = duty_loop(model, 0)
     assert loop["trips"]["duty_trip_0101_straight"] == 16.5
     assert loop["trips"]["duty_trip_0101_crossed"] == 15.5
-    assert (loop["mean_code"], loop["la_trim"]) == (18, 7)
+    # the amplifier's 1.0 ps nulls at 16 - 1.0 / 0.7, between codes 14 and 15 on either chop
+    assert (loop["mean_code"], loop["la_trim"]) == (18, 15)
+    assert (loop["trips"]["la_trip_straight"], loop["trips"]["la_trip_crossed"]) == (14.5, 14.5)
+
+
+def test_duty_loop_leaves_the_rounding_of_duty_code_to_it():
+    # null of the clock at code 20.4 with 2 ps a code: the duty trips give 20.5 each, so the mean
+    # rounds up to 21 and leaves -1.2 ps on 1010 and +1.2 ps on 0101; la_trim must not move
+    rounded = Model(flat_parameters(duty_ps=[2.0 * (20.4 - code) for code in range(64)]))
+    loop = duty_loop(rounded, 0)
+    assert loop["mean_code"] == 21
+    assert rounded.detector.width_ps("1010", 21, 16) == pytest.approx(-1.2)
+    assert loop["la_trim"] == 16
+    # with an amplifier offset the same rounding leaves la_trim where the offset alone puts it
+    offset = flat_parameters(la_offset_ps=1.0)
+    offset["duty_ps"] = [1.0 + 2.0 * (20.4 - code) for code in range(64)]
+    assert duty_loop(Model(offset), 0)["la_trim"] == duty_loop(Model(flat_parameters(la_offset_ps=1.0)), 0)["la_trim"] == 15
 
 
 def test_duty_loop_clamps_to_the_trim():

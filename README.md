@@ -127,7 +127,45 @@ figures are estimates.
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
 the comparator and the detector whose parameters come from transistor tables at tt) gives
 0 failed checks, 0 unknown outputs after reset and 100 resets at random phases with a
-latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train.
+latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train, and in both
+cases of a duty_code rounding error (-1.20 and -0.40 ps left on 1010 at the rounded code)
+la_trim lands where the common pulse-width error alone puts it. The la_trim table of 32
+codes is interpolated at half steps from transistor runs of the 4-bit trim until runs of
+the 5-bit trim replace it.
+
+Duty training first makes the detector's reference. tx_duty sends words of 64 ones then 64
+zeros through the pattern source for 1024 cycles, then raises duty_sample_one over 64 ones
+words and duty_sample_zero over 64 zeros words, and two cycles after the last strobe raises
+duty_share, which it holds through the six searches. A word reaches the pad 4.9 ns after
+the rising ph0 edge that launches it (the lane's 5.0 ns transistor delay less the trace's
+0.1 ns), so its run there lies 0.9 to 4.9 ns after the second rising edge from its launch.
+Each strobe is high from the falling edge of ph0 to the next rising edge within that
+interval, 1.1 ns after the run starts and 0.9 ns before it ends, which allows the strobes
+a launch delay of up to 0.5 ns with 0.4 ns to spare. The bench checks every strobe against
+the words at the pad, the strobes' order and count, and share at every decision.
+
+| port of tx_logic | dir | timing |
+|---|---|---|
+| duty_sample_one | out | high 6 to 8 ns after the rising ph0 edge that launches a ones word |
+| duty_sample_zero | out | the same for each zeros word |
+| duty_share | out | from two cycles after the last strobe to the end of the last la_trim search |
+| la_trim[4:0] | out | limiting_amp offset trim, 16 at the middle |
+
+| search | pattern | chopper | trims |
+|---|---|---|---|
+| 1, 2 | 1010 | straight, crossed | duty_code |
+| 3, 4 | 0101 | straight, crossed | duty_code, then the mean of the four trips |
+| 5, 6 | 1010 in slots 0 to 3 and 0101 in slots 4 to 7 of every word | straight, crossed | la_trim, then the mean of its two trips |
+
+Each decision waits 1024 cycles and takes three more. The reference takes 1157 cycles from
+start_duty, and a training at most 1157 + 320 x 1027 cycles (1.32 ms). On the tt tables
+tx_logic goes from reset to ready in 26844 cycles, 16 decisions of them in the duty loop.
+The alternating word puts one block of each phase in every 4 ns, so the detector's averages,
+with time constants of a few ns, see their mean, and each rising ph0 edge falls near the
+middle of a block at the pad. The clock's part of the width cancels slot for slot. At the
+seam from 0101 to 1010 two high bits join, so the 64 bits hold 31 pulses where 1010 holds
+32, and the model counts the common part at 31/32; any difference between the joined pulse's
+width and a single one is not modelled.
 
 | register | addr | bits | reset | meaning |
 |---|---|---|---|---|
@@ -138,7 +176,7 @@ latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train.
 | duty_code | 5 | 5:0 | 32 | clkbuf_8g duty trim |
 | status | 6 | 7:0 | | ready, cal_done, cal_fail, duty_done, duty_fail, sum_clamped |
 | state | 7 | 3:0 | | power-up sequencer state |
-| la_trim | 8 | 3:0 | 8 | limiting_amp offset trim, read-only |
+| la_trim | 8 | 4:0 | 16 | limiting_amp offset trim, read-only |
 | duty_offset | 9 | 3:0 | 0 | signed duty_code steps taken off the duty loop's result after the la_trim search, read back sign-extended; for duty margin scans, 0 leaves the trained code |
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
@@ -211,7 +249,7 @@ deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
 |---|---|---|---|---|---|
-| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold), registers with the clamp, power-up sequencer, both calibrations, duty loop with its offset register | | | 2316 generic cells and 421 flip-flops in Yosys; trained at tt in 27742 cycles |
+| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold, and for training the levels and alternating words), registers with the clamp, power-up sequencer, both calibrations, duty loop with the reference's strobes and its offset register | | | 2481 generic cells and 434 flip-flops in Yosys; trained at tt in 26844 cycles |
 | mux8_cmos (x8) | vdd | six static latches (slots 0 to 2 open on ph3, 4 to 6 on ph7) and two latch pairs for slots 3 and 7, pass-gate slot tree, true and complement outputs | 106 | 0 | 306 to 351 ps from ph to output, 14 to 21 ps skew, no wrong slot |
 | lvl_cmos2cml (x8) | vdd, vcc | lv NMOS pair with npn13G2 cascodes, 0.6 mA | 3 | 2 | 297 mV swing, 43 ps edges |
 | cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
