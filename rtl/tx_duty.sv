@@ -112,7 +112,7 @@ module tx_duty #(
             zero_late <= zero_early;
         end
 
-    // the second half of each early cycle; the two flops never change together
+    // the second half of each early cycle, glitch free since the two flops change on opposite edges
     assign sample_one = one_early && one_late;
     assign sample_zero = zero_early && zero_late;
 

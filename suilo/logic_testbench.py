@@ -141,15 +141,14 @@ class Loops:
                                                            int(dut.duty_code.value), int(dut.la_trim.value)))
 
     async def launched(self):
-        # the word in the output register, read on the falling edge after the rising edge that
-        # launched it, kept where its kind changes
-        dut = self.dut
+        # the output register's word at the rising edge that launched it, kept where its kind changes
+        register = self.dut.gearbox.word_register
         while True:
-            await FallingEdge(dut.ph0)
-            value = dut.gearbox.word_register.value
+            await register.value_change
+            value = register.value
             kind = WORD_KINDS.get(int(value), "other") if value.is_resolvable else "unknown"
             if not self.words or self.words[-1][1] != kind:
-                self.words.append([get_sim_time("ps") - PH0_NS * 500, kind])
+                self.words.append([get_sim_time("ps"), kind])
 
     async def strobe(self, name):
         signal = getattr(self.dut, STROBES[name])

@@ -138,11 +138,12 @@ zeros through the pattern source for 1024 cycles, then raises duty_sample_one ov
 words and duty_sample_zero over 64 zeros words, and two cycles after the last strobe raises
 duty_share, which it holds through the six searches. A word reaches the pad 4.9 ns after
 the rising ph0 edge that launches it (the lane's 5.0 ns transistor delay less the trace's
-0.1 ns), so its run there lies 0.9 to 4.9 ns after the second rising edge from its launch.
-Each strobe is high from the falling edge of ph0 to the next rising edge within that
-interval, 1.1 ns after the run starts and 0.9 ns before it ends, which allows the strobes
-a launch delay of up to 0.5 ns with 0.4 ns to spare. The bench checks every strobe against
-the words at the pad, the strobes' order and count, and share at every decision.
+0.1 ns), so its run there lies 4.9 to 8.9 ns after that edge. Each strobe is high from the
+falling edge of ph0 6 ns after the launch to the rising edge 8 ns after it, 1.1 ns after
+the run starts at the pad and 0.9 ns before it ends. The strobes may therefore leave
+tx_logic up to 0.5 ns after their edges and keep 0.4 ns at the end of the run, which the
+bench checks for every strobe against the words at the pad, with the strobes' order and
+count and share at every decision.
 
 | port of tx_logic | dir | timing |
 |---|---|---|
@@ -159,13 +160,15 @@ the words at the pad, the strobes' order and count, and share at every decision.
 
 Each decision waits 1024 cycles and takes three more. The reference takes 1157 cycles from
 start_duty, and a training at most 1157 + 320 x 1027 cycles (1.32 ms). On the tt tables
-tx_logic goes from reset to ready in 26844 cycles, 16 decisions of them in the duty loop.
-The alternating word puts one block of each phase in every 4 ns, so the detector's averages,
-with time constants of a few ns, see their mean, and each rising ph0 edge falls near the
-middle of a block at the pad. The clock's part of the width cancels slot for slot. At the
-seam from 0101 to 1010 two high bits join, so the 64 bits hold 31 pulses where 1010 holds
-32, and the model counts the common part at 31/32; any difference between the joined pulse's
-width and a single one is not modelled.
+as written, tx_logic goes from reset to ready in 30952 cycles, with 20 decisions in the
+duty loop.
+
+The alternating word puts one block of each phase in every 4 ns, so the detector's
+averages, with time constants of a few ns, see their mean, and each rising ph0 edge falls
+near the middle of a block at the pad. The clock's part of the width cancels slot for
+slot. At the seam from 0101 to 1010 two high bits join, so the 64 bits hold 31 pulses where
+1010 holds 32, and the model counts the common part at 31/32. A difference between the
+joined pulse's width and a single one is not modelled.
 
 | register | addr | bits | reset | meaning |
 |---|---|---|---|---|
@@ -249,7 +252,7 @@ deck at tt on the schematic, or by the bench named.
 
 | block | supply | function | lv MOS | HBT | at tt |
 |---|---|---|---|---|---|
-| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold, and for training the levels and alternating words), registers with the clamp, power-up sequencer, both calibrations, duty loop with the reference's strobes and its offset register | | | 2481 generic cells and 434 flip-flops in Yosys; trained at tt in 26844 cycles |
+| tx_logic | vdd | gearbox with the split launch, pattern source (data, PRBS7, PRBS31, 1010, 0101, hold, and for training the levels and alternating words), registers with the clamp, power-up sequencer, both calibrations, duty loop with the reference's strobes and its offset register | | | 2481 generic cells and 434 flip-flops in Yosys; trained at tt in 30952 cycles |
 | mux8_cmos (x8) | vdd | six static latches (slots 0 to 2 open on ph3, 4 to 6 on ph7) and two latch pairs for slots 3 and 7, pass-gate slot tree, true and complement outputs | 106 | 0 | 306 to 351 ps from ph to output, 14 to 21 ps skew, no wrong slot |
 | lvl_cmos2cml (x8) | vdd, vcc | lv NMOS pair with npn13G2 cascodes, 0.6 mA | 3 | 2 | 297 mV swing, 43 ps edges |
 | cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
