@@ -11,6 +11,7 @@ import numpy as np
 from . import measure
 from .clocking import CML_SWING
 from .netlist import header_params, instances, logical_lines, mismatch_sample, TERMINALS
+from .training import LA_CODES, LA_MIDDLE
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -617,7 +618,7 @@ def settle_run(header, netlist, folder, trims, tables, trips):
 # the duty loop's figures are not read by this bench; a linear stand-in lets the power-up
 # sequence of the logic run through to ready
 DUTY_STAND_IN = {"duty_ps": [-24.0 + 48.0 * code / 63 for code in range(64)],
-                 "la_ps": [1.5 * (code - 8) for code in range(16)], "detector_mv_per_ps": 3.7,
+                 "la_ps": [0.75 * (code - LA_MIDDLE) for code in range(LA_CODES)], "detector_mv_per_ps": 3.7,
                  "detector_offset_mv": 0.0}
 
 

@@ -42,7 +42,8 @@ def runner():
     return get_runner("icarus")
 
 
-def build(folder):
+def build(folder, parameters=None):
+    """tx_logic compiled for Icarus, with its top-level parameters overridden by parameters."""
     if not RTL:
         raise FileNotFoundError(f"no SystemVerilog under {ROOT / 'rtl'}")
     target = Path(folder).resolve() / "sim"
@@ -50,7 +51,7 @@ def build(folder):
     log = target / "build.log"
     try:
         runner().build(sources=RTL, hdl_toplevel=TOP, build_dir=target, timescale=("1ns", "1ps"),
-                       log_file=log)
+                       parameters=dict(parameters or {}), log_file=log)
     except (Exception, SystemExit) as error:
         raise RuntimeError(f"Icarus build of {TOP} failed, see {log}") from error
     return target

@@ -274,6 +274,40 @@ def test_rtl_prbs_in_icarus(tmp_path):
     assert latency == 1
 
 
+def test_rtl_reference_and_searches_in_icarus(tmp_path):
+    # short waits, so that one training runs in a few seconds
+    built = logic.build(tmp_path, {"BIAS_SETTLE": 64, "CAL_SETTLE": 16, "DUTY_SETTLE": 16, "REFERENCE_WORDS": 3})
+    parameters = flat_parameters(la_offset_ps=1.0)
+    trained = logic.train(parameters, tmp_path, built=built)
+    assert (trained["reference_words"], trained["settle_cycles"]) == (3, 16)
+    assert logic.check_run("case", trained) == []
+    assert logic.check_reference("case", trained) == ([], 900)
+    assert logic.check_duty("case", parameters, trained) == []
+    assert (trained["duty_code"], trained["la_trim"]) == (18, 15)
+
+
+@pytest.mark.parametrize("original, changed, problem", [
+    # each strobe high for the whole cycle, from 1 ns before its run reaches the pad
+    ("assign sample_one = one_early && one_late;", "assign sample_one = one_early;", "meets"),
+    # la_trim searched on 1010 alone
+    ("train_alternating <= 1'b1;", "train_alternating <= 1'b0;", "searches ran as"),
+])
+def test_rtl_faults_in_the_reference_and_searches_are_caught(tmp_path, monkeypatch, original, changed, problem):
+    copies = []
+    for source in logic.RTL:
+        text = source.read_text()
+        if source.name == "tx_duty.sv":
+            assert text.count(original) == 1
+            text = text.replace(original, changed)
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        copies.append(copy)
+    monkeypatch.setattr(logic, "RTL", copies)
+    built = logic.build(tmp_path, {"BIAS_SETTLE": 64, "CAL_SETTLE": 16, "DUTY_SETTLE": 16, "REFERENCE_WORDS": 3})
+    failed = logic.check_run("case", logic.train(flat_parameters(), tmp_path, built=built))
+    assert failed and problem in failed[0]
+
+
 def test_reset_latencies_count_a_lost_marker_as_the_limit():
     latencies, problems = logic.reset_latencies({"latencies": [1, 1, None], "split": 0})
     assert latencies == [1, 1, logic.MARKER_LIMIT]
