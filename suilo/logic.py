@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .model.channel import DELAY as TRACE_DELAY
 from .prbs import prbs
 from .tree import serialise
 from .training import (ALTERNATING, DUTY_CODES, DUTY_OFFSET_RESET, LA_CODES, LA_MIDDLE, PATTERNS, Model,
@@ -23,9 +24,10 @@ RESETS = 100
 # a marker not seen within this many cycles counts as this latency
 MARKER_LIMIT = 16
 SEED = 20261220
-# a word's run reaches the pad this long after the rising ph0 edge that launches it: 5.0 ns to the
-# VCSEL current in the lane at every corner (transistor delay), less the trace's 0.1 ns
-PAD_DELAY_PS = 4900
+# a word's run reaches the VCSEL current this long after the rising ph0 edge that launches it, in
+# the lane at every corner (its transistor delay), and the pad the trace's delay earlier
+LANE_DELAY_PS = 5000
+PAD_DELAY_PS = LANE_DELAY_PS - round(TRACE_DELAY * 1e12)
 # each strobe must lie inside its run at the pad by this much at either end, which covers the
 # strobes' launch delay and the spread of the lane's delay
 STROBE_MARGIN_PS = 400
