@@ -1,10 +1,10 @@
 .subckt suilo_lane w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22
 + w23 w24 w25 w26 w27 w28 w29 w30 w31 w32 w33 w34 w35 w36 w37 w38 w39 w40 w41 w42 w43 w44 w45 w46
 + w47 w48 w49 w50 w51 w52 w53 w54 w55 w56 w57 w58 w59 w60 w61 w62 w63 ph0 ph1 ph2 ph3 ph4 ph5 ph6
-+ ph7 ck2_p ck2_n ck4_p ck4_n ck8_p ck8_n duty0 duty1 duty2 duty3 duty4 duty5 la0 la1 la2 la3 mod0 mod1 mod2 mod3
++ ph7 ck2_p ck2_n ck4_p ck4_n ck8_p ck8_n duty0 duty1 duty2 duty3 duty4 duty5 la0 la1 la2 la3 la4 mod0 mod1 mod2 mod3
 + mod4 mod5 bias0 bias1 bias2 bias3 bias4 modtrim0 modtrim1 modtrim2 modtrim3 modtrim4 modrtrim0
 + modrtrim1 modrtrim2 modrtrim3 modrtrim4 biastrim0 biastrim1 biastrim2 biastrim3 biastrim4
-+ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en cal_sel cal_clk cal_high chop duty_clk
++ biasrtrim0 biasrtrim1 biasrtrim2 biasrtrim3 biasrtrim4 en cal_sel cal_clk cal_high chop sample_one sample_zero share duty_clk
 + duty_high iref pad vdd vcc
 + vanode gnd
 
@@ -41,7 +41,7 @@ xser s0_p s0_n s1_p s1_n s2_p s2_n s3_p s3_n s4_p s4_n s5_p s5_n s6_p s6_n s7_p 
 + c4_n c8_p c8_n ser_p ser_n nbias vcc gnd serialiser
 
 * driver
-xla ser_p ser_n la_p la_n la0 la1 la2 la3 vdd nbias vcc gnd limiting_amp
+xla ser_p ser_n la_p la_n la0 la1 la2 la3 la4 vdd nbias vcc gnd limiting_amp
 xout la_p la_n pad tail vcc vanode gnd output_stage
 
 * current dacs
@@ -52,7 +52,7 @@ xdac_bias bias0 bias1 bias2 bias3 bias4 biastrim0 biastrim1 biastrim2 biastrim3 
 xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high vdd gnd cal_comparator
 
 * duty detector on the pad
-xdetector pad chop duty_clk duty_high nbias vdd vcc gnd duty_detector
+xdetector pad chop sample_one sample_zero share duty_clk duty_high nbias vdd vcc gnd duty_detector
 
 * wires
 xwm0p m0_p gnd cparasitic C=15f

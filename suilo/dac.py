@@ -51,7 +51,7 @@ DUT = """* bias and calibration references
 xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen
 
 * driver
-xla ser_p ser_n la_p la_n 0 0 0 supply_vdd supply_vdd nbias supply_vcc 0 limiting_amp
+xla ser_p ser_n la_p la_n 0 0 0 0 supply_vdd supply_vdd nbias supply_vcc 0 limiting_amp
 xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage
 xwtail tail 0 cparasitic C=20f
 

@@ -59,7 +59,7 @@ BIAS_CELLS = ("xbias", "xdac_mod", "xdac_bias")
 # reset value and width of every code
 DEFAULTS = {"mod": (47, 6), "bias": (16, 5), "modtrim": (16, 5), "modrtrim": (16, 5), "biastrim": (16, 5),
             "biasrtrim": (16, 5), "duty": (32, 6), "la": (16, 5), "en": (1, 1), "cal_sel": (0, 1), "cal_clk": (0, 1),
-            "chop": (0, 1), "duty_clk": (0, 1)}
+            "chop": (0, 1), "sample_one": (0, 1), "sample_zero": (0, 1), "share": (0, 1), "duty_clk": (0, 1)}
 CODE_WIDTHS = {name: width for name, (_, width) in DEFAULTS.items()}
 TRAINED = {"modtrim": "mod_trim", "modrtrim": "mod_rtrim", "biastrim": "bias_trim", "biasrtrim": "bias_rtrim",
            "duty": "duty_code", "la": "la_trim"}

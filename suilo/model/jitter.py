@@ -99,7 +99,7 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
               "xl0 latch_p latch_n c8_p c8_n q0_p q0_n nbias supply_vcc 0 cml_latch m=10",
               "xl1a latch_p latch_n c8_p c8_n q1_p q1_n nbias supply_vcc 0 cml_latch m=10",
               "xl1b latch_p latch_n c8_n c8_p q2_p q2_n nbias supply_vcc 0 cml_latch m=10",
-              "xla ser_p ser_n la_p la_n la0 la1 la2 la3 supply_vdd nbias supply_vcc 0 limiting_amp",
+              "xla ser_p ser_n la_p la_n la0 la1 la2 la3 la4 supply_vdd nbias supply_vcc 0 limiting_amp",
               "", "* wires as in the lane and the final mux"]
     for net in ("c8_p", "c8_n"):
         lines.append(f"xw{net} {net} 0 cparasitic C=60f")

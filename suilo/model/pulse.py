@@ -91,18 +91,18 @@ def driver(vdd, vcc, positive, negative, quiet="", codes=None):
              f"vser_p ser_p_src 0 {positive}", f"rser_p ser_p_src ser_p {SOURCE_OHMS}",
              f"vser_n ser_n_src 0 {negative}", f"rser_n ser_n_src ser_n {SOURCE_OHMS}",
              "", "* codes through tie resistors"]
-    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "la", "en", "cal_sel", "cal_clk", "chop", "duty_clk"], codes)
+    lines += code_ties(["mod", "bias", "modtrim", "modrtrim", "biastrim", "biasrtrim", "la", "en", "cal_sel", "cal_clk", "chop", "sample_one", "sample_zero", "share", "duty_clk"], codes)
     if quiet:
         lines = [f"{line} {quiet}" if line.startswith("r") else line for line in lines]
     lines += ["", "* driver, dacs, bias, calibration comparator and duty detector",
               "xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen",
-              "xla ser_p ser_n la_p la_n la0 la1 la2 la3 supply_vdd nbias supply_vcc 0 limiting_amp",
+              "xla ser_p ser_n la_p la_n la0 la1 la2 la3 la4 supply_vdd nbias supply_vcc 0 limiting_amp",
               "xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage",
               f"xdac_mod {mod} {trims['modtrim']} {trims['modrtrim']} en imod_ref tail sense_mod supply_vdd 0 dac_mod",
               f"xdac_bias {bias} {trims['biastrim']} {trims['biasrtrim']} en ibias_ref pad sense_bias"
               " supply_vdd supply_vcc 0 dac_bias",
               "xcmp sense_mod sense_bias tail cal_sel cal_clk cal_high supply_vdd 0 cal_comparator",
-              "xdetector pad chop duty_clk duty_high nbias supply_vdd supply_vcc 0 duty_detector",
+              "xdetector pad chop sample_one sample_zero share duty_clk duty_high nbias supply_vdd supply_vcc 0 duty_detector",
               "", "* wires as in the lane",
               "xwser_p ser_p 0 cparasitic C=10f", "xwser_n ser_n 0 cparasitic C=10f",
               "xwla_p la_p 0 cparasitic C=10f", "xwla_n la_n 0 cparasitic C=10f",
