@@ -488,7 +488,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=lt14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=lt15 sig_type=std_logic lab=fixed}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=lt16 sig_type=std_logic lab=gnd}
 T {always on, matches the half-unit switches} 760 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M4 l=0.5u w=6.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=lt17 sig_type=std_logic lab=fixed}
 C {devices/lab_pin.sym} 780 1360 0 0 {name=lt18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 1390 0 1 {name=lt19 sig_type=std_logic lab=gnd}
@@ -506,12 +506,12 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=lt26 sig_type=std_logic lab=la1_b}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=lt27 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=lt28 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1160 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1360 0 0 {name=M7 l=0.5u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1330 0 1 {name=lt29 sig_type=std_logic lab=cell0}
 C {devices/lab_pin.sym} 1080 1360 0 0 {name=lt30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1120 1390 0 1 {name=lt31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1120 1360 0 1 {name=lt32 sig_type=std_logic lab=gnd}
-T {1 unit of 110 ua, 11 um} 1060 1408 0 0 0.2 0.2 {}
+T {1 unit, two fingers of the half cell's 6.25 um, since one 11 um finger carried 2.3 half cells} 1060 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=lt33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=lt34 sig_type=std_logic lab=la1}
@@ -536,12 +536,12 @@ C {devices/lab_pin.sym} 1630 1200 0 0 {name=lt46 sig_type=std_logic lab=la2_b}
 C {devices/lab_pin.sym} 1670 1230 0 1 {name=lt47 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1670 1200 0 1 {name=lt48 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1610 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=11u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=M12 l=0.5u w=12.5u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 1330 0 1 {name=lt49 sig_type=std_logic lab=cell1}
 C {devices/lab_pin.sym} 1530 1360 0 0 {name=lt50 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1570 1390 0 1 {name=lt51 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1570 1360 0 1 {name=lt52 sig_type=std_logic lab=gnd}
-T {2 units of 110 ua} 1510 1408 0 0 0.2 0.2 {}
+T {2 units} 1510 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 1000 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1570 970 0 1 {name=lt53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1530 1000 0 0 {name=lt54 sig_type=std_logic lab=la2}
@@ -566,12 +566,12 @@ C {devices/lab_pin.sym} 2080 1200 0 0 {name=lt66 sig_type=std_logic lab=la3_b}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=lt67 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=lt68 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2060 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=11u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1360 0 0 {name=M17 l=0.5u w=12.5u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=lt69 sig_type=std_logic lab=cell2}
 C {devices/lab_pin.sym} 1980 1360 0 0 {name=lt70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2020 1390 0 1 {name=lt71 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2020 1360 0 1 {name=lt72 sig_type=std_logic lab=gnd}
-T {4 units of 110 ua} 1960 1408 0 0 0.2 0.2 {}
+T {4 units} 1960 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=lt73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=lt74 sig_type=std_logic lab=la3}
@@ -674,12 +674,12 @@ C {devices/lab_pin.sym} 3380 1200 0 0 {name=lt128 sig_type=std_logic lab=la0_b}
 C {devices/lab_pin.sym} 3420 1230 0 1 {name=lt129 sig_type=std_logic lab=cell_half}
 C {devices/lab_pin.sym} 3420 1200 0 1 {name=lt130 sig_type=std_logic lab=gnd}
 T {matches m29} 3360 1248 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1360 0 0 {name=M31 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1360 0 0 {name=M31 l=0.5u w=6.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1330 0 1 {name=lt131 sig_type=std_logic lab=cell_half}
 C {devices/lab_pin.sym} 3280 1360 0 0 {name=lt132 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 3320 1390 0 1 {name=lt133 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3320 1360 0 1 {name=lt134 sig_type=std_logic lab=gnd}
-T {half a unit, 55 ua, the lsb} 3260 1408 0 0 0.2 0.2 {}
+T {half a unit, one finger, the lsb} 3260 1408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 970 0 1 {name=lt135 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3280 1000 0 0 {name=lt136 sig_type=std_logic lab=la0}
