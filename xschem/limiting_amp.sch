@@ -253,7 +253,7 @@ T {matches r9} 1210 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C10 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=p110 lab=stage_n}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=p111 lab=pull_p}
-T {about 15 ff from the opposite stage node; a larger boost lowers the crossing and the output pair's tail dips more} 1410 290 0 0 0.2 0.2 {}
+T {10 ff from the opposite stage node; a larger boost lowers the crossing and the output pair's tail dips more} 1410 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C11 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=p112 lab=stage_p}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=p113 lab=pull_n}
@@ -332,7 +332,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1500 620 0 0 {name=p128 lab=stage_p}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=p129 lab=shift_p}
-T {254 r, 0.12 v at ss_hot; small beside the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
+T {254 r, 0.11 v at ss_hot and 12 ma; a few ps with the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 650 0 0 {name=R19
 w=2e-6
 l=1.68e-6
@@ -374,7 +374,7 @@ C {devices/lab_pin.sym} 1500 830 0 0 {name=p140 lab=level_p}
 C {devices/lab_pin.sym} 1460 860 0 0 {name=p141 lab=level_bias}
 C {devices/lab_pin.sym} 1500 890 0 0 {name=p142 lab=level_emit_p}
 C {devices/lab_pin.sym} 1500 860 0 0 {name=p143 lab=gnd}
-T {0.05 ma at ss_cold to 0.55 ma at ss_hot, since its vbe falls under a fixed base} 1510 850 0 0 0.2 0.2 {}
+T {0.04 ma at ss_cold to 0.4 ma at ss_hot, since its vbe falls under a fixed base} 1510 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1680 860 0 0 {name=Q13
 model=npn13G2
 spiceprefix=X

@@ -116,4 +116,4 @@ T {diode, nx 4 for 12 ma, keeps dump near the pad's levels and its off level a v
 C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=C1 model=cap_cmim w=8.66e-6 l=8.66e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 30 0 0 {name=p36 lab=dump}
 C {devices/lab_pin.sym} 700 90 0 0 {name=p37 lab=gnd}
-T {120 ff, with q2's collectors about the pad's 150 ff} 710 50 0 0 0.2 0.2 {}
+T {114 ff, with q2's collectors about the pad's 150 ff} 710 50 0 0 0.2 0.2 {}
