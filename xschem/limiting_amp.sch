@@ -250,11 +250,11 @@ m=1
 C {devices/lab_pin.sym} 1200 370 0 0 {name=p108 lab=pull_emit_n}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=p109 lab=gnd}
 T {matches r9} 1210 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C10 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=p110 lab=stage_n}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=p111 lab=pull_p}
-T {10 ff from the opposite stage node; a larger boost lowers the crossing and the output pair's tail dips more} 1410 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C11 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+T {25 ff from the opposite stage node; a larger boost speeds the edges but lowers the crossing, where the output pair's tail dips} 1410 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=p112 lab=stage_p}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=p113 lab=pull_n}
 T {matches c10} 1610 290 0 0 0.2 0.2 {}
