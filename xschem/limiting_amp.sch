@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 700 30 0 0 {name=p27 lab=load2}
 T {64 r, 0.26 v at 4 ma; with r5, r18 and the level sinks it sets the output level} 710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R5
 w=4e-6
-l=0.685e-6
+l=1.15e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -112,10 +112,10 @@ m=1
 }
 C {devices/lab_pin.sym} 600 70 0 0 {name=p28 lab=load2}
 C {devices/lab_pin.sym} 600 130 0 0 {name=p29 lab=stage_n}
-T {4 ma at 62 r gives 0.25 v, which keeps the output pair's tail dip small} 610 90 0 0 0.2 0.2 {}
+T {4 ma at 92 r gives 0.37 v, for a 0.35 v swing at every crossing} 610 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R6
 w=4e-6
-l=0.685e-6
+l=1.15e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 700 400 0 0 {name=p45 lab=gnd}
 T {80 fingers of 50 ua} 710 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R8
 w=4e-6
-l=0.96e-6
+l=1.3e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -181,7 +181,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=p46 lab=vcc}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=p47 lab=follow}
-T {80 r takes 0.25 v off the followers' vce at 3 ma} 1110 -10 0 0 0.2 0.2 {}
+T {102 r takes 0.31 v off the followers' vce at 3 ma, as the off side sits 0.37 v below the on side} 1110 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C14 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=p100 lab=follow}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=p101 lab=gnd}
@@ -323,7 +323,7 @@ T {0.6 pf keeps the two boosts off the shared bias} 1960 390 0 0 0.2 0.2 {}
 T {output level, a current that grows with temperature} 940 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1500 650 0 0 {name=R18
 w=2e-6
-l=1.68e-6
+l=1.45e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -332,10 +332,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1500 620 0 0 {name=p128 lab=stage_p}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=p129 lab=shift_p}
-T {254 r, 0.11 v at ss_hot and 12 ma; a few ps with the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
+T {224 r, 316 r with r6, 0.11 v at ss_hot and 12 ma; a few ps with the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 650 0 0 {name=R19
 w=2e-6
-l=1.68e-6
+l=1.45e-6
 model=rppd
 body=gnd
 spiceprefix=X
