@@ -644,12 +644,12 @@ C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C9 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 600 1470 0 0 {name=lt117 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=lt118 sig_type=std_logic lab=gnd}
 T {bias wire} 560 1548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=11u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=6.25u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 1 {name=lt119 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=lt120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=lt121 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=lt122 sig_type=std_logic lab=gnd}
-T {eight units always on, centre the trim on the pad's pulse width} 160 1548 0 0 0.2 0.2 {}
+T {nine half cells always on, which put the vcsel's pulse width near zero at code 16} 160 1548 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=R13
 w=20e-6
 l=1.95e-6
