@@ -8,7 +8,7 @@ limiting_amp at 16 gb/s driving the output stage, typical corner
 .include build/netlist/limiting_amp.spice
 .include build/netlist/output_stage.spice
 
-.param out_high=1.17 out_low=0.89 swing=0.28
+.param out_high=1.18 out_low=0.775 swing=0.405
 
 * supplies, offset trim at code 16
 vvcc vcc 0 2.5
@@ -73,10 +73,10 @@ cvcsel vanode junction 250f
 dvcsel vanode junction vcsel
 .model vcsel d is=4e-29 n=1
 
-* with trapezoidal integration, or with gear under a 2 ps ceiling, the run stops on too small a time step
-* in the input pair at some corners
+* with trapezoidal integration, or with gear under a 2 ps or 1 ps ceiling, the run stops on too small a
+* time step in the input pair at some corners
 .options method=gear
-.tran 1p 3.3n 0 1p
+.tran 0.5p 3.3n 0 0.5p
 
 .meas tran out_p_high avg v(base_p) from=1600p to=1780p
 .meas tran out_p_low avg v(base_p) from=1950p to=2150p
