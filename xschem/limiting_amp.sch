@@ -22,7 +22,7 @@ C {devices/iopin.sym} -120 40 0 0 {name=p6 lab=vcc}
 C {devices/iopin.sym} -120 80 0 0 {name=p7 lab=gnd}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=R1
 w=4e-6
-l=0.89e-6
+l=0.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -31,10 +31,10 @@ m=1
 }
 C {devices/lab_pin.sym} 200 70 0 0 {name=p8 lab=load1}
 C {devices/lab_pin.sym} 200 130 0 0 {name=p9 lab=mid_n}
-T {4 ma at 75 r gives 0.3 v} 210 90 0 0 0.2 0.2 {}
+T {4 ma at 50 r gives 0.2 v, which switches the second pair fully} 210 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R2
 w=4e-6
-l=0.89e-6
+l=0.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 700 30 0 0 {name=p27 lab=load2}
 T {64 r, 0.26 v at 4 ma; with r5, r18 and the level sinks it sets the output level} 710 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R5
 w=4e-6
-l=1.15e-6
+l=1.2e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -112,10 +112,10 @@ m=1
 }
 C {devices/lab_pin.sym} 600 70 0 0 {name=p28 lab=load2}
 C {devices/lab_pin.sym} 600 130 0 0 {name=p29 lab=stage_n}
-T {4 ma at 92 r gives 0.37 v, for a 0.35 v swing at every crossing} 610 90 0 0 0.2 0.2 {}
+T {4 ma at 96 r gives 0.38 v, for a 0.35 v swing at every crossing} 610 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 100 0 0 {name=R6
 w=4e-6
-l=1.15e-6
+l=1.2e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -250,11 +250,11 @@ m=1
 C {devices/lab_pin.sym} 1200 370 0 0 {name=p108 lab=pull_emit_n}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=p109 lab=gnd}
 T {matches r9} 1210 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C10 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=p110 lab=stage_n}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=p111 lab=pull_p}
-T {25 ff from the opposite stage node; a larger boost speeds the edges but lowers the crossing, where the output pair's tail dips} 1410 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C11 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {about 10 ff from the opposite stage node; 25 ff gave faster edges but an eye ratio under 0.5 at ff_cold} 1410 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C11 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=p112 lab=stage_p}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=p113 lab=pull_n}
 T {matches c10} 1610 290 0 0 0.2 0.2 {}
@@ -323,7 +323,7 @@ T {0.6 pf keeps the two boosts off the shared bias} 1960 390 0 0 0.2 0.2 {}
 T {output level, a current that grows with temperature} 940 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1500 650 0 0 {name=R18
 w=2e-6
-l=1.45e-6
+l=1.425e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -332,10 +332,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1500 620 0 0 {name=p128 lab=stage_p}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=p129 lab=shift_p}
-T {224 r, 316 r with r6, 0.11 v at ss_hot and 12 ma; a few ps with the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
+T {220 r, 316 r with r6, 0.11 v at ss_hot and 12 ma; a few ps with the follower's input capacitance} 1510 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 650 0 0 {name=R19
 w=2e-6
-l=1.45e-6
+l=1.425e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -644,15 +644,15 @@ C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C9 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 600 1470 0 0 {name=lt117 sig_type=std_logic lab=trim_bias}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=lt118 sig_type=std_logic lab=gnd}
 T {bias wire} 560 1548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=6.25u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M28 l=0.5u w=6.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 1 {name=lt119 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=lt120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=lt121 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=lt122 sig_type=std_logic lab=gnd}
-T {nine half cells always on, which put the vcsel's pulse width near zero at code 16} 160 1548 0 0 0.2 0.2 {}
+T {eight half cells always on, which put the vcsel's pulse width near zero at code 16} 160 1548 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=R13
 w=20e-6
-l=1.95e-6
+l=4.29e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -661,7 +661,7 @@ m=1
 }
 C {devices/lab_pin.sym} 300 -90 0 0 {name=p90 lab=vcc}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=p91 lab=load1}
-T {0.14 v shift, holds the second pair's vbc near 0.45 v under r4's shift} 310 -70 0 0 0.2 0.2 {}
+T {0.27 v shift, holds the second pair's vbc near 0.5 v under the 0.38 v swing of r5} 310 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1200 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1170 0 1 {name=lt123 sig_type=std_logic lab=node_a}
 C {devices/lab_pin.sym} 3180 1200 0 0 {name=lt124 sig_type=std_logic lab=la0}
