@@ -73,10 +73,9 @@ cvcsel vanode junction 250f
 dvcsel vanode junction vcsel
 .model vcsel d is=4e-29 n=1
 
-* with trapezoidal integration, or with gear under a 2 ps or 1 ps ceiling, the run stops on too small a
-* time step in the input pair at some corners
+* with trapezoidal integration the run stops at 1.1 ns on too small a time step in the input pair
 .options method=gear
-.tran 0.5p 3.3n 0 0.5p
+.tran 2p 3.3n 0 2p
 
 .meas tran out_p_high avg v(base_p) from=1600p to=1780p
 .meas tran out_p_low avg v(base_p) from=1950p to=2150p
