@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ from . import held
 from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, pwl, square
 from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
-from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, Model, duty_loop, mod_target_ma
+from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, LA_CODES, LA_MIDDLE, Model, duty_loop, mod_target_ma
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = CLOCK_PERIOD[8]
@@ -29,13 +30,14 @@ MEASURED_PERIODS = 4
 # a whole period beyond them, since the first crossing after SETTLE_TIME can fall anywhere in a period
 SWEEP_STOP = SETTLE_TIME + (MEASURED_PERIODS + 1) * PERIOD
 
-# the pad, trace and vcsel need longer before the current settles
-FINAL_SETTLE = 2e-9
-FINAL_PERIODS = 8
+# from the steady temperatures the VCSEL current's width settles within 0.05 ps by 1 ns at tt
+FINAL_SETTLE = 1e-9
+FINAL_PERIODS = 6
 FINAL_STOP = FINAL_SETTLE + (FINAL_PERIODS + 1) * PERIOD
 
-# runs with ones or zeros held read the VCSEL current over their last two periods
-HELD_STOP = 1.5e-9
+# the held levels are operating points with ones and with zeros held, whose temperatures are those
+# of a long run of either; the bench clock sits at its crossing there, where every latch of the
+# final mux passes its data, while a latch that holds at a clock level may settle at its balance
 
 # thermal runs: each HBT's temperature follows its mean power through the kit's rth and cth, whose
 # product is 5.1 ns for npn13G2 and 6.9 ns for npn13G2v, nearly whatever the emitter; the power
@@ -49,19 +51,21 @@ THERMAL_TIME = {"npn13g2": 5.1e-9, "npn13g2v": 6.9e-9}
 DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
-# a plain operating point first, then held transients where Newton, gmin and source stepping miss:
-# 20 ns settles the bias lines, whose slowest pole is near 3 ns, and the dacs' reference loops need 2 us
-HELD_OPERATING_POINT = {False: (None, (20e-12, 20e-9), (100e-12, 20e-9), (5e-12, 20e-9)),
-                        True: (None, (1e-9, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))}
+HELD_NODES = ("pad", "far", "xvcsel.jn")
+# a plain operating point first, then held transients where Newton, gmin and source stepping miss;
+# bias_gen's pbias line and the dacs' reference loops need microseconds, and a node that settles
+# that slowly drifts too little within a run for the drift check to see
+HELD_OPERATING_POINT = (None, (1e-9, 2.5e-6), (300e-12, 2.5e-6), (200e-12, 2.5e-6), (100e-12, 2.5e-6))
 
 DUTY_BITS = 6
-LA_BITS = 4
-LA_MIDDLE = 8
+LA_BITS = LA_CODES.bit_length() - 1
+if 1 << LA_BITS != LA_CODES or LA_CODES < 8:
+    raise ValueError(f"la_trim's {LA_CODES} codes are not a whole number of bits")
 DUTY_MIDDLE = 32
 
 # codes run on transistors; the widths between them are interpolated, since both trims are smooth
 # in their codes. la_trim is run more densely, as its step nearly doubles towards the middle
-LA_RUN = (0, 2, 4, 6, 8, 10, 12, 14, 15)
+LA_RUN = tuple(range(0, LA_CODES, LA_CODES // 8)) + (LA_CODES - 1,)
 WORKERS = 2
 
 IP_FILES = ["spice/final_mux.spice"]
@@ -70,8 +74,27 @@ PHASES = ("1010", "0101")
 DAC_DEFAULTS = {"mod": 47, "bias": 16, "trim": 16, "rtrim": 16}
 # the sweeps' mirror sink, 50 ua a unit from bias_gen's 100 ua reference into two
 SINK_UNIT_MA = 0.05
-SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(xdetector.mean)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
+# the stand-in for dac_bias, which converges by newton
+BIAS_SINK = ["* 13 kohm from vcc, about 100 ua into the reference",
+             "xsink_feed supply_vcc sink_line 0 rppd w=1e-6 l=49.2e-6 m=1 b=0",
+             "* one unit device on three emitter units, a twentieth of the sink's current as in dac_bias's replica",
+             "xsink_reference sink_line sink_line sink_reference 0 npn13G2v Nx=1 El=1",
+             "xsink_reference_units sink_reference 0 0 rppd w=1e-6 l=34.63e-6 m=3 b=0",
+             "* 10 pf, so that the pad's swing through the sink's base-collector capacitance moves the line",
+             "* by about 1 mv, and with a 30 ns time constant far less within a run",
+             "xsink_filter sink_line 0 cap_cmim w=40e-6 l=40e-6 m=4",
+             "* dac_bias's output pair and its 62 emitter units at code 16, 2.02 ma at tt as dac_bias gives",
+             "xsink_a pad sink_line sink_emitter 0 npn13G2v Nx=4 El=1",
+             "xsink_b pad sink_line sink_emitter 0 npn13G2v Nx=4 El=1",
+             "xsink_units sink_emitter 0 0 rppd w=1e-6 l=34.63e-6 m=62 b=0"]
+SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdetector.mean)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
                "v(xdetector.average_p)", "v(xdetector.average_n)"]
+# bias nodes that settle slowly; a run whose nodes drift by more than DRIFT_LIMIT over its timed part
+# did not start from the bias's settled state and fails
+DRIFT_LIMIT = 1e-3
+BIAS_NODES = {False: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "sink_line"),
+              True: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "xdac_mod.refmain", "xdac_bias.bline")}
+DRIFTS = {}
 FINAL_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(xvcsel.jn)", "v(far)"]
 
 
@@ -112,11 +135,47 @@ def period_average(time, signal, start, periods, period=PERIOD):
     """Mean of a signal over whole periods from start."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     stop = start + periods * period
-    if start < time[0] or stop > time[-1]:
+    # a femtosecond of slack for the rounding of a window that ends at the run's last point
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
         raise ValueError("the averaging window lies outside the run")
     grid = np.linspace(start, stop, 200 * periods + 1)
     values = np.interp(grid, time, signal)
     return float(np.sum(values[1:] + values[:-1]) / 2 / (len(grid) - 1))
+
+
+def bias_drift(time, waveforms, start, stop, period=PERIOD):
+    """Change of each bias node's mean over one period, from the start of a run's timed part to its end."""
+    if not waveforms:
+        raise ValueError("no bias node to read")
+    if stop - start < 2 * period * (1 - 1e-9):
+        raise ValueError("the timed part holds fewer than two periods")
+    return {node: period_average(time, values, stop - period, 1, period) - period_average(time, values, start, 1, period)
+            for node, values in waveforms.items()}
+
+
+def checked_drift(name, drifts, limit=DRIFT_LIMIT):
+    """The largest drift of a run's bias nodes, printed and kept; a run beyond the limit fails."""
+    if not drifts:
+        raise ValueError(f"run {name}: no bias node to check")
+    node = max(drifts, key=lambda key: abs(drifts[key]) if np.isfinite(drifts[key]) else np.inf)
+    value = drifts[node]
+    print(f"bias drift in {name}: {1e3 * value:+.3f} mV at {node}", flush=True)
+    if not abs(value) <= limit:
+        raise RuntimeError(f"run {name}: {node} drifts by {1e3 * value:.3g} mV over the timed part, beyond {1e3 * limit:g} mV")
+    DRIFTS[name] = abs(value)
+    return abs(value)
+
+
+def saved_bias(dacs):
+    return [f"v({node})" for node in BIAS_NODES[dacs]]
+
+
+def run_drift(name, raw, start, stop, dacs):
+    """Checks the bias nodes of one run's raw vectors over its timed part."""
+    missing = [key for key in saved_bias(dacs) if key not in raw]
+    if missing:
+        raise RuntimeError(f"run {name} saved no {', '.join(missing)}")
+    return checked_drift(name, bias_drift(raw["time"], {key[2:-1]: raw[key] for key in saved_bias(dacs)}, start, stop))
 
 
 def instance_line(name, cell, cells, nets):
@@ -140,11 +199,13 @@ def dac_nets(width, code, extra):
 
 
 def clock_sources(vcc, stop):
-    """8 GHz clock at 45% duty from two 50 ohm sources, edges of 25 ps."""
+    """8 GHz clock at 45% duty from two 50 ohm sources, edges of 25 ps. A plain operating point
+    takes their dc value, the crossing; a transient starts at their level at t = 0."""
+    crossing = vcc - CML_SWING / 2
     high = square(PERIOD, PERIOD / 2, CLOCK_DUTY * PERIOD, CLOCK_EDGE, vcc - CML_SWING, vcc, stop)
     low = [(time, 2 * vcc - CML_SWING - value) for time, value in high]
-    return [f"vck8p ck8p_source 0 pwl({pwl(high)})", "rck8p ck8p_source ck8_p 50",
-            f"vck8n ck8n_source 0 pwl({pwl(low)})", "rck8n ck8n_source ck8_n 50"]
+    return [f"vck8p ck8p_source 0 dc {crossing:g} pwl({pwl(high)})", "rck8p ck8p_source ck8_p 50",
+            f"vck8n ck8n_source 0 dc {crossing:g} pwl({pwl(low)})", "rck8n ck8n_source ck8_n 50"]
 
 
 def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None):
@@ -204,15 +265,20 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                   "vrep_mod rep_mod_source 0 0.4", "rrep_mod rep_mod_source irep_mod 1k",
                   "vrep_bias rep_bias_source 0 1.5", "rrep_bias rep_bias_source irep_bias 1k"]
     else:
-        # the dacs' 230 lv MOS would cost three quarters of every sweep run; the resistor in place
-        # of dac_bias reads the pad's width about 1.5 ps low at tt (design notes, attempt 5)
+        # the dacs' 230 lv MOS would cost three quarters of every sweep run. A resistor in place of
+        # dac_bias read the pad's width about 1.5 ps off at tt (design notes, attempt 5), so dac_bias's
+        # own output pair sinks the pad here, its emitters on the code 16 units and its base line held
         units = round(mod_target_ma(DAC_DEFAULTS["mod"]) / SINK_UNIT_MA)
-        lines += ["", f"* mirror sink and resistor in place of the dacs, {units * SINK_UNIT_MA:g} ma and about 2 ma",
+        lines += ["", f"* mirror sinks in place of the dacs, {units * SINK_UNIT_MA:g} ma and about 2 ma",
                   "xmod_reference imod_ref imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
                   f"xmod_sink tail imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m={units}",
-                  "xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
-                  "xbias_load pad 0 0 rppd w=2e-6 l=6e-6 m=1 b=0"]
+                  "* 24 pf, since the sink's gate-drain capacitance moves its gate with the tail's start",
+                  "xmod_filter imod_ref 0 cap_cmim w=40e-6 l=40e-6 m=10",
+                  "xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2"] + BIAS_SINK
 
+    if dacs:
+        initial = {node: value for node, value in (initial or {}).items() if not stand_in(node)}
+        guess = {node: value for node, value in (guess or {}).items() if not stand_in(node)}
     if initial:
         lines += ["", "* temperatures and averages started at their values in steady operation"]
         lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
@@ -237,10 +303,11 @@ def header_supplies(header):
     return header_params(header, ("vdd", "vcc", "vanode"))
 
 
-def run_deck(folder, name, text, guessed=None):
+def run_deck(folder, name, text, guessed=None, guess_first=False):
     """Run one deck in the folder; raise on any failure of ngspice. Where the operating point fails,
     the deck runs again from guessed, the same deck with nodesets at a nearby solution, if given,
-    and then with the operating point taken from held transients."""
+    and then with the operating point taken from held transients; guess_first tries guessed first.
+    The log of an attempt that failed is kept as NAME_failed.log."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
 
     def attempt(body, entry):
@@ -248,10 +315,15 @@ def run_deck(folder, name, text, guessed=None):
         deck.write_text(body.replace("set filetype=binary\n", f"set filetype=binary\n{start}\n", 1) if start else body)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        return done.returncode, log.read_text(errors="replace")
+        output = log.read_text(errors="replace")
+        if held.FIRST_POINT_FAILED.search(output):
+            shutil.copyfile(log, Path(folder) / f"{name}_failed.log")
+        return done.returncode, output
 
-    schedule = HELD_OPERATING_POINT["xdac_mod" in text]
-    tries = [(text, schedule[:1])] + ([(guessed, schedule[:1])] if guessed else []) + [(text, schedule[1:])]
+    schedule = HELD_OPERATING_POINT
+    first = [(guessed, schedule[:1]), (text, schedule[:1])] if guessed and guess_first else \
+        [(text, schedule[:1])] + ([(guessed, schedule[:1])] if guessed else [])
+    tries = first + [(text, schedule[1:])]
     failures = []
     for body, entries in tries:
         try:
@@ -280,16 +352,42 @@ def pad_width(time, raw, start, periods):
     return width_difference(time, raw["v(xdetector.mean)"] - raw["v(pad)"], start, periods)
 
 
-def sweep_figures(raw):
-    """Width at the pad about its own mean, the detector's settled average difference, and the width
+def settled_pad(raw, resistance, period=PERIOD):
+    """The pad with the slow part of the trace's drop replaced by its settled value.
+
+    The trace's skin branches (0.68 nH across 0.17 Ohm, 3.9 ns, in each of 28 sections) start the
+    run with the operating point's static current, so the drop across the trace moves the pad's
+    mean by about 10 mV over a few ns while the VCSEL current has settled within 1 ns. The drop's
+    mean over each period is replaced by the settled one, its dc resistance times the mean current."""
+    time = raw["time"]
+    drop, current = raw["v(far)"] - raw["v(pad)"], vcsel_current(raw)
+    count = int((time[-1] - time[0]) / period * (1 - 1e-9))
+    if count < 2:
+        raise ValueError("the run holds fewer than two periods")
+    starts = time[0] + period * np.arange(count)
+    slow = [period_average(time, drop, start, 1, period) - resistance * period_average(time, current, start, 1, period)
+            for start in starts]
+    return raw["v(pad)"] + np.interp(time, starts + period / 2, slow)
+
+
+def trace_resistance(levels):
+    """Dc resistance of the trace from the drops across it with ones and with zeros held."""
+    swing = levels["current_one"] - levels["current_zero"]
+    resistance = (levels["drop_one"] - levels["drop_zero"]) / swing if swing > 0 else float("nan")
+    if not 0 < resistance < 10:
+        raise RuntimeError(f"the held runs give the trace {resistance:.3g} Ohm")
+    return resistance
+
+
+def sweep_figures(raw, pad_middle, resistance):
+    """Width at the pad about its mid-level, the detector's settled average difference, and the width
     about the detector's reference in the run, from one sweep run.
 
-    The reference settles through 4 ns from the value it starts at, so in a short run it can sit
-    several mV from the pad's mean. The detector's difference answers to the width about the
-    reference, while the settled loop sees the width about the mean."""
+    The detector is to slice the pad at the mid-level of its held levels, which the tables therefore
+    read. The reference of today's detector, the pad's mean through 4 ns, can start several mV from
+    that mean in a short run, and the detector's difference answers to the width about it."""
     time = raw["time"]
-    middle = period_average(time, raw["v(pad)"], SETTLE_TIME, MEASURED_PERIODS)
-    width = width_difference(time, middle - raw["v(pad)"], SETTLE_TIME, MEASURED_PERIODS)
+    width = width_difference(time, pad_middle - settled_pad(raw, resistance), SETTLE_TIME, MEASURED_PERIODS)
     seen = pad_width(time, raw, SETTLE_TIME, MEASURED_PERIODS)
     averages = {}
     for side in ("p", "n"):
@@ -334,7 +432,8 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
         run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
                                                          initial=temperatures), guessed)
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
-        nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key)}
+        run_drift(f"{name}_{attempt}", raw, *THERMAL_WINDOW, dacs)
+        nodes = {key[2:-1]: key for key in raw if re.fullmatch(r"v\((.+\.t)\)", key) and not stand_in(key[2:-1])}
         if set(nodes) != set(models):
             raise RuntimeError(f"thermal nodes of the run and HBTs of the netlist differ: {sorted(set(nodes) ^ set(models))[:4]}")
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
@@ -386,6 +485,13 @@ def extrapolate(first, second, third):
     return third + (third - second) * ratio / (1 - ratio)
 
 
+def stand_in(node):
+    """True for a device or net of the sweeps' stand-ins for the dacs, which the final deck does not
+    hold. Their HBTs are static but for the pad's swing, so their temperatures are left at the
+    operating point's."""
+    return node.startswith(("xsink_", "sink_", "xmod_", "xbias_reference"))
+
+
 def hbt_models(netlist, deck):
     """{thermal node: model} for every HBT below the deck's instance lines."""
     text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES + PART_FILES)
@@ -394,7 +500,7 @@ def hbt_models(netlist, deck):
         if not line.lower().startswith("x"):
             continue
         for path, cell, _ in instances(text, line):
-            if cell in THERMAL_TIME:
+            if cell in THERMAL_TIME and not stand_in(path):
                 models[f"{path}.t"] = cell
     if not models:
         raise RuntimeError("no HBT in the deck")
@@ -407,7 +513,7 @@ def pins_at(duty_code, la_trim, chop):
 
 def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures, guess=None):
     """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
-    Returns [(width_ps, {side: average_volts}, width_ps about the reference)] in order."""
+    Returns each run's saved vectors in order, each run's bias drift checked."""
     # the operating point is found at mid-scale codes, from which the first run's converges
     base = pins_at(DUTY_MIDDLE, LA_MIDDLE, points[0][2])
     runs, current = [], dict(base)
@@ -415,12 +521,24 @@ def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures
         wanted = pins_at(*point)
         runs.append((f"{name}_{index}", {pin: level for pin, level in wanted.items() if current[pin] != level or not index}))
         current = wanted
-    control = ["op"] + sweep_control(runs, SWEEP_SAVED, supplies["vdd"])
+    control = sweep_control(runs, SWEEP_SAVED + saved_bias(False), supplies["vdd"])
     guessed = path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures, guess=guess) if guess else None
     run_deck(folder, name, path_deck(header, netlist, supplies, base, pattern, control, initial=temperatures), guessed)
-    results = []
+    raws = []
     for run_name, _ in runs:
-        width, averages, seen = sweep_figures(read_run(folder, run_name, SWEEP_STOP))
+        raw = read_run(folder, run_name, SWEEP_STOP)
+        run_drift(run_name, raw, SETTLE_TIME, SWEEP_STOP, False)
+        raws.append(raw)
+    return raws
+
+
+def sweep_results(raws, levels):
+    """[(width_ps about the mid-level, {side: average_volts}, width_ps about the reference)] of sweep
+    runs, from the held levels of the same path."""
+    pad_middle, resistance = (levels["pad_one"] + levels["pad_zero"]) / 2, trace_resistance(levels)
+    results = []
+    for raw in raws:
+        width, averages, seen = sweep_figures(raw, pad_middle, resistance)
         results.append((1e12 * width, averages, 1e12 * seen))
     return results
 
@@ -438,8 +556,9 @@ def decision(header, netlist, supplies, folder, name, pins, averages, temperatur
                f"meas tran seen avg difference from={window[0]:.4e} to={window[1]:.4e}",
                "let decided = v(duty_high)[length(v(duty_high)) - 1]", "print decided",
                "let split = v(xdetector.decide_p)[length(v(duty_high)) - 1] - v(xdetector.decide_n)[length(v(duty_high)) - 1]",
-               "print split"]
+               "print split", "linearize " + " ".join(saved_bias(False)), f"write {name}.raw " + " ".join(saved_bias(False))]
     output = run_deck(folder, name, path_deck(header, netlist, supplies, pins, "1010", control, initial=initial))
+    run_drift(name, read_run(folder, name, DECISION_STOP), DECISION_EDGE, DECISION_STOP, False)
     found = re.search(r"(?m)^decided\s*=\s*(\S+)", output)
     seen = re.search(r"(?m)^seen\s*=\s*(\S+)", output)
     split = re.search(r"(?m)^split\s*=\s*(\S+)", output)
@@ -452,9 +571,10 @@ def decision(header, netlist, supplies, folder, name, pins, averages, temperatur
     return level > supplies["vdd"] / 2, float(seen[1])
 
 
-def comparator_offset(header, netlist, supplies, folder, pins, common, temperatures, steps=8, span=0.03):
+def comparator_offset(header, netlist, supplies, folder, pins, common, temperatures, steps=5, span=0.03):
     """Input offset of the detector's comparator in volts, by bisection on the initial difference of
-    its inputs around their common level: it decides high when the difference exceeds minus this."""
+    its inputs around their common level: it decides high when the difference exceeds minus this.
+    Five steps leave it within 0.94 mV, about 0.4 ps of width, which the chopped searches cancel."""
     def decide(difference, step):
         return decision(header, netlist, supplies, folder, f"decision_{step}", pins,
                         {"p": common + difference / 2, "n": common - difference / 2}, temperatures)
@@ -500,18 +620,20 @@ def detector_gain(points, limit=12.0):
     return gain, intercept
 
 
-def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=LA_RUN):
+def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=LA_RUN, state=None):
     """Transistor tables of the duty loop at the header's corner and mismatch sample.
 
-    duty_ps: 1010 high-minus-low width at the pad about its mean, in the sense of the vcsel current,
-    for each duty_code, la_trim 8, 45% clock.
-    la_ps: its change for each la_trim, 0 at code 8, at the duty code nearest zero width.
+    duty_ps: 1010 high-minus-low width at the pad about its mid-level, halfway between its levels
+    with ones and with zeros held, in the sense of the vcsel current, for each duty_code, la_trim
+    LA_MIDDLE, 45% clock.
+    la_ps: its change for each la_trim, 0 at LA_MIDDLE, at the duty code nearest zero width.
     Both are run at the given codes and at the zero-width code, and interpolated between them.
     detector_mv_per_ps, detector_offset_mv: the detector's settled average difference at the
     comparator for a width (chop straight) and its offset after the chopper, comparator included,
-    so that it decides high when +-mv_per_ps x (width + detector_input_offset_ps) + offset_mv > 0."""
+    so that it decides high when +-mv_per_ps x (width + detector_input_offset_ps) + offset_mv > 0.
+    A dict given as state receives each pattern's steady temperatures and a starting solution."""
     count = 1 << DUTY_BITS
-    if not {0, LA_MIDDLE, (1 << LA_BITS) - 1} <= set(la_codes) or not {0, count - 1} <= set(duty_codes):
+    if not {0, LA_MIDDLE, LA_CODES - 1} <= set(la_codes) or not {0, count - 1} <= set(duty_codes):
         raise ValueError(f"the codes run, {duty_codes} and {la_codes}, miss an end of a trim or la_trim {LA_MIDDLE}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -519,30 +641,34 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     # where a later deck fails its operating point, newton starts again from this solution, since a held
     # transient there has left bias_gen's lines off their dc solution and the path static
     solution = {}
-    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", pins_at(DUTY_MIDDLE, LA_MIDDLE, 0),
-                                 solution=solution)
+    middle_pins = pins_at(DUTY_MIDDLE, LA_MIDDLE, 0)
+    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution)
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
-        parts = list(pool.map(lambda part: sweep(header, netlist, supplies, folder, f"duty_{part[0]}", "1010",
-                                                 [(code, LA_MIDDLE, 0) for code in part[1]], temperatures, solution),
-                                       enumerate(halves)))
-    straight = dict(zip(codes, [result for part in parts for result in part]))
+        parts = [pool.submit(sweep, header, netlist, supplies, folder, f"duty_{index}", "1010",
+                             [(code, LA_MIDDLE, 0) for code in part], temperatures, solution) for index, part in enumerate(halves)]
+        held_job = pool.submit(held_levels, header, netlist, supplies, folder, "held", middle_pins, solution)
+        levels = held_job.result()
+        raws = [raw for part in parts for raw in part.result()]
+    straight = dict(zip(codes, sweep_results(raws, levels)))
     zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _, _) in straight.items()}, count))))
 
     # the la sweep runs at the zero-width code, so its middle run adds that code to the duty table
     near = [code for code in (zero - 4, zero, zero + 4) if 0 <= code < count]
     la_points = [(zero, la, 0) for la in la_codes] + [(code, LA_MIDDLE, 1) for code in near]
+    flipped_temperatures = {}
+
     def flipped_sweep():
         # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
-        flipped_temperatures = thermal_state(header, netlist, supplies, folder, "flipped_thermal", pins_at(zero, LA_MIDDLE, 0),
-                                             "0101", guess=solution)
+        flipped_temperatures.update(thermal_state(header, netlist, supplies, folder, "flipped_thermal",
+                                                  pins_at(zero, LA_MIDDLE, 0), "0101", guess=solution))
         return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures, solution)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         la_job = pool.submit(sweep, header, netlist, supplies, folder, "la", "1010", la_points, temperatures, solution)
         flipped_job = pool.submit(flipped_sweep)
-        la_results, flipped = la_job.result(), flipped_job.result()
+        la_results, flipped = sweep_results(la_job.result(), levels), sweep_results(flipped_job.result(), levels)
     la_run = dict(zip(la_codes, la_results[:len(la_codes)]))
     crossed = la_results[len(la_codes):]
     straight[zero] = la_run[LA_MIDDLE]
@@ -551,7 +677,7 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     widths = {code: width for code, (width, _, _) in zip(near, crossed)}
     widths.update({code: width for code, (width, _, _) in straight.items()})
     duty_ps = interpolated(widths, count)
-    la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _, _) in la_run.items()}, 1 << LA_BITS)
+    la_ps = interpolated({code: width - la_run[LA_MIDDLE][0] for code, (width, _, _) in la_run.items()}, LA_CODES)
 
     # detector gain and offsets from the straight sweep near zero width and the crossed runs
     gain, straight_intercept = detector_gain(straight.values())
@@ -561,22 +687,97 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
 
     common = (straight[zero][1]["p"] + straight[zero][1]["n"]) / 2
     comparator_mv = 1e3 * comparator_offset(header, netlist, supplies, folder, pins_at(zero, LA_MIDDLE, 0), common, temperatures)
+    if state is not None:
+        state.update({"1010": temperatures, "0101": flipped_temperatures, "solution": solution})
 
     return {"duty_ps": duty_ps, "la_ps": la_ps,
             "detector_mv_per_ps": gain, "detector_offset_mv": shift_offset_mv + comparator_mv,
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
             "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
-            "detector_common_v": common, "duty_codes_run": sorted(widths), "la_codes_run": sorted(la_run)}
+            "detector_common_v": common, "pad_one_v": levels["pad_one"], "pad_zero_v": levels["pad_zero"],
+            "trace_ohm": trace_resistance(levels),
+            "duty_codes_run": sorted(widths), "la_codes_run": sorted(la_run)}
 
 
-def final_run(header, netlist, folder, duty_code, la_trim):
-    """Both phases of the alternating pattern with the dacs at their defaults and the codes found:
-    high width less low width in ps at the limiting_amp output, at the pad and at the VCSEL
-    current, each at its mid-level, halfway between its levels with ones and with zeros held."""
+def vcsel_current(raw):
+    """The VCSEL current from the voltage across its 50 Ohm series resistance."""
+    return (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+
+
+def held_name(node, level):
+    return f"{node.replace('.', '_')}_{level}"
+
+
+def held_control(vcc):
+    """Control lines of the operating points with ones and then zeros held, which print the pad, the
+    VCSEL's cathode and its junction."""
+    control = []
+    for level in ("one", "zero"):
+        for data in ("d0", "d1"):
+            control += [f"alter v{data}p dc = {vcc if level == 'one' else vcc - CML_SWING:g}",
+                        f"alter v{data}n dc = {vcc - CML_SWING if level == 'one' else vcc:g}"]
+        control += ["op"] + [f"let {held_name(node, level)} = v({node})" for node in HELD_NODES]
+        control += ["print " + " ".join(held_name(node, level) for node in HELD_NODES)]
+    control += [f"alter v{data}{side} dc = {value:g}" for data, high in (("d0", True), ("d1", False))
+                for side, value in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc))]
+    return control
+
+
+def held_figures(output):
+    """Pad voltage, VCSEL current and the drop across the trace with ones and with zeros held, from
+    the printed operating points."""
+    levels = {}
+    for level in ("one", "zero"):
+        found = {}
+        for node in HELD_NODES:
+            value = re.search(rf"(?m)^{held_name(node, level)}\s*=\s*(\S+)", output)
+            if not value:
+                raise RuntimeError(f"the operating point with {level}s held printed no {node}")
+            found[node] = float(value[1])
+        levels[f"pad_{level}"] = found["pad"]
+        levels[f"current_{level}"] = (found["xvcsel.jn"] - found["far"]) / 50.0
+        levels[f"drop_{level}"] = found["far"] - found["pad"]
+    return levels
+
+
+def held_levels(header, netlist, supplies, folder, name, pins, guess=None):
+    """Held levels of the sweeps' path, whose pad mid-level the tables' widths are read about."""
+    control = held_control(supplies["vcc"])
+    guessed = path_deck(header, netlist, supplies, pins, "1010", control, guess=guess) if guess else None
+    return held_figures(run_deck(folder, name, path_deck(header, netlist, supplies, pins, "1010", control), guessed))
+
+
+def edge_times(time, signal, low, high, start, stop):
+    """Mean 20 to 80% rise and fall times of a two-level signal between its levels low and high,
+    over the edges that end between start and stop."""
+    if not high > low:
+        raise ValueError(f"the high level {high:.4g} is not above the low level {low:.4g}")
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    times_lower, rising_lower = crossings(time, signal, lower)
+    times_upper, rising_upper = crossings(time, signal, upper)
+    spans = {True: [], False: []}
+    for rising, ends, starts in ((True, times_upper[rising_upper], times_lower[rising_lower]),
+                                 (False, times_lower[~rising_lower], times_upper[~rising_upper])):
+        for end in ends[(ends >= start) & (ends <= stop)]:
+            before = starts[starts < end]
+            if len(before):
+                spans[rising].append(end - before[-1])
+    if not spans[True] or not spans[False]:
+        raise ValueError("the signal makes no whole 20 to 80% rise and fall in the window")
+    return float(np.mean(spans[True])), float(np.mean(spans[False]))
+
+
+def final_run(header, netlist, folder, duty_code, la_trim, state):
+    """Both phases of the alternating pattern with the dacs at their defaults and the codes found,
+    each from the steady temperatures of its pattern in the tables. High width less low width in ps
+    at the limiting_amp output, at the pad and at the VCSEL current, the last two about their
+    mid-levels, halfway between their levels with ones and with zeros held, and about their own
+    means, and the VCSEL current's 20 to 80% rise and fall times between its held levels."""
     supplies = header_supplies(header)
     pins = pins_at(duty_code, la_trim, 0)
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {pattern: pool.submit(pattern_run, header, netlist, supplies, folder, pins, pattern) for pattern in PHASES}
+        jobs = {pattern: pool.submit(pattern_run, header, netlist, supplies, folder, pins, pattern, state[pattern],
+                                     state["solution"]) for pattern in PHASES}
         runs = {pattern: job.result() for pattern, job in jobs.items()}
 
     # the dacs sit at uncalibrated codes, within a few tens of percent of their targets
@@ -586,25 +787,29 @@ def final_run(header, netlist, folder, duty_code, la_trim):
         raise RuntimeError(f"VCSEL currents of {held['current_one']:.4g} A with ones and {held['current_zero']:.4g} A "
                            "with zeros held are far from the dacs' power-up currents")
     middle = (held["current_one"] + held["current_zero"]) / 2
-    pad_middle = (held["pad_one"] + held["pad_zero"]) / 2
+    pad_middle, resistance = (held["pad_one"] + held["pad_zero"]) / 2, trace_resistance(held)
+    stop = FINAL_SETTLE + FINAL_PERIODS * PERIOD
     figures = {}
     for pattern, run in runs.items():
         raw, time = run["raw"], run["raw"]["time"]
-        current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+        current, pad = vcsel_current(raw), settled_pad(raw, resistance)
         figures[f"dcd_la_{pattern}_ps"] = 1e12 * width_difference(time, raw["v(la_p)"] - raw["v(la_n)"], FINAL_SETTLE, FINAL_PERIODS)
-        figures[f"dcd_pad_{pattern}_ps"] = 1e12 * width_difference(time, pad_middle - raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"dcd_pad_{pattern}_ps"] = 1e12 * width_difference(time, pad_middle - pad, FINAL_SETTLE, FINAL_PERIODS)
         figures[f"dcd_vcsel_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=middle)
 
-        # about each waveform's own mean, where the settled detector compares the pad
-        pad_mean = period_average(time, raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
+        # about each waveform's own mean
+        pad_mean = period_average(time, pad, FINAL_SETTLE, FINAL_PERIODS)
         current_mean = period_average(time, current, FINAL_SETTLE, FINAL_PERIODS)
-        figures[f"width_pad_mean_{pattern}_ps"] = 1e12 * width_difference(time, pad_mean - raw["v(pad)"], FINAL_SETTLE, FINAL_PERIODS)
-        figures[f"width_vcsel_mean_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=current_mean)
+        figures[f"dcd_pad_mean_{pattern}_ps"] = 1e12 * width_difference(time, pad_mean - pad, FINAL_SETTLE, FINAL_PERIODS)
+        figures[f"dcd_vcsel_mean_{pattern}_ps"] = 1e12 * width_difference(time, current, FINAL_SETTLE, FINAL_PERIODS, level=current_mean)
+        figures[f"current_mean_over_middle_{pattern}_ma"] = 1e3 * (current_mean - middle)
+        rise, fall = edge_times(time, current, held["current_zero"], held["current_one"], FINAL_SETTLE, stop)
+        figures[f"rise_{pattern}_ps"], figures[f"fall_{pattern}_ps"] = 1e12 * rise, 1e12 * fall
     raw, time = runs["1010"]["raw"], runs["1010"]["raw"]["time"]
-    window = (time >= FINAL_SETTLE) & (time <= FINAL_SETTLE + FINAL_PERIODS * PERIOD)
-    current = (raw["v(xvcsel.jn)"] - raw["v(far)"]) / 50.0
+    window = (time >= FINAL_SETTLE) & (time <= stop)
+    current = vcsel_current(raw)
     figures.update({"ione_ma": 1e3 * held["current_one"], "izero_ma": 1e3 * held["current_zero"],
-                    "pad_one_v": held["pad_one"], "pad_zero_v": held["pad_zero"],
+                    "pad_one_v": held["pad_one"], "pad_zero_v": held["pad_zero"], "trace_ohm": resistance,
                     "imod_1010_ma": 1e3 * (current[window].max() - current[window].min())})
     return figures
 
@@ -616,43 +821,25 @@ def worse_phase(figures, place):
     return abs(values[pattern]), pattern
 
 
-def pattern_run(header, netlist, supplies, folder, pins, pattern):
+def pattern_run(header, netlist, supplies, folder, pins, pattern, temperatures, solution):
     """One phase of the path with the dacs, from the steady temperatures of that phase; the 1010
-    run goes on with ones and then zeros held and reads the VCSEL current and the pad there."""
-    vcc = supplies["vcc"]
+    deck first finds the operating points with ones and with zeros held."""
     name = f"final_{pattern}"
-    # the dacs are static, so their HBTs already sit at their steady temperature at the operating point
-    solution = {}
-    temperatures = thermal_state(header, netlist, supplies, folder, f"{name}_thermal", pins, pattern, solution=solution)
-
     # the held patterns follow in the same deck, each from the last solution, since an operating
-    # point of its own with the dacs can fail; the clock runs, since a latch that holds at the
-    # operating point may hold either state
-    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(FINAL_SAVED),
-               f"write {name}.raw " + " ".join(FINAL_SAVED)]
-    levels = ("one", "zero") if pattern == "1010" else ()
-    window = (HELD_STOP - 2 * PERIOD, HELD_STOP)
-    for level in levels:
-        for data in ("d0", "d1"):
-            control += [f"alter v{data}p dc = {vcc if level == 'one' else vcc - CML_SWING:g}",
-                        f"alter v{data}n dc = {vcc - CML_SWING if level == 'one' else vcc:g}"]
-        control += [f"tran {STEP:.3e} {HELD_STOP:.4e}", "let current = (v(xvcsel.jn) - v(far)) / 50",
-                    f"meas tran current_{level} avg current from={window[0]:.4e} to={window[1]:.4e}",
-                    f"meas tran pad_{level} avg v(pad) from={window[0]:.4e} to={window[1]:.4e}"]
-    start, control = stepped(pins, control, supplies["vdd"])
+    # point of its own with the dacs can fail
+    saved = FINAL_SAVED + saved_bias(True)
+    control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(saved), f"write {name}.raw " + " ".join(saved)]
+    start, control = stepped(pins, (held_control(supplies["vcc"]) if pattern == "1010" else []) + control, supplies["vdd"])
     # a held transient would start the run with every HBT at the temperature of static data
-    # instead of the steady temperatures found above, so newton is tried from the path's own solution first
+    # instead of the steady temperatures, so newton is tried from the path's own solution first
     deck = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures)
     guessed = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures, guess=solution)
-    output = run_deck(folder, name, deck, guessed)
-    held = {}
-    for level in levels:
-        for quantity in ("current", "pad"):
-            found = re.search(rf"(?m)^{quantity}_{level}\s*=\s*(\S+)", output)
-            if not found:
-                raise RuntimeError(f"the run with {level}s held printed no {quantity}")
-            held[f"{quantity}_{level}"] = float(found[1])
-    return {"raw": read_run(folder, name, FINAL_STOP), "held": held}
+    # at tt the 1010 deck failed its transient's operating point from scratch both before and after the
+    # held levels became operating points, each time for about 60 CPU seconds, and passed from the guess
+    output = run_deck(folder, name, deck, guessed, guess_first=True)
+    raw = read_run(folder, name, FINAL_STOP)
+    run_drift(name, raw, FINAL_SETTLE, FINAL_STOP, True)
+    return {"raw": raw, "held": held_figures(output) if pattern == "1010" else None}
 
 
 def training_parameters(tables):
@@ -686,8 +873,9 @@ def main(argv=None):
     except ImportError as error:
         sys.exit(f"duty: the logic's training is not available ({error})")
 
+    state = {}
     try:
-        tables = duty_tables(header, netlist, folder / "tables")
+        tables = duty_tables(header, netlist, folder / "tables", state=state)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
     (folder / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
@@ -702,7 +890,7 @@ def main(argv=None):
     print(f"duty_codes_run = {len(tables['duty_codes_run'])}")
     print(f"la_codes_run = {len(tables['la_codes_run'])}")
     for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
-                 "la_offset_ps", "zero_code", "detector_common_v"):
+                 "la_offset_ps", "zero_code", "detector_common_v", "pad_one_v", "pad_zero_v", "trace_ohm"):
         print(f"{name} = {tables[name]:.4g}")
 
     parameters = training_parameters(tables)
@@ -722,15 +910,20 @@ def main(argv=None):
               f"{int(trained['duty_code'])} and {int(trained['la_trim'])}")
 
     try:
-        figures = final_run(header, netlist, folder, int(trained["duty_code"]), int(trained["la_trim"]))
+        figures = final_run(header, netlist, folder, int(trained["duty_code"]), int(trained["la_trim"]), state)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"duty: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for place, name in (("la", "dcd_la_ps"), ("pad", "dcd_pad_ps"), ("vcsel", "dcd_ps")):
+    for place, name in (("la", "dcd_la_ps"), ("pad", "dcd_pad_ps"), ("pad_mean", "dcd_pad_mean_ps"),
+                        ("vcsel_mean", "dcd_vcsel_mean_ps"), ("vcsel", "dcd_ps")):
         value, pattern = worse_phase(figures, place)
         print(f"{name} = {value:.4g}")
         print(f"{name} is the {pattern} phase's")
+    print(f"rise_ps = {max(figures[f'rise_{pattern}_ps'] for pattern in PHASES):.4g}")
+    print(f"fall_ps = {max(figures[f'fall_{pattern}_ps'] for pattern in PHASES):.4g}")
+    print(f"bias_drift_mv = {1e3 * max(DRIFTS.values()):.4g}")
+    print(f"bias_drift_runs = {len(DRIFTS)}")
 
 
 if __name__ == "__main__":
