@@ -208,6 +208,33 @@ def clock_sources(vcc, stop):
             f"vck8n ck8n_source 0 dc {crossing:g} pwl({pwl(low)})", "rck8n ck8n_source ck8_n 50"]
 
 
+def mod_switches(cells, code):
+    """dac_mod's cell switches at a code as two devices on the tail: those on, in series with the
+    mirror sink, and those off, whose drains dac_mod holds near vdd. The tail's charge at each
+    crossing sits mostly on these switches, and without them the sweeps read the pad's width about
+    1.5 ps below the path with the dacs (design notes, Duty correction)."""
+    if "dac_mod" not in cells:
+        raise ValueError("no subcircuit dac_mod in the netlist")
+    switches = {}
+    for words in cells["dac_mod"]["lines"]:
+        found = re.fullmatch(r"xmcs(\d+)|xmbases", words[0])
+        if found:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            on = found[1] is None or code >> int(found[1]) & 1
+            switches.setdefault(on, []).append((float(sizes["w"].rstrip("u")), sizes["l"]))
+    lengths = {length for group in switches.values() for _, length in group}
+    if len(switches.get(True, [])) < 2 or len(lengths) != 1:
+        raise ValueError("dac_mod's cell switches are not the base switch and code switches of one length")
+    length = lengths.pop()
+    lines = []
+    for on, name, drain, gate in ((True, "xmod_switch", "mod_drain", "supply_vdd"), (False, "xmod_idle", "supply_vdd", "0")):
+        width = sum(width for width, _ in switches.get(on, []))
+        if width:
+            lines += [f"* dac_mod's switches {'on' if on else 'off'} at code {code}, {width:g} um",
+                      f"{name} {drain} {gate} tail 0 sg13_lv_nmos w={width:g}u l={length} ng={max(1, round(width / 8))} m=1"]
+    return lines
+
+
 def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None):
     """The 1010 (or 0101) path from the bench clock through final_mux, limiting_amp and output_stage
     to the vcsel, with the duty detector on the driver output.
@@ -265,16 +292,17 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                   "vrep_mod rep_mod_source 0 0.4", "rrep_mod rep_mod_source irep_mod 1k",
                   "vrep_bias rep_bias_source 0 1.5", "rrep_bias rep_bias_source irep_bias 1k"]
     else:
-        # the dacs' 230 lv MOS would cost three quarters of every sweep run. A resistor in place of
-        # dac_bias read the pad's width about 1.5 ps off at tt (design notes, attempt 5), so dac_bias's
-        # own output pair sinks the pad here, its emitters on the code 16 units and its base line held
+        # the dacs' 230 lv MOS would cost three quarters of every sweep run. What the pad sees of them
+        # is kept: dac_mod's cell switches on the tail, and dac_bias's output pair on its code 16
+        # emitter units, whose base line is held, in place of the resistor that read the pad's width
+        # about 1.5 ps off at tt (design notes, attempt 5)
         units = round(mod_target_ma(DAC_DEFAULTS["mod"]) / SINK_UNIT_MA)
         lines += ["", f"* mirror sinks in place of the dacs, {units * SINK_UNIT_MA:g} ma and about 2 ma",
                   "xmod_reference imod_ref imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2",
-                  f"xmod_sink tail imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m={units}",
+                  f"xmod_sink mod_drain imod_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m={units}",
                   "* 24 pf, since the sink's gate-drain capacitance moves its gate with the tail's start",
-                  "xmod_filter imod_ref 0 cap_cmim w=40e-6 l=40e-6 m=10",
-                  "xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2"] + BIAS_SINK
+                  "xmod_filter imod_ref 0 cap_cmim w=40e-6 l=40e-6 m=10"] + mod_switches(cells, DAC_DEFAULTS["mod"])
+        lines += ["xbias_reference ibias_ref ibias_ref 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2"] + BIAS_SINK
 
     if dacs:
         initial = {node: value for node, value in (initial or {}).items() if not stand_in(node)}

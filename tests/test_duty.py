@@ -391,3 +391,26 @@ def test_clock_holds_its_crossing_at_a_plain_operating_point():
     lines = duty.clock_sources(2.5, 1e-9)
     assert " dc 2.35 pwl(0.000000e+00 2.2 " in lines[0]
     assert " dc 2.35 pwl(0.000000e+00 2.5 " in lines[2]
+
+
+def dac_mod_cells(length="0.13u"):
+    lines = [["xmbases", "drainbase", "en", "iout", "gnd", "sg13_lv_nmos", "w=63u", "l=0.13u", "ng=8", "m=1"]]
+    lines += [[f"xmcs{bit}", f"drain{bit}", f"codeon{bit}", "iout", "gnd", "sg13_lv_nmos", f"w={4 << bit}u",
+               f"l={length if bit == 5 else '0.13u'}", "ng=1", "m=1"] for bit in range(6)]
+    lines += [["xmc0", "drain0", "linemain", "gnd", "gnd", "sg13_lv_nmos", "w=8u", "l=2u", "ng=1", "m=4"]]
+    return {"dac_mod": {"ports": [], "lines": lines, "others": []}}
+
+
+def test_mod_switches_follow_the_code():
+    lines = duty.mod_switches(dac_mod_cells(), 47)
+    assert "xmod_switch mod_drain supply_vdd tail 0 sg13_lv_nmos w=251u l=0.13u ng=31 m=1" in lines
+    assert "xmod_idle supply_vdd 0 tail 0 sg13_lv_nmos w=64u l=0.13u ng=8 m=1" in lines
+    # the complement code swaps the cells on and off, the base switch staying on
+    lines = duty.mod_switches(dac_mod_cells(), 16)
+    assert "xmod_switch mod_drain supply_vdd tail 0 sg13_lv_nmos w=127u l=0.13u ng=16 m=1" in lines
+    assert "xmod_idle supply_vdd 0 tail 0 sg13_lv_nmos w=188u l=0.13u ng=24 m=1" in lines
+    assert not any(line.startswith("xmod_idle") for line in duty.mod_switches(dac_mod_cells(), 63))
+    with pytest.raises(ValueError):
+        duty.mod_switches({}, 47)
+    with pytest.raises(ValueError):
+        duty.mod_switches(dac_mod_cells("0.5u"), 47)
