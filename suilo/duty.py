@@ -430,15 +430,6 @@ def linear_fit(x, y):
     return float(slope), float(intercept)
 
 
-def stepped(pins, control, vdd):
-    """Deck pins at mid-scale and control lines that find the operating point there first, then
-    alter the pins to their values before the control's analyses. An operating point at codes far
-    from mid-scale can fail from scratch and converges from one at mid-scale."""
-    base = pins_at(DUTY_MIDDLE, LA_MIDDLE, pins["chop"])
-    changes = [f"alter v{pin} dc = {level * vdd:g}" for pin, level in pins.items() if base[pin] != level]
-    return base, (["op"] + changes if changes else []) + control
-
-
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None, guess=None):
     """Temperature of every HBT's thermal node in steady operation of the pattern, and the
     detector's reference at the pad's mean.
@@ -453,11 +444,10 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     temperatures, passes = {}, []
     periods = int(round((THERMAL_WINDOW[1] - THERMAL_WINDOW[0]) / PERIOD))
     for attempt in range(THERMAL_PASSES):
-        start, control = stepped(pins, [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"],
-                                 supplies["vdd"])
-        guessed = path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs, initial=temperatures,
+        control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
+        guessed = path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs, initial=temperatures,
                             guess=guess) if guess else None
-        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, start, pattern, control, dacs=dacs,
+        run_deck(folder, f"{name}_{attempt}", path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs,
                                                          initial=temperatures), guessed)
         raw = read_run(folder, f"{name}_{attempt}", THERMAL_STOP)
         run_drift(f"{name}_{attempt}", raw, *THERMAL_WINDOW, dacs)
@@ -541,8 +531,10 @@ def pins_at(duty_code, la_trim, chop):
 
 def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures, guess=None):
     """Sweep runs in one ngspice process: points is a list of (duty_code, la_trim, chop).
-    Returns each run's saved vectors in order, each run's bias drift checked."""
-    # the operating point is found at mid-scale codes, from which the first run's converges
+    Returns each run's saved vectors in order, each run's bias drift checked.
+
+    Each transient's operating point starts Newton afresh, whatever was solved before it in the
+    deck, so no plain operating point is run first (design review, row R52)."""
     base = pins_at(DUTY_MIDDLE, LA_MIDDLE, points[0][2])
     runs, current = [], dict(base)
     for index, point in enumerate(points):
@@ -857,11 +849,11 @@ def pattern_run(header, netlist, supplies, folder, pins, pattern, temperatures, 
     # point of its own with the dacs can fail
     saved = FINAL_SAVED + saved_bias(True)
     control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(saved), f"write {name}.raw " + " ".join(saved)]
-    start, control = stepped(pins, (held_control(supplies["vcc"]) if pattern == "1010" else []) + control, supplies["vdd"])
+    control = (held_control(supplies["vcc"]) if pattern == "1010" else []) + control
     # a held transient would start the run with every HBT at the temperature of static data
     # instead of the steady temperatures, so newton is tried from the path's own solution first
-    deck = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures)
-    guessed = path_deck(header, netlist, supplies, start, pattern, control, dacs=True, initial=temperatures, guess=solution)
+    deck = path_deck(header, netlist, supplies, pins, pattern, control, dacs=True, initial=temperatures)
+    guessed = path_deck(header, netlist, supplies, pins, pattern, control, dacs=True, initial=temperatures, guess=solution)
     # at tt the 1010 deck failed its transient's operating point from scratch both before and after the
     # held levels became operating points, each time for about 60 CPU seconds, and passed from the guess
     output = run_deck(folder, name, deck, guessed, guess_first=True)
