@@ -845,8 +845,6 @@ def pattern_run(header, netlist, supplies, folder, pins, pattern, temperatures, 
     """One phase of the path with the dacs, from the steady temperatures of that phase; the 1010
     deck first finds the operating points with ones and with zeros held."""
     name = f"final_{pattern}"
-    # the held patterns follow in the same deck, each from the last solution, since an operating
-    # point of its own with the dacs can fail
     saved = FINAL_SAVED + saved_bias(True)
     control = [f"tran {STEP:.3e} {FINAL_STOP:.4e}", "linearize " + " ".join(saved), f"write {name}.raw " + " ".join(saved)]
     control = (held_control(supplies["vcc"]) if pattern == "1010" else []) + control
