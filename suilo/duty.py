@@ -52,10 +52,12 @@ DECISION_EDGE = 30e-12
 DECISION_STOP = 1.0e-9
 
 HELD_NODES = ("pad", "far", "xvcsel.jn")
-# a plain operating point first, then held transients where Newton, gmin and source stepping miss;
-# bias_gen's pbias line and the dacs' reference loops need microseconds, and a node that settles
-# that slowly drifts too little within a run for the drift check to see
-HELD_OPERATING_POINT = (None, (1e-9, 2.5e-6), (300e-12, 2.5e-6), (200e-12, 2.5e-6), (100e-12, 2.5e-6))
+# a plain operating point first, then held transients where Newton, gmin and source stepping miss:
+# the dacs' reference loops need 2 us. bias_gen's pbias line needs microseconds too, which the 20 ns
+# holds of the decks without the dacs do not give it, and a node that settles that slowly drifts too
+# little within a run for the drift check to see
+HELD_OPERATING_POINT = {False: (None, (20e-12, 20e-9), (100e-12, 20e-9), (5e-12, 20e-9)),
+                        True: (None, (1e-9, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))}
 
 DUTY_BITS = 6
 LA_BITS = LA_CODES.bit_length() - 1
@@ -348,7 +350,7 @@ def run_deck(folder, name, text, guessed=None, guess_first=False):
             shutil.copyfile(log, Path(folder) / f"{name}_failed.log")
         return done.returncode, output
 
-    schedule = HELD_OPERATING_POINT
+    schedule = HELD_OPERATING_POINT["xdac_mod" in text]
     first = [(guessed, schedule[:1]), (text, schedule[:1])] if guessed and guess_first else \
         [(text, schedule[:1])] + ([(guessed, schedule[:1])] if guessed else [])
     tries = first + [(text, schedule[1:])]
