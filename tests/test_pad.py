@@ -22,6 +22,7 @@ def capacitance_ff(folder, netlists, frequency=1e9, pad_volts=1.5):
     """Small-signal capacitance that the IP puts on the pad, with the driver sending a 0."""
     deck = f"""pad capacitance of the ip
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -42,7 +43,9 @@ xbias low low low low high low low low low high low low low low high high iref p
 vrep irep 0 1.5
 iref_detector vdd iref_detector 100u
 xbias_detector iref_detector nbias imod_ref ibias_ref ical_mod ical_bias vdd vcc 0 bias_gen
-xdetector pad 0 0 high nbias vdd vcc 0 duty_detector
+* both strobes on, so the held levels and the reference sit at the pad's level and the
+* preamplifier at its balance, the detector's largest load
+xdetector pad 0 high high 0 0 high nbias vdd vcc 0 duty_detector
 .control
 ac lin 1 {frequency} {frequency}
 let c = imag(-i(vpad)) / (2 * pi * {frequency})
