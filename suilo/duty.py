@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import held
-from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, pwl, square
+from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, WORD, pwl, square
+from .logic import PAD_DELAY_PS
 from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
 from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, LA_CODES, LA_MIDDLE, Model, duty_loop, mod_target_ma
@@ -89,11 +90,19 @@ BIAS_SINK = ["* 13 kohm from vcc, about 100 ua into the reference",
              "xsink_a pad sink_line sink_emitter 0 npn13G2v Nx=4 El=1",
              "xsink_b pad sink_line sink_emitter 0 npn13G2v Nx=4 El=1",
              "xsink_units sink_emitter 0 0 rppd w=1e-6 l=34.63e-6 m=62 b=0"]
-SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdetector.mean)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
+SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdetector.reference)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
                "v(xdetector.average_p)", "v(xdetector.average_n)"]
 # bias nodes that settle slowly; a run whose nodes drift by more than DRIFT_LIMIT over its timed part
 # did not start from the bias's settled state and fails
 DRIFT_LIMIT = 1e-3
+
+# the detector's reference from three periods of the levels pattern; the held nodes then start every
+# search deck at the shared level
+REFERENCE_PERIODS = 3
+REFERENCE_HOLD = 1e-9
+REFERENCE_STEP = 10e-12
+STROBE_EDGE = 50e-12
+REFERENCE_NODES = ("xdetector.level_one", "xdetector.level_zero", "xdetector.reference")
 BIAS_NODES = {False: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "sink_line"),
               True: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "xdac_mod.refmain", "xdac_bias.bline")}
 DRIFTS = {}
@@ -237,13 +246,16 @@ def mod_switches(cells, code):
     return lines
 
 
-def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None):
+def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None, waves=None,
+              stop=FINAL_STOP):
     """The 1010 (or 0101) path from the bench clock through final_mux, limiting_amp and output_stage
-    to the vcsel, with the duty detector on the driver output.
+    to the vcsel, with the duty detector on the pad.
 
-    pins gives the level (0 or 1) of every code pin and of chop; control is the body of the
-    control block. Every block draws the same mismatch whatever the pins, sinks, initial values
-    and control, since those change no instance ahead of the sinks."""
+    pins gives the level (0 or 1) of every code pin, chop and strobe; control is the body of the
+    control block; waves gives a pwl in place of the level of a data source (d0p, d0n, d1p, d1n) or
+    a pin. Every block draws the same mismatch whatever the pins, sinks, initial values and control,
+    since those change no instance ahead of the sinks."""
+    waves = waves or {}
     vdd, vcc = supplies["vdd"], supplies["vcc"]
     cells = subcircuits(Path(netlist).read_text())
     rails = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
@@ -252,17 +264,18 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
 
     lines += ["", "* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}",
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
-    lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
+    lines += ["", "* bench clock"] + clock_sources(vcc, stop)
 
     levels = {"1010": (True, False), "0101": (False, True), "1111": (True, True), "0000": (False, False)}[pattern]
     lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
     for name, high in zip(("d0", "d1"), levels):
         for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
-            lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
+            source = waves.get(f"{name}{side}", f"{level:g}")
+            lines += [f"v{name}{side} {name}_{side}_source 0 {source}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
 
     lines += ["", "* code pins and chop through 1 kOhm"]
     for pin, level in pins.items():
-        lines += [f"v{pin} {pin}_source 0 {level * vdd:g}", f"r{pin} {pin}_source {pin} 1k"]
+        lines += [f"v{pin} {pin}_source 0 {waves.get(pin, f'{level * vdd:g}')}", f"r{pin} {pin}_source {pin} 1k"]
     lines += ["", "* comparator clock from the logic", f"vduty_clk duty_clk_source 0 pwl(0 0 {DECISION_EDGE:.3e} 0 "
               f"{DECISION_EDGE + 20e-12:.3e} {vdd})", "rduty_clk duty_clk_source duty_clk 100"]
 
@@ -277,7 +290,8 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
                                                           "nbias": "nbias", **rails, **{f"la{bit}": f"la{bit}" for bit in range(LA_BITS)}}),
               instance_line("xout", "output_stage", cells, {"in_p": "la_p", "in_n": "la_n", "pad": "pad", "tail": "tail",
                                                            "vanode": "supply_vanode", **rails}),
-              instance_line("xdetector", "duty_detector", cells, {"pad": "pad", "chop": "chop",
+              instance_line("xdetector", "duty_detector", cells, {"pad": "pad", "chop": "chop", "sample_one": "sample_one",
+                                                                  "sample_zero": "sample_zero", "share": "share",
                                                                   "duty_clk": "duty_clk", "duty_high": "duty_high",
                                                                   "nbias": "nbias", **rails})]
     lines += ["", "* wires", "xwc8_p c8_p 0 cparasitic C=30f", "xwc8_n c8_n 0 cparasitic C=30f",
@@ -379,7 +393,7 @@ def read_run(folder, name, stop):
 def pad_width(time, raw, start, periods):
     """High-minus-low width of the vcsel current as the detector sees it: the time the pad spends
     below its mean, less the time above."""
-    return width_difference(time, raw["v(xdetector.mean)"] - raw["v(pad)"], start, periods)
+    return width_difference(time, raw["v(xdetector.reference)"] - raw["v(pad)"], start, periods)
 
 
 def settled_pad(raw, resistance, period=PERIOD):
@@ -433,8 +447,7 @@ def linear_fit(x, y):
 
 
 def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None, guess=None):
-    """Temperature of every HBT's thermal node in steady operation of the pattern, and the
-    detector's reference at the pad's mean.
+    """Temperature of every HBT's thermal node in steady operation of the pattern.
 
     The kit's HBTs heat by up to 30 K with a time constant near 5 ns, and the operating point puts
     half of each pair at full current, so a short run from it reads widths several ps off. A node
@@ -444,7 +457,6 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     Newton again from them where a pass fails its operating point."""
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
     temperatures, passes = {}, []
-    periods = int(round((THERMAL_WINDOW[1] - THERMAL_WINDOW[0]) / PERIOD))
     for attempt in range(THERMAL_PASSES):
         control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
         guessed = path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs, initial=temperatures,
@@ -458,8 +470,6 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
             raise RuntimeError(f"thermal nodes of the run and HBTs of the netlist differ: {sorted(set(nodes) ^ set(models))[:4]}")
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
                         for node, key in nodes.items()}
-        # the detector's reference settles to the pad's mean through 4 ns, slower than the run
-        temperatures["xdetector.mean"] = period_average(raw["time"], raw["v(pad)"], THERMAL_WINDOW[0], periods)
         passes.append(temperatures)
         if solution is not None:
             solution.clear()
@@ -528,7 +538,9 @@ def hbt_models(netlist, deck):
 
 
 def pins_at(duty_code, la_trim, chop):
-    return {**code_bits("duty", duty_code, DUTY_BITS), **code_bits("la", la_trim, LA_BITS), "chop": chop}
+    """Code pins, chop, and the detector's strobes as the searches hold them: share high."""
+    return {**code_bits("duty", duty_code, DUTY_BITS), **code_bits("la", la_trim, LA_BITS), "chop": chop,
+            "sample_one": 0, "sample_zero": 0, "share": 1}
 
 
 def sweep(header, netlist, supplies, folder, name, pattern, points, temperatures, guess=None):
@@ -664,7 +676,12 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     # transient there has left bias_gen's lines off their dc solution and the path static
     solution = {}
     middle_pins = pins_at(DUTY_MIDDLE, LA_MIDDLE, 0)
-    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        reference_job = pool.submit(reference_level, header, netlist, supplies, folder, "reference", middle_pins)
+        temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution)
+        reference = reference_job.result()
+    held_reference = {node: reference["shared"] for node in REFERENCE_NODES}
+    temperatures.update(held_reference)
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -685,6 +702,7 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
         # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
         flipped_temperatures.update(thermal_state(header, netlist, supplies, folder, "flipped_thermal",
                                                   pins_at(zero, LA_MIDDLE, 0), "0101", guess=solution))
+        flipped_temperatures.update(held_reference)
         return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures, solution)
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -717,6 +735,9 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
             "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
             "detector_common_v": common, "pad_one_v": levels["pad_one"], "pad_zero_v": levels["pad_zero"],
+            "reference_v": reference["shared"], "reference_one_v": reference["level_one"],
+            "reference_zero_v": reference["level_zero"],
+            "reference_error_mv": 1e3 * (reference["shared"] - (levels["pad_one"] + levels["pad_zero"]) / 2),
             "trace_ohm": trace_resistance(levels),
             "duty_codes_run": sorted(widths), "la_codes_run": sorted(la_run)}
 
@@ -760,6 +781,57 @@ def held_figures(output):
         levels[f"current_{level}"] = (found["xvcsel.jn"] - found["far"]) / 50.0
         levels[f"drop_{level}"] = found["far"] - found["pad"]
     return levels
+
+
+def strobe_window(pad_delay=PAD_DELAY_PS * 1e-12):
+    """Start and end of a sample strobe after its run of ones or zeros begins at the pad. tx_logic
+    raises it on a falling ph0 edge and drops it on the next rising edge, and a run reaches the pad
+    pad_delay after the rising edge that launches it."""
+    late = pad_delay % WORD
+    return WORD / 2 - late, WORD - late
+
+
+def reference_waves(vdd, vcc, periods=REFERENCE_PERIODS):
+    """Pwl sources of the levels pattern: data runs of a word of ones and a word of zeros at the
+    final mux's inputs, a strobe inside each run, and share once the last strobe has fallen."""
+    start, end = strobe_window()
+    high, low = vcc, vcc - CML_SWING
+    data = [(0.0, high)]
+    strobes = {"sample_one": [(0.0, 0.0)], "sample_zero": [(0.0, 0.0)]}
+    for run in range(2 * periods):
+        begin = run * WORD
+        if run:
+            level = low if run % 2 else high
+            data += [(begin, data[-1][1]), (begin + CML_CLOCK_EDGE[8], level)]
+        name = "sample_zero" if run % 2 else "sample_one"
+        strobes[name] += [(begin + start, 0.0), (begin + start + STROBE_EDGE, vdd), (begin + end, vdd),
+                          (begin + end + STROBE_EDGE, 0.0)]
+    share_rise = 2 * periods * WORD
+    waves = {f"d{bit}p": f"pwl({pwl(data)})" for bit in (0, 1)}
+    waves.update({f"d{bit}n": f"pwl({pwl([(time, high + low - value) for time, value in data])})" for bit in (0, 1)})
+    waves.update({name: f"pwl({pwl(points)})" for name, points in strobes.items()})
+    waves["share"] = f"pwl({pwl([(0.0, 0.0), (share_rise, 0.0), (share_rise + STROBE_EDGE, vdd)])})"
+    return waves, share_rise
+
+
+def reference_level(header, netlist, supplies, folder, name, pins, guess=None):
+    """The detector's reference as the levels pattern and the strobes make it: the held level of each
+    capacitor just before share, and the shared level after it, in volts."""
+    waves, share_rise = reference_waves(supplies["vdd"], supplies["vcc"])
+    stop = share_rise + REFERENCE_HOLD
+    control = [f"tran {REFERENCE_STEP:.3e} {stop:.4e} 0 {REFERENCE_STEP:.3e}",
+               f"meas tran reference_level_one find v(xdetector.level_one) at={share_rise - STROBE_EDGE:.4e}",
+               f"meas tran reference_level_zero find v(xdetector.level_zero) at={share_rise - STROBE_EDGE:.4e}",
+               f"meas tran reference_shared avg v(xdetector.reference) from={stop - REFERENCE_HOLD / 2:.4e} to={stop:.4e}"]
+    build = lambda nodes: path_deck(header, netlist, supplies, pins, "1111", control, guess=nodes, waves=waves, stop=stop)
+    output = run_deck(folder, name, build(None), build(guess) if guess else None)
+    found = {}
+    for key in ("level_one", "level_zero", "shared"):
+        value = re.search(rf"(?m)^reference_{key}\s*=\s*(\S+)", output)
+        if not value:
+            raise RuntimeError(f"the reference run printed no {key} level")
+        found[key] = float(value[1])
+    return found
 
 
 def held_levels(header, netlist, supplies, folder, name, pins, guess=None):
@@ -910,7 +982,8 @@ def main(argv=None):
     print(f"duty_codes_run = {len(tables['duty_codes_run'])}")
     print(f"la_codes_run = {len(tables['la_codes_run'])}")
     for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
-                 "la_offset_ps", "zero_code", "detector_common_v", "pad_one_v", "pad_zero_v", "trace_ohm"):
+                 "la_offset_ps", "zero_code", "detector_common_v", "pad_one_v", "pad_zero_v", "trace_ohm",
+                 "reference_v", "reference_one_v", "reference_zero_v", "reference_error_mv"):
         print(f"{name} = {tables[name]:.4g}")
 
     parameters = training_parameters(tables)

@@ -171,12 +171,16 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     monkeypatch.setattr(duty, "held_levels", lambda *arguments: held)
     monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: {"xq.t": 30.0})
     monkeypatch.setattr(duty, "comparator_offset", lambda *arguments: 0.002)
+    monkeypatch.setattr(duty, "reference_level", lambda *arguments, **options: {"level_one": 1.16, "level_zero": 1.66,
+                                                                               "shared": 1.405})
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
     state = {}
     tables = duty.duty_tables(header, None, tmp_path, duty_codes=(0, 8, 16, 24, 32, 40, 48, 56, 63), la_codes=LA_QUARTERS,
                               state=state)
-    assert state["1010"] == state["0101"] == {"xq.t": 30.0}
+    held = {node: 1.405 for node in duty.REFERENCE_NODES}
+    assert state["1010"] == state["0101"] == {"xq.t": 30.0, **held}
+    assert tables["reference_error_mv"] == pytest.approx(5.0)
     assert tables["pad_one_v"] == 1.15 and tables["pad_zero_v"] == 1.65
     assert tables["trace_ohm"] == pytest.approx(1.5)
 
@@ -189,13 +193,13 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     assert tables["duty_codes_run"] == [0, 8, 16, 24, 29, 32, 33, 37, 40, 48, 56, 63]
 
     # exact at the codes run, the crossed runs' codes beside zero among them, straight between them
-    assert tables["duty_ps"][zero] == pytest.approx(width(zero, 8))
-    assert tables["duty_ps"][zero - 4] == pytest.approx(width(zero - 4, 8))
-    assert tables["duty_ps"][zero + 4] == pytest.approx(width(zero + 4, 8))
-    assert tables["duty_ps"][31] == pytest.approx(width(29, 8) + 2 / 3 * (width(32, 8) - width(29, 8)))
-    assert tables["duty_ps"][8] == pytest.approx(width(8, 8))
-    assert tables["duty_ps"][4] == pytest.approx((width(0, 8) + width(8, 8)) / 2)
-    assert tables["duty_ps"][4] != pytest.approx(width(4, 8), abs=0.01)
+    assert tables["duty_ps"][zero] == pytest.approx(width(zero, duty.LA_MIDDLE))
+    assert tables["duty_ps"][zero - 4] == pytest.approx(width(zero - 4, duty.LA_MIDDLE))
+    assert tables["duty_ps"][zero + 4] == pytest.approx(width(zero + 4, duty.LA_MIDDLE))
+    assert tables["duty_ps"][31] == pytest.approx(width(29, duty.LA_MIDDLE) + 2 / 3 * (width(32, duty.LA_MIDDLE) - width(29, duty.LA_MIDDLE)))
+    assert tables["duty_ps"][8] == pytest.approx(width(8, duty.LA_MIDDLE))
+    assert tables["duty_ps"][4] == pytest.approx((width(0, duty.LA_MIDDLE) + width(8, duty.LA_MIDDLE)) / 2)
+    assert tables["duty_ps"][4] != pytest.approx(width(4, duty.LA_MIDDLE), abs=0.01)
     assert tables["la_ps"] == pytest.approx([0.7 * (la - duty.LA_MIDDLE) for la in range(duty.LA_CODES)])
     assert tables["detector_mv_per_ps"] == pytest.approx(gain)
     assert tables["detector_input_offset_ps"] == pytest.approx(input_offset)
@@ -241,7 +245,7 @@ def test_sweep_figures_read_the_pad_about_its_mid_level():
     shift = np.full_like(time, 0.9)
     current = 2e-3 + 8e-3 * current_like
     far = pad + 1.5 * current
-    raw = {"time": time, "v(pad)": pad, "v(far)": far, "v(xvcsel.jn)": far + 50 * current, "v(xdetector.mean)": np.full_like(time, 1.4),
+    raw = {"time": time, "v(pad)": pad, "v(far)": far, "v(xvcsel.jn)": far + 50 * current, "v(xdetector.reference)": np.full_like(time, 1.4),
            "v(xdetector.shift_p)": shift, "v(xdetector.shift_n)": shift,
            "v(xdetector.average_p)": shift / 2, "v(xdetector.average_n)": shift / 2}
     width, averages, seen = duty.sweep_figures(raw, 1.4, 1.5)
@@ -414,3 +418,32 @@ def test_mod_switches_follow_the_code():
         duty.mod_switches({}, 47)
     with pytest.raises(ValueError):
         duty.mod_switches(dac_mod_cells("0.5u"), 47)
+
+
+def test_strobe_window_lies_in_the_run_that_the_pad_delay_gives():
+    assert duty.strobe_window(4.9e-9) == pytest.approx((1.1e-9, 3.1e-9))
+    assert duty.strobe_window(5.5e-9) == pytest.approx((0.5e-9, 2.5e-9))
+    assert duty.strobe_window(0.9e-9) == pytest.approx((1.1e-9, 3.1e-9))
+
+
+def pwl_points(text):
+    values = [float(value) for value in text[len("pwl("):-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_strobes_sit_inside_their_own_runs_and_share_follows_the_last():
+    waves, share_rise = duty.reference_waves(1.2, 2.5, periods=2)
+    grid = np.linspace(0, share_rise + 1e-9, 20001)
+    level = lambda name: np.interp(grid, *pwl_points(waves[name]))
+    ones = level("d0p") - level("d0n") > 0.29
+    zeros = level("d0p") - level("d0n") < -0.29
+    assert np.array_equal(level("d1p"), level("d0p"))
+    one, zero, share = level("sample_one") > 0.6, level("sample_zero") > 0.6, level("share") > 0.6
+    assert one.any() and zero.any()
+    assert not (one & ~ones).any() and not (zero & ~zeros).any()
+    assert not (share & (one | zero)).any()
+    assert share[-1] and grid[np.argmax(share)] > grid[np.flatnonzero(zero)[-1]]
+    # two strobes of each kind, each 2 ns
+    rises = lambda mask: np.flatnonzero(mask[1:] & ~mask[:-1])
+    assert len(rises(one)) == 2 and len(rises(zero)) == 2
+    assert one.sum() * (grid[1] - grid[0]) == pytest.approx(2 * 2.0e-9, rel=0.01)

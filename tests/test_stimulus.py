@@ -57,7 +57,7 @@ def test_deck_instance_matches_the_lane_ports():
 
 
 def test_every_code_pin_is_tied():
-    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, la=8, en=1, cal_sel=0, cal_clk=0, chop=0, duty_clk=0)
+    codes = dict(mod=47, bias=16, modtrim=3, modrtrim=28, biastrim=16, biasrtrim=16, duty=33, la=8, en=1, cal_sel=0, cal_clk=0, chop=0, sample_one=0, sample_zero=0, share=0, duty_clk=0)
     levels = lane.code_levels(codes)
     assert [levels[f"mod{bit}"] for bit in range(6)] == [1, 1, 1, 1, 0, 1]
     assert [levels[f"modrtrim{bit}"] for bit in range(5)] == [0, 0, 1, 1, 1]
