@@ -11,11 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from . import held
-from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, WORD, pwl, square
-from .logic import PAD_DELAY_PS
+from .clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD, CML_SWING, pwl, square
 from .netlist import header_params, instances, subcircuits
 from .raw import read_raw
-from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, LA_CODES, LA_MIDDLE, Model, duty_loop, mod_target_ma
+from .training import DUTY_OFFSET_RESET, DUTY_TABLE_CODES, LA_CODES, LA_MIDDLE, SAMPLING, Model, duty_loop, mod_target_ma
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = CLOCK_PERIOD[8]
@@ -96,12 +95,9 @@ SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdet
 # did not start from the bias's settled state and fails
 DRIFT_LIMIT = 1e-3
 
-# the detector's reference from three periods of the levels pattern; the held nodes then start every
-# search deck at the shared level
-REFERENCE_PERIODS = 3
-REFERENCE_HOLD = 1e-9
-REFERENCE_STEP = 10e-12
-STROBE_EDGE = 50e-12
+# the detector's held capacitors and its buffer's output; with every switch open they have no dc
+# path, so each deck starts them at the pad's mid-level, where the reference sequence leaves them
+# within the error that the detector's block deck gives
 REFERENCE_NODES = ("xdetector.level_one", "xdetector.level_zero", "xdetector.reference")
 BIAS_NODES = {False: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "sink_line"),
               True: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "xdac_mod.refmain", "xdac_bias.bline")}
@@ -446,7 +442,8 @@ def linear_fit(x, y):
     return float(slope), float(intercept)
 
 
-def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None, guess=None):
+def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010", dacs=False, solution=None, guess=None,
+                  start=None):
     """Temperature of every HBT's thermal node in steady operation of the pattern.
 
     The kit's HBTs heat by up to 30 K with a time constant near 5 ns, and the operating point puts
@@ -454,9 +451,11 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
     obeys cth dT/dt = P - T / rth, so its steady temperature rth x mean(P) is its mean over a
     window plus rth cth times its slope there. A dict given as solution receives the node voltages
     at the start of the last pass; a dict given as guess, such voltages of a nearby run, starts
-    Newton again from them where a pass fails its operating point."""
+    Newton again from them where a pass fails its operating point. start gives node voltages that
+    every pass starts from and that the result keeps."""
     models = hbt_models(netlist, path_deck(header, netlist, supplies, pins, pattern, [], dacs=dacs))
-    temperatures, passes = {}, []
+    start = start or {}
+    temperatures, passes = dict(start), []
     for attempt in range(THERMAL_PASSES):
         control = [f"tran {STEP:.3e} {THERMAL_STOP:.4e}", "linearize", f"write {name}_{attempt}.raw"]
         guessed = path_deck(header, netlist, supplies, pins, pattern, control, dacs=dacs, initial=temperatures,
@@ -471,11 +470,12 @@ def thermal_state(header, netlist, supplies, folder, name, pins, pattern="1010",
         temperatures = {node: steady_temperature(raw["time"], raw[key], THERMAL_WINDOW, THERMAL_TIME[models[node]])
                         for node, key in nodes.items()}
         passes.append(temperatures)
+        temperatures = {**start, **temperatures}
         if solution is not None:
             solution.clear()
             solution.update(starting_voltages(raw))
         Path(folder, f"{name}_{attempt}.raw").unlink()
-    return {node: extrapolate(*(found[node] for found in passes[-3:])) for node in temperatures}
+    return {**start, **{node: extrapolate(*(found[node] for found in passes[-3:])) for node in passes[-1]}}
 
 
 def starting_voltages(raw):
@@ -676,19 +676,16 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     # transient there has left bias_gen's lines off their dc solution and the path static
     solution = {}
     middle_pins = pins_at(DUTY_MIDDLE, LA_MIDDLE, 0)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        reference_job = pool.submit(reference_level, header, netlist, supplies, folder, "reference", middle_pins)
-        temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution)
-        reference = reference_job.result()
-    held_reference = {node: reference["shared"] for node in REFERENCE_NODES}
-    temperatures.update(held_reference)
+    # the held levels' operating points close every strobe, so that the capacitors sit on the pad
+    levels = held_levels(header, netlist, supplies, folder, "held", {**middle_pins, **SAMPLING})
+    held_reference = {node: (levels["pad_one"] + levels["pad_zero"]) / 2 for node in REFERENCE_NODES}
+    temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution,
+                                 start=held_reference)
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
         parts = [pool.submit(sweep, header, netlist, supplies, folder, f"duty_{index}", "1010",
                              [(code, LA_MIDDLE, 0) for code in part], temperatures, solution) for index, part in enumerate(halves)]
-        held_job = pool.submit(held_levels, header, netlist, supplies, folder, "held", middle_pins, solution)
-        levels = held_job.result()
         raws = [raw for part in parts for raw in part.result()]
     straight = dict(zip(codes, sweep_results(raws, levels)))
     zero = int(np.argmin(np.abs(interpolated({code: width for code, (width, _, _) in straight.items()}, count))))
@@ -701,8 +698,8 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     def flipped_sweep():
         # the final mux's data pairs hold the other state, so the flipped pattern heats other devices
         flipped_temperatures.update(thermal_state(header, netlist, supplies, folder, "flipped_thermal",
-                                                  pins_at(zero, LA_MIDDLE, 0), "0101", guess=solution))
-        flipped_temperatures.update(held_reference)
+                                                  pins_at(zero, LA_MIDDLE, 0), "0101", guess=solution,
+                                                  start=held_reference))
         return sweep(header, netlist, supplies, folder, "flipped", "0101", [(zero, LA_MIDDLE, 0)], flipped_temperatures, solution)
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -735,9 +732,7 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
             "detector_input_offset_ps": input_offset_ps, "comparator_offset_mv": comparator_mv,
             "la_offset_ps": (duty_ps[zero] + flipped[0][0]) / 2, "zero_code": zero,
             "detector_common_v": common, "pad_one_v": levels["pad_one"], "pad_zero_v": levels["pad_zero"],
-            "reference_v": reference["shared"], "reference_one_v": reference["level_one"],
-            "reference_zero_v": reference["level_zero"],
-            "reference_error_mv": 1e3 * (reference["shared"] - (levels["pad_one"] + levels["pad_zero"]) / 2),
+            "reference_v": held_reference[REFERENCE_NODES[0]],
             "trace_ohm": trace_resistance(levels),
             "duty_codes_run": sorted(widths), "la_codes_run": sorted(la_run)}
 
@@ -781,57 +776,6 @@ def held_figures(output):
         levels[f"current_{level}"] = (found["xvcsel.jn"] - found["far"]) / 50.0
         levels[f"drop_{level}"] = found["far"] - found["pad"]
     return levels
-
-
-def strobe_window(pad_delay=PAD_DELAY_PS * 1e-12):
-    """Start and end of a sample strobe after its run of ones or zeros begins at the pad. tx_logic
-    raises it on a falling ph0 edge and drops it on the next rising edge, and a run reaches the pad
-    pad_delay after the rising edge that launches it."""
-    late = pad_delay % WORD
-    return WORD / 2 - late, WORD - late
-
-
-def reference_waves(vdd, vcc, periods=REFERENCE_PERIODS):
-    """Pwl sources of the levels pattern: data runs of a word of ones and a word of zeros at the
-    final mux's inputs, a strobe inside each run, and share once the last strobe has fallen."""
-    start, end = strobe_window()
-    high, low = vcc, vcc - CML_SWING
-    data = [(0.0, high)]
-    strobes = {"sample_one": [(0.0, 0.0)], "sample_zero": [(0.0, 0.0)]}
-    for run in range(2 * periods):
-        begin = run * WORD
-        if run:
-            level = low if run % 2 else high
-            data += [(begin, data[-1][1]), (begin + CML_CLOCK_EDGE[8], level)]
-        name = "sample_zero" if run % 2 else "sample_one"
-        strobes[name] += [(begin + start, 0.0), (begin + start + STROBE_EDGE, vdd), (begin + end, vdd),
-                          (begin + end + STROBE_EDGE, 0.0)]
-    share_rise = 2 * periods * WORD
-    waves = {f"d{bit}p": f"pwl({pwl(data)})" for bit in (0, 1)}
-    waves.update({f"d{bit}n": f"pwl({pwl([(time, high + low - value) for time, value in data])})" for bit in (0, 1)})
-    waves.update({name: f"pwl({pwl(points)})" for name, points in strobes.items()})
-    waves["share"] = f"pwl({pwl([(0.0, 0.0), (share_rise, 0.0), (share_rise + STROBE_EDGE, vdd)])})"
-    return waves, share_rise
-
-
-def reference_level(header, netlist, supplies, folder, name, pins, guess=None):
-    """The detector's reference as the levels pattern and the strobes make it: the held level of each
-    capacitor just before share, and the shared level after it, in volts."""
-    waves, share_rise = reference_waves(supplies["vdd"], supplies["vcc"])
-    stop = share_rise + REFERENCE_HOLD
-    control = [f"tran {REFERENCE_STEP:.3e} {stop:.4e} 0 {REFERENCE_STEP:.3e}",
-               f"meas tran reference_level_one find v(xdetector.level_one) at={share_rise - STROBE_EDGE:.4e}",
-               f"meas tran reference_level_zero find v(xdetector.level_zero) at={share_rise - STROBE_EDGE:.4e}",
-               f"meas tran reference_shared avg v(xdetector.reference) from={stop - REFERENCE_HOLD / 2:.4e} to={stop:.4e}"]
-    build = lambda nodes: path_deck(header, netlist, supplies, pins, "1111", control, guess=nodes, waves=waves, stop=stop)
-    output = run_deck(folder, name, build(None), build(guess) if guess else None)
-    found = {}
-    for key in ("level_one", "level_zero", "shared"):
-        value = re.search(rf"(?m)^reference_{key}\s*=\s*(\S+)", output)
-        if not value:
-            raise RuntimeError(f"the reference run printed no {key} level")
-        found[key] = float(value[1])
-    return found
 
 
 def held_levels(header, netlist, supplies, folder, name, pins, guess=None):
@@ -983,7 +927,7 @@ def main(argv=None):
     print(f"la_codes_run = {len(tables['la_codes_run'])}")
     for name in ("detector_mv_per_ps", "detector_offset_mv", "comparator_offset_mv", "detector_input_offset_ps",
                  "la_offset_ps", "zero_code", "detector_common_v", "pad_one_v", "pad_zero_v", "trace_ohm",
-                 "reference_v", "reference_one_v", "reference_zero_v", "reference_error_mv"):
+                 "reference_v"):
         print(f"{name} = {tables[name]:.4g}")
 
     parameters = training_parameters(tables)

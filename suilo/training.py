@@ -16,6 +16,8 @@ TRIM_CODES = 32
 DUTY_CODES = 64
 LA_CODES = 32
 LA_MIDDLE = 16
+# duty_detector's strobes with both capacitors on the pad and shared, as while the levels are sampled
+SAMPLING = {"sample_one": 1, "sample_zero": 1, "share": 1}
 DUTY_OFFSET_RESET = 0
 OFFSET_LOW, OFFSET_HIGH = -8, 7
 MOD_DEFAULT = 47

@@ -168,19 +168,20 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     monkeypatch.setattr(duty, "sweep", sweep)
     monkeypatch.setattr(duty, "sweep_results", lambda runs, levels: [run((levels["pad_one"] + levels["pad_zero"]) / 2) for run in runs])
     held = {"pad_one": 1.15, "pad_zero": 1.65, "current_one": 10e-3, "current_zero": 2e-3, "drop_one": 15e-3, "drop_zero": 3e-3}
-    monkeypatch.setattr(duty, "held_levels", lambda *arguments: held)
-    monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: {"xq.t": 30.0})
+    held_pins = []
+    monkeypatch.setattr(duty, "held_levels", lambda *arguments: held_pins.append(arguments[5]) or held)
+    monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: {**options.get("start", {}), "xq.t": 30.0})
     monkeypatch.setattr(duty, "comparator_offset", lambda *arguments: 0.002)
-    monkeypatch.setattr(duty, "reference_level", lambda *arguments, **options: {"level_one": 1.16, "level_zero": 1.66,
-                                                                               "shared": 1.405})
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
     state = {}
     tables = duty.duty_tables(header, None, tmp_path, duty_codes=(0, 8, 16, 24, 32, 40, 48, 56, 63), la_codes=LA_QUARTERS,
                               state=state)
-    held = {node: 1.405 for node in duty.REFERENCE_NODES}
-    assert state["1010"] == state["0101"] == {"xq.t": 30.0, **held}
-    assert tables["reference_error_mv"] == pytest.approx(5.0)
+    # the held levels run with every strobe closed, and every later deck starts the held nodes at the mid-level
+    assert [{pin: pins[pin] for pin in ("sample_one", "sample_zero", "share")} for pins in held_pins] == [duty.SAMPLING]
+    reference = {node: pytest.approx(1.4) for node in duty.REFERENCE_NODES}
+    assert state["1010"] == state["0101"] == {"xq.t": 30.0, **reference}
+    assert tables["reference_v"] == pytest.approx(1.4)
     assert tables["pad_one_v"] == 1.15 and tables["pad_zero_v"] == 1.65
     assert tables["trace_ohm"] == pytest.approx(1.5)
 
@@ -419,31 +420,3 @@ def test_mod_switches_follow_the_code():
     with pytest.raises(ValueError):
         duty.mod_switches(dac_mod_cells("0.5u"), 47)
 
-
-def test_strobe_window_lies_in_the_run_that_the_pad_delay_gives():
-    assert duty.strobe_window(4.9e-9) == pytest.approx((1.1e-9, 3.1e-9))
-    assert duty.strobe_window(5.5e-9) == pytest.approx((0.5e-9, 2.5e-9))
-    assert duty.strobe_window(0.9e-9) == pytest.approx((1.1e-9, 3.1e-9))
-
-
-def pwl_points(text):
-    values = [float(value) for value in text[len("pwl("):-1].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_reference_strobes_sit_inside_their_own_runs_and_share_follows_the_last():
-    waves, share_rise = duty.reference_waves(1.2, 2.5, periods=2)
-    grid = np.linspace(0, share_rise + 1e-9, 20001)
-    level = lambda name: np.interp(grid, *pwl_points(waves[name]))
-    ones = level("d0p") - level("d0n") > 0.29
-    zeros = level("d0p") - level("d0n") < -0.29
-    assert np.array_equal(level("d1p"), level("d0p"))
-    one, zero, share = level("sample_one") > 0.6, level("sample_zero") > 0.6, level("share") > 0.6
-    assert one.any() and zero.any()
-    assert not (one & ~ones).any() and not (zero & ~zeros).any()
-    assert not (share & (one | zero)).any()
-    assert share[-1] and grid[np.argmax(share)] > grid[np.flatnonzero(zero)[-1]]
-    # two strobes of each kind, each 2 ns
-    rises = lambda mask: np.flatnonzero(mask[1:] & ~mask[:-1])
-    assert len(rises(one)) == 2 and len(rises(zero)) == 2
-    assert one.sum() * (grid[1] - grid[0]) == pytest.approx(2 * 2.0e-9, rel=0.01)

@@ -6,6 +6,7 @@ import numpy as np
 from . import pulse
 from ..clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD as CML_CLOCK_PERIOD, CML_SWING
 from ..raw import read_raw
+from ..training import SAMPLING
 
 
 # noise is integrated from the bit rate over 1667, below which a receiver's clock
@@ -36,6 +37,9 @@ BISECTIONS = 14
 HELD_START = "optran 0 0 0 100p 3u 0"
 BALANCE_LEFT = 5e-3
 
+# the duty detector's held capacitors have no dc path while its switches are open, and a noise
+# run needs an operating point, so the noise runs close them onto the pad
+
 # dcd when none is given, the specification's limit
 DCD_DEFAULT = 1.875e-12
 
@@ -61,7 +65,7 @@ def driver_noise_deck(header, cells, vdd, vcc, codes=None):
     states = {"balance": (middle, middle), "one": (high, low), "zero": (low, high)}
     lines = ["driver noise, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += pulse.includes(header, cells) + [""]
-    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes=codes)
+    lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes={**(codes or {}), **SAMPLING})
     lines += ["", ".control"]
     for name, (positive, negative) in states.items():
         lines += [f"alter vser_p dc={positive}", f"alter vser_n dc={negative}",
