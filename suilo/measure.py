@@ -1,7 +1,10 @@
 import numpy as np
 
-# device voltage limits of the kit's models
-LIMITS = {"npn13g2": 1.6, "npn13g2v": 2.2, "sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32}
+# device voltage limits: the HBTs' vce_max from the kit's models, lv MOS at 1.2 V plus 10%, and hv MOS
+# at the 3.3 V that the SG13G2 Process Specification (Rev. 1.2, sections 2.4 and 2.5) gives for
+# VGS, read on every terminal pair, which lies below its drain-source and junction breakdown
+LIMITS = {"npn13g2": 1.6, "npn13g2v": 2.2, "sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32, "sg13_hv_nmos": 3.3,
+          "sg13_hv_pmos": 3.3}
 
 
 def sample(time, signal, instants):

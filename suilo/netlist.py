@@ -1,7 +1,8 @@
 import re
 from pathlib import Path
 
-TERMINALS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "npn13g2": "cbes", "npn13g2v": "cbes"}
+TERMINALS = {"sg13_lv_nmos": "dgsb", "sg13_lv_pmos": "dgsb", "sg13_hv_nmos": "dgsb", "sg13_hv_pmos": "dgsb",
+             "npn13g2": "cbes", "npn13g2v": "cbes"}
 GROUNDS = {"0", "gnd"}
 # element lines the walk passes over: plain passives, sources and the bench's model diodes carry no
 # limit of the rows; any other element (a plain mos, bipolar or behavioural source) stops the walk

@@ -131,3 +131,14 @@ def test_bit_errors_refuse_empty_or_unequal_inputs():
         measure.bit_errors(np.array([8e-3, 2e-3]), np.array([1, 0, 1]), 5e-3)
     with pytest.raises(ValueError):
         measure.bit_errors(np.array([8e-3, 2e-3, 8e-3]), np.array([1, 0]), 5e-3)
+
+
+def test_soa_margin_reads_hv_mos_against_their_own_limit():
+    wave = np.ones(3)
+    across = {"d": 2.5 * wave, "g": 1.2 * wave, "s": 0 * wave, "b": 0 * wave}
+    hv, lv = ("sg13_hv_nmos", across), ("sg13_lv_nmos", across)
+    assert measure.soa_margin({"m1": hv}) == (pytest.approx(3.3 - 2.5), "m1")
+    assert measure.soa_margin({"m1": hv, "m2": lv}) == (pytest.approx(1.32 - 2.5), "m2")
+    assert measure.soa_margin({"m2": lv, "m1": hv}) == (pytest.approx(1.32 - 2.5), "m2")
+    pmos = ("sg13_hv_pmos", {"d": 0 * wave, "g": 0 * wave, "s": 2.5 * wave, "b": 2.5 * wave})
+    assert measure.soa_margin({"m3": pmos}) == (pytest.approx(0.8), "m3")
