@@ -12,6 +12,7 @@ from . import held, measure
 from .clocking import PHASE_EDGE, WORD, centre, clock_sources, pwl, square
 from .netlist import instances, logical_lines, subcircuits, TERMINALS
 from .raw import read_raw
+from .training import SAMPLING
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/lane.sp"
@@ -22,6 +23,8 @@ WORDS = 5
 
 # first rising edge of ph0, the launch of word 1; word 0 sits in the register from the start
 FIRST_LAUNCH = 0.25e-9
+STROBE_RELEASE = 0.1e-9
+STROBE_EDGE = 50e-12
 
 # register launch, a stimulus assumption until the flow gives it: slots 0 to 3 leave on the rising
 # edge of ph0 and slots 4 to 7 on its falling edge, each 120 ps after the edge
@@ -126,7 +129,16 @@ def stimulus(data, codes, vdd, vcc, stop, settle=SETTLE[0]):
 
     lines += ["", "* codes through tie resistors"]
     for pin, level in code_levels(codes).items():
+        if pin in SAMPLING:
+            continue
         lines.append(f"rt_{pin} {pin} {'supply_vdd' if level else '0'} 10k")
+
+    # the detector's held capacitors have no dc path with their switches open, so the held transient
+    # closes them onto the pad, and they open before the first word leaves the output register
+    lines += ["", "* detector strobes, closed through the held transient"]
+    release = [(0.0, vdd), (STROBE_RELEASE, vdd), (STROBE_RELEASE + STROBE_EDGE, 0.0)]
+    for pin in SAMPLING:
+        lines += [f"vt_{pin} {pin}_src 0 pwl({pwl(release)})", f"rt_{pin} {pin}_src {pin} 10k"]
 
     lines += ["", "* transient grid and settling", f".csparam step={STEP:.4e}", f".csparam stop={stop:.6e}", f".csparam max_step={MAX_STEP:.4e}",
               f".csparam settle_step={settle[0]:.4e}", f".csparam settle_time={settle[1]:.4e}"]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {switching pair} 160 -160 0 0 0.3 0.3 {}
-T {dump side, loaded as the pad loads the pad side} 440 -160 0 0 0.3 0.3 {}
+T {dummy side and cascode bias} 440 -160 0 0 0.3 0.3 {}
 T {pad protection and bleeder} 60 320 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 0 0 0 {name=p2 lab=in_n}
@@ -31,12 +31,22 @@ spiceprefix=X
 Nx=4
 El=5
 }
-C {devices/lab_pin.sym} 520 170 0 0 {name=p12 lab=dump}
+C {devices/lab_pin.sym} 520 170 0 0 {name=p12 lab=casc}
 C {devices/lab_pin.sym} 480 200 0 0 {name=p13 lab=in_n}
 C {devices/lab_pin.sym} 520 230 0 0 {name=p14 lab=tail}
 C {devices/lab_pin.sym} 520 200 0 0 {name=p15 lab=gnd}
-T {matches q1, with the same miller load from dump} 530 240 0 0 0.2 0.2 {}
-
+T {matches q1} 530 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 500 60 0 0 {name=Q3[1:0]
+model=npn13G2v
+spiceprefix=X
+Nx=4
+El=5
+}
+C {devices/lab_pin.sym} 520 30 0 0 {name=p16 lab=dump}
+C {devices/lab_pin.sym} 480 60 0 0 {name=p17 lab=cascode_bias}
+C {devices/lab_pin.sym} 520 90 0 0 {name=p18 lab=casc}
+C {devices/lab_pin.sym} 520 60 0 0 {name=p19 lab=gnd}
+T {as q1, so that 10 ma leaves it out of quasi-saturation at ss_hot} 530 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=R1
 w=10e-6
 l=1.65e-6
@@ -46,12 +56,43 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 520 -90 0 0 {name=p20 lab=diode}
+C {devices/lab_pin.sym} 520 -90 0 0 {name=p20 lab=vcc}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=p21 lab=dump}
-T {50 r, as the trace and the vcsel's series resistance load the pad} 530 -70 0 0 0.2 0.2 {}
-
-
-
+T {50 r, 0.5 v at 10 ma} 530 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=R2
+w=1e-6
+l=1.66e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 -90 0 0 {name=p22 lab=vcc}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=p23 lab=cascode_bias}
+T {500 r over 2.6 k, base at 0.84 vcc} 310 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 60 0 0 {name=R3
+w=1e-6
+l=9.79e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 30 0 0 {name=p24 lab=cascode_bias}
+C {devices/lab_pin.sym} 300 90 0 0 {name=p25 lab=gnd}
+T {stiff against 0.2 ma base current} 310 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 60 0 0 {name=C1
+model=cap_cmim
+w=25e-6
+l=25e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 30 0 0 {name=p26 lab=cascode_bias}
+C {devices/lab_pin.sym} 380 90 0 0 {name=p27 lab=gnd}
+T {1 pf holds the base against dump} 390 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 200 0 0 {name=R4
 w=0.5e-6
 l=3.9e-6
@@ -61,9 +102,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 640 170 0 0 {name=p28 lab=dump}
+C {devices/lab_pin.sym} 640 170 0 0 {name=p28 lab=casc}
 C {devices/lab_pin.sym} 640 230 0 0 {name=p29 lab=gnd}
-T {0.8 ma keeps q3 on, so dump stays within q2's 2.2 v with the tail off} 650 190 0 0 0.2 0.2 {}
+T {0.5 ma keeps q3 on} 650 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/diodevss_2kv.sym} 100 400 0 0 {name=D1
 model=diodevss_2kv
 spiceprefix=X
@@ -82,7 +123,10 @@ C {devices/lab_pin.sym} 300 370 0 0 {name=p33 lab=vanode}
 C {devices/lab_pin.sym} 300 430 0 0 {name=p34 lab=pad}
 C {devices/lab_pin.sym} 270 400 0 0 {name=p35 lab=gnd}
 T {kit 2 kv cell, pad to vanode} 310 440 0 0 0.2 0.2 {}
-
+C {sg13g2_pr/cap_cpara.sym} 700 60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 700 30 0 0 {name=p36 lab=casc}
+C {devices/lab_pin.sym} 700 90 0 0 {name=p37 lab=gnd}
+T {local wire} 710 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 60 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 800 30 0 0 {name=p38 lab=dump}
 C {devices/lab_pin.sym} 800 90 0 0 {name=p39 lab=gnd}
@@ -103,17 +147,3 @@ m=1
 C {devices/lab_pin.sym} 500 370 0 0 {name=p42 lab=pad}
 C {devices/lab_pin.sym} 500 430 0 0 {name=p43 lab=gnd}
 T {bleeder, one dac_bias unit near 1.5 v; 20 ua holds the pad 0.1 v inside 2.2 v with no other current} 510 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 -160 0 0 {name=Q3
-model=npn13G2
-spiceprefix=X
-Nx=4
-}
-C {devices/lab_pin.sym} 520 -190 0 0 {name=p44 lab=vcc}
-C {devices/lab_pin.sym} 480 -160 0 0 {name=p45 lab=vcc}
-C {devices/lab_pin.sym} 520 -130 0 0 {name=p46 lab=diode}
-C {devices/lab_pin.sym} 520 -160 0 0 {name=p47 lab=gnd}
-T {diode, nx 4 for 12 ma, keeps dump near the pad's levels and its off level a vbe under vcc} 530 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=C1 model=cap_cmim w=8.66e-6 l=8.66e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 30 0 0 {name=p36 lab=dump}
-C {devices/lab_pin.sym} 700 90 0 0 {name=p37 lab=gnd}
-T {114 ff, with q2's collectors about the pad's 150 ff} 710 50 0 0 0.2 0.2 {}

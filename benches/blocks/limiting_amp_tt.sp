@@ -8,9 +8,9 @@ limiting_amp at 16 gb/s driving the output stage, typical corner
 .include build/netlist/limiting_amp.spice
 .include build/netlist/output_stage.spice
 
-.param out_high=1.18 out_low=0.775 swing=0.405
+.param out_high=1.41 out_low=0.99 swing=0.42
 
-* supplies, offset trim at code 16
+* supplies, offset trim at code 8
 vvcc vcc 0 2.5
 vvdd vdd 0 1.2
 vvcc_drive vcc_drive 0 2.5
@@ -51,9 +51,9 @@ xwire_n base_n 0 cparasitic c=20f
 xload base_p base_n pad tail vcc vanode 0 output_stage
 
 * modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
-* 104 ua rather than 100 ua, since the sink works near 0.33 v against 0.43 v on its reference
+* 92.5 ua rather than 100 ua, since the sink works at 0.63 v against 0.43 v on its reference
 * the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
-imod_reference 0 mod_gate 104u
+imod_reference 0 mod_gate 92.5u
 xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
 xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 xmod_sink tail mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=160

@@ -13,7 +13,7 @@ output_stage at 16 gb/s into the vcsel, typical corner
 .param ui=62.5p latency=133p
 .param ibias_nominal=2m imod_nominal=8m pattern_middle=2.35
 
-* supplies, offset trim at code 16
+* supplies, offset trim at code 8
 vvcc vcc 0 2.5
 vvdd vdd 0 1.2
 vvcc_drive vcc_drive 0 2.5
@@ -54,9 +54,9 @@ xwire_n base_n 0 cparasitic c=20f
 xdut base_p base_n pad tail vcc vanode 0 output_stage
 
 * modulation sink, a mirror that stays at 8 ma at every corner as the calibrated dac_mod does
-* 104 ua rather than 100 ua, since the sink works near 0.33 v against 0.43 v on its reference
+* 92.5 ua rather than 100 ua, since the sink works at 0.63 v against 0.43 v on its reference
 * the gate is filtered by 24 pf, since the sink's gate-drain capacitance would move it with the pattern
-imod_reference 0 mod_gate 104u
+imod_reference 0 mod_gate 92.5u
 xmod_reference mod_gate mod_gate 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=2
 xmod_filter mod_gate 0 cap_cmim w=40e-6 l=40e-6 m=10
 vtail_sense tail tail_sink 0
@@ -113,11 +113,10 @@ idown_tail down_tail 0 8m
 .meas tran ivcsel_high avg i(vsense) from={100p+latency+26.25*ui} to={100p+latency+26.75*ui}
 .meas tran ivcsel_low avg i(vsense) from={100p+latency+32.25*ui} to={100p+latency+32.75*ui}
 .meas tran imod param='ivcsel_high-ivcsel_low'
-* each edge is read after a run of at least four bits, since an isolated bit does not reach 20 and 80%
-.meas tran rise_20_80 trig i(vsense) val={ibias_nominal+0.2*imod_nominal} rise=1 td={100p+latency+36*ui}
-+ targ i(vsense) val={ibias_nominal+0.8*imod_nominal} rise=1 td={100p+latency+36*ui}
-.meas tran fall_20_80 trig i(vsense) val={ibias_nominal+0.8*imod_nominal} fall=1 td={100p+latency+25.5*ui}
-+ targ i(vsense) val={ibias_nominal+0.2*imod_nominal} fall=1 td={100p+latency+25.5*ui}
+.meas tran rise_20_80 trig i(vsense) val={ibias_nominal+0.2*imod_nominal} rise=1 td={100p+latency+19.5*ui}
++ targ i(vsense) val={ibias_nominal+0.8*imod_nominal} rise=1 td={100p+latency+19.5*ui}
+.meas tran fall_20_80 trig i(vsense) val={ibias_nominal+0.8*imod_nominal} fall=1 td={100p+latency+26.5*ui}
++ targ i(vsense) val={ibias_nominal+0.2*imod_nominal} fall=1 td={100p+latency+26.5*ui}
 .meas tran one_min min v(sample_one) from={100p+latency+3*ui} to={100p+latency+48*ui}
 .meas tran zero_max max v(sample_zero) from={100p+latency+3*ui} to={100p+latency+48*ui}
 * the eye over the modulation sink's current, since the channel's slow tail leaves the
@@ -128,8 +127,8 @@ idown_tail down_tail 0 8m
 .meas tran pad_max max v(pad) from=300p to=3.3n
 .meas tran vce_q1_max max par('v(pad)-v(tail)') from=300p to=3.3n
 .meas tran vce_q1_min min par('v(pad)-v(tail)') from=300p to=3.3n
-.meas tran vce_q2_max max par('v(xdut.dump)-v(tail)') from=300p to=3.3n
-.meas tran vbc_q1_max max par('v(base_p)-v(pad)') from=300p to=3.3n
+.meas tran vce_q2_max max par('v(xdut.casc)-v(tail)') from=300p to=3.3n
+.meas tran vce_q3_max max par('v(xdut.dump)-v(xdut.casc)') from=300p to=3.3n
 .meas tran tail_min min v(tail) from=300p to=3.3n
 .meas tran i_vcc_stage avg i(vvcc) from=300p to=3.3n
 .meas tran i_vcc_drive avg i(vvcc_drive) from=300p to=3.3n
