@@ -95,10 +95,13 @@ SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdet
 # did not start from the bias's settled state and fails
 DRIFT_LIMIT = 1e-3
 
-# the detector's held capacitors and its buffer's output; with every switch open they have no dc
-# path, so each deck starts them at the pad's mid-level, where the reference sequence leaves them
-# within the error that the detector's block deck gives
-REFERENCE_NODES = ("xdetector.level_one", "xdetector.level_zero", "xdetector.reference")
+# the detector's held capacitors; with every switch open they have no dc path, so each deck starts
+# them at the pad's mid-level, where the reference sequence leaves them within the error that the
+# detector's block deck gives. Its buffer's output is left to the buffer, since an initial value
+# there as well stops the operating point. The thermal runs, which come before the held levels,
+# start them inside the pad's range at every corner
+REFERENCE_NODES = ("xdetector.level_one", "xdetector.level_zero")
+PROVISIONAL_REFERENCE = 1.45
 BIAS_NODES = {False: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "sink_line"),
               True: ("nbias", "xbias.pbias", "imod_ref", "ibias_ref", "xdac_mod.refmain", "xdac_bias.bline")}
 DRIFTS = {}
@@ -676,11 +679,12 @@ def duty_tables(header, netlist, folder, duty_codes=DUTY_TABLE_CODES, la_codes=L
     # transient there has left bias_gen's lines off their dc solution and the path static
     solution = {}
     middle_pins = pins_at(DUTY_MIDDLE, LA_MIDDLE, 0)
-    # the held levels' operating points close every strobe, so that the capacitors sit on the pad
-    levels = held_levels(header, netlist, supplies, folder, "held", {**middle_pins, **SAMPLING})
-    held_reference = {node: (levels["pad_one"] + levels["pad_zero"]) / 2 for node in REFERENCE_NODES}
     temperatures = thermal_state(header, netlist, supplies, folder, "thermal", middle_pins, solution=solution,
-                                 start=held_reference)
+                                 start={node: PROVISIONAL_REFERENCE for node in REFERENCE_NODES})
+    # the held levels' operating points close every strobe, so that the capacitors sit on the pad
+    levels = held_levels(header, netlist, supplies, folder, "held", {**middle_pins, **SAMPLING}, solution)
+    held_reference = {node: (levels["pad_one"] + levels["pad_zero"]) / 2 for node in REFERENCE_NODES}
+    temperatures.update(held_reference)
     codes = sorted(set(duty_codes))
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:

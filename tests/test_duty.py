@@ -170,7 +170,9 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
     held = {"pad_one": 1.15, "pad_zero": 1.65, "current_one": 10e-3, "current_zero": 2e-3, "drop_one": 15e-3, "drop_zero": 3e-3}
     held_pins = []
     monkeypatch.setattr(duty, "held_levels", lambda *arguments: held_pins.append(arguments[5]) or held)
-    monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: {**options.get("start", {}), "xq.t": 30.0})
+    thermal_starts = []
+    monkeypatch.setattr(duty, "thermal_state", lambda *arguments, **options: thermal_starts.append(options.get("start"))
+                        or {**options.get("start", {}), "xq.t": 30.0})
     monkeypatch.setattr(duty, "comparator_offset", lambda *arguments: 0.002)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
@@ -179,6 +181,7 @@ def test_duty_tables_run_the_listed_codes_and_interpolate(monkeypatch, tmp_path)
                               state=state)
     # the held levels run with every strobe closed, and every later deck starts the held nodes at the mid-level
     assert [{pin: pins[pin] for pin in ("sample_one", "sample_zero", "share")} for pins in held_pins] == [duty.SAMPLING]
+    assert thermal_starts[0] == {node: duty.PROVISIONAL_REFERENCE for node in duty.REFERENCE_NODES}
     reference = {node: pytest.approx(1.4) for node in duty.REFERENCE_NODES}
     assert state["1010"] == state["0101"] == {"xq.t": 30.0, **reference}
     assert tables["reference_v"] == pytest.approx(1.4)
