@@ -422,3 +422,65 @@ The other findings of that review come with the parts that they concern, and sta
        balance from the output latch's hysteresis, and their mean within 0.007 uA of it.
      - Dac bench rows ``comparator_decisions`` (no wrong decision) and ``compare_settle``
        (inside the logic's 2.052 us wait) at four corners; ``tests/test_dac.py``.
+
+Findings of the review of the output path
+-----------------------------------------
+
+The output path on npn13G2v was reviewed by reading its netlists, benches and notes and by
+short runs outside CI. Rows R45 to R48 concern the duty loop. R45 and R47 are not repaired,
+since the driver that answered them lost eye height in the lane (design notes, Duty
+correction at the data threshold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R45
+     - The driver makes a large pulse-width error. From a clean 1010 at tt the VCSEL current
+       rises in 10.2 ps and falls in 27.3 ps, and the limiting_amp output carries +36 ps of
+       width.
+     - serious
+     - Not repaired. The +36 ps comes from the eight trim units that are always on, and the
+       fall at the VCSEL is set by the pad, trace and VCSEL. A driver with active
+       pull-downs, a lower output level and uncascoded output pairs was built and not kept,
+       because the lane at ss_hot fell to 0.470 of eye height and the duty bench's operating
+       point failed at ss_cold.
+     - Duty bench: the width at the limiting_amp output and the 20 to 80% rise and fall at
+       the VCSEL current, both phases, at four corners (``dcd_la_ps``, ``rise_*_ps``,
+       ``fall_*_ps``).
+   * - R46
+     - The detector's reference is the pad's own mean, so the loop nulls a width that the
+       row does not read (+9.9 ps about the mid-level at tt).
+     - serious
+     - The pad is sampled onto one capacitor at the end of runs of 64 ones and onto another
+       at the end of runs of 64 zeros through hv transmission gates, the two are shared and
+       held for the searches, and a two-stage hv buffer puts the held level on the
+       preamplifier, so the held nodes drive MOS gates only. tx_duty sends the levels words
+       and the strobes before the searches.
+     - Duty bench row ``dcd`` at four corners and ``dcd_mismatch`` in five samples; logic
+       bench reference sequence checks in every training; ``benches/blocks/duty_detector_tt.sp``
+       (reference error and droop at tt).
+   * - R47
+     - The pad-side pair is 0.30 V forward at its base-collector junction at ss_hot with
+       11.1 mA held.
+     - serious
+     - Not repaired, with R45. The driver that was not kept held it at 0.140 V at ss_hot with
+       12 mA and the tail at 0.315 V.
+     - Open. The lane's ``safe_operating_area`` reads collector-emitter voltages only.
+   * - R48
+     - la_trim is searched on 1010 after duty_code is rounded, so a rounding error E leaves
+       -2E on 0101. la_trim's step is coarse, and the sweeps' resistor in place of dac_bias
+       moves the trip point by about 1.5 ps.
+     - serious
+     - la_trim is searched on words of 1010 in slots 0 to 3 and 0101 in slots 4 to 7, chopper
+       straight and crossed, after duty_code's four searches. It is 5 bits with reset 16, its
+       new lowest bit a half unit. The sweeps sink the pad through an npn13G2v pair on a held
+       base line and dac_mod's own cell switches.
+     - Logic bench cases of a duty_code rounding error (-1.20 and -0.40 ps), where la_trim
+       lands where the common error alone puts it, beside detector offsets of -15 and
+       +15 mV; duty bench rows ``dcd`` and ``dcd_mismatch``.
