@@ -59,14 +59,14 @@ def noise_command(output, source):
     return f"noise {output} {source} dec {POINTS_PER_DECADE} {BAND[0]:.4g} {BAND[1]:.4g}"
 
 
-def driver_noise_deck(header, cells, vdd, vcc, codes=None):
+def driver_noise_deck(header, cells, vdd, vcc, codes=None, start=""):
     """VCSEL current noise with the final mux output at balance, at a 1 and at a 0."""
     low, high, middle = vcc - pulse.SWING, vcc, vcc - pulse.SWING / 2
     states = {"balance": (middle, middle), "one": (high, low), "zero": (low, high)}
     lines = ["driver noise, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += pulse.includes(header, cells) + [""]
     lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes={**(codes or {}), **SAMPLING})
-    lines += ["", ".control"]
+    lines += ["", ".control"] + ([start] if start else [])
     for name, (positive, negative) in states.items():
         lines += [f"alter vser_p dc={positive}", f"alter vser_n dc={negative}",
                   noise_command("v(xvcsel.jn,far)", "vser_p"), f'echo "noise_{name}_v = $&onoise_total"']
@@ -286,7 +286,8 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
     """Noise runs of the driver and of the final mux with its clock buffer, and the slew runs, at the corner."""
     folder = Path(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    text = pulse.ngspice(folder, "driver_noise", driver_noise_deck(header, netlist, vdd, vcc, codes))
+    text = starting_points(folder, "driver_noise", lambda nodes, start: driver_noise_deck(header, netlist, vdd, vcc, codes, start),
+                           None)
     driver_noise = figures(text, ["noise_balance_v", "noise_one_v", "noise_zero_v"])
     level, guess = balance_level(header, netlist, folder, vdd, vcc)
     text = starting_points(folder, "serialiser_noise",

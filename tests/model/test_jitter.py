@@ -186,7 +186,8 @@ def test_an_unbalanced_noise_run_stops_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(pulse, "ngspice", lambda folder, name, text: driver)
     monkeypatch.setattr(jitter, "balance_level", lambda *args: (2.4596, {"v(ser_p)": 2.47, "v(ser_n)": 2.47}))
     monkeypatch.setattr(jitter, "starting_points",
-                        lambda folder, name, deck, guess: "output_left_v = 0.014\nnoise_serialiser_v = 2.2e-3\n")
+                        lambda folder, name, deck, guess: driver if name == "driver_noise"
+                        else "output_left_v = 0.014\nnoise_serialiser_v = 2.2e-3\n")
     with pytest.raises(RuntimeError, match="off its crossing"):
         jitter.measure_noise("header", "cells", tmp_path, 1.26, 2.625, response=None)
 
