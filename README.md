@@ -112,10 +112,11 @@ clean-clone run. The powerup rows read every kit device of bias_gen, limiting_am
 output_stage, both DACs and cal_comparator while vanode, vcc and vdd ramp in all six orders,
 with enable from reset and then written low. No collector on the pad comes within 0.13 V of
 its 2.2 V, but lv MOS of dac_bias and limiting_amp in the vcc domain do not hold their
-1.32 V (design notes, Power-up). The duty detector senses the pad and compares it with the
-pad's own mean, and the DCD row reads the VCSEL current about the mid-level of its held
-levels; on the npn13G2v pair DCD there is 9.6 to 17.8 ps (design notes, Duty correction,
-Pad devices on npn13G2v). In five mismatch samples at tt the duty bench gave 10.23, 7.88,
+1.32 V (design notes, Power-up). The duty detector slices the pad against a reference held
+from the pad's own levels, and the DCD row reads the VCSEL current about the mid-level of
+its held levels. The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80%
+of its held levels), so a width nulled at the pad's mid-level still leaves several ps at the
+current's (design notes, Duty correction at the data threshold). In five mismatch samples at tt the duty bench gave 10.23, 7.88,
 16.73 and 13.70 ps in samples 1, 2, 3 and 5, and stopped in sample 4 in the detector
 comparator's offset search: its two decision runs, whose operating points ngspice found by
 a transient, saw 0.09 and 0.17 mV between the averages that were started 30 mV apart either
@@ -261,12 +262,12 @@ deck at tt on the schematic, or by the bench named.
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
-| limiting_amp | vdd, vcc | two CML stages, their loads shifted down so that the output pair's tail sits near 0.37 V at ss_cold, 6 mA emitter followers to the output pair, 4-bit sign and magnitude offset trim pulling from the first stage's inputs, eight units always on to centre it on the pad's pulse width | 28 | 8 | 410 and 430 mV swing, 8.3 and 11.8 ps edges (20 to 80%) into the output pair, 19.1 mA from vcc (Gear integration) |
+| limiting_amp | vdd, vcc | two CML stages, their loads shifted down so that the output pair's tail sits near 0.37 V at ss_cold, 6 mA emitter followers to the output pair, 5-bit offset trim pulling from the first stage's inputs (a half unit as its lowest bit, sign and magnitude above it), eight units always on to centre it on the pad's pulse width | 33 | 8 | 410 and 430 mV swing, 8.3 and 11.8 ps edges (20 to 80%) into the output pair, 19.1 mA from vcc (Gear integration) |
 | output_stage | vcc, vanode | pair of two npn13G2v (Nx 4, El 5) a side, as many in the cascode to a 50 Ohm pull-up, ESD to gnd and vanode, a 52 kOhm bleeder from the pad | 0 | 6 | eye 0.50 of the sink's current at the VCSEL through the package parts, 115 fF on the pad (ramp at 1.5 V) |
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
 | dac_bias | vdd, vcc | 5-bit DAC, base of 30 units beside the bleeder's one, into a degenerated npn13G2v sink on the pad (two of Nx 4), code cells on one gate line with steered drains, trims, replica of four parallel cells with a clamp on its output | 110 | 16 | 2.02 mA at code 16 and trim 16 beside the bleeder's 29 uA, 21.1 fF on the pad |
 | cal_comparator | vdd | clocked latch between a replica's sense node and the filtered tail (dac_mod) or 0.75 vdd (dac_bias), decision held while cal_clk is low | 31 | 0 | trips 0.05 to 0.13 uA either side of balance from its output latch's hysteresis (dac bench), 0.62 ns to a decision |
-| duty_detector | vdd, vcc | pad against its own mean (2.1 kOhm into 2 pF) in a cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 37 | 18 | 1.69 mV per ps at the pad, 2.86 mA |
+| duty_detector | vdd, vcc | pad against a reference held from its own levels (hv transmission gates onto two 0.5 pF capacitors at the end of runs of ones and of zeros, shared for the searches, a two-stage hv buffer onto the preamplifier), cascoded HBT preamplifier, followers, HBT input pair, HBT current chopper, followers and rppd dividers, 2 pF averages, clocked comparator | 84 | 18 | 2.16 mV per ps at the pad, reference 0.47 mV below the pad's mid-level after sharing, 3.04 mA (block deck at tt) |
 | bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes, collectors and bleeder, the bias
