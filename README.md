@@ -57,21 +57,21 @@ The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code move
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.568 | 0.543 | 0.588 | 0.557 | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.55, 2.23 | 7.48, 2.23 | 7.61, 2.15 | 7.61, 2.25 | |
-| model's eye on the same bits (model) | 0.585 | 0.579 | 0.611 | 0.577 | |
-| eye agreement (%) | 3.0 | 6.6 | 3.9 | 3.7 | at most 20 |
+| eye height over low-frequency Imod | 0.561 | 0.556 | 0.593 | 0.573 | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.74, 2.09 | 7.64, 2.09 | 7.79, 2.02 | 7.84, 2.11 | |
+| model's eye on the same bits (model) | 0.583 | 0.576 | 0.607 | 0.580 | |
+| eye agreement (%) | 3.9 | 3.5 | 2.3 | 1.3 | at most 20 |
 | transistor delay (ns) | 5.01 | 5.02 | 5.02 | 5.00 | |
 | latency (ns) | 9.01 | 9.02 | 9.02 | 9.00 | at most 24 |
-| energy per bit (pJ) | 14.6 | 12.9 | 12.4 | 16.6 | at most 20 at tt |
-| least stress margin (V) | 0.079 | 0.132 | 0.126 | 0.024 | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.20 | 0.45 | 0.32 | 0.17 | at most 0.5, the project's row |
+| energy per bit (pJ) | 14.7 | 13.0 | 12.5 | 16.7 | at most 20 at tt |
+| least stress margin (V) | 0.079 | 0.128 | 0.070 | 0.024 | at least 0 |
+| worst bias or DAC node from its DC solution (%) | 0.21 | 0.46 | 0.32 | 0.17 | at most 0.5, the project's row |
 | held-transient step of the operating point (ps) | 5000 | 400 | 5000 | 1000 | |
-| trims mod and bias, duty_code, la_trim | 14, 13, 34, 8 | 17, 16, 31, 8 | 20, 16, 32, 8 | 11, 10, 38, 8 | |
-| CPU seconds, and per compared bit | 1264, 4.9 | 1585, 6.2 | 1374, 5.4 | 1485, 5.8 | at most 900, the plan's budget |
+| trims mod and bias, duty_code, la_trim | 14, 13, 32, 7 | 17, 16, 27, 4 | 20, 16, 29, 8 | 11, 10, 36, 8 | |
+| CPU seconds, and per compared bit | 787, 3.1 | 967, 3.8 | 858, 3.4 | 957, 3.7 | at most 900, the plan's budget |
 
-Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 811ec59
-described below (the run of 9989fd2 gave the same figures but CPU time), with the clocks at the centre of the published window. At the earlier
+Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 54857e6
+described below, with the clocks at the centre of the published window. At the earlier
 clock phases (632, 770.5 and 836.5 ps), which lay outside that window at ss_hot and
 ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. The lane's block tables, training and
 model pulse are part of its CPU time.
@@ -97,14 +97,16 @@ the first compared bit.
 | highest VCSEL current while the supplies come up in any order (mA) | 10.21 | 9.75 | 9.47 | 10.70 | at most 12.6 |
 | least stress margin while the supplies come up in any order (V) | -0.785 | -0.655 | -0.832 | -0.831 | at least 0 |
 | highest pad voltage while the supplies come up in any order (V) | 1.883 | 1.760 | 1.700 | 2.014 | |
-| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 11.82 | 17.75 | 13.48 | 9.57 | at most 1.875 |
-| 1010 and 0101 at the VCSEL current, magnitude (ps) | 11.82, 11.05 | 17.75, 17.57 | 12.29, 13.48 | 9.57, 9.48 | |
-| 1010 and 0101 at the VCSEL current about its own mean (ps) | 4.04, 3.42 | 4.79, 4.60 | 1.65, 2.15 | 4.33, 4.22 | |
-| DCD at the limiting_amp output, worse of 1010 and 0101 (ps) | 17.01 | 24.14 | 22.78 | 12.28 | |
-| la_trim range at the pad (ps) | -10.8, +13.4 | -13.4, +16.5 | -13.8, +19.7 | -7.5, +9.3 | |
-| model PRBS7 eye over low-frequency Imod (model) | 0.585 | 0.579 | 0.611 | 0.577 | at least 0.5 |
-| model eye at BER 1e-12 (model, stretch) | 0.518 | 0.502 | 0.552 | 0.507 | at least 0.5 |
-| model total jitter at 1e-12 (UI, model, stretch) | 0.373 | 0.365 | 0.329 | 0.376 | at most 0.3 |
+| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 10.19 | 10.97 | 11.00 | 10.00 | at most 1.875 |
+| 1010 and 0101 at the VCSEL current about its mid-level (ps) | +10.19, +1.15 | +10.97, -2.15 | +11.00, +0.87 | +10.00, +3.04 | |
+| 1010 and 0101 at the VCSEL current about its own mean (ps) | +3.20, -2.15 | +1.50, -5.47 | +1.05, -4.65 | +4.70, +0.41 | |
+| 1010 and 0101 at the pad about its mid-level (ps) | +7.33, -1.35 | +7.59, -4.43 | +6.34, -3.06 | +7.86, +0.86 | |
+| VCSEL current rise and fall, 20 to 80%, 1010 (ps) | 18.0, 45.1 | 20.6, 46.3 | 18.0, 44.9 | 26.2, 40.8 | |
+| 1010 and 0101 at the limiting_amp output (ps) | +15.56, +7.13 | +18.28, +6.71 | +20.37, +11.06 | +12.91, +5.90 | |
+| la_trim range at the pad (ps) | -14.2, +19.2 | -20.3, +26.6 | -16.2, +30.8 | -10.2, +13.2 | |
+| model PRBS7 eye over low-frequency Imod (model) | 0.583 | 0.576 | 0.607 | 0.580 | at least 0.5 |
+| model eye at BER 1e-12 (model, stretch) | 0.562 | 0.541 | 0.585 | 0.558 | at least 0.5 |
+| model total jitter at 1e-12 (UI, model, stretch) | 0.295 | 0.289 | 0.259 | 0.312 | at most 0.3 |
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
 The DAC, powerup, duty, model and mux8 figures and the la_trim ranges come from the same
@@ -116,12 +118,10 @@ its 2.2 V, but lv MOS of dac_bias and limiting_amp in the vcc domain do not hold
 from the pad's own levels, and the DCD row reads the VCSEL current about the mid-level of
 its held levels. The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80%
 of its held levels), so a width nulled at the pad's mid-level still leaves several ps at the
-current's (design notes, Duty correction at the data threshold). In five mismatch samples at tt the duty bench gave 10.23, 7.88,
-16.73 and 13.70 ps in samples 1, 2, 3 and 5, and stopped in sample 4 in the detector
-comparator's offset search: its two decision runs, whose operating points ngspice found by
-a transient, saw 0.09 and 0.17 mV between the averages that were started 30 mV apart either
-way, and both decided high. The dac bench's five samples gave 0.44 to
-1.72% of Imod error and 1.00 to 4.08% of Ibias error. The model assumes 1.875 ps of DCD and
+current's (design notes, Duty correction at the data threshold). In five mismatch samples at
+tt the duty bench gave 8.30, 5.22, 10.49, 11.06 and 11.40 ps, the 1010 phase the worse in
+each. The dac bench's five samples gave 0.28 to 1.54% of Imod error and 0.89 to 4.38% of
+Ibias error. The model assumes 1.875 ps of DCD and
 random jitter from .noise of the blocks, with bench clocks free of jitter; the model's
 figures are estimates.
 
@@ -188,15 +188,13 @@ not built yet: the layouts, the OpenROAD flow, the IBIS-AMI model, the datasheet
 the four faults. DCD, the stress margin while the supplies come up and final_mux's b2 race
 at ss_hot are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
-The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 811ec59) took 62
-minutes of wall time on 8 cores (3400 s in the spec check) and 430 CPU minutes (user and
-system), against the plan's 200; the run of commit 9989fd2 took 63 minutes and 448 CPU
-minutes. It ended SIGNOFF OPEN, with 31 of 42 spec items and both
-faults passed; every failed item is on the list of open items. That machine ran the same
-code more slowly than the one of the earlier runs: the lane at tt of the commit before
-these changes took 1451 CPU seconds there, with other benches running, against 919 in the
-clean-clone run of commit bde1814, which took 52 minutes and 358 CPU minutes in all (design
-notes, CPU time of CI).
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
+minutes of wall time on 8 cores (2952 s in the spec check, 204 s in the faults) and 333 CPU
+minutes (user and system), against the plan's 200. It ended SIGNOFF OPEN, with 31 of 42
+spec items and both faults passed; every failed item is on the list of open items. The
+lane took 787 to 967 CPU seconds a corner. The run of commit 811ec59, before the duty
+bench's sinks and the detector's held reference, took 62 minutes and 430 CPU minutes on
+the same kind of machine (design notes, CPU time of CI).
 
 ![eye at tt](doc/plots/eye_tt.png)
 
