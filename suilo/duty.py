@@ -245,16 +245,13 @@ def mod_switches(cells, code):
     return lines
 
 
-def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None, waves=None,
-              stop=FINAL_STOP):
+def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, initial=None, guess=None):
     """The 1010 (or 0101) path from the bench clock through final_mux, limiting_amp and output_stage
     to the vcsel, with the duty detector on the pad.
 
     pins gives the level (0 or 1) of every code pin, chop and strobe; control is the body of the
-    control block; waves gives a pwl in place of the level of a data source (d0p, d0n, d1p, d1n) or
-    a pin. Every block draws the same mismatch whatever the pins, sinks, initial values and control,
-    since those change no instance ahead of the sinks."""
-    waves = waves or {}
+    control block. Every block draws the same mismatch whatever the pins, sinks, initial values
+    and control, since those change no instance ahead of the sinks."""
     vdd, vcc = supplies["vdd"], supplies["vcc"]
     cells = subcircuits(Path(netlist).read_text())
     rails = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
@@ -263,18 +260,17 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
 
     lines += ["", "* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}",
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
-    lines += ["", "* bench clock"] + clock_sources(vcc, stop)
+    lines += ["", "* bench clock"] + clock_sources(vcc, FINAL_STOP)
 
     levels = {"1010": (True, False), "0101": (False, True), "1111": (True, True), "0000": (False, False)}[pattern]
     lines += ["", "* static data through the 1 kOhm loads of the 4 ghz stage"]
     for name, high in zip(("d0", "d1"), levels):
         for side, level in (("p", vcc if high else vcc - CML_SWING), ("n", vcc - CML_SWING if high else vcc)):
-            source = waves.get(f"{name}{side}", f"{level:g}")
-            lines += [f"v{name}{side} {name}_{side}_source 0 {source}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
+            lines += [f"v{name}{side} {name}_{side}_source 0 {level:g}", f"r{name}{side} {name}_{side}_source {name}_{side} 1k"]
 
     lines += ["", "* code pins and chop through 1 kOhm"]
     for pin, level in pins.items():
-        lines += [f"v{pin} {pin}_source 0 {waves.get(pin, f'{level * vdd:g}')}", f"r{pin} {pin}_source {pin} 1k"]
+        lines += [f"v{pin} {pin}_source 0 {level * vdd:g}", f"r{pin} {pin}_source {pin} 1k"]
     lines += ["", "* comparator clock from the logic", f"vduty_clk duty_clk_source 0 pwl(0 0 {DECISION_EDGE:.3e} 0 "
               f"{DECISION_EDGE + 20e-12:.3e} {vdd})", "rduty_clk duty_clk_source duty_clk 100"]
 
@@ -391,7 +387,7 @@ def read_run(folder, name, stop):
 
 def pad_width(time, raw, start, periods):
     """High-minus-low width of the vcsel current as the detector sees it: the time the pad spends
-    below its mean, less the time above."""
+    below the detector's held reference, less the time above."""
     return width_difference(time, raw["v(xdetector.reference)"] - raw["v(pad)"], start, periods)
 
 
@@ -426,9 +422,9 @@ def sweep_figures(raw, pad_middle, resistance):
     """Width at the pad about its mid-level, the detector's settled average difference, and the width
     about the detector's reference in the run, from one sweep run.
 
-    The detector is to slice the pad at the mid-level of its held levels, which the tables therefore
-    read. The reference of today's detector, the pad's mean through 4 ns, can start several mV from
-    that mean in a short run, and the detector's difference answers to the width about it."""
+    The detector slices the pad at the reference held from its levels, which each deck starts at
+    the mid-level of the held levels, so the tables read the width about that mid-level. The
+    detector's difference answers to the width about its reference as the run leaves it."""
     time = raw["time"]
     width = width_difference(time, pad_middle - settled_pad(raw, resistance), SETTLE_TIME, MEASURED_PERIODS)
     seen = pad_width(time, raw, SETTLE_TIME, MEASURED_PERIODS)

@@ -37,9 +37,6 @@ BISECTIONS = 14
 HELD_START = "optran 0 0 0 100p 3u 0"
 BALANCE_LEFT = 5e-3
 
-# the duty detector's held capacitors have no dc path while its switches are open, and a noise
-# run needs an operating point, so the noise runs close them onto the pad
-
 # dcd when none is given, the specification's limit
 DCD_DEFAULT = 1.875e-12
 
@@ -65,6 +62,8 @@ def driver_noise_deck(header, cells, vdd, vcc, codes=None, start=""):
     states = {"balance": (middle, middle), "one": (high, low), "zero": (low, high)}
     lines = ["driver noise, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += pulse.includes(header, cells) + [""]
+    # the duty detector's held capacitors have no dc path while its switches are open, and a noise
+    # run needs an operating point, so the noise runs close them onto the pad
     lines += pulse.driver(vdd, vcc, f"dc {middle} ac 1", f"dc {middle}", quiet="noisy=0", codes={**(codes or {}), **SAMPLING})
     lines += ["", ".control"] + ([start] if start else [])
     for name, (positive, negative) in states.items():
