@@ -250,7 +250,7 @@ C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C6 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 1100 570 0 0 {name=p70 lab=out_n}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=p71 lab=gnd}
 T {local wire} 1110 590 0 0 0.2 0.2 {}
-T {offset trim on the inputs, 4 bits, sign and magnitude, code 8 at zero} 160 760 0 0 0.3 0.3 {}
+T {offset trim on the inputs, 5 bits, sign and magnitude} 160 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2v.sym} 200 900 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=2 El=2.5}
 C {devices/lab_pin.sym} 220 870 0 1 {name=lt1 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 180 900 0 0 {name=lt2 sig_type=std_logic lab=trim_bias}
@@ -468,7 +468,13 @@ C {devices/lab_pin.sym} 220 1470 0 1 {name=lt119 sig_type=std_logic lab=steer_n}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=lt120 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=lt121 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=lt122 sig_type=std_logic lab=gnd}
-T {eight units always on, centre the trim on the pad's pulse width} 160 1548 0 0 0.2 0.2 {}
+T {eight units always on against the four below, centre the trim on the pad's width} 160 1548 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=M34 l=0.5u w=11u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1620 0 1 {name=lt123 sig_type=std_logic lab=steer_p}
+C {devices/lab_pin.sym} 380 1650 0 0 {name=lt124 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 420 1680 0 1 {name=lt125 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1650 0 1 {name=lt126 sig_type=std_logic lab=gnd}
+T {four units always on, keep the inputs' common mode at the trained point of eight alone} 360 1698 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=R13
 w=20e-6
 l=1.95e-6
