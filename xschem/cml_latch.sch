@@ -15,29 +15,29 @@ C {devices/iopin.sym} 500 -180 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} 640 440 0 0 {name=p9 lab=gnd}
 
 C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R1 w=0.5e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.25 ma at 1.2 k gives 0.3 v} 140 -160 0 0 0.2 0.2 {}
+T {0.25 ma at 1.2 k gives 0.3 v} 105 -155 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -150 0 0 {name=R2 w=0.5e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {matches r1 for balance} 440 -160 0 0 0.2 0.2 {}
+T {matches r1 for balance} 405 -155 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {data pair, nx=1 at 0.25 ma} 140 10 0 0 0.2 0.2 {}
+T {data pair, nx=1 at 0.25 ma} 70 25 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
-T {data pair, nx=1 at 0.25 ma} 440 10 0 0 0.2 0.2 {}
+T {data pair, nx=1 at 0.25 ma} 370 25 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {hold pair, same as data pair} 740 10 0 0 0.2 0.2 {}
+T {hold pair, same as data pair} 670 25 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {hold pair, same as data pair} 1040 10 0 0 0.2 0.2 {}
+T {hold pair, same as data pair} 970 25 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 250 220 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 270 220 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {clock pair steers the full tail} 290 230 0 0 0.2 0.2 {}
+T {clock pair steers the full tail} 220 245 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 850 220 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 870 220 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {clock pair steers the full tail} 890 230 0 0 0.2 0.2 {}
+T {clock pair steers the full tail} 820 245 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 370 0 0 {name=M1 l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 570 370 0 1 {name=l32 sig_type=std_logic lab=gnd}
@@ -47,19 +47,19 @@ when the cell is placed with an instance multiplier} 590 500 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 500 90 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 500 120 3 0 {name=l34 sig_type=std_logic lab=gnd}
-T {short emitter wire} 510 80 0 0 0.2 0.2 {}
+T {short emitter wire} 490 95 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 90 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1100 120 3 0 {name=l36 sig_type=std_logic lab=gnd}
-T {short emitter wire} 1110 80 0 0 0.2 0.2 {}
+T {short emitter wire} 1090 95 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 310 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 700 340 3 0 {name=l38 sig_type=std_logic lab=gnd}
-T {tail wire to nmos} 710 300 0 0 0.2 0.2 {}
+T {tail wire to nmos} 690 315 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -80 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -50 3 0 {name=l40 sig_type=std_logic lab=gnd}
-T {load and feedback wire} 1310 -90 0 0 0.2 0.2 {}
+T {load and feedback wire} 1310 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 -50 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -20 3 0 {name=l42 sig_type=std_logic lab=gnd}
-T {load and feedback wire} 1150 -60 0 0 0.2 0.2 {}
+T {load and feedback wire} 1150 20 0 0 0.2 0.2 {}
 
 C {devices/lab_wire.sym} 200 60 0 0 {name=l1 sig_type=std_logic lab=track}
 C {devices/lab_wire.sym} 800 60 0 0 {name=l2 sig_type=std_logic lab=hold}

@@ -17,29 +17,29 @@ C {devices/iopin.sym} 500 -180 0 0 {name=p10 lab=vcc}
 C {devices/iopin.sym} 640 500 0 0 {name=p11 lab=gnd}
 
 C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=R1 w=0.5e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.25 ma at 1.2 k gives 0.3 v} 140 -160 0 0 0.2 0.2 {}
+T {0.25 ma at 1.2 k gives 0.3 v} 105 -155 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -150 0 0 {name=R2 w=0.5e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {matches r1 for balance} 440 -160 0 0 0.2 0.2 {}
+T {matches r1 for balance} 405 -155 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 100 60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l1 sig_type=std_logic lab=gnd}
-T {d1 pair, nx=1 at 0.25 ma} 140 70 0 0 0.2 0.2 {}
+T {d1 pair, nx=1 at 0.25 ma} 70 85 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l2 sig_type=std_logic lab=gnd}
-T {d1 pair, nx=1 at 0.25 ma} 440 70 0 0 0.2 0.2 {}
+T {d1 pair, nx=1 at 0.25 ma} 370 85 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 60 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l3 sig_type=std_logic lab=gnd}
-T {d0 pair, same as d1 pair} 740 70 0 0 0.2 0.2 {}
+T {d0 pair, same as d1 pair} 670 85 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 60 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {d0 pair, same as d1 pair} 1040 70 0 0 0.2 0.2 {}
+T {d0 pair, same as d1 pair} 970 85 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 250 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 270 280 0 1 {name=l5 sig_type=std_logic lab=gnd}
-T {clock pair steers the full tail} 290 290 0 0 0.2 0.2 {}
+T {clock pair steers the full tail} 220 305 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 850 280 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 870 280 0 1 {name=l6 sig_type=std_logic lab=gnd}
-T {clock pair steers the full tail} 890 290 0 0 0.2 0.2 {}
+T {clock pair steers the full tail} 820 305 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 430 0 0 {name=M1 l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 570 430 0 1 {name=l7 sig_type=std_logic lab=gnd}
@@ -49,19 +49,19 @@ when the cell is placed with an instance multiplier} 590 560 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 500 150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 500 180 3 0 {name=l8 sig_type=std_logic lab=gnd}
-T {short emitter wire} 510 140 0 0 0.2 0.2 {}
+T {short emitter wire} 490 155 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 150 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1100 180 3 0 {name=l9 sig_type=std_logic lab=gnd}
-T {short emitter wire} 1110 140 0 0 0.2 0.2 {}
+T {short emitter wire} 1090 155 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 370 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 700 400 3 0 {name=l10 sig_type=std_logic lab=gnd}
-T {tail wire to nmos} 710 360 0 0 0.2 0.2 {}
+T {tail wire to nmos} 690 375 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -80 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -50 3 0 {name=l11 sig_type=std_logic lab=gnd}
-T {output wire across pairs} 1310 -90 0 0 0.2 0.2 {}
+T {output wire across pairs} 1310 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 -50 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -20 3 0 {name=l12 sig_type=std_logic lab=gnd}
-T {output wire across pairs} 1150 -60 0 0 0.2 0.2 {}
+T {output wire across pairs} 1150 20 0 0 0.2 0.2 {}
 
 C {devices/lab_wire.sym} 200 120 0 0 {name=l13 sig_type=std_logic lab=pass1}
 C {devices/lab_wire.sym} 800 120 0 0 {name=l14 sig_type=std_logic lab=pass0}

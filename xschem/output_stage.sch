@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {switching pair} 440 500 0 0 0.3 0.3 {}
+T {switching pair} 440 530 0 0 0.3 0.3 {}
 T {dummy side and cascode bias} 20 -180 0 0 0.3 0.3 {}
-T {pad protection and bleeder} 860 -20 0 0 0.3 0.3 {}
+T {pad protection and bleeder} 1000 -70 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 440 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} 0 300 0 0 {name=p2 lab=in_n}
 C {devices/iopin.sym} 1240 200 0 0 {name=p3 lab=pad}
@@ -21,7 +21,7 @@ Nx=4
 El=5
 }
 C {devices/lab_pin.sym} 720 300 0 1 {name=p11 lab=gnd}
-T {two of the kit's largest npn13G2v: 5 ma each at 12 ma, out of quasi-saturation at ss_cold; 2.2 v with the pad unloaded} 560 240 0 0 0.2 0.2 {}
+T {two of the kit's largest npn13G2v: 5 ma each at 12 ma, out of quasi-saturation at ss_cold; 2.2 v with the pad unloaded} 560 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 300 300 0 0 {name=Q2[1:0]
 model=npn13G2v
 spiceprefix=X
@@ -29,7 +29,7 @@ Nx=4
 El=5
 }
 C {devices/lab_pin.sym} 320 300 0 1 {name=p15 lab=gnd}
-T {matches q1} 340 320 0 0 0.2 0.2 {}
+T {matches q1} 270 325 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 300 100 0 0 {name=Q3[1:0]
 model=npn13G2v
 spiceprefix=X
@@ -37,7 +37,7 @@ Nx=4
 El=5
 }
 C {devices/lab_pin.sym} 320 100 0 1 {name=p19 lab=gnd}
-T {as q1, so that 10 ma leaves it out of quasi-saturation at ss_hot} 340 110 0 0 0.2 0.2 {}
+T {as q1, so that 10 ma leaves it out of quasi-saturation at ss_hot} 430 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 -50 0 0 {name=R1
 w=10e-6
 l=1.65e-6
@@ -47,7 +47,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {50 r, 0.5 v at 10 ma} 340 -60 0 0 0.2 0.2 {}
+T {50 r, 0.5 v at 10 ma} 305 -45 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R2
 w=1e-6
 l=1.66e-6
@@ -57,7 +57,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {500 r over 2.6 k, base at 0.84 vcc} 120 -60 0 0 0.2 0.2 {}
+T {500 r over 2.6 k, base at 0.84 vcc} 85 -45 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 150 0 0 {name=R3
 w=1e-6
 l=9.79e-6
@@ -103,16 +103,16 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 910 120 0 0 {name=p35 lab=gnd}
-T {kit 2 kv cell, pad to vanode} 960 100 0 0 0.2 0.2 {}
+T {kit 2 kv cell, pad to vanode} 950 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 540 230 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 540 260 3 0 {name=p37 lab=gnd}
-T {local wire} 550 260 0 0 0.2 0.2 {}
+T {local wire} 555 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 50 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 420 80 3 0 {name=p39 lab=gnd}
-T {local wire} 430 60 0 0 0.2 0.2 {}
+T {local wire} 430 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 860 410 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 860 440 3 0 {name=p41 lab=gnd}
-T {emitters to dac drain} 870 440 0 0 0.2 0.2 {}
+T {emitters to dac drain} 870 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1140 230 0 0 {name=R5
 w=0.5e-6
 l=15.6e-6
@@ -123,7 +123,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1140 260 3 0 {name=p43 lab=gnd}
-T {bleeder, one dac_bias unit near 1.5 v; 20 ua holds the pad 0.1 v inside 2.2 v with no other current} 1060 460 0 0 0.2 0.2 {}
+T {bleeder, one dac_bias unit near 1.5 v; 20 ua holds the pad 0.1 v inside 2.2 v with no other current} 1150 180 0 0 0.2 0.2 {}
 N 0 300 280 300 {lab=in_n}
 N 0 440 640 440 {lab=in_p}
 N 640 440 640 300 {lab=in_p}
