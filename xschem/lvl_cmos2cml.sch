@@ -14,63 +14,63 @@ C {devices/iopin.sym} 1000 -260 0 0 {name=p7 lab=vcc}
 C {devices/iopin.sym} 620 280 0 0 {name=p8 lab=gnd}
 
 C {sg13g2_pr/rppd.sym} 200 -230 0 0 {name=R1 w=1e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.6 ma at 500 ohm gives 0.3 v} 210 -240 0 0 0.2 0.2 {}
+T {0.6 ma at 500 ohm gives 0.3 v} 185 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -230 0 0 {name=R2 w=1e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {same as r1} 910 -240 0 0 0.2 0.2 {}
+T {same as r1} 885 -235 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 220 -100 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 200 -100 0 0 {name=l1 sig_type=std_logic lab=gnd}
-T {cascode, keeps nmos drain near 1 v} 180 -130 0 1 0.2 0.2 {}
+T {cascode, keeps nmos drain near 1 v} 180 -150 0 1 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 880 -100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 900 -100 0 1 {name=l2 sig_type=std_logic lab=gnd}
-T {same as q1} 920 -130 0 0 0.2 0.2 {}
+T {same as q1} 880 -120 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=M1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l3 sig_type=std_logic lab=gnd}
-T {wide, leaves tail headroom at ss} 210 88 0 0 0.2 0.2 {}
+T {wide, leaves tail headroom at ss} 150 95 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 80 0 0 {name=M2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 80 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {same as m1} 910 88 0 0 0.2 0.2 {}
+T {same as m1} 830 95 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 210 0 0 {name=M3 l=0.5u w=5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 1 {name=l5 sig_type=std_logic lab=gnd}
-T {twelve tail fingers, 0.6 ma} 560 220 0 0 0.2 0.2 {}
+T {twelve tail fingers, 0.6 ma} 490 235 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 480 -230 0 0 {name=R3 w=1e-6 l=9.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {cascode base at 0.76 vcc} 490 -240 0 0 0.2 0.2 {}
+T {cascode base at 0.76 vcc} 465 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -30 0 0 {name=R4 w=1e-6 l=30e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 0 3 0 {name=l6 sig_type=std_logic lab=gnd}
-T {about 40 ua divider} 310 -40 0 0 0.2 0.2 {}
+T {about 40 ua divider} 240 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -30 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 3 0 {name=l7 sig_type=std_logic lab=gnd}
-T {0.3 pf holds the base still} 490 -40 0 0 0.2 0.2 {}
+T {0.3 pf holds the base still} 420 55 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 120 -10 0 0 {name=R5 w=0.5e-6 l=34e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 20 3 0 {name=l8 sig_type=std_logic lab=gnd}
-T {10 ua bleed, off side cannot float} 110 -30 0 1 0.2 0.2 {}
+T {10 ua bleed, off side cannot float} 0 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 980 -10 0 0 {name=R6 w=0.5e-6 l=34e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 980 20 3 0 {name=l9 sig_type=std_logic lab=gnd}
-T {same as r5} 990 -30 0 0 0.2 0.2 {}
+T {same as r5} 990 45 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} -130 -10 0 0 {name=C6 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -130 20 3 0 {name=l10 sig_type=std_logic lab=gnd}
 T {30 ff soaks gate kick} -140 -30 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -10 0 0 {name=C7 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 20 3 0 {name=l11 sig_type=std_logic lab=gnd}
-T {same as c6} 1110 -30 0 0 0.2 0.2 {}
+T {same as c6} 1110 45 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} -380 -10 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} -380 20 3 0 {name=l12 sig_type=std_logic lab=gnd}
 T {short local wire} -390 -30 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1220 -10 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1220 20 3 0 {name=l13 sig_type=std_logic lab=gnd}
-T {short local wire} 1230 -30 0 0 0.2 0.2 {}
+T {short local wire} 1230 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 170 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 700 200 3 0 {name=l14 sig_type=std_logic lab=gnd}
-T {short local wire} 710 160 0 0 0.2 0.2 {}
+T {short local wire} 710 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 660 -30 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 660 0 3 0 {name=l15 sig_type=std_logic lab=gnd}
-T {base wire to both cascodes} 670 -40 0 0 0.2 0.2 {}
+T {base wire to both cascodes} 600 35 0 0 0.2 0.2 {}
 
 C {devices/lab_wire.sym} 380 -100 0 0 {name=l16 sig_type=std_logic lab=cascode}
 C {devices/lab_wire.sym} 60 -40 0 0 {name=l17 sig_type=std_logic lab=emitter_n}
