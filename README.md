@@ -130,9 +130,8 @@ the comparator and the detector whose parameters come from transistor tables at 
 0 failed checks, 0 unknown outputs after reset and 100 resets at random phases with a
 latency spread of 0 cycles. Its detector offsets of -15 and +15 mV both train, and in both
 cases of a duty_code rounding error (-1.20 and -0.40 ps left on 1010 at the rounded code)
-la_trim lands where the common pulse-width error alone puts it. The la_trim table of 32
-codes is interpolated at half steps from transistor runs of the 4-bit trim until runs of
-the 5-bit trim replace it.
+la_trim lands where the common pulse-width error alone puts it. The bench's tables come
+from ``make training-parameters``, transistor runs of the dac and duty benches at tt.
 
 Duty training first makes the detector's reference. tx_duty sends words of 64 ones then 64
 zeros through the pattern source for 1024 cycles, then raises duty_sample_one over 64 ones
