@@ -91,10 +91,6 @@ BIAS_SINK = ["* 13 kohm from vcc, about 100 ua into the reference",
              "xsink_units sink_emitter 0 0 rppd w=1e-6 l=34.63e-6 m=62 b=0"]
 SWEEP_SAVED = ["v(la_p)", "v(la_n)", "v(pad)", "v(far)", "v(xvcsel.jn)", "v(xdetector.reference)", "v(xdetector.shift_p)", "v(xdetector.shift_n)",
                "v(xdetector.average_p)", "v(xdetector.average_n)"]
-# bias nodes that settle slowly; a run whose nodes drift by more than DRIFT_LIMIT over its timed part
-# did not start from the bias's settled state and fails
-DRIFT_LIMIT = 1e-3
-
 # the detector's held capacitors; with every switch open they have no dc path, so each deck starts
 # them at the pad's mid-level, where the reference sequence leaves them within the error that the
 # detector's block deck gives. Its buffer's output is left to the buffer, since an initial value
@@ -142,38 +138,7 @@ def width_difference(time, signal, start, periods, level=0.0):
 
 
 def period_average(time, signal, start, periods, period=PERIOD):
-    """Mean of a signal over whole periods from start."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    stop = start + periods * period
-    # a femtosecond of slack for the rounding of a window that ends at the run's last point
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
-        raise ValueError("the averaging window lies outside the run")
-    grid = np.linspace(start, stop, 200 * periods + 1)
-    values = np.interp(grid, time, signal)
-    return float(np.sum(values[1:] + values[:-1]) / 2 / (len(grid) - 1))
-
-
-def bias_drift(time, waveforms, start, stop, period=PERIOD):
-    """Change of each bias node's mean over one period, from the start of a run's timed part to its end."""
-    if not waveforms:
-        raise ValueError("no bias node to read")
-    if stop - start < 2 * period * (1 - 1e-9):
-        raise ValueError("the timed part holds fewer than two periods")
-    return {node: period_average(time, values, stop - period, 1, period) - period_average(time, values, start, 1, period)
-            for node, values in waveforms.items()}
-
-
-def checked_drift(name, drifts, limit=DRIFT_LIMIT):
-    """The largest drift of a run's bias nodes, printed and kept; a run beyond the limit fails."""
-    if not drifts:
-        raise ValueError(f"run {name}: no bias node to check")
-    node = max(drifts, key=lambda key: abs(drifts[key]) if np.isfinite(drifts[key]) else np.inf)
-    value = drifts[node]
-    print(f"bias drift in {name}: {1e3 * value:+.3f} mV at {node}", flush=True)
-    if not abs(value) <= limit:
-        raise RuntimeError(f"run {name}: {node} drifts by {1e3 * value:.3g} mV over the timed part, beyond {1e3 * limit:g} mV")
-    DRIFTS[name] = abs(value)
-    return abs(value)
+    return held.period_average(time, signal, start, periods, period)
 
 
 def saved_bias(dacs):
@@ -181,11 +146,9 @@ def saved_bias(dacs):
 
 
 def run_drift(name, raw, start, stop, dacs):
-    """Checks the bias nodes of one run's raw vectors over its timed part."""
-    missing = [key for key in saved_bias(dacs) if key not in raw]
-    if missing:
-        raise RuntimeError(f"run {name} saved no {', '.join(missing)}")
-    return checked_drift(name, bias_drift(raw["time"], {key[2:-1]: raw[key] for key in saved_bias(dacs)}, start, stop))
+    """Checks the bias nodes of one run's raw vectors over its timed part, and keeps the largest drift."""
+    DRIFTS[name] = held.run_drift(name, raw, BIAS_NODES[dacs], start, stop, PERIOD)
+    return DRIFTS[name]
 
 
 def instance_line(name, cell, cells, nets):

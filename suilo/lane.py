@@ -38,13 +38,8 @@ CLOCK_FALL = centre()
 STEP = 2e-12
 MAX_STEP = 4e-12
 
-# held-source transient for the operating point, step and length, tried in this order; a try fails
-# at its first point, where an hbt's self-heating can turn to nan from the state that newton left,
-# so the cheap steps come first and a failed try costs about 4 CPU seconds. 5 ns passes at tt and
-# ss_cold and 600 ps at ss_hot, where 700 ps to 20 ns fail. the length is what ss_hot needs, as
-# dac_bias's reference is not yet up after 1.5 us there
-SETTLE = ((5e-9, 2e-6), (1e-9, 2e-6), (600e-12, 2e-6), (400e-12, 2e-6), (300e-12, 2e-6), (200e-12, 2e-6),
-          (100e-12, 2e-6))
+# held-source transient for the operating point, from the bias's settled state
+SETTLE = held.SETTLED
 
 # window for the centre of the first compared bit after its launch, narrower than a PRBS7 period;
 # the run lasts until the latest centre it allows, and the centre sat 5.02 ns after the launch at tt

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import held, measure
 from .clocking import PHASE_EDGE, SLOT, WORD, pwl, square
 from .netlist import instances, TERMINALS
 from .prbs import prbs
@@ -23,6 +23,10 @@ EARLIEST = SLOT / 4
 DATA_DRIVE = 500
 PHASE_DRIVE = 400
 LAUNCH_DELAYS = {"launch0": 0.0, "launch1600": 1.6e-9}
+# the level shifters' tails sit on the bench's nbias, from a plain operating point; the means that the
+# drift compares span two slots, over which their switching ripple evens out
+BIAS_NODES = ("nbias",)
+DRIFT_SPAN = 2 * SLOT
 
 
 def slot_bits(count):
@@ -151,7 +155,7 @@ def main():
     if not stressed:
         sys.exit("mux8: no kit device in mux8_cmos, so no stress can be read")
     nodes = sorted({node for _, terminals in stressed.values() for node in terminals.values() if node != "0"})
-    saved = [f"v({node})" for node in nodes] + [f"i(vvdd_{name})" for name in LAUNCH_DELAYS]
+    saved = [f"v({node})" for node in sorted(set(nodes) | set(BIAS_NODES))] + [f"i(vvdd_{name})" for name in LAUNCH_DELAYS]
 
     (folder / "mux8.raw").unlink(missing_ok=True)
     (folder / "mux8.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, bits, vdd, vcc, stop, saved))
@@ -166,8 +170,13 @@ def main():
     if time[-1] < stop - 2 * STEP:
         sys.exit(f"mux8: the run stopped at {time[-1]:.4g} s of {stop:.4g} s; see {log}")
 
+    try:
+        drift = held.run_drift("mux8", raw, BIAS_NODES, opens[0], time[-1], DRIFT_SPAN)
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"mux8: {error}")
+
     expected = bits[1:].reshape(-1)
-    figures = {"wrong_slots": 0}
+    figures = {"wrong_slots": 0, "bias_drift_mv": 1e3 * drift}
     delays, skews, currents = [], [], []
     for name in LAUNCH_DELAYS:
         out_p, out_n = raw[f"v(out_p_{name})"], raw[f"v(out_n_{name})"]

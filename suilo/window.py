@@ -28,10 +28,10 @@ WORDS = 2
 LAST_COMPARED = 96
 IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice"]
 RATES = {"ck2": 2, "ck4": 4, "ck8": 8}
-# held-source transients for the operating point, since Newton and gmin stepping stall on the bistable
-# latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls
-# takes the next
-SETTLE = ((500e-12, 300e-9), (1e-9, 300e-9), (200e-12, 300e-9), (300e-12, 300e-9), (100e-12, 300e-9), (2e-9, 300e-9))
+# newton and gmin stepping stall on the bistable latches, so the operating point is the end of a
+# held transient, long enough for bias_gen's pbias line; the means that the drift compares span a
+# quarter word, since the switching tails ripple nbias by a few millivolts about its level
+DRIFT_SPAN = 1e-9
 
 # a node has settled once its differential is past half its settled swing; 80% is not reached by every
 # isolated 8 Gb/s bit at ss_hot, where the cml swing is two thirds of tt's
@@ -54,6 +54,7 @@ PLACED = {"setup": ("d0", "d1", "b1", "a0"), "hold": ("d0", "d1")}
 # reader, which needs only to stay positive
 RACES = {"setup": ("b2",), "hold": ("b1", "a0", "b2")}
 MUX_CELLS = ("mux2_cml", "final_mux")
+BIAS_SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
 
 
 def word_bits(count):
@@ -100,11 +101,17 @@ def sources(data, falls, vdd, vcc, stop):
 def bias_lines(netlist_text):
     """bias_gen with every reference output it has loaded as a dac or comparator input would load it."""
     ports = subcircuits(netlist_text)["bias_gen"]["ports"]
-    supplies = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
-    nets = [supplies.get(port, port) for port in ports]
-    loads = [f"r{port} {port} 0 4k" for port in ports if port not in supplies and port not in ("iref", "nbias")]
-    return ["* bias and the references that bias_gen feeds", "xbias " + " ".join(nets) + " bias_gen"] + loads + [
-        "xwnbias nbias 0 cparasitic C=200f", ""]
+    loads = [f"r{port} {port} 0 4k" for port in ports if port not in BIAS_SUPPLIES and port not in ("iref", "nbias")]
+    return ["* bias and the references that bias_gen feeds", bias_instance(ports)] + loads + ["xwnbias nbias 0 cparasitic C=200f", ""]
+
+
+def bias_instance(ports):
+    return "xbias " + " ".join(BIAS_SUPPLIES.get(port, port) for port in ports) + " bias_gen"
+
+
+def bias_nodes(netlist_text):
+    """Nets of bias_gen that the run holds and checks for drift."""
+    return held.bias_nodes(netlist_text, bias_instance(subcircuits(netlist_text)["bias_gen"]["ports"]))
 
 
 def serialiser_lines():
@@ -156,8 +163,8 @@ def timed_nodes():
     return nodes
 
 
-def saved_vectors():
-    names = ["ser_p", "ser_n", "c2_p", "c2_n", "c4_p", "c4_n", "c8_p", "c8_n", "nbias"]
+def saved_vectors(bias):
+    names = ["ser_p", "ser_n", "c2_p", "c2_n", "c4_p", "c4_n", "c8_p", "c8_n"] + list(bias)
     names += [f"{node}_{side}" for _, node, _ in timed_nodes() for side in "pn"]
     return [f"v({name})" for name in dict.fromkeys(names)]
 
@@ -166,8 +173,9 @@ def deck(header, netlist, data, falls, vdd, vcc, stop, raw_name, settle):
     lines = ["serialiser from cmos slices to the final mux, clock phases at one end of their window",
              f".include {header}", f".include {netlist}"] + [f".include {ROOT / name}" for name in IP_FILES]
     # klu took 17% off a run at tt against the default solver, with the same figures
-    lines += ["", ".options klu", ""] + sources(data, falls, vdd, vcc, stop) + [""] + bias_lines(Path(netlist).read_text()) + serialiser_lines()
-    lines += ["", ".save " + " ".join(saved_vectors()), "", ".control", "set filetype=binary", settle,
+    text = Path(netlist).read_text()
+    lines += ["", ".options klu", ""] + sources(data, falls, vdd, vcc, stop) + [""] + bias_lines(text) + serialiser_lines()
+    lines += ["", ".save " + " ".join(saved_vectors(bias_nodes(text))), "", ".control", "set filetype=binary", settle,
               f"tran {STEP:.3e} {stop:.6e}",
               "linearize", f"write {raw_name}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -263,14 +271,27 @@ def run(name, falls, data, folder, header, netlist, vdd, vcc):
             done = subprocess.run(["ngspice", "-b", f"window_{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         return done.returncode, log.read_text(errors="replace")
 
-    _, status, text = held.first_point(SETTLE, attempt, report=lambda line: print(f"run {name}: {line}"))
+    settle, status, text = held.first_point(held.SETTLED, attempt, report=lambda line: print(f"run {name}: {line}"))
     if status or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
         raise RuntimeError(f"ngspice failed (exit {status}); see {log}")
     raw = read_raw(folder / raw_name)
     if raw["time"][-1] < stop - 2 * STEP:
         raise RuntimeError(f"the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
 
-    return analyse(raw, falls, compared)
+    drift = bias_check(name, raw, bias_nodes(Path(netlist).read_text()))
+    figures = analyse(raw, falls, compared)
+    figures.update({"bias_drift_mv": 1e3 * drift, "settle_step_ps": 1e12 * settle[0], "settle_time_us": 1e6 * settle[1]})
+    return figures
+
+
+def bias_check(name, raw, nodes):
+    """Largest drift of the bias nodes over the timed part; a run beyond the limit fails."""
+    return held.run_drift(name, raw, nodes, timed_start(), raw["time"][-1], DRIFT_SPAN)
+
+
+def timed_start():
+    """Start of the timed part, a nanosecond after the first register launch."""
+    return FIRST_LAUNCH + 1e-9
 
 
 def analyse(raw, falls, compared):
@@ -279,10 +300,9 @@ def analyse(raw, falls, compared):
     output = raw["v(ser_p)"] - raw["v(ser_n)"]
     middle = measure.align(time, output, compared, UI, *first_bit_search(falls))
     samples = measure.sample(time, output, middle + UI * np.arange(len(compared)))
-    figures = {"errors": measure.bit_errors(samples, compared, 0.0), "eye_mv": 1e3 * measure.eye_opening(samples, compared),
-               "nbias_drift_mv": 1e3 * (raw["v(nbias)"][-1] - raw["v(nbias)"][0])}
+    figures = {"errors": measure.bit_errors(samples, compared, 0.0), "eye_mv": 1e3 * measure.eye_opening(samples, compared)}
 
-    start = FIRST_LAUNCH + 1e-9
+    start = timed_start()
     edges = {}
     for rate in CLOCK_PERIOD:
         clock = raw[f"v(c{rate}_p)"] - raw[f"v(c{rate}_n)"]
@@ -340,7 +360,7 @@ def main(argv=None):
     data = word_bits(WORDS)
     runs = {"design": parse_falls(args.falls)} if args.falls else ends()
 
-    total, margins, races = 0, [], []
+    total, margins, races, drifts = 0, [], [], []
     for name, falls in runs.items():
         try:
             figures = run(name, falls, data, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vcc)
@@ -349,12 +369,14 @@ def main(argv=None):
         total += figures["errors"]
         margins.append(figures["timing_margin_ps"])
         races.append(figures["race_margin_ps"])
+        drifts.append(figures["bias_drift_mv"])
         print(f"clock falls of run {name}: " + ", ".join(f"{rate} GHz {1e12 * fall:.1f} ps" for rate, fall in falls.items()))
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.6g}")
     print(f"errors = {total}")
     print(f"timing_margin_ps = {min(margins):.6g}")
     print(f"race_margin_ps = {min(races):.6g}")
+    print(f"bias_drift_mv = {max(drifts):.6g}")
     print(f"bits_compared = {(LAST_COMPARED - FIRST_COMPARED) * len(runs)}")
 
 

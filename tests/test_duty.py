@@ -272,33 +272,6 @@ def drifting(slope, ripple=2e-3, level=0.47):
     return time, level + slope * time + ripple * np.sin(2 * np.pi * time / PERIOD)
 
 
-def test_bias_drift_known_answer_and_sign():
-    time, rising = drifting(1e6)
-    _, falling = drifting(-2e6)
-    drift = duty.bias_drift(time, {"nbias": rising, "xbias.pbias": falling}, 0.25e-9, 1.25e-9)
-    # from the mean over the first period to that over the last, 0.875 ns apart
-    assert drift["nbias"] == pytest.approx(0.875e-3, abs=1e-6)
-    assert drift["xbias.pbias"] == pytest.approx(-1.75e-3, abs=1e-6)
-    assert duty.bias_drift(time, {"nbias": drifting(0.0)[1]}, 0.25e-9, 1.25e-9)["nbias"] == pytest.approx(0, abs=1e-7)
-    with pytest.raises(ValueError):
-        duty.bias_drift(time, {}, 0.25e-9, 1.25e-9)
-    with pytest.raises(ValueError):
-        duty.bias_drift(time, {"nbias": rising}, 0.25e-9, 0.45e-9)
-
-
-def test_checked_drift_takes_the_worst_node_and_fails_beyond_a_millivolt():
-    for drifts in ({"nbias": 0.4e-3, "imod_ref": -0.9e-3}, {"imod_ref": -0.9e-3, "nbias": 0.4e-3}):
-        assert duty.checked_drift("run", drifts) == pytest.approx(0.9e-3)
-    with pytest.raises(RuntimeError):
-        duty.checked_drift("run", {"nbias": 0.4e-3, "imod_ref": -1.1e-3})
-    with pytest.raises(RuntimeError):
-        duty.checked_drift("run", {"imod_ref": 1.1e-3, "nbias": 0.4e-3})
-    with pytest.raises(RuntimeError):
-        duty.checked_drift("run", {"nbias": 0.1e-3, "imod_ref": float("nan")})
-    with pytest.raises(ValueError):
-        duty.checked_drift("run", {})
-
-
 def test_run_drift_fails_on_a_node_not_saved():
     time, values = drifting(0.0)
     raw = {"time": time, **{key: values for key in duty.saved_bias(False)}}

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from suilo import held
@@ -5,6 +6,7 @@ from suilo import held
 HELD_FAILED = "The temperature limiting function received NaN.\nError: Transient op failed, timestep too small\n"
 FIRST_POINT = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xla.xq2\n"
 PASSED = "Note: Transient op finished successfully\nNo. of Data Rows : 10057\n"
+PERIOD = 125e-12
 
 
 def runs(logs):
@@ -116,3 +118,35 @@ def test_duty_decks_try_newton_from_a_nearby_solution_before_a_held_transient(mo
     with pytest.raises(RuntimeError, match="no first point"):
         duty.run_deck(tmp_path, "final", text, guessed)
     assert len(decks) == len(duty.HELD_OPERATING_POINT[False]) + 1
+
+
+def drifting(slope, ripple=2e-3, level=0.47):
+    time = np.arange(0, 1.5e-9, 0.5e-12)
+    return time, level + slope * time + ripple * np.sin(2 * np.pi * time / PERIOD)
+
+
+def test_bias_drift_known_answer_and_sign():
+    time, rising = drifting(1e6)
+    _, falling = drifting(-2e6)
+    drift = held.bias_drift(time, {"nbias": rising, "xbias.pbias": falling}, 0.25e-9, 1.25e-9, PERIOD)
+    # from the mean over the first period to that over the last, 0.875 ns apart
+    assert drift["nbias"] == pytest.approx(0.875e-3, abs=1e-6)
+    assert drift["xbias.pbias"] == pytest.approx(-1.75e-3, abs=1e-6)
+    assert held.bias_drift(time, {"nbias": drifting(0.0)[1]}, 0.25e-9, 1.25e-9, PERIOD)["nbias"] == pytest.approx(0, abs=1e-7)
+    with pytest.raises(ValueError):
+        held.bias_drift(time, {}, 0.25e-9, 1.25e-9, PERIOD)
+    with pytest.raises(ValueError):
+        held.bias_drift(time, {"nbias": rising}, 0.25e-9, 0.45e-9, PERIOD)
+
+
+def test_checked_drift_takes_the_worst_node_and_fails_beyond_a_millivolt():
+    for drifts in ({"nbias": 0.4e-3, "imod_ref": -0.9e-3}, {"imod_ref": -0.9e-3, "nbias": 0.4e-3}):
+        assert held.checked_drift("run", drifts) == pytest.approx(0.9e-3)
+    with pytest.raises(RuntimeError):
+        held.checked_drift("run", {"nbias": 0.4e-3, "imod_ref": -1.1e-3})
+    with pytest.raises(RuntimeError):
+        held.checked_drift("run", {"imod_ref": 1.1e-3, "nbias": 0.4e-3})
+    with pytest.raises(RuntimeError):
+        held.checked_drift("run", {"nbias": 0.1e-3, "imod_ref": float("nan")})
+    with pytest.raises(ValueError):
+        held.checked_drift("run", {})

@@ -216,3 +216,57 @@ def test_analysis_needs_every_node():
     del raw["v(xser.xfinal.a0_p)"]
     with pytest.raises(KeyError):
         window.analyse(raw, falls, compared)
+
+
+BIAS_GEN = """.subckt bias_gen iref nbias imod_ref vdd vcc gnd
+XMD refd refd gnd gnd sg13_lv_nmos w=20u l=5u ng=2 m=1
+XMC pbias iref refd gnd sg13_lv_nmos w=20u l=0.5u ng=2 m=1
+XM1 nbias nbias gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=2
+XC1 nbias gnd cap_cmim w=45e-6 l=45e-6 m=1
+XM3 pbias pbias vdd vdd sg13_lv_pmos w=480u l=4u ng=48 m=1
+XM4 imod_ref pbias vdd vdd sg13_lv_pmos w=480u l=4u ng=48 m=1
+XM8 nbias pbias vdd vdd sg13_lv_pmos w=480u l=4u ng=48 m=1
+.ends
+"""
+
+
+def test_bias_nodes_are_the_nets_of_bias_gen_without_its_supplies():
+    assert window.bias_nodes(BIAS_GEN) == ["imod_ref", "iref", "nbias", "xbias.pbias", "xbias.refd"]
+    with pytest.raises(KeyError):
+        window.bias_nodes(BIAS_GEN.replace("bias_gen", "bias_other"))
+
+
+def biased_run(drifts, stop=8e-9):
+    """Raw vectors whose bias nodes ramp by the given drift between the means that the check compares,
+    under a few millivolts of ripple at 2 and 8 GHz."""
+    time = np.arange(0, stop, STEP)
+    start = window.timed_start()
+    apart = (stop - window.DRIFT_SPAN) - start
+    ripple = 3e-3 * np.sin(2 * np.pi * time / 500e-12) + 1e-3 * np.sin(2 * np.pi * time / 125e-12)
+    raw = {"time": time}
+    for node, drift in drifts.items():
+        raw[f"v({node})"] = 0.47 + drift * (time - start) / apart + ripple
+    return raw
+
+
+def test_bias_check_passes_inside_a_millivolt_either_way():
+    for drift in (0.9e-3, -0.9e-3):
+        raw = biased_run({"nbias": drift, "xbias.pbias": 0.2e-3})
+        assert window.bias_check("run", raw, ["nbias", "xbias.pbias"]) == pytest.approx(0.9e-3, abs=0.02e-3)
+
+
+def test_bias_check_fails_beyond_a_millivolt_either_way_and_in_either_order():
+    for drifts in ({"nbias": 0.2e-3, "xbias.pbias": 1.1e-3}, {"xbias.pbias": -1.1e-3, "nbias": 0.2e-3},
+                   {"nbias": 1.1e-3, "xbias.pbias": -0.2e-3}, {"xbias.pbias": 0.2e-3, "nbias": -1.1e-3}):
+        with pytest.raises(RuntimeError, match="beyond 1 mV"):
+            window.bias_check("run", biased_run(drifts), list(drifts))
+
+
+def test_bias_check_fails_on_a_node_not_saved_or_no_node():
+    raw = biased_run({"nbias": 0.0})
+    with pytest.raises(RuntimeError, match="saved no xbias.pbias"):
+        window.bias_check("run", raw, ["nbias", "xbias.pbias"])
+    with pytest.raises(RuntimeError):
+        window.bias_check("run", raw, [])
+    with pytest.raises(ValueError):
+        window.bias_check("run", biased_run({"nbias": 0.0}, stop=3e-9), ["nbias"])

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pulse
+from .. import held
 from ..clocking import CLOCK_EDGE as CML_CLOCK_EDGE, CLOCK_PERIOD as CML_CLOCK_PERIOD, CML_SWING
 from ..raw import read_raw
 from ..training import SAMPLING
@@ -36,6 +37,8 @@ BISECTIONS = 14
 # self-heating temperature to nan at ss_hot
 HELD_START = "optran 0 0 0 100p 3u 0"
 BALANCE_LEFT = 5e-3
+
+SERIALISER_BIAS_LINE = "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen"
 
 # dcd when none is given, the specification's limit
 DCD_DEFAULT = 1.875e-12
@@ -96,7 +99,7 @@ def serialiser_circuit(vdd, vcc, clock_positive, clock_negative):
               "", "* default duty and offset trim codes through tie resistors"]
     lines += [f"{line} {quiet}" for line in pulse.code_ties(["duty", "la"])]
     lines += ["", "* clock buffer, final mux cells and the limiting amplifier as load",
-              "xbias iref nbias imod_ref ibias_ref ical_mod ical_bias supply_vdd supply_vcc 0 bias_gen",
+              SERIALISER_BIAS_LINE,
               "xck8 ck8_p ck8_n c8_p c8_n duty0 duty1 duty2 duty3 duty4 duty5 nbias supply_vdd supply_vcc 0 clkbuf_8g",
               "xsel a0_p a0_n b2_p b2_n c8_p c8_n ser_p ser_n nbias supply_vcc 0 cml_sel m=10",
               "xl0 latch_p latch_n c8_p c8_n q0_p q0_n nbias supply_vcc 0 cml_latch m=10",
@@ -132,15 +135,16 @@ def clock_points(vcc, stop):
     return positive, negative
 
 
-def serialiser_slew_deck(header, cells, vdd, vcc, guess=None, start=""):
+def serialiser_slew_deck(header, cells, vdd, vcc, guess=None, start="", bias=()):
     positive, negative = clock_points(vcc, SLEW_RUN)
+    saved = " ".join(["v(ser_p) v(ser_n)"] + [f"v({node})" for node in bias])
     lines = ["final mux toggling on the 8 ghz clock, for the slew at its crossings"]
     lines += serialiser_includes(header, cells) + [""]
     lines += serialiser_circuit(vdd, vcc, f"pwl({positive})", f"pwl({negative})")
     if guess:
         lines += ["", "* solution at the crossing"] + nodeset_lines(guess)
-    lines += ["", ".save v(ser_p) v(ser_n)", "", ".control", start, "set filetype=binary",
-              f"tran {SLEW_STEP:.3e} {SLEW_RUN:.4e} 0 {2 * SLEW_STEP:.3e}", "linearize v(ser_p) v(ser_n)",
+    lines += ["", f".save {saved}", "", ".control", start, "set filetype=binary",
+              f"tran {SLEW_STEP:.3e} {SLEW_RUN:.4e} 0 {2 * SLEW_STEP:.3e}", f"linearize {saved}",
               "write serialiser.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -294,10 +298,12 @@ def measure_noise(header, netlist, folder, vdd, vcc, response, dcd=DCD_DEFAULT, 
     serialiser_noise = balance_noise(text)
 
     (folder / "serialiser.raw").unlink(missing_ok=True)
-    starting_points(folder, "serialiser", lambda nodes, start: serialiser_slew_deck(header, netlist, vdd, vcc, nodes, start), guess)
+    bias = held.bias_nodes(netlist.read_text(), SERIALISER_BIAS_LINE)
+    starting_points(folder, "serialiser", lambda nodes, start: serialiser_slew_deck(header, netlist, vdd, vcc, nodes, start, bias), guess)
     raw = read_raw(folder / "serialiser.raw")
     if raw["time"][-1] < SLEW_RUN - 2 * SLEW_STEP:
         raise RuntimeError(f"the final mux run stopped at {raw['time'][-1]:.4g} s")
+    held.run_drift("serialiser", raw, bias, SLEW_RUN / 3, raw["time"][-1], 2 * CLOCK_PERIOD)
     difference = raw["v(ser_p)"] - raw["v(ser_n)"]
     serialiser_slew, _ = crossing_slew(raw["time"], difference, 0.0, SLEW_RUN / 3)
     result = budget(driver_noise, serialiser_noise, serialiser_slew, response_slew(response), dcd)

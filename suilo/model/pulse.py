@@ -33,6 +33,8 @@ MAX_STEP = 1e-12
 # so 300 ps, which passes at tt where 400 ps to 1 ns fail, comes first
 HELD_STARTS = (None, (300e-12, 2e-6), (1e-9, 2e-6), (200e-12, 2e-6), (100e-12, 2e-6))
 
+BIAS_LINE = "xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen"
+
 # ngspice drops a line it cannot read with a warning and goes on, so that fails a run too
 FAILURE = r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bignored\b"
 
@@ -95,7 +97,7 @@ def driver(vdd, vcc, positive, negative, quiet="", codes=None):
     if quiet:
         lines = [f"{line} {quiet}" if line.startswith("r") else line for line in lines]
     lines += ["", "* driver, dacs, bias, calibration comparator and duty detector",
-              "xbias iref nbias imod_ref ibias_ref sense_mod sense_bias supply_vdd supply_vcc 0 bias_gen",
+              BIAS_LINE,
               "xla ser_p ser_n la_p la_n la0 la1 la2 la3 la4 supply_vdd nbias supply_vcc 0 limiting_amp",
               "xout la_p la_n pad tail supply_vcc supply_vanode 0 output_stage",
               f"xdac_mod {mod} {trims['modtrim']} {trims['modrtrim']} en imod_ref tail sense_mod supply_vdd 0 dac_mod",
@@ -116,9 +118,9 @@ def includes(header, cells):
     return [f".include {header}", f".include {cells}"] + [f".include {ROOT / name}" for name in PART_FILES]
 
 
-def deck(header, cells, vdd, vcc, bits, codes=None, start=""):
+def deck(header, cells, vdd, vcc, bits, codes=None, start="", bias=()):
     positive, negative, stop = stimulus(vcc, bits)
-    saved = "v(xvcsel.jn) v(far) v(pad) v(la_p) v(la_n) v(ser_p) v(ser_n) v(tail)"
+    saved = " ".join(["v(xvcsel.jn) v(far) v(pad) v(la_p) v(la_n) v(ser_p) v(ser_n) v(tail)"] + [f"v({node})" for node in bias])
     lines = ["driver pulse run, limiting_amp and output_stage into pad, channel and vcsel"]
     lines += includes(header, cells) + [""]
     lines += driver(vdd, vcc, f"pwl({positive})", f"pwl({negative})", codes=codes)
@@ -155,11 +157,12 @@ def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
         if not Path(path).is_file():
             raise FileNotFoundError(path)
     raw_path = folder / "pulse.raw"
+    bias = held.bias_nodes(Path(netlist).read_text(), BIAS_LINE)
 
     def attempt(start):
         raw_path.unlink(missing_ok=True)
         return simulate(folder, "pulse", deck(Path(header).resolve(), Path(netlist).resolve(), vdd, vcc, bits, codes,
-                                              held.command(start)))
+                                              held.command(start), bias))
 
     try:
         _, status, output = held.first_point(HELD_STARTS, attempt, report=None)
@@ -171,6 +174,8 @@ def run(header, netlist, folder, vdd, vcc, bits=None, codes=None):
     raw = read_raw(raw_path)
     if raw["time"][-1] < stimulus(vcc, bits)[2] - 2 * STEP:
         raise RuntimeError(f"the pulse run stopped at {raw['time'][-1]:.4g} s; see {folder / 'pulse.log'}")
+    # the line rests low at both ends of the run, so the means compared hold the same data level
+    held.run_drift("pulse", raw, bias, 0.0, raw["time"][-1], SETTLED)
     return raw
 
 

@@ -82,6 +82,13 @@ def test_deck_names_the_cells_and_holds_the_codes():
     assert "tran 2.500e-13 " in text and text.split("tran ")[1].split()[3] == "1.000e-12"
 
 
+def test_deck_saves_the_bias_nodes_it_is_given():
+    text = pulse.deck("header.spice", "cells.spice", 1.2, 2.5, [0, 1], bias=["nbias", "xbias.pbias"])
+    for line in (".save ", "linearize "):
+        assert " v(nbias) v(xbias.pbias)" in text.split(line)[1].splitlines()[0]
+    assert "v(nbias)" not in pulse.deck("header.spice", "cells.spice", 1.2, 2.5, [0, 1])
+
+
 def test_run_refuses_a_missing_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
@@ -97,7 +104,7 @@ def test_run_fails_on_a_netlist_without_the_cells(tmp_path):
     environment = os.environ.get("SPICE_USERINIT_DIR")
     os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "ngspice")
     try:
-        with pytest.raises(RuntimeError):
+        with pytest.raises(ValueError, match="no known subcircuit"):
             pulse.run(header, cells, tmp_path, 1.2, 2.5, [0, 1])
     finally:
         if environment is None:
