@@ -427,7 +427,8 @@ Findings of the review of the output path
 -----------------------------------------
 
 The output path on npn13G2v was reviewed by reading its netlists, benches and notes and by
-short runs outside CI. Rows R45 to R48 concern the duty loop. R45 and R47 are not repaired,
+short runs outside CI. Rows R45 to R48 concern the duty loop, and R49 the window bench's
+operating point. R45 and R47 are not repaired,
 since the driver that answered them lost eye height in the lane (design notes, Duty
 correction at the data threshold).
 
@@ -484,3 +485,22 @@ correction at the data threshold).
      - Logic bench cases of a duty_code rounding error (-1.20 and -0.40 ps), where la_trim
        lands where the common error alone puts it, beside detector offsets of -15 and
        +15 mV; duty bench rows ``dcd`` and ``dcd_mismatch``.
+   * - R49
+     - The window bench times a serialiser whose bias has not settled. Each run held its
+       sources for 300 ns, but bias_gen's pbias line (about 17,300 um2 of lv PMOS gate from
+       a 100 uA diode) needs microseconds, so nbias sat at 0.366 V against 0.4418 V at tt
+       and the CML tails carried a third to a half of their current. The published window
+       and row ``serialiser_races`` rested on those runs.
+     - serious
+     - The bench holds its sources for 2 us with the lane's schedule of steps
+       (``suilo/held.py``), which leaves nbias within 5 uV of bias_gen's own DC solution at
+       tt and ss_hot, and fails a run whose bias_gen nets move by more than 1 mV over the
+       timed part; the mux8 bench, the driver pulse run and the serialiser slew run make
+       the same check. The window was derived again on the settled bias: 605 to 697.9 ps
+       for ck2, 816.55 to 830.55 ps for ck4 and 868.55 to 882.55 ps for ck8. The common
+       2 GHz window stays open, so no trained choice of two 2 GHz phases is needed.
+     - Window bench at both ends at four corners (``serialiser_window``,
+       ``serialiser_timing``, ``serialiser_races``, and ``bias_drift_mv`` printed for each
+       run); ``tests/test_window.py`` and ``tests/test_held.py`` (drift on either side of
+       1 mV in both signs and orders, a node not saved); the lane at ss_hot at the new
+       centre.

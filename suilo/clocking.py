@@ -10,9 +10,8 @@ CML_SWING = 0.3
 
 # falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every
 # corner, in which every clock may lie anywhere while each stage's inputs keep their setup and hold,
-# from the serialiser bench's margins at four corners (design notes, Clock window)
-WINDOW = {2: (0.6398e-9, 0.6979e-9), 4: (0.821575e-9, 0.825525e-9), 8: (0.873625e-9, 0.877575e-9)}
-
+# from the serialiser bench's margins at four corners on the settled bias (design notes, Clock window)
+WINDOW = {2: (0.605e-9, 0.6979e-9), 4: (0.81655e-9, 0.83055e-9), 8: (0.86855e-9, 0.88255e-9)}
 
 def centre():
     return {rate: 0.5 * (low + high) for rate, (low, high) in WINDOW.items()}

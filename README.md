@@ -38,19 +38,23 @@ corner.
 
 The clock window is where each CML clock's falling edge may lie after a rising ph edge,
 at the bench pins, common to the four corners. The window bench (`python3 -m suilo.window`)
-times every latch and selector input of the seven 2:1 stages against the edges that take
-it, and its runs at both ends of the window hold at least 12.5 ps of setup and hold for
-every input whose timing the clocks' placement sets (row `serialiser_timing`, 1.7 to 24.1 ps
-beyond that at four corners on the schematic). At ss_hot final_mux's b2 leaves half its
-swing 4.8 to 8.4 ps before the falling edge that should still hold it (row
-`serialiser_races`, open). The window's narrowness at 4 and 8 GHz is set by that race and
-by a0's setup (design notes, Clock window).
+starts from bias_gen's settled operating point, fails a run whose bias nets drift by more
+than 1 mV, and times every latch and selector input of the seven 2:1 stages against the
+edges that take it. Its runs at both ends of the window hold at least 12.5 ps of setup and
+hold for every input whose timing the clocks' placement sets (row `serialiser_timing`, 2.5
+to 39.7 ps beyond that), and every latch output holds against the edge that stops its
+reader (row `serialiser_races`, 2.7 to 6.1 ps), with no error and a serialiser eye of 594
+to 636 mV (`signoff sim signoff/suilo.toml window` at four corners, schematic). The bias
+nets drift by at most 0.16 mV over a run. The window's ends are set by b1 and a0's setup
+at ss_hot and ss_cold, by the inputs' hold at ff_cold and, for the 8 GHz edge's spacing
+from the 4 GHz edge, by the 66 ps up to which the races were run (design notes, Clock
+window).
 
 | clock | falling edge after a rising ph edge (ps) | centre, where the lane runs (ps) |
 |---|---|---|
-| ck2 | 639.8 to 697.9 | 668.85 |
-| ck4 | 821.575 to 825.525 | 823.55 |
-| ck8 | 873.625 to 877.575 | 875.6 |
+| ck2 | 605 to 697.9 | 651.45 |
+| ck4 | 816.55 to 830.55 | 823.55 |
+| ck8 | 868.55 to 882.55 | 875.55 |
 
 The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code moves it too.
 
@@ -185,8 +189,8 @@ joined pulse's width and a single one is not modelled.
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: the layouts, the OpenROAD flow, the IBIS-AMI model, the datasheet and two of
-the four faults. DCD, the stress margin while the supplies come up and final_mux's b2 race
-at ss_hot are not met, and the lane's and CI's CPU times are over the plan's budgets.
+the four faults. DCD and the stress margin while the supplies come up are not met, and the
+lane's and CI's CPU times are over the plan's budgets.
 
 The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
 minutes of wall time on 8 cores (2952 s in the spec check, 204 s in the faults) and 333 CPU
@@ -282,7 +286,7 @@ outside the calibration loop (about 1.2% one sigma); lv MOS of dac_bias's replic
 and mirrors on vcc and limiting_amp's tail sinks leave their 1.32 V while a supply is down
 or the reference loops start (powerup bench); the lane's operating point needs held
 transients of 400 ps steps at ss_hot and 1 ns at ff_cold, where longer steps fail at the
-first point on an HBT's self-heating; the 2 GHz stage's inputs spread over 355 ps across
-corners, more than its half period; the lane's 4 and 8 GHz clock edges lie outside the
+first point on an HBT's self-heating; the 2 GHz stage's inputs spread over 355 to 357 ps
+across corners, more than its half period; the lane's 4 and 8 GHz clock edges lie outside the
 window that the window bench publishes; the CML tails run about 10% above their 50 uA unit,
 so latch swings are 0.33 to 0.36 V.
