@@ -23,10 +23,11 @@ EARLIEST = SLOT / 4
 DATA_DRIVE = 500
 PHASE_DRIVE = 400
 LAUNCH_DELAYS = {"launch0": 0.0, "launch1600": 1.6e-9}
-# the level shifters' tails sit on the bench's nbias, from a plain operating point; the means that the
-# drift compares span two slots, over which their switching ripple evens out
+# the level shifters' tails sit on the bench's nbias, from a plain operating point. Each slot edge kicks
+# nbias down by up to 10 mv for about 100 ps, so the means that the drift compares span the first and
+# the last word of slots compared (1 ns spans read 1.38 mv at tt from the slot edges alone)
 BIAS_NODES = ("nbias",)
-DRIFT_SPAN = 2 * SLOT
+DRIFT_SPAN = WORD
 
 
 def slot_bits(count):
@@ -171,7 +172,7 @@ def main():
         sys.exit(f"mux8: the run stopped at {time[-1]:.4g} s of {stop:.4g} s; see {log}")
 
     try:
-        drift = held.run_drift("mux8", raw, BIAS_NODES, opens[0], time[-1], DRIFT_SPAN)
+        drift = held.run_drift("mux8", raw, BIAS_NODES, opens[0], opens[-1] + SLOT, DRIFT_SPAN)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"mux8: {error}")
 
