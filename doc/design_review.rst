@@ -503,4 +503,4 @@ correction at the data threshold).
        ``serialiser_timing``, ``serialiser_races``, and ``bias_drift_mv`` printed for each
        run); ``tests/test_window.py`` and ``tests/test_held.py`` (drift on either side of
        1 mV in both signs and orders, a node not saved); the lane at ss_hot at the new
-       centre.
+       centre (no error in 256 bits, eye 0.547).

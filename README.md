@@ -75,10 +75,15 @@ The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code move
 | CPU seconds, and per compared bit | 787, 3.1 | 967, 3.8 | 858, 3.4 | 957, 3.7 | at most 900, the plan's budget |
 
 Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 54857e6
-described below, with the clocks at the centre of the published window. At the earlier
-clock phases (632, 770.5 and 836.5 ps), which lay outside that window at ss_hot and
-ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. The lane's block tables, training and
-model pulse are part of its CPU time.
+described below, with the clocks at the centre of the window then published (668.85,
+823.55 and 875.6 ps). At the earlier clock phases (632, 770.5 and 836.5 ps), which lay
+outside that window at ss_hot and ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. At
+the centre of the window derived on the settled bias (651.45, 823.55 and 875.55 ps), the
+lane at ss_hot (`signoff sim signoff/suilo.toml lane --corner ss_hot`, schematic, with
+limiting_amp's trim units of commit d755f59) gave no error in 256 bits, an eye of 0.547
+against 0.574 from the model, trims 17, 16, 31 and 15, 0.46% from the DC solution and
+1132 CPU seconds. The lane's block tables, training and model pulse are part of its CPU
+time.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
 ph0, taken from the RTL run (1 cycle, 4 ns), plus the transistor delay from that edge to
