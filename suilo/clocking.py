@@ -13,6 +13,7 @@ CML_SWING = 0.3
 # from the serialiser bench's margins at four corners on the settled bias (design notes, Clock window)
 WINDOW = {2: (0.605e-9, 0.6979e-9), 4: (0.81655e-9, 0.83055e-9), 8: (0.86855e-9, 0.88255e-9)}
 
+
 def centre():
     return {rate: 0.5 * (low + high) for rate, (low, high) in WINDOW.items()}
 
