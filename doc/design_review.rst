@@ -493,8 +493,8 @@ correction at the data threshold).
        and row ``serialiser_races`` rested on those runs.
      - serious
      - The bench holds its sources for 2 us with the lane's schedule of steps
-       (``suilo/held.py``), which leaves nbias within 5 uV of bias_gen's own DC solution at
-       tt and ss_hot, and fails a run whose bias_gen nets move by more than 1 mV over the
+       (``suilo/held.py``), which leaves nbias within 7 uV of bias_gen's own DC solution at
+       four corners, and fails a run whose bias_gen nets move by more than 1 mV over the
        timed part; the mux8 bench, the driver pulse run and the serialiser slew run make
        the same check. The window was derived again on the settled bias: 605 to 697.9 ps
        for ck2, 816.55 to 830.55 ps for ck4 and 868.55 to 882.55 ps for ck8. The common
