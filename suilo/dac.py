@@ -10,6 +10,7 @@ import numpy as np
 
 from . import measure
 from .clocking import CML_SWING
+from .duty import BIAS_NODES as SLOW_NODES, bias_drift, checked_drift
 from .netlist import header_params, instances, logical_lines, mismatch_sample, TERMINALS
 from .training import LA_CODES, LA_MIDDLE
 from .raw import read_raw
@@ -29,20 +30,28 @@ CAP_MA = 12.0
 # step limits of the settling run, the first none
 SETTLE_STEP_LIMITS = (None, 1e-9)
 # comparator offset search: replica current over the reference in uA per reference, first
-# across the span in even levels, then each round across the step where the decision turned
+# across the span in even levels, then bisections of the step where the decision turned
 OFFSET_SPAN_UA = 1.0
 OFFSET_LEVELS = 5
-OFFSET_ROUNDS = 3
+OFFSET_BISECTIONS = 6
 # cal_comparator's output latch holds the last decision, and the comparator trips higher after a
 # low decision than after a high one, so each trip is read with the latch set either way
 HISTORIES = ("rising", "falling")
 # the logic clocks the comparator 513 cycles of 4 ns (2.052 us) after each trim step; the settling
 # run watches each trim for longer, so that a slow compare is measured rather than cut off
 COMPARE_WINDOW_US = 2.6
+# each code step of the settling run is watched for 0.3 us; the slowest settled in 0.11 us
+CODE_WINDOW = 0.3e-6
+# a gap of 0.2 us before each side's first code step and before the first compare window
+CODE_START = 0.2e-6
 # an offset compare: one clock of 4 ns as the logic gives it, read two cycles after the rise
-# where the logic takes the decision
-COMPARE_CLOCK = 10e-9
+# where the logic takes the decision; the run starts from an operating point, so the clock
+# rises after 2 ns
+COMPARE_CLOCK = 2e-9
 COMPARE_READ = COMPARE_CLOCK + 8e-9
+# gmin stepping finds the operating points of the replica, sweep, pair and compare runs after Newton
+# has spent its whole iteration limit, so they go to it at once
+GMIN_FIRST = (".options noopiter",)
 # step limits of the compare runs, the first none: at ff_cold one compare stopped on a time step
 # too small in the limiting amplifier at the clock edge, and ran through with the step held to 20 ps
 COMPARE_STEP_LIMITS = (None, 20e-12)
@@ -70,6 +79,8 @@ xvcsel supply_vanode far vcsel
 """
 
 STRESSED = ("xout", "xdac_mod", "xdac_bias")
+# bias nodes whose drift over the settling run's compares is held to the duty bench's limit
+BIAS_NODES = SLOW_NODES[True]
 
 
 def mod_target_ma(code):
@@ -219,7 +230,8 @@ def replica_tables(header, netlist, folder, trims=TRIMS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, vcc = header_supplies(header)
-    text = deck(header, netlist, "replica currents at the replica trims", replica_body(vdd, trims), vdd, vcc, default_codes())
+    text = deck(header, netlist, "replica currents at the replica trims", replica_body(vdd, trims), vdd, vcc, default_codes(),
+                cards=GMIN_FIRST)
     output = run(folder, "replica", text)
     blocks = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)", "v(xcmp.tailfilt)", "v(sense_mod)"])
     measured = {"replica_mod_ua": [], "replica_bias_ua": []}
@@ -268,11 +280,14 @@ def trip_bracket(levels, highs):
     return float(levels[turns[0]]), float(levels[turns[0] + 1])
 
 
-def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFSET_LEVELS, rounds=OFFSET_ROUNDS):
+def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFSET_LEVELS, rounds=1 + OFFSET_BISECTIONS,
+                  inner=1):
     """Level at which each side's decision turns high, with the half width of the last step left.
 
-    decide takes a list of levels for each side and returns a decision at each level."""
-    if count < 2 or rounds < 1 or not span > 0:
+    The first round sets count levels across the span, and each later round inner levels inside
+    the last bracket, one being a bisection. decide takes a list of levels for each side and
+    returns a decision at each level."""
+    if count < 2 or inner < 1 or rounds < 1 or not span > 0:
         raise ValueError(f"{count} levels over {span} uA in {rounds} rounds is no search")
     brackets = {}
     levels = {side: [float(level) for level in np.linspace(-span, span, count)] for side in sides}
@@ -294,7 +309,7 @@ def offset_search(decide, sides=("mod", "bias"), span=OFFSET_SPAN_UA, count=OFFS
                     raise
                 # decisions that turn more than once inside the last bracket, whose ends decided low
                 # and high, leave that bracket as the finest
-        levels = {side: [float(level) for level in np.linspace(*brackets[side], count + 2)[1:-1]] for side in sides}
+        levels = {side: [float(level) for level in np.linspace(*brackets[side], inner + 2)[1:-1]] for side in sides}
     return {side: ((low + high) / 2, (high - low) / 2) for side, (low, high) in brackets.items()}
 
 
@@ -332,7 +347,7 @@ def comparator_trips(header, netlist, folder, tables):
                          (COMPARE_CLOCK + 4e-9 + edge, 0.0)]}
     # cal_high is the inverse of the latch node keep
     held = {"rising": (vdd, 0.0), "falling": (0.0, vdd)}
-    rounds = iter(range(1, OFFSET_ROUNDS + 1))
+    rounds = iter(range(1, OFFSET_BISECTIONS + 2))
 
     def decide(levels):
         index, highs = next(rounds), {}
@@ -343,7 +358,7 @@ def comparator_trips(header, netlist, folder, tables):
             for attempt, limit in enumerate(COMPARE_STEP_LIMITS):
                 text = deck(header, netlist, f"one compare at each sense-node test current, {history}",
                             compare_body(vdd, trims, tables, asked, limit), vdd, vcc, codes, True, clock,
-                            [f".ic v(xcmp.keep)={keep:g} v(xcmp.keepb)={inverse:g}"])
+                            [f".ic v(xcmp.keep)={keep:g} v(xcmp.keepb)={inverse:g}", *GMIN_FIRST])
                 try:
                     output = run(folder, name, text)
                     break
@@ -397,15 +412,17 @@ def allowed_bias(mod):
     return max(fits)
 
 
-def sweep_cases(trims):
-    """(label, codes, one) for each mod and bias code in both data states with the trims found."""
+def sweep_cases(trims, stress=True):
+    """(label, codes, one) for each mod and bias code in both data states with the trims found.
+    Without stress, the bias codes run in the zero state alone, which gives their current."""
     cases = []
     calibrated = default_codes(**trims)
     for one in (True, False):
         for mod in range(2 ** MOD_BITS):
             cases.append((f"mod {mod} {int(one)}", dict(calibrated, mod=mod), one))
-        for bias in range(2 ** BIAS_BITS):
-            cases.append((f"bias {bias} {int(one)}", dict(calibrated, bias=bias), one))
+        if stress or not one:
+            for bias in range(2 ** BIAS_BITS):
+                cases.append((f"bias {bias} {int(one)}", dict(calibrated, bias=bias), one))
     return cases
 
 
@@ -550,29 +567,39 @@ def settle_run(header, netlist, folder, trims, tables, trips):
     offsets = model_offsets(trips)
     codes_at = {dac: trip_neighbours(tables[f"replica_{dac}_ua"], offsets[dac], trims[f"{dac}rtrim"])
                 for dac in ("mod", "bias")}
-    code_windows = {"mod_rise": (0.2e-6, 1.7e-6), "mod_fall": (1.7e-6, 3.2e-6), "bias_rise": (3.4e-6, 4.9e-6),
-                    "bias_fall": (4.9e-6, 6.4e-6)}
+    # mod from 0 to 63 and back, then bias from 0 to 31 and back, each code held for one window
+    gap, span = CODE_START, CODE_WINDOW
+    bias_start = gap + 2 * span + gap
+    code_windows = {"mod_rise": (gap, gap + span), "mod_fall": (gap + span, gap + 2 * span),
+                    "bias_rise": (bias_start, bias_start + span), "bias_fall": (bias_start + span, bias_start + 2 * span)}
     # each side steps from trim 31 to the code below the trip, then from trim 0 to the code above it
     window = 1e-6 * COMPARE_WINDOW_US
     compare_windows = []
-    for dac, start in (("mod", 6.6e-6), ("bias", 6.9e-6 + 2 * window)):
+    mod_start = code_windows["bias_fall"][1] + gap
+    for dac, start in (("mod", mod_start), ("bias", mod_start + 0.3e-6 + 2 * window)):
         below, above = codes_at[dac]
         compare_windows += [(dac, below, start, start + window), (dac, above, start + window + 0.2e-6, start + 2 * window + 0.2e-6)]
     stop = compare_windows[-1][3]
     waveforms = {}
-    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (0.2e-6, 63), (1.7e-6, 0), (3.3e-6, MOD_DEFAULT)]))
-    waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (3.2e-6, 0), (3.4e-6, 31), (4.9e-6, 0),
-                                                 (6.4e-6, BIAS_DEFAULT)]))
-    for dac, lead in (("mod", 0.15e-6), ("bias", 0.3e-6)):
+    waveforms.update(pins_of("mod", MOD_BITS, [(0, 0), (gap, 63), (gap + span, 0), (bias_start - gap / 2, MOD_DEFAULT)]))
+    waveforms.update(pins_of("bias", BIAS_BITS, [(0, BIAS_DEFAULT), (bias_start - gap, 0), (bias_start, 31),
+                                                 (bias_start + span, 0), (bias_start + 2 * span, BIAS_DEFAULT)]))
+    leads = {"mod": 0.15e-6, "bias": 0.3e-6}
+    stepped = [compare_windows[2][2] - 0.1e-6]
+    for dac, lead in leads.items():
         (_, below, first, end), (_, above, second, _) = [item for item in compare_windows if item[0] == dac]
+        stepped += [first - lead, first, end, second]
         waveforms.update(pins_of(f"{dac}rtrim", TRIM_BITS, [(0, trims[f"{dac}rtrim"]), (first - lead, 31), (first, below),
                                                             (end, 0), (second, above)]))
-    waveforms["cal_sel"] = steps([(0, 0), (compare_windows[2][2] - 0.1e-6, vdd)])
-    # the logic raises cal_clk for one 4 ns cycle of ph0 at each compare
+    waveforms["cal_sel"] = steps([(0, 0), (stepped[0], vdd)])
+    # the logic raises cal_clk for one 4 ns cycle of ph0 at each compare, here from the first step to
+    # trim 31 on, since no figure reads a decision before it
     period, high = 32e-9, 4e-9
+    clocked = compare_windows[0][2] - leads["mod"]
+    rises = np.array([k * period + period / 2 for k in range(int(stop / period))])
+    rises = rises[rises >= clocked]
     clock = [(0.0, 0.0)]
-    for k in range(int(stop / period)):
-        rise = k * period + period / 2
+    for rise in rises:
         clock += [(rise, 0.0), (rise + 0.2e-9, vdd), (rise + high, vdd), (rise + high + 0.2e-9, 0.0)]
     waveforms["cal_clk"] = clock
     # trapezoidal steps collapsed on a code step at ss_hot; gear integration runs through. One mismatch
@@ -581,7 +608,8 @@ def settle_run(header, netlist, folder, trims, tables, trips):
     codes = default_codes(**trims)
     for attempt, limit in enumerate(SETTLE_STEP_LIMITS):
         body = ["option method=gear", f"tran 2n {stop:.4e}" + (f" 0 {limit:.4e}" if limit else ""),
-                "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) v(xcmp.levelbias) v(cal_high)"]
+                "wrdata settle.txt v(xvcsel.jn) v(far) v(sense_mod) v(xcmp.tailfilt) v(sense_bias) v(xcmp.levelbias) v(cal_high) "
+                + " ".join(f"v({node})" for node in BIAS_NODES)]
         try:
             run(folder, "settle", deck(header, netlist, "code and replica trim steps", body, vdd, vcc, codes, True, waveforms))
             break
@@ -596,10 +624,19 @@ def settle_run(header, netlist, folder, trims, tables, trips):
                for name, (begin, end) in code_windows.items()}
     figures["settle_us"] = max(figures.values())
 
+    # a bias still settling from the code steps would move the compares. Each trim step kicks
+    # dac_bias's base line by up to 20 mV for some 0.3 us, so the drift is read over the second half
+    # of each compare window, up to the next trim or select step
+    waveforms = {node: columns[f"v({node})"] for node in BIAS_NODES}
+    drifts = []
+    for dac, code, begin, end in compare_windows:
+        quiet = min([end] + [time for time in stepped if begin < time < end])
+        drifts.append(checked_drift(f"settle, {dac} trim {code}", bias_drift(time, waveforms, (begin + end) / 2, quiet, period)))
+    figures["bias_drift_mv"] = 1e3 * max(drifts)
+
     # the decision expected at each trim is the one of the trip measured after the decisions at the
     # rail before it, high at trim 31 and low at trim 0; the comparator has to give it at every
     # compare from then on, read just after each clock
-    rises = np.array([k * period + period / 2 for k in range(int(stop / period))])
     waits, wrong, margins = [], 0, []
     for (dac, code, begin, end), history in zip(compare_windows, ("falling", "rising") * 2):
         margin = tables[f"replica_{dac}_ua"][code] - IREF_UA - trips[dac][history][0]
@@ -648,7 +685,8 @@ def operating_points(header, netlist, folder, name, cases, repeat=None):
     if repeat:
         body = alter(repeat, vdd, cases[0][1]) + replica_body(vdd)[:7] + ["op", "echo replica repeat", "print i(vclamp_mod) i(vclamp_bias)",
                                         "alter rclamp_mod = 1e12", "alter rclamp_bias = 1e12"] + body
-    text = deck(header, netlist, "codes through pad, channel and vcsel", body, vdd, vcc, cases[0][1], cases[0][2])
+    text = deck(header, netlist, "codes through pad, channel and vcsel", body, vdd, vcc, cases[0][1], cases[0][2],
+                cards=GMIN_FIRST)
     output = run(folder, name, text)
     if repeat:
         values = printed(output, ["i(vclamp_mod)", "i(vclamp_bias)"], "replica").get("replica repeat")
@@ -667,9 +705,11 @@ def operating_points(header, netlist, folder, name, cases, repeat=None):
     return (currents, paths, repeated) if repeat else (currents, paths)
 
 
-def sweep(header, netlist, folder, trims, tables):
-    """Every code in both data states, the allowed pairs and the defaults, on transistors."""
-    cases = sweep_cases(trims)
+def sweep(header, netlist, folder, trims, tables, stress=True):
+    """Every code in both data states, the allowed pairs and the defaults, on transistors. Without
+    stress (a mismatch sample, whose rows read the code errors alone) the run leaves out the bias
+    codes in the one state, the pairs and the stress margin."""
+    cases = sweep_cases(trims, stress)
     currents, paths, repeated = operating_points(header, netlist, folder, "sweep", cases,
                                                  default_codes(modrtrim=trims["modrtrim"], biasrtrim=trims["biasrtrim"]))
     # a mismatch sample must be the same circuit in every run of the bench
@@ -681,6 +721,14 @@ def sweep(header, netlist, folder, trims, tables):
     ibias = [currents[f"bias {code} 0"] for code in range(2 ** BIAS_BITS)]
     mod_errors, mod_worst = code_errors(imod, mod_target_ma)
     bias_errors, bias_worst = code_errors(ibias, bias_target_ma)
+    figures = {"imod_error_pct": abs(mod_worst), "imod_worst_signed_pct": mod_worst,
+               "ibias_error_pct": abs(bias_worst), "ibias_worst_signed_pct": bias_worst,
+               "imod_nonmonotonic": nonmonotonic(imod), "ibias_nonmonotonic": nonmonotonic(ibias),
+               "imod_code0_ma": imod[0], "imod_code47_ma": imod[MOD_DEFAULT], "imod_code63_ma": imod[-1],
+               "ibias_code0_ma": ibias[0], "ibias_code16_ma": ibias[BIAS_DEFAULT], "ibias_code31_ma": ibias[-1]}
+    details = {"imod_ma": imod, "ibias_ma": ibias, "imod_error_pct": mod_errors, "ibias_error_pct": bias_errors}
+    if not stress:
+        return figures, details
 
     pairs = pair_cases(trims, imod, ibias, tables)
     pair_currents, pair_paths = operating_points(header, netlist, folder, "pairs", pairs)
@@ -689,15 +737,9 @@ def sweep(header, netlist, folder, trims, tables):
     devices = stressed_devices(Path(netlist).read_text())
     margin, device, index = soa_over_states(paths + pair_paths, devices)
     labels = [label for label, _, _ in cases + pairs]
-    figures = {"imod_error_pct": abs(mod_worst), "imod_worst_signed_pct": mod_worst,
-               "ibias_error_pct": abs(bias_worst), "ibias_worst_signed_pct": bias_worst,
-               "imod_nonmonotonic": nonmonotonic(imod), "ibias_nonmonotonic": nonmonotonic(ibias),
-               "imod_code0_ma": imod[0], "imod_code47_ma": imod[MOD_DEFAULT], "imod_code63_ma": imod[-1],
-               "ibias_code0_ma": ibias[0], "ibias_code16_ma": ibias[BIAS_DEFAULT], "ibias_code31_ma": ibias[-1],
-               "peak_current_ma": max(peaks.values()), "peak_calibrated_ma": peaks["calibrated"],
-               "peak_failed_ma": peaks["failed"], "peak_default_ma": peaks["default"], "soa_margin_v": margin}
-    details = {"imod_ma": imod, "ibias_ma": ibias, "imod_error_pct": mod_errors, "ibias_error_pct": bias_errors,
-               "pairs_ma": pair_currents, "soa_device": device, "soa_case": labels[index]}
+    figures.update({"peak_current_ma": max(peaks.values()), "peak_calibrated_ma": peaks["calibrated"],
+                    "peak_failed_ma": peaks["failed"], "peak_default_ma": peaks["default"], "soa_margin_v": margin})
+    details.update({"pairs_ma": pair_currents, "soa_device": device, "soa_case": labels[index]})
     return figures, details
 
 
@@ -743,10 +785,12 @@ def main(argv=None):
             print(f"{name} = {value}")
         print(f"trim_rail_distance = {min(min(value, 31 - value) for value in trims.values())}")
 
-        figures, details = sweep(header, netlist, folder, trims, tables)
-        # the trim-step transient feeds only rows held at the corners, so a mismatch sample leaves it out
-        if mismatch_sample(header):
-            print("mismatch sample: the code and trim step transient is run at the corners only")
+        # the rows with samples read the code errors alone, so a mismatch sample leaves out the stress
+        # states, the pairs and the trim-step transient
+        sample = mismatch_sample(header)
+        figures, details = sweep(header, netlist, folder, trims, tables, stress=not sample)
+        if sample:
+            print("mismatch sample: the stress states, the pairs and the code and trim step transient run at the corners only")
         else:
             figures.update(settle_run(header, netlist, folder, trims, tables, trips))
     except (RuntimeError, ValueError, KeyError, ImportError) as error:
@@ -757,7 +801,8 @@ def main(argv=None):
     (folder / "dac.json").write_text(json.dumps(dict(figures, **details, **tables), indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"most stressed device: {details['soa_device']} at {details['soa_case']}")
+    if "soa_device" in details:
+        print(f"most stressed device: {details['soa_device']} at {details['soa_case']}")
 
 
 if __name__ == "__main__":

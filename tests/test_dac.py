@@ -41,6 +41,18 @@ def test_nonmonotonic_counts_equal_and_falling_steps():
         dac.nonmonotonic([1])
 
 
+def test_sweep_cases_of_a_sample_run_the_bias_codes_in_the_zero_state_alone():
+    trims = {"modtrim": 14, "modrtrim": 14, "biastrim": 13, "biasrtrim": 13}
+    full, sample = dac.sweep_cases(trims), dac.sweep_cases(trims, stress=False)
+    assert len(full) == 2 * (64 + 32) and len(sample) == 2 * 64 + 32
+    labels = {label for label, _, _ in sample}
+    assert {f"mod {code} {state}" for code in range(64) for state in (0, 1)} <= labels
+    assert {f"bias {code} 0" for code in range(32)} <= labels
+    assert not any(label.startswith("bias") and label.endswith(" 1") for label in labels)
+    for label, codes, one in sample:
+        assert one == label.endswith(" 1") and codes["biastrim"] == 13
+
+
 def test_allowed_bias_keeps_the_sum_of_targets_within_the_cap():
     assert dac.allowed_bias(0) == 31
     assert dac.allowed_bias(63) == 15
@@ -111,10 +123,10 @@ def test_offset_search_finds_a_known_trip_on_each_side():
         return {side: [level > trips[side] for level in points] for side, points in levels.items()}
 
     found = dac.offset_search(decide)
-    assert len(calls) == dac.OFFSET_ROUNDS
+    assert len(calls) == 1 + dac.OFFSET_BISECTIONS
     for side, trip in trips.items():
         offset, step = found[side]
-        assert step < 0.01
+        assert step < 0.005
         assert abs(offset - trip) <= step + 1e-12
     with pytest.raises(ValueError):
         dac.offset_search(lambda levels: {"mod": [True] * len(levels["mod"]), "bias": [False] * len(levels["bias"])})
@@ -122,6 +134,22 @@ def test_offset_search_finds_a_known_trip_on_each_side():
         dac.offset_search(lambda levels: {"mod": [level > 0 for level in levels["mod"]]})
     with pytest.raises(ValueError):
         dac.offset_search(lambda levels: {side: [level > 0 for level in points][1:] for side, points in levels.items()})
+
+
+def test_offset_search_bisects_after_five_levels():
+    sizes = []
+
+    def decide(levels):
+        sizes.append(len(levels["mod"]))
+        return {side: [level > 0.137 for level in points] for side, points in levels.items()}
+
+    trip, half = dac.offset_search(decide, sides=("mod",))["mod"]
+    assert sizes == [5] + [1] * 6
+    # 0.5 uA between the first levels, halved six times
+    assert half == pytest.approx(0.5 / 2 ** 7)
+    assert abs(trip - 0.137) <= half
+    # 44 compares for both sides and both histories, against 60 for three rounds of five
+    assert 4 * sum(sizes) == 44
 
 
 def test_comparator_trips_inject_the_current_per_reference_with_the_latch_held(monkeypatch, tmp_path):
@@ -315,7 +343,7 @@ def test_comparator_trips_repeat_a_failed_run_once_with_the_step_held(monkeypatc
 
     monkeypatch.setattr(dac, "run", run)
     trips, _ = dac.comparator_trips(header, None, tmp_path, tables)
-    assert len(limited) == 2 * dac.OFFSET_ROUNDS
+    assert len(limited) == 2 * (1 + dac.OFFSET_BISECTIONS)
     # a comparator that turns at no test current trips at the clamped reading of trim 15
     assert trips["bias"]["rising"][0] == pytest.approx(tables["replica_bias_ua"][15] - 100, abs=0.01)
 
@@ -334,7 +362,7 @@ def test_offset_search_keeps_the_last_bracket_where_a_finer_round_turns_twice():
             return {side: [True, False, True, True, True] for side in levels}
         return {side: [level > 0.3 for level in points] for side, points in levels.items()}
     decide.rounds = 0
-    found = dac.offset_search(decide, sides=("mod",))
+    found = dac.offset_search(decide, sides=("mod",), rounds=3, inner=5)
     trip, half = found["mod"]
     assert trip - half <= 0.3 <= trip + half
     assert 0.03 < half < 0.1
@@ -342,4 +370,52 @@ def test_offset_search_keeps_the_last_bracket_where_a_finer_round_turns_twice():
     def garbled(levels):
         return {side: [True, False, True, True, True] for side in levels}
     with pytest.raises(ValueError):
-        dac.offset_search(garbled, sides=("mod",))
+        dac.offset_search(garbled, sides=("mod",), rounds=3, inner=5)
+
+
+def test_settle_run_clocks_the_comparator_from_its_first_trim_step_and_checks_the_bias_drift(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n.param vanode=3.3\n")
+    tables = {"replica_mod_ua": [80 + 1.3 * trim for trim in range(32)],
+              "replica_bias_ua": [81 + 1.25 * trim for trim in range(32)]}
+    trips = {side: {"rising": (0.05, 0.004), "falling": (-0.05, 0.004)} for side in ("mod", "bias")}
+    trims = {"modtrim": 15, "modrtrim": 15, "biastrim": 15, "biasrtrim": 15}
+    decks, ramp = {}, {"mv": 0.0}
+
+    def run(folder, name, text):
+        decks[name] = text
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran 2n")).split()[2])
+        names = text.split("wrdata settle.txt ")[1].splitlines()[0].split()
+        time = np.linspace(0, stop, 20001)
+        columns = {column: np.full_like(time, 0.5) for column in names}
+        columns["v(xvcsel.jn)"] = np.full_like(time, 1.4)
+        columns["v(cal_high)"] = np.full_like(time, 1.2)
+        columns["v(nbias)"] = 0.47 + 1e-3 * ramp["mv"] * time / stop
+        lines = [" ".join(["time"] + names)] + [" ".join(f"{value:.9e}" for value in row)
+                                                for row in np.column_stack([time] + [columns[column] for column in names])]
+        (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(dac, "run", run)
+    figures = dac.settle_run(header, None, tmp_path, trims, tables, trips)
+    assert figures["bias_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["settle_us"] == 0.0
+    clock = next(line for line in decks["settle"].splitlines() if line.startswith("vcal_clk "))
+    points = [float(word) for word in clock.split("pwl(")[1].rstrip(")").split()]
+    rises = [time for time, level, after in zip(points[0::2], points[1::2], points[3::2]) if level == 0 and after > 0.6]
+    # the code steps end at 1.6 us and the first step to trim 31 comes 0.15 us before the first compare at 1.8 us
+    assert rises[0] == pytest.approx(1.68e-6, abs=1e-12)
+    assert len(rises) == 344
+    for line in decks["settle"].splitlines():
+        if line.startswith("vmod0 "):
+            steps = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+            assert steps[1:] == pytest.approx([0.2e-6, 0.201e-6, 0.5e-6, 0.501e-6, 0.9e-6, 0.901e-6])
+
+    # the drift is read over the last 1.3 us of each mod window, so 20 mV over the 12.7 us run is
+    # about 2 mV there, beyond the duty bench's 1 mV
+    ramp["mv"] = 20.0
+    with pytest.raises(RuntimeError):
+        dac.settle_run(header, None, tmp_path, trims, tables, trips)
+    ramp["mv"] = -5.0
+    figures = dac.settle_run(header, None, tmp_path, trims, tables, trips)
+    assert figures["bias_drift_mv"] == pytest.approx(5.0 * (1.3 - 0.032) / 12.7, rel=0.01)
