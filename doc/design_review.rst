@@ -484,3 +484,21 @@ correction at the data threshold).
      - Logic bench cases of a duty_code rounding error (-1.20 and -0.40 ps), where la_trim
        lands where the common error alone puts it, beside detector offsets of -15 and
        +15 mV; duty bench rows ``dcd`` and ``dcd_mismatch``.
+   * - R52
+     - CI spends CPU where no row reads it. The dac bench's settling run clocks the
+       comparator through its code steps, each compare idles for half its run, the offset
+       search makes 60 compares where 44 reach its bracket, the operating points go through
+       gmin stepping after Newton fails, and the mismatch samples run states that no sample
+       row reads.
+     - serious for CI on fewer cores
+     - The settling run holds each code step for 0.3 us and clocks the comparator from the
+       first step to trim 31 on. A compare raises its clock 2 ns after its operating point,
+       and the search runs five levels and then six bisections. The replica, sweep, pair and
+       compare runs take noopiter. A sample runs the bias codes in the zero state alone,
+       without the pairs and the stress margin. The settling run holds the drift of its bias
+       nodes over each compare window to 1 mV with the duty bench's check. The duty decks had
+       no unused operating point left, and the lane already ran under KLU.
+     - ``tests/test_dac.py`` (the bisecting search, the sample's states, the settling run's
+       clock, code steps and drift); dac bench runs at four corners before and after, with
+       the same trims and row figures in 349 to 506 CPU seconds against 604 to 709 (design
+       notes, CPU time of CI, second cut).
