@@ -40,12 +40,12 @@ HISTORIES = ("rising", "falling")
 # the logic clocks the comparator 513 cycles of 4 ns (2.052 us) after each trim step; the settling
 # run watches each trim for longer, so that a slow compare is measured rather than cut off
 COMPARE_WINDOW_US = 2.6
-# each code step of the settling run is watched for 0.3 us; the slowest settled in 0.11 us
+# each code step of the settling run is watched for 0.3 us, where the slowest settled in 0.113 us
 CODE_WINDOW = 0.3e-6
 # a gap of 0.2 us before each side's first code step and before the first compare window
 CODE_START = 0.2e-6
 # an offset compare: one clock of 4 ns as the logic gives it, read two cycles after the rise
-# where the logic takes the decision; the run starts from an operating point, so the clock
+# where the logic takes the decision. The run starts from an operating point, so the clock
 # rises after 2 ns
 COMPARE_CLOCK = 2e-9
 COMPARE_READ = COMPARE_CLOCK + 8e-9
