@@ -1,6 +1,5 @@
 Design review
-=============
-
+======
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, and a second set of cases was later found by reading the plan. Each finding is
 kept below with the test or run that covers it. A part that is not built yet is named,
@@ -504,3 +503,22 @@ correction at the data threshold).
        run); ``tests/test_window.py`` and ``tests/test_held.py`` (drift on either side of
        1 mV in both signs and orders, a node not saved); the lane at ss_hot at the new
        centre (no error in 256 bits, eye 0.547).
+=======
+   * - R52
+     - CI spends CPU where no row reads it. The dac bench's settling run clocks the
+       comparator through its code steps, each compare idles for half its run, the offset
+       search makes 60 compares where 44 reach its bracket, the operating points go through
+       gmin stepping after Newton fails, and the mismatch samples run states that no sample
+       row reads.
+     - serious for CI on fewer cores
+     - The settling run holds each code step for 0.3 us and clocks the comparator from the
+       first step to trim 31 on. A compare raises its clock 2 ns after its operating point,
+       and the search runs five levels and then six bisections. The replica, sweep, pair and
+       compare runs take noopiter. A sample runs the bias codes in the zero state alone,
+       without the pairs and the stress margin. The settling run holds the drift of its bias
+       nodes over each compare window to 1 mV with the duty bench's check. The duty decks had
+       no unused operating point left, and the lane already ran under KLU.
+     - ``tests/test_dac.py`` (the bisecting search, the sample's states, the settling run's
+       clock, code steps and drift); dac bench runs at four corners before and after, with
+       the same trims and row figures in 349 to 506 CPU seconds against 604 to 709 (design
+       notes, CPU time of CI, second cut).
