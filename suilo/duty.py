@@ -70,7 +70,7 @@ DUTY_MIDDLE = 32
 LA_RUN = tuple(range(0, LA_CODES, LA_CODES // 8)) + (LA_CODES - 1,)
 WORKERS = 2
 
-IP_FILES = ["spice/final_mux.spice"]
+IP_FILES = ["build/netlist/final_mux.spice"]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
 PHASES = ("1010", "0101")
 DAC_DEFAULTS = {"mod": 47, "bias": 16, "trim": 16, "rtrim": 16}

@@ -26,7 +26,7 @@ DUTY_CODE = 32
 FIRST_COMPARED = 16
 WORDS = 2
 LAST_COMPARED = 96
-IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice"]
+IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "build/netlist/final_mux.spice"]
 RATES = {"ck2": 2, "ck4": 4, "ck8": 8}
 # held-source transients for the operating point, since Newton and gmin stepping stall on the bistable
 # latches; 300 ns charges the bias line's 3 pF from iref, and a corner whose held transient stalls

@@ -6,7 +6,7 @@ final_mux, 8 ghz clock, two 8 gb/s streams to 16 gb/s, tt
 .lib cornerCAP.lib cap_typ
 .include build/netlist/cml_latch.spice
 .include build/netlist/cml_sel.spice
-.include spice/final_mux.spice
+.include build/netlist/final_mux.spice
 
 * supplies and bias
 vcc vcc 0 2.5

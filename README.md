@@ -231,8 +231,8 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are pinned in `requirements.txt`, 
 
 | folder | holds |
 |---|---|
-| `xschem/` | one leaf schematic for each block, with the reason for each size beside the device |
-| `spice/` | the levels above the leaves: `mux2_cml`, `final_mux`, `serialiser` and the lane, `suilo_lane` |
+| `xschem/` | one leaf schematic for each block, with the reason for each size beside the device, and the symbols of the cells that final_mux places |
+| `spice/` | the levels above the leaves: `mux2_cml`, `serialiser` and the lane, `suilo_lane` |
 | `rtl/` | tx_logic in SystemVerilog |
 | `benches/` | the lane's deck and its bias part, the powerup deck, one deck for each block at tt in `blocks/`, bench parts that are not IP (package trace, VCSEL, pad remainder) in `parts/`, and the crossed-corner configuration |
 | `suilo/` | the benches (lane, dac, duty, powerup, logic, mux8, window, crossed), their measurements, the bit-level model of the serialiser tree, the training models |
@@ -244,7 +244,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are pinned in `requirements.txt`, 
 ## Blocks
 
 Every block of the data path is transistors in the lane: leaf cells are xschem schematics
-netlisted by the Makefile, and the levels above them are hand-written SPICE. The lane holds
+netlisted by the Makefile (final_mux among them), and the levels above them are hand-written SPICE. The lane holds
 1269 lv MOS and 248 HBTs. The figures in the last column are printed by the block's own
 deck at tt on the schematic, or by the bench named.
 
@@ -256,7 +256,7 @@ deck at tt on the schematic, or by the bench named.
 | cml_latch | vcc | direct-coupled latch, 0.25 mA unit scaled by m | 1 | 6 | 6.8 ps clock to output at m=10 |
 | cml_sel | vcc | 2:1 selector, 0.25 mA unit scaled by m | 1 | 6 | |
 | mux2_cml (x6) | vcc | three latches and a selector, m=3 at 2 GHz and m=5 at 4 GHz | | | |
-| final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
+| final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves, one leaf schematic that places cml_latch and cml_sel by their symbols | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
 | limiting_amp | vdd, vcc | two CML stages, their loads shifted down so that the output pair's tail sits near 0.37 V at ss_cold, 6 mA emitter followers to the output pair, 5-bit offset trim pulling from the first stage's inputs (a half unit as its lowest bit, sign and magnitude above it), eight units always on to centre it on the pad's pulse width | 33 | 8 | 410 and 430 mV swing, 8.3 and 11.8 ps edges (20 to 80%) into the output pair, 19.1 mA from vcc (Gear integration) |
