@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname m=@m"
 template="name=x1 m=1"
+spice_sym_def="* cml_sel comes from its own netlist, as ngspice refuses m on a subcircuit defined twice"
 }
 V {}
 S {}
