@@ -92,7 +92,7 @@ logic: $(REQUIREMENTS)
 
 # training parameters from the dac and duty tables at tt, through a bench of a scratch copy of
 # the configuration, so that sign-off never runs it
-TRAINING_CELLS := "bias_gen", "clkbuf_8g", "cml_latch", "cml_sel", "final_mux", "limiting_amp", "output_stage", "duty_detector", "dac_mod", "dac_bias", "cal_comparator"
+TRAINING_CELLS := "bias_gen", "clkbuf_8g", "cml_latch", "cml_sel", "limiting_amp", "output_stage", "duty_detector", "dac_mod", "dac_bias", "cal_comparator"
 training-parameters: netlists $(REQUIREMENTS)
 	@mkdir -p build/training
 	cp signoff/suilo.toml build/training/suilo.toml

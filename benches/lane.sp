@@ -3,6 +3,7 @@ suilo lane, prbs7 words at 16 gb/s through pad, channel and vcsel
 .include lane_corner.spice
 .include spice/serialiser.spice
 .include spice/mux2_cml.spice
+.include build/netlist/final_mux.spice
 .include spice/suilo_lane.spice
 .include benches/parts/channel.spice
 .include benches/parts/vcsel.spice

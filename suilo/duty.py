@@ -70,6 +70,7 @@ DUTY_MIDDLE = 32
 LA_RUN = tuple(range(0, LA_CODES, LA_CODES // 8)) + (LA_CODES - 1,)
 WORKERS = 2
 
+IP_FILES = ["build/netlist/final_mux.spice"]
 PART_FILES = ["benches/parts/channel.spice", "benches/parts/vcsel.spice", "benches/parts/pad.spice"]
 PHASES = ("1010", "0101")
 DAC_DEFAULTS = {"mod": 47, "bias": 16, "trim": 16, "rtrim": 16}
@@ -255,7 +256,7 @@ def path_deck(header, netlist, supplies, pins, pattern, control, dacs=False, ini
     cells = subcircuits(Path(netlist).read_text())
     rails = {"vdd": "supply_vdd", "vcc": "supply_vcc", "gnd": "0"}
     lines = [f"suilo duty path, {pattern} from the 8 ghz clock to the vcsel", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / name}" for name in PART_FILES]
+    lines += [f".include {ROOT / name}" for name in IP_FILES + PART_FILES]
 
     lines += ["", "* supplies", f"vvdd supply_vdd 0 {vdd}", f"vvcc supply_vcc 0 {vcc}",
               f"vvanode supply_vanode 0 {supplies['vanode']}", "", "* reference current", "iiref supply_vcc iref 100u"]
@@ -522,7 +523,7 @@ def stand_in(node):
 
 def hbt_models(netlist, deck):
     """{thermal node: model} for every HBT below the deck's instance lines."""
-    text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in PART_FILES)
+    text = Path(netlist).read_text() + "".join((ROOT / name).read_text() for name in IP_FILES + PART_FILES)
     models = {}
     for line in deck.splitlines():
         if not line.lower().startswith("x"):

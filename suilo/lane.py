@@ -68,7 +68,7 @@ TRAINED = {"modtrim": "mod_trim", "modrtrim": "mod_rtrim", "biastrim": "bias_tri
            "duty": "duty_code", "la": "la_trim"}
 
 SUPPLIES = {"vdd": "supply_vdd", "vcc": "supply_vcc", "vanode": "supply_vanode"}
-IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/suilo_lane.spice"]
+IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "build/netlist/final_mux.spice", "spice/suilo_lane.spice"]
 
 
 def lane_words(count=WORDS, folder=None):
