@@ -26,7 +26,7 @@ DUTY_CODE = 32
 FIRST_COMPARED = 16
 WORDS = 2
 LAST_COMPARED = 96
-IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "spice/final_mux.spice"]
+IP_FILES = ["spice/serialiser.spice", "spice/mux2_cml.spice", "build/netlist/final_mux.spice"]
 RATES = {"ck2": 2, "ck4": 4, "ck8": 8}
 # newton and gmin stepping stall on the bistable latches, so the operating point is the end of a
 # held transient, long enough for bias_gen's pbias line; the means that the drift compares span a
