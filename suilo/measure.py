@@ -107,17 +107,22 @@ def stress(kind, terminals):
     return max(np.max(np.abs(terminals[a] - terminals[b])) for a in names for b in names if a < b)
 
 
-def soa_margin(devices):
-    """Least margin of any device to its voltage limit, and the device that has it.
+def margins(devices):
+    """Margin of each device to its voltage limit.
 
     devices maps a name to (model, {terminal: waveform})."""
     if not devices:
         raise ValueError("no device was given")
-    worst = None
+    found = {}
     for name, (model, terminals) in devices.items():
         if model not in LIMITS:
             raise ValueError(f"{name}: no voltage limit for model {model}")
-        margin = LIMITS[model] - stress(model, terminals)
-        if worst is None or margin < worst[0]:
-            worst = (float(margin), name)
-    return worst
+        found[name] = float(LIMITS[model] - stress(model, terminals))
+    return found
+
+
+def soa_margin(devices):
+    """Least margin of any device to its voltage limit, and the device that has it."""
+    found = margins(devices)
+    name = min(found, key=found.get)
+    return found[name], name

@@ -108,6 +108,11 @@ def test_soa_margin_refuses_unknown_models():
         measure.soa_margin({"x": ("nokit_nmos", {"d": np.zeros(2), "s": np.zeros(2)})})
     with pytest.raises(ValueError):
         measure.soa_margin({})
+    known = ("sg13_hv_nmos", {"d": np.zeros(2), "g": np.zeros(2), "s": np.zeros(2), "b": np.zeros(2)})
+    with pytest.raises(ValueError, match="sg13_hv_nmoss"):
+        measure.margins({"m1": known, "m2": ("sg13_hv_nmoss", known[1])})
+    with pytest.raises(ValueError):
+        measure.margins({})
 
 
 def test_crossing_returns_the_first_of_two():

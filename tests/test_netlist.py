@@ -24,6 +24,13 @@ def test_devices_resolve_ports_and_inner_nets():
     assert found["xlane.xm1"] == ("sg13_lv_nmos", {"d": "xlane.mid", "g": "xlane.bias", "s": "0", "b": "0"})
 
 
+def test_devices_resolve_hv_mos():
+    hv = CELLS.replace("XR1 vcc mid rppd w=0.5e-6 l=2e-6 b=0 m=1", "XM2 mid vcc cas gnd sg13_hv_nmos w=10u l=0.6u ng=1 m=2\nXM3 cas vcc vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 m=1")
+    found = devices(hv, "xlane p n supply 0 top")
+    assert found["xlane.xm2"] == ("sg13_hv_nmos", {"d": "xlane.mid", "g": "supply", "s": "xlane.cas", "b": "0"})
+    assert found["xlane.xm3"] == ("sg13_hv_pmos", {"d": "xlane.cas", "g": "supply", "s": "supply", "b": "supply"})
+
+
 def test_devices_refuse_a_port_count_mismatch():
     with pytest.raises(ValueError):
         devices(CELLS, "xlane p n supply top")
