@@ -3,7 +3,7 @@ suilo power-up, vanode, vcc and vdd ramped in one order, codes from the logic's 
 .include powerup_corner.spice
 .include spice/serialiser.spice
 .include spice/mux2_cml.spice
-.include spice/final_mux.spice
+.include build/netlist/final_mux.spice
 .include benches/parts/channel.spice
 .include benches/parts/vcsel.spice
 .include benches/parts/pad.spice

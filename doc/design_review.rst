@@ -504,6 +504,39 @@ correction at the data threshold).
        1 mV in both signs and orders, a node not saved); the lane at ss_hot at the new
        centre (no error in 256 bits, eye 0.547).
 =======
+   * - R50
+     - The stress reading cannot read hv MOS, and lv MOS sit on the 2.5 V rail. lv MOS of
+       dac_bias's replica path and PMOS mirrors on vcc and limiting_amp's tail sinks see
+       1.98 to 2.15 V while a supply is down, beyond the 1.32 V that the project reads.
+     - serious
+     - The netlist walk and the stress reading know sg13_hv_nmos and sg13_hv_pmos, read at
+       3.3 V on every terminal pair, the VGS limit of the SG13G2 Process Specification
+       (Rev. 1.2, sections 2.4 and 2.5) for gate lengths of at least 0.6 um (NMOS) and
+       0.5 um (PMOS). hv mirrors, clamp and cascodes in dac_bias and hv cascodes over the CML
+       tail sinks were built and not kept: the cascodes in the tails cost the lane its
+       eye height and its safe_operating_area at tt, and dac_bias's cascode left
+       sense_bias drifting by 13.6 mV in the model's pulse run at tt. Not repaired (design
+       notes, Power-up).
+     - Powerup bench row ``powerup_stress`` at four corners and ``make powerup-hot``;
+       ``tests/test_measure.py`` (an hv device read against its own limit, both orders
+       against an lv one, an unknown model refused), ``tests/test_netlist.py`` (hv lines
+       walked to their terminals); the attempt's lane at tt and ss_hot, dac bench at four
+       corners and the lane at tt on dac_bias's part alone.
+   * - R51
+     - The powerup bench leaves out blocks that the row covers: the clock buffers and the
+       serialiser, though clkbuf_8g has lv NMOS on its trim steering under the same
+       0.72 of vcc divider as limiting_amp.
+     - serious
+     - The bench holds bias_gen, the three clock buffers, the serialiser, limiting_amp,
+       output_stage, both DACs, cal_comparator and the duty detector, and lists every
+       device beyond its limit. The CMOS slices and the level shifters are not in the
+       bench, since ngspice stops at "timestep too small" in a level shifter's HBT while vdd
+       crosses 0.5 V (design notes, Bench parts). clkbuf_8g's steering switches read
+       0.013 V beyond their limit at tt, and were made hv in an attempt that was not kept.
+     - Powerup bench row ``powerup_stress`` over those blocks at four corners and
+       ``make powerup-hot``; ``tests/test_powerup.py`` (every device beyond its limit
+       listed, each at its least margin over the cases in either order, and a device of
+       every block of the deck read).
    * - R52
      - CI spends CPU where no row reads it. The dac bench's settling run clocks the
        comparator through its code steps, each compare idles for half its run, the offset

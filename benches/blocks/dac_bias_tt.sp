@@ -1,7 +1,6 @@
 dac_bias at tt, codes 0 16 31, default trims
 
 .lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
