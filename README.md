@@ -268,7 +268,7 @@ deck at tt on the schematic, or by the bench named.
 | final_mux | vcc | mux2_cml at 8 GHz with m=10 leaves, one leaf schematic that places cml_latch and cml_sel by their symbols | | | 364 mV swing, 16 ps edges, 542 mV eye at 16 Gb/s |
 | clkbuf_2g, clkbuf_4g | vcc | CML stage and emitter followers, clock one Vbe below data | 1 | 4 | 303 mV, 27 ps edges, 3.9 mA |
 | clkbuf_8g | vdd, vcc | as above, with a 6-bit duty trim centred on the 45% bench clock by 41 fixed units | 36 | 8 | -8.8, +9.3 and +33.3 ps of clock duty at codes 0, 32 and 63 on a 50% clock, 4.9 mA |
-| limiting_amp | vdd, vcc | two CML stages, their loads shifted down so that the output pair's tail sits near 0.37 V at ss_cold, 6 mA emitter followers to the output pair, 5-bit offset trim pulling from the first stage's inputs (a half unit as its lowest bit, sign and magnitude above it), eight units always on to centre it on the pad's pulse width | 33 | 8 | 410 and 430 mV swing, 8.3 and 11.8 ps edges (20 to 80%) into the output pair, 19.1 mA from vcc (Gear integration) |
+| limiting_amp | vdd, vcc | two CML stages, their loads shifted down so that the output pair's tail sits near 0.37 V at ss_cold, 6 mA emitter followers to the output pair, 5-bit offset trim pulling from the first stage's inputs (a half unit as its lowest bit, sign and magnitude above it), eight units always on against four on the other side to centre it on the pad's width | 33 | 8 | 410 and 430 mV swing, 8.3 and 11.8 ps edges (20 to 80%) into the output pair, 19.1 mA from vcc (Gear integration) |
 | output_stage | vcc, vanode | pair of two npn13G2v (Nx 4, El 5) a side, as many in the cascode to a 50 Ohm pull-up, ESD to gnd and vanode, a 52 kOhm bleeder from the pad | 0 | 6 | eye 0.50 of the sink's current at the VCSEL through the package parts, 115 fF on the pad (ramp at 1.5 V) |
 | dac_mod | vdd | 6-bit lv NMOS DAC, cells on one bias line with their drains steered to the tail or vdd, gain and replica trims, 12-unit replica compared at the tail's voltage | 114 | 0 | 7.85 mA at code 47 and trim 16, within 0.5% after calibration from 0.25 to 0.8 V of tail |
 | dac_bias | vdd, vcc | 5-bit DAC, base of 30 units beside the bleeder's one, into a degenerated npn13G2v sink on the pad (two of Nx 4), code cells on one gate line with steered drains, trims, replica of four parallel cells with a clamp on its output | 110 | 16 | 2.02 mA at code 16 and trim 16 beside the bleeder's 29 uA, 21.1 fF on the pad |
@@ -281,16 +281,16 @@ sink's collectors and the duty detector's input (147.2 fF in all at 1 GHz, from
 `tests/test_pad.py`); the bench adds the remaining 3 fF with the kit's cparasitic.
 
 Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL
-current about the mid-level of its held levels is 9.6 to 17.8 ps, since the output pair on
-two npn13G2v a side loads limiting_amp's followers four times as much as the npn13G2 pair
-did, the duty sweeps' stand-ins for the DACs leave 0.6 to 4.8 ps at the pad about its own
-mean, and the 1010 current's mean sits above the mid-level of the held levels; la_trim's
-step near the null is about 1.2 ps; the dac_bias sink's ratio to its own reference lies
-outside the calibration loop (about 1.2% one sigma); lv MOS of dac_bias's replica path
-and mirrors on vcc and limiting_amp's tail sinks leave their 1.32 V while a supply is down
-or the reference loops start (powerup bench); the lane's operating point needs held
+current about the mid-level of its held levels is about 9 to 12 ps, since the VCSEL current
+rises in about 18 ps and falls in about 45 ps, so a width nulled at the pad's mid-level
+leaves several ps at the current's, and the final runs leave 4 to 7 ps between the two
+phases at the pad where the tables predict none; la_trim's step near the null is about
+1 ps; the dac_bias sink's ratio to its own reference lies outside the calibration loop
+(about 1.2% one sigma); lv MOS of dac_bias's replica path and mirrors on vcc and the lv
+tail sinks of limiting_amp, the clock buffers and the duty detector leave their 1.32 V
+while a supply is down or the reference loops start, and the detector's npn13G2 input pair
+its 1.6 V with vanode down (powerup bench); the lane's operating point needs held
 transients of 400 ps steps at ss_hot and 1 ns at ff_cold, where longer steps fail at the
 first point on an HBT's self-heating; the 2 GHz stage's inputs spread over 355 to 357 ps
-across corners, more than its half period; the lane's 4 and 8 GHz clock edges lie outside the
-window that the window bench publishes; the CML tails run about 10% above their 50 uA unit,
-so latch swings are 0.33 to 0.36 V.
+across corners, more than its half period; the CML tails run about 10% above their 50 uA
+unit, so latch swings are 0.33 to 0.36 V.
