@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all requirements netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed layout
+.PHONY: all requirements netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed layout layout-plot
 
 all: netlists
 
@@ -145,12 +145,17 @@ check: test layout
 
 # output_stage in Magic; core is the same layout and schematic without the ESD diodes and wire loads.
 # Magic can't extract the kit's ESD diodes, so they join its netlist of the core at their drawn terminals
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/netlist/output_stage.spice
 	@mkdir -p build/layout/core
+	$(PYTHON_EXE) layout/kit_cells.py build/layout/kit_cells.gds
 	$(MAGIC) layout/output_stage.tcl > build/layout/magic.log 2>&1
 	esd=0 $(MAGIC) layout/output_stage.tcl > build/layout/magic_core.log 2>&1
 	grep -v -e '^XD' -e cparasitic build/netlist/output_stage.spice > build/layout/core/output_stage.spice
 	signoff extract signoff/output_stage_core.toml output_stage --to build/layout/magic
 	sed '/^\.ends/i xd1 vanode pad gnd diodevss_2kv m=1\nxd2 vanode pad gnd diodevdd_2kv m=1' \
 		build/layout/magic/output_stage.spice > build/layout/output_stage_extracted.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/output_stage.gds doc/plots/layout_output_stage.png

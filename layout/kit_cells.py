@@ -1,5 +1,6 @@
+import os
 import sys
-kit = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/python"
+kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 sys.modules["pya"] = db
@@ -18,17 +19,9 @@ CELLS = {
 layout = db.Layout()
 layout.dbu = 0.001
 for name, (device, params) in CELLS.items():
+    # a static copy, since GDS kept only the first of several renamed PCell variants
     proxy = layout.create_cell(device, "SG13_dev", params)
     cell = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     cell.name = name
     layout.delete_cell(proxy.cell_index())
-    if "-v" in sys.argv:
-        print(name, cell.bbox())
-        for ln, dt in ((8, 0), (10, 0), (36, 0), (126, 0), (129, 0)):
-            li = layout.find_layer(ln, dt)
-            if li is not None:
-                print(" ", f"{ln}/{dt}", [s.bbox().to_s() for s in cell.each_shape(li)][:8])
-options = db.SaveLayoutOptions()
-# no library context, so readers without the PCells get plain cells
-options.write_context_info = False
-layout.write(sys.argv[1], options)
+layout.write(sys.argv[1])

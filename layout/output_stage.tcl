@@ -1,7 +1,5 @@
-# output_stage from the kit's cells: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_stage.tcl
-# with esd=0 in the environment the ESD diodes are left out, for the check without them
-# kit_cells.py writes the PCells (HBTs, rppd, rhigh, cmim) first; ESD diodes are the kit's fixed cells
-exec $::env(PYTHON_EXE) layout/kit_cells.py build/layout/kit_cells.gds
+# run by make layout after kit_cells.py; with esd=0 in the environment the ESD diodes are left out
+# readonly keeps the kit cells' own layers, which Magic would otherwise redraw without EXTBlock
 gds readonly true
 gds rescale false
 gds read build/layout/kit_cells.gds
