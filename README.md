@@ -23,9 +23,8 @@ bias_gen <─ iref      dac_mod, dac_bias, cal_comparator, duty_detector <─> t
 ## Results
 
 The figures below come from the runs named under each table, at the corners of the
-specification, on the schematic unless a row says model. No block is drawn yet, so no
-figure comes from an extracted layout. A short run proves no low error rate: the lane
-compares 256 bits at each corner.
+specification, on the schematic unless a row says model or extracted layout. A short run
+proves no low error rate: the lane compares 256 bits at each corner.
 
 The lane bench first measures the DACs' replica tables and the duty tables on transistors
 at the corner, trains tx_logic on them in Icarus, runs the model's driver pulse, and then
@@ -204,6 +203,18 @@ lane took 787 to 967 CPU seconds a corner. The run of commit 811ec59, before the
 bench's sinks and the detector's held reference, took 62 minutes and 430 CPU minutes on
 the same kind of machine (design notes, CPU time of CI).
 
+output_stage is drawn in Magic by `layout/output_stage.tcl` from the kit's PCells and ESD
+cells (4,630 um2). The kit's DRC deck finds no error. LVS matches the block without its two
+ESD diodes, which Magic can't extract, and without the schematic's three estimated wire
+loads, which signoff refuses as ideal elements (`signoff/output_stage_core.toml`); on the
+whole block (`signoff/output_stage.toml`) the wire loads keep LVS open. On the extracted
+netlist the block's deck, driven by limiting_amp's schematic, gives an eye of 0.50 to 0.54
+of the sink's current and at most 1.28 V across the pad pair over the four corners
+(`signoff run` of both configurations, 2026-12-22, extracted layout). The lane still runs
+on the schematic, and final_mux is not drawn yet.
+
+![output_stage layout](doc/plots/layout_output_stage.png)
+
 ![eye at tt](doc/plots/eye_tt.png)
 
 The package trace's loss is plotted in `doc/plots/channel_loss.png` (4.0 dB at 8 GHz), the
@@ -223,13 +234,14 @@ These commands serve a fresh machine with the kit at `$PDK_ROOT` (default `/opt/
 | `make mux8`, `make window` | the mux8_cmos bench and the serialiser's clock window at the four corners |
 | `make blocks` | the deck of every block at tt; it fails on an error or on a missing or failed figure |
 | `make crossed` | the block decks at crossings of the specification's ranges, outside CI (`benches/crossed.toml`) |
+| `make layout`, `make layout-plot` | output_stage's GDS and its extracted netlist in `build/layout`, and the layout plot |
 | `make training-parameters`, `make training-plot` | the logic bench's tables from transistor runs at tt, and the training trace |
 
 The lane's deck is `benches/lane.sp`. The bench writes its stimulus (words, phases, clocks
 and codes), corner and probes as includes into the run folder, so the deck can be rerun
 there with `ngspice -b`.
 
-The project needs these tools of the machine image: ngspice 45, xschem, Icarus Verilog 13,
+The project needs these tools of the machine image: ngspice 45, xschem, Magic, KLayout's Python module, Icarus Verilog 13,
 Yosys, make, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list of open items, `signoff/pending`, which CI prints. The Python packages (numpy,
@@ -243,6 +255,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are pinned in `requirements.txt`, 
 | `xschem/` | one leaf schematic for each block, with the reason for each size beside the device, and the symbols of the cells that final_mux places |
 | `spice/` | the levels above the leaves: `mux2_cml`, `serialiser` and the lane, `suilo_lane` |
 | `rtl/` | tx_logic in SystemVerilog |
+| `layout/` | the Magic script of output_stage and the kit PCells that it places |
 | `benches/` | the lane's deck and its bias part, the powerup deck, one deck for each block at tt in `blocks/`, bench parts that are not IP (package trace, VCSEL, pad remainder) in `parts/`, and the crossed-corner configuration |
 | `suilo/` | the benches (lane, dac, duty, powerup, logic, mux8, window, crossed), their measurements, the bit-level model of the serialiser tree, the training models |
 | `suilo/model/` | the statistical model: channel, pulse, eye and jitter, and its bench |
