@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 SPICEINIT := build/ngspice/.spiceinit
 export SPICE_USERINIT_DIR := $(CURDIR)/build/ngspice
 
-.PHONY: all requirements netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed layout layout-plot
+.PHONY: all requirements netlists blocks lane dac powerup powerup-hot duty duty-low-code logic training-plot training-parameters model check test clean mux8 window crossed layout layout-gds layout-plot
 
 all: netlists
 
@@ -147,11 +147,13 @@ check: test layout
 # Magic can't extract the kit's ESD diodes, so they join its netlist of the core at their drawn terminals
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/netlist/output_stage.spice
+layout-gds:
 	@mkdir -p build/layout/core
 	$(PYTHON_EXE) layout/kit_cells.py build/layout/kit_cells.gds
 	$(MAGIC) layout/output_stage.tcl > build/layout/magic.log 2>&1
 	esd=0 $(MAGIC) layout/output_stage.tcl > build/layout/magic_core.log 2>&1
+
+layout: layout-gds build/netlist/output_stage.spice
 	grep -v -e '^XD' -e cparasitic build/netlist/output_stage.spice > build/layout/core/output_stage.spice
 	signoff extract signoff/output_stage_core.toml output_stage --to build/layout/magic
 	sed '/^\.ends/i xd1 vanode pad gnd diodevss_2kv m=1\nxd2 vanode pad gnd diodevdd_2kv m=1' \

@@ -191,8 +191,8 @@ joined pulse's width and a single one is not modelled.
 | duty_offset | 9 | 3:0 | 0 | signed duty_code steps taken off the duty loop's result after the la_trim search, read back sign-extended; for duty margin scans, 0 leaves the trained code |
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
-not built yet: the layouts, the OpenROAD flow, the IBIS-AMI model, the datasheet and two of
-the four faults. DCD and the stress margin while the supplies come up are not met, and the
+not built yet: final_mux's layout, the lane on extracted layout, the OpenROAD flow, the
+IBIS-AMI model, the datasheet and the second circuit fault. DCD and the stress margin while the supplies come up are not met, and the
 lane's and CI's CPU times are over the plan's budgets.
 
 The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
