@@ -192,8 +192,9 @@ joined pulse's width and a single one is not modelled.
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: final_mux's layout, the lane on extracted layout, the OpenROAD flow, the
-IBIS-AMI model, the datasheet and the second circuit fault. DCD and the stress margin while the supplies come up are not met, and the
-lane's and CI's CPU times are over the plan's budgets.
+IBIS-AMI model, the datasheet and the second circuit fault. DCD and the stress margin while
+the supplies come up are not met, and the lane's and CI's CPU times are over the plan's
+budgets.
 
 The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
 minutes of wall time on 8 cores (2952 s in the spec check, 204 s in the faults) and 333 CPU
