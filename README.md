@@ -178,23 +178,12 @@ slot. At the seam from 0101 to 1010 two high bits join, so the 64 bits hold 31 p
 1010 holds 32, and the model counts the common part at 31/32. A difference between the
 joined pulse's width and a single one is not modelled.
 
-| register | addr | bits | reset | meaning |
-|---|---|---|---|---|
-| ctrl | 0 | 7:0 | 0x01 | enable, start_cal, start_duty, prbs31, source (data, PRBS, 1010, hold) |
-| mod_code | 1 | 5:0 | 47 | Imod = 2 + code x 8/63 mA |
-| bias_code | 2 | 4:0 | 16 | Ibias = 1 + code x 2/31 mA |
-| mod_trim, bias_trim | 3, 4 | 4:0 | 16 | gain trims, read-only |
-| duty_code | 5 | 5:0 | 32 | clkbuf_8g duty trim |
-| status | 6 | 7:0 | | ready, cal_done, cal_fail, duty_done, duty_fail, sum_clamped |
-| state | 7 | 3:0 | | power-up sequencer state |
-| la_trim | 8 | 4:0 | 16 | limiting_amp offset trim, read-only |
-| duty_offset | 9 | 3:0 | 0 | signed duty_code steps taken off the duty loop's result after the la_trim search, read back sign-extended; for duty margin scans, 0 leaves the trained code |
+The register map is in the datasheet, `doc/datasheet.rst`.
 
 Every figure not met stands in `signoff/pending` with its reason, and so does every part
 not built yet: final_mux's layout, the lane on extracted layout, the OpenROAD flow, the
-IBIS-AMI model, the datasheet and the second circuit fault. DCD and the stress margin while
-the supplies come up are not met, and the lane's and CI's CPU times are over the plan's
-budgets.
+IBIS-AMI model and the second circuit fault. DCD and the stress margin while the supplies
+come up are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
 The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
 minutes of wall time on 8 cores (2952 s in the spec check, 204 s in the faults) and 333 CPU
@@ -262,7 +251,7 @@ scipy, scikit-rf, matplotlib, pytest, cocotb) are pinned in `requirements.txt`, 
 | `suilo/model/` | the statistical model: channel, pulse, eye and jitter, and its bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the tests, the logic bench's tables in `cases/` and the planted faults in `faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | the datasheet, design review, design notes and plots |
 
 ## Blocks
 
