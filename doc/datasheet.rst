@@ -118,7 +118,8 @@ duty. The duty bench feeds the 8 GHz clock at 45%, the duty that the specificati
 for duty correction, and clkbuf_8g's trim is centred on that clock.
 
 The reference current iref is 100 uA into the iref pin, where bias_gen's diode takes it
-alone. bias_gen copies it to both DACs and to the calibration reference, so the calibrated currents follow iref.
+alone. bias_gen copies it to both DACs and to the calibration reference, so the calibrated
+currents follow iref.
 
 The VCSEL and the channel are those of the specification. The channel is a 50 Ohm package
 trace with 4 dB of loss at 8 GHz, modelled as an RLGC ladder with skin and dielectric loss,
@@ -512,7 +513,7 @@ until training ends.
 A step that fails or times out sets its flag, loads its safe code and hands on to the next
 step, so the lane always comes up with light. A failed calibration loads gain trim 0, the
 lowest gain, so it never raises the current. A duty search that reaches the end of its
-trim without a trip sets duty_fail and keeps its last code. A time-out also sets
+trim without a trip sets duty_fail, keeps its last code and ends the training. A time-out also sets
 timed_out. From ready, start_cal calibrates both DACs and returns to ready without duty
 training, and start_duty runs duty training alone. Both are ignored in every other state.
 
