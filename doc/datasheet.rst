@@ -31,8 +31,9 @@ other feeds an on-chip 50 Ohm pull-up to vcc.
 The technique is pipelined serialisation with no FIFO. The 64-bit output register of
 tx_logic is split, so its bits 0 to 31 leave on the rising edge of ph0 and bits 32 to 63 on
 its falling edge. mux8_cmos holds each slot in latches timed by ph3 and ph7, away from the
-edges that launch the bits (design notes, CMOS serialiser and clock window). The gearbox takes its half select from clk_word sampled on the falling edge of ph0 rather than
-from a toggle register, so every reset gives the same word alignment and the same latency.
+edges that launch the bits (design notes, CMOS serialiser and clock window). The gearbox
+takes its half select from clk_word sampled on the falling edge of ph0 rather than from a
+toggle register, so every reset gives the same word alignment and the same latency.
 
 The VCSEL current is the bias current when a 0 is sent and the sum of the bias and the
 modulation current when a 1 is sent. dac_mod sets the modulation current from 2 to 10 mA in
@@ -340,8 +341,9 @@ The CMOS pins swing from gnd to vdd, and bit n of each code enters on the pin nu
 Registers
 ---------
 
-Registers are written on the rising edge of ph0 while reg_we is high, and read through reg_rdata from reg_addr.
-Addresses 10 to 15 read 0, and writes to them or to a read-only register have no effect.
+Registers are written on the rising edge of ph0 while reg_we is high, and read through
+reg_rdata from reg_addr. Addresses 10 to 15 read 0, and writes to them or to a read-only
+register have no effect.
 
 .. list-table::
    :header-rows: 1
@@ -512,9 +514,9 @@ until training ends.
 
 A step that fails or times out sets its flag, loads its safe code and hands on to the next
 step, so the lane always comes up with light. A failed calibration loads gain trim 0, the
-lowest gain, so it never raises the current. A duty search that reaches the end of its
-trim without a trip sets duty_fail, keeps its last code and ends the training. A time-out also sets
-timed_out. From ready, start_cal calibrates both DACs and returns to ready without duty
+lowest gain, so it never raises the current. A duty search that reaches the end of its trim
+without a trip sets duty_fail, keeps its last code and ends the training. A time-out also
+sets timed_out. From ready, start_cal calibrates both DACs and returns to ready without duty
 training, and start_duty runs duty training alone. Both are ignored in every other state.
 
 .. list-table::
@@ -553,11 +555,11 @@ Interface timing of tx_logic
 
 ph0 clocks tx_logic. clk_word is treated as data. Its level is taken on each falling edge of
 ph0, and word is captured on the next rising edge of ph0 after a falling edge at which
-clk_word was low. In the logic bench the rising edges of clk_word fall on every other
-rising edge of ph0 and word changes on the falling edge of clk_word, so a word is captured
-on the rising edge of clk_word. An edge of clk_word must therefore stay clear of the falling
-edges of ph0. The offset of clk_word from ph0 that tx_logic accepts, and the setup and hold
-of word about its capture edge, are not derived yet. They come with the OpenROAD flow and its
+clk_word was low. In the logic bench the rising edges of clk_word fall on every other rising
+edge of ph0 and word changes on the falling edge of clk_word, so a word is captured on the
+rising edge of clk_word. An edge of clk_word must therefore stay clear of the falling edges
+of ph0. The offset of clk_word from ph0 that tx_logic accepts, and the setup and hold of
+word about its capture edge, are not derived yet. They come with the OpenROAD flow and its
 constraints, which are not built.
 
 Bits 0 to 63 of a word enter the output register on the rising edge of ph0 one cycle
