@@ -34,51 +34,51 @@ T {drops 0.7 v to keep vds low} 310 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 190 0 0 {name=M1 l=0.5u w=5u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 190 0 1 {name=l3 sig_type=std_logic lab=gnd}
 T {7 fingers, 0.42 ma} 310 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 440 150 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 -200 0 0 {name=R7 w=8e-6 l=0.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 440 180 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {wire to second pair} 430 150 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 150 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R4 w=2e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 180 0 1 {name=l5 sig_type=std_logic lab=gnd}
 T {wire to second pair} 570 135 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1100 -200 0 0 {name=R7 w=8e-6 l=0.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {shifts clock common mode 40 mv down} 1115 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R4 w=2e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {1.2 ma gives 0.3 v swing} 1010 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=R5 w=2e-6 l=1.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {matches R4} 1210 -115 0 0 0.2 0.2 {}
+T {shifts clock common mode 40 mv down} 1115 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 980 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+T {1.2 ma gives 0.3 v swing} 1010 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1180 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+T {matches R4} 1210 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R6 w=2e-6 l=3.97e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 0 0 1 {name=l6 sig_type=std_logic lab=gnd}
 T {limits the trimmed clock} 1010 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1180 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 190 0 0 {name=M2 l=0.5u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=l7 sig_type=std_logic lab=gnd}
 T {matches Q3} 1210 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=R6 w=2e-6 l=3.97e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1380 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 T {drops 0.7 v to keep vds low} 1110 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 190 0 0 {name=M2 l=0.5u w=5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l8 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1100 190 0 1 {name=l9 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1100 220 0 1 {name=l10 sig_type=std_logic lab=gnd}
 T {20 fingers, 1.2 ma} 1110 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 30 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=R8 w=4e-6 l=14.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l11 sig_type=std_logic lab=gnd}
 T {wire to follower} 1270 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1620 30 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=R9 w=4e-6 l=14.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l12 sig_type=std_logic lab=gnd}
 T {wire to follower} 1570 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 1380 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 340 400 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l13 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
 T {two emitters for edge current} 1410 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 680 400 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {matches Q5} 1710 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=R8 w=4e-6 l=14.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 560 350 0 0 {name=R10 w=0.5e-6 l=9.36e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l17 sig_type=std_logic lab=gnd}
 T {1.5 ma at 1.45 v} 1330 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=R9 w=4e-6 l=14.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 430 0 0 {name=R11 w=0.5e-6 l=24.24e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l18 sig_type=std_logic lab=gnd}
 T {matches R8} 1710 85 0 0 0.2 0.2 {}
 
@@ -160,19 +160,19 @@ N 1700 30 1700 50 {lab=out_n}
 N 1700 50 1700 70 {lab=out_n}
 N 1700 50 1800 50 {lab=out_n}
 
-C {sg13g2_pr/npn13G2.sym} 340 400 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 1 {name=M3 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l30 sig_type=std_logic lab=gnd}
 T {keeps switch drains near 1 v} 310 440 0 1 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 680 400 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 790 0 0 {name=M4 l=2u w=0.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 400 0 1 {name=l31 sig_type=std_logic lab=gnd}
 T {matches Q7} 710 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 560 350 0 0 {name=R10 w=0.5e-6 l=9.36e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 320 0 1 {name=l32 sig_type=std_logic lab=vcc}
 T {0.72 of vcc at 25 ua} 570 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 440 430 0 0 {name=R11 w=0.5e-6 l=24.24e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 790 0 0 {name=M36 l=2u w=0.7u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 460 0 1 {name=l33 sig_type=std_logic lab=gnd}
 T {lower leg of divider} 450 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 430 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 460 0 1 {name=l34 sig_type=std_logic lab=gnd}
 T {bias wire} 510 425 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 440 400 0 0 {name=l35 sig_type=std_logic lab=cascode_bias}
@@ -182,20 +182,20 @@ N 500 400 560 400 {lab=cascode_bias}
 N 560 400 660 400 {lab=cascode_bias}
 N 560 380 560 400 {lab=cascode_bias}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 680 0 1 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 680 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 680 0 1 {name=l41 sig_type=std_logic lab=gnd}
 T {always on, matches bit switches} 50 700 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 790 0 0 {name=M36 l=2u w=0.7u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 790 0 0 {name=M7 l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 790 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 790 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 120 820 0 1 {name=l44 sig_type=std_logic lab=gnd}
 T {41 units centre the trim on a 45% clock} 50 810 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 1 {name=M3 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 890 890 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 680 0 0 {name=l46 sig_type=std_logic lab=gnd}
 T {always on, matches bit switches} 330 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 790 0 0 {name=M4 l=2u w=0.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 970 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 790 0 0 {name=l47 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 280 790 0 1 {name=l48 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 280 820 0 1 {name=l49 sig_type=std_logic lab=gnd}
@@ -204,10 +204,10 @@ C {devices/lab_wire.sym} 120 730 0 0 {name=l50 sig_type=std_logic lab=fixed_n}
 C {devices/lab_wire.sym} 280 730 0 0 {name=l51 sig_type=std_logic lab=fixed_p}
 C {devices/lab_wire.sym} 320 560 0 0 {name=l52 sig_type=std_logic lab=steer_n}
 C {devices/lab_wire.sym} 700 580 0 0 {name=l53 sig_type=std_logic lab=steer_p}
-C {sg13g2_pr/cap_cpara.sym} 3320 590 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 680 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 620 0 1 {name=l54 sig_type=std_logic lab=gnd}
 T {trim bus across block} 3330 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3240 610 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 680 0 1 {name=M11 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3240 640 0 1 {name=l55 sig_type=std_logic lab=gnd}
 T {trim bus across block} 3250 655 0 0 0.2 0.2 {}
 N 320 430 320 560 {lab=steer_n}
@@ -235,22 +235,22 @@ N 120 730 120 760 {lab=fixed_n}
 N 280 710 280 730 {lab=fixed_p}
 N 280 730 280 760 {lab=fixed_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 790 0 0 {name=M12 l=2u w=0.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 680 0 1 {name=l60 sig_type=std_logic lab=gnd}
 T {one switch per unit} 650 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 680 0 1 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1330 890 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 680 0 0 {name=l61 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 940 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 790 0 0 {name=M7 l=2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1330 970 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 790 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 720 790 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 720 820 0 1 {name=l64 sig_type=std_logic lab=gnd}
 T {one unit of 2.7 ua} 670 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 890 890 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 680 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 910 860 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 910 890 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {minimum inverter} 860 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 890 970 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 680 0 1 {name=M16 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 910 1000 0 1 {name=l67 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 910 970 0 1 {name=l68 sig_type=std_logic lab=gnd}
 T {minimum inverter} 860 980 0 1 0.2 0.2 {}
@@ -276,22 +276,22 @@ N 720 730 720 760 {lab=cell0}
 N 640 650 640 560 {lab=steer_n}
 N 800 650 800 580 {lab=steer_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 680 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 790 0 0 {name=M17 l=2u w=0.7u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 680 0 1 {name=l72 sig_type=std_logic lab=gnd}
 T {one switch per unit} 1090 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 680 0 1 {name=M11 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1770 890 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 680 0 0 {name=l73 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1380 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 790 0 0 {name=M12 l=2u w=0.7u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1770 970 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 790 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1160 790 0 1 {name=l75 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1160 820 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {2 units of 2.7 ua} 1110 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1330 890 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 680 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1350 860 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1350 890 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {minimum inverter} 1300 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1330 970 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 680 0 1 {name=M21 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1350 1000 0 1 {name=l79 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1350 970 0 1 {name=l80 sig_type=std_logic lab=gnd}
 T {minimum inverter} 1300 980 0 1 0.2 0.2 {}
@@ -317,22 +317,22 @@ N 1160 730 1160 760 {lab=cell1}
 N 1080 650 1080 560 {lab=steer_n}
 N 1240 650 1240 580 {lab=steer_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 680 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 790 0 0 {name=M22 l=2u w=0.7u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l84 sig_type=std_logic lab=gnd}
 T {one switch per unit} 1530 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 680 0 1 {name=M16 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2210 890 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 680 0 0 {name=l85 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 1820 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 790 0 0 {name=M17 l=2u w=0.7u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2210 970 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 790 0 0 {name=l86 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1600 790 0 1 {name=l87 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1600 820 0 1 {name=l88 sig_type=std_logic lab=gnd}
 T {4 units of 2.7 ua} 1550 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1770 890 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 680 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1790 860 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1790 890 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {minimum inverter} 1740 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1770 970 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 680 0 1 {name=M26 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1790 1000 0 1 {name=l91 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1790 970 0 1 {name=l92 sig_type=std_logic lab=gnd}
 T {minimum inverter} 1740 980 0 1 0.2 0.2 {}
@@ -358,22 +358,22 @@ N 1600 730 1600 760 {lab=cell2}
 N 1520 650 1520 560 {lab=steer_n}
 N 1680 650 1680 580 {lab=steer_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 680 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 790 0 0 {name=M27 l=2u w=0.7u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 680 0 1 {name=l96 sig_type=std_logic lab=gnd}
 T {one switch per unit} 1970 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 680 0 1 {name=M21 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 890 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 680 0 0 {name=l97 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2260 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 790 0 0 {name=M22 l=2u w=0.7u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 970 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2000 790 0 0 {name=l98 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2040 790 0 1 {name=l99 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2040 820 0 1 {name=l100 sig_type=std_logic lab=gnd}
 T {8 units of 2.7 ua} 1990 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2210 890 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 680 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2230 860 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2230 890 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {minimum inverter} 2180 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2210 970 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 680 0 1 {name=M31 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2230 1000 0 1 {name=l103 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2230 970 0 1 {name=l104 sig_type=std_logic lab=gnd}
 T {minimum inverter} 2180 980 0 1 0.2 0.2 {}
@@ -399,22 +399,22 @@ N 2040 730 2040 760 {lab=cell3}
 N 1960 650 1960 560 {lab=steer_n}
 N 2120 650 2120 580 {lab=steer_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 680 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 790 0 0 {name=M32 l=2u w=0.7u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2400 680 0 1 {name=l108 sig_type=std_logic lab=gnd}
 T {one switch per unit} 2410 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 680 0 1 {name=M26 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3090 890 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2560 680 0 0 {name=l109 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 2700 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 790 0 0 {name=M27 l=2u w=0.7u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3090 970 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2440 790 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2480 790 0 1 {name=l111 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2480 820 0 1 {name=l112 sig_type=std_logic lab=gnd}
 T {16 units of 2.7 ua} 2430 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 890 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 150 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2670 860 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2670 890 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {minimum inverter} 2620 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 970 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 150 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2670 1000 0 1 {name=l115 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l116 sig_type=std_logic lab=gnd}
 T {minimum inverter} 2620 980 0 1 0.2 0.2 {}
@@ -440,22 +440,22 @@ N 2480 730 2480 760 {lab=cell4}
 N 2400 650 2400 560 {lab=steer_n}
 N 2560 650 2560 580 {lab=steer_p}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 680 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1320 30 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2840 680 0 1 {name=l120 sig_type=std_logic lab=gnd}
 T {one switch per unit} 2850 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 680 0 1 {name=M31 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1620 30 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3000 680 0 0 {name=l121 sig_type=std_logic lab=gnd}
 T {same density as unit cells} 3140 750 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 790 0 0 {name=M32 l=2u w=0.7u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3320 590 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 2880 790 0 0 {name=l122 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2920 790 0 1 {name=l123 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 2920 820 0 1 {name=l124 sig_type=std_logic lab=gnd}
 T {32 units of 2.7 ua} 2870 805 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3090 890 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3240 610 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 3110 860 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3110 890 0 1 {name=l126 sig_type=std_logic lab=vdd}
 T {minimum inverter} 3060 860 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3090 970 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 430 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3110 1000 0 1 {name=l127 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 3110 970 0 1 {name=l128 sig_type=std_logic lab=gnd}
 T {minimum inverter} 3060 980 0 1 0.2 0.2 {}
