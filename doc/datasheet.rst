@@ -680,10 +680,9 @@ met stands in ``signoff/pending`` with its reason.
      - no bit error and at least 12.5 ps of setup and hold at both ends of the clock window
      - met, schematic
 
-The lane's rows come from the clean-clone run at the clock window published then. At the
-centre of the present window the lane has been run at ss_hot alone, and the serialiser's
-rows come from the window bench at four corners on the settled bias, both named in the
-README's Results. Stretch rows are printed and gate nothing.
+Every row above comes from the clean-clone run named in the README's Results, with the
+lane's clocks at the centre of the present window. Stretch rows are printed and gate
+nothing.
 
 Known limits
 ------------
@@ -692,9 +691,8 @@ The limits below stand in ``signoff/pending``, where each carries its figures an
 
 - DCD at the VCSEL current is several times its limit at every corner. The detector nulls
   the width at the pad, but the VCSEL current rises in about 18 ps and falls in about 45 ps,
-  so a width nulled at the pad's mid-level leaves several ps at the current's. In one
-  mismatch sample the crossed la_trim search ran out of range and training ended in
-  duty_fail.
+  so a width nulled at the pad's mid-level leaves several ps at the current's, and the
+  final runs leave 4 to 7 ps between the two phases at the pad.
 - While a supply is down or the reference loops start, lv MOS in the vcc domain and the
   duty detector's npn13G2 input pair leave their voltage limits. No collector on the pad
   leaves its limit, and the VCSEL current stays within 12.6 mA.
