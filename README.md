@@ -60,28 +60,22 @@ The 8 GHz edge is given with clkbuf_8g at duty code 32; a trained duty code move
 | lane figure (schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 256 | 0, at least 254 bits |
-| eye height over low-frequency Imod | 0.561 | 0.556 | 0.593 | 0.573 | at least 0.5 |
-| low-frequency Imod and Ibias (mA) | 7.74, 2.09 | 7.64, 2.09 | 7.79, 2.02 | 7.84, 2.11 | |
-| model's eye on the same bits (model) | 0.583 | 0.576 | 0.607 | 0.580 | |
-| eye agreement (%) | 3.9 | 3.5 | 2.3 | 1.3 | at most 20 |
-| transistor delay (ns) | 5.01 | 5.02 | 5.02 | 5.00 | |
-| latency (ns) | 9.01 | 9.02 | 9.02 | 9.00 | at most 24 |
-| energy per bit (pJ) | 14.7 | 13.0 | 12.5 | 16.7 | at most 20 at tt |
-| least stress margin (V) | 0.079 | 0.128 | 0.070 | 0.024 | at least 0 |
-| worst bias or DAC node from its DC solution (%) | 0.21 | 0.46 | 0.32 | 0.17 | at most 0.5, the project's row |
-| held-transient step of the operating point (ps) | 5000 | 400 | 5000 | 1000 | |
-| trims mod and bias, duty_code, la_trim | 14, 13, 32, 7 | 17, 16, 27, 4 | 20, 16, 29, 8 | 11, 10, 36, 8 | |
-| CPU seconds, and per compared bit | 787, 3.1 | 967, 3.8 | 858, 3.4 | 957, 3.7 | at most 900, the plan's budget |
+| eye height over low-frequency Imod | 0.557 | 0.547 | 0.588 | 0.568 | at least 0.5 |
+| low-frequency Imod and Ibias (mA) | 7.74, 2.10 | 7.63, 2.09 | 7.79, 2.02 | 7.84, 2.11 | |
+| model's eye on the same bits (model) | 0.584 | 0.574 | 0.606 | 0.588 | |
+| eye agreement (%) | 4.9 | 4.8 | 3.1 | 3.4 | at most 20 |
+| transistor delay (ns) | 5.02 | 5.03 | 5.02 | 5.01 | |
+| latency (ns) | 9.02 | 9.03 | 9.02 | 9.01 | at most 24 |
+| energy per bit (pJ) | 14.7 | 13.0 | 12.5 | 16.8 | at most 20 at tt |
+| least stress margin (V) | 0.078 | 0.126 | 0.071 | 0.024 | at least 0 |
+| worst bias or DAC node from its DC solution (%) | 0.21 | 0.46 | 0.32 | 0.18 | at most 0.5, the project's row |
+| held-transient step of the operating point (ps) | 5000 | 600 | 5000 | 1000 | |
+| trims mod and bias, duty_code, la_trim | 14, 13, 35, 17 | 17, 16, 31, 15 | 20, 16, 31, 19 | 11, 10, 38, 19 | |
+| CPU seconds, and per compared bit | 1077, 4.2 | 1220, 4.8 | 1155, 4.5 | 1255, 4.9 | at most 900, the plan's budget |
 
-Every column comes from the clean-clone `.ci/run` of 2026-12-21 on commit 54857e6
-described below, with the clocks at the centre of the window then published (668.85,
-823.55 and 875.6 ps). At the earlier clock phases (632, 770.5 and 836.5 ps), which lay
-outside that window at ss_hot and ss_cold, the eye was 0.574, 0.553, 0.597 and 0.567. At
-the centre of the window derived on the settled bias (651.45, 823.55 and 875.55 ps), the
-lane at ss_hot (`signoff sim signoff/suilo.toml lane --corner ss_hot`, schematic, with
-limiting_amp's trim units of commit d755f59) gave no error in 256 bits, an eye of 0.547
-against 0.574 from the model, trims 17, 16, 31 and 15, 0.46% from the DC solution and
-1132 CPU seconds. The lane's block tables, training and model pulse are part of its CPU
+Every column comes from the clean-clone `.ci/run` of 2026-12-22 on commit 6d672ab
+described below, with the clocks at the centre of the window derived on the settled bias
+(651.45, 823.55 and 875.55 ps). The lane's block tables, training and model pulse are part of its CPU
 time.
 
 Latency is the logic's cycle count from the word-capture edge to the launching edge of
@@ -102,34 +96,35 @@ the first compared bit.
 | least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.06 | at least 0 |
 | trims' distance from a rail (codes) | 13 | 14 | 11 | 10 | at least 4 |
 | calibration comparator's wrong decisions, and compare settling (us) | 0, 0.54 | 0, 0.83 | 0, 0.64 | 0, 0.24 | 0, at most 2.052, the project's rows |
-| highest VCSEL current while the supplies come up in any order (mA) | 10.21 | 9.75 | 9.47 | 10.70 | at most 12.6 |
-| least stress margin while the supplies come up in any order (V) | -0.785 | -0.655 | -0.832 | -0.831 | at least 0 |
-| highest pad voltage while the supplies come up in any order (V) | 1.883 | 1.760 | 1.700 | 2.014 | |
-| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 10.19 | 10.97 | 11.00 | 10.00 | at most 1.875 |
-| 1010 and 0101 at the VCSEL current about its mid-level (ps) | +10.19, +1.15 | +10.97, -2.15 | +11.00, +0.87 | +10.00, +3.04 | |
-| 1010 and 0101 at the VCSEL current about its own mean (ps) | +3.20, -2.15 | +1.50, -5.47 | +1.05, -4.65 | +4.70, +0.41 | |
-| 1010 and 0101 at the pad about its mid-level (ps) | +7.33, -1.35 | +7.59, -4.43 | +6.34, -3.06 | +7.86, +0.86 | |
-| VCSEL current rise and fall, 20 to 80%, 1010 (ps) | 18.0, 45.1 | 20.6, 46.3 | 18.0, 44.9 | 26.2, 40.8 | |
-| 1010 and 0101 at the limiting_amp output (ps) | +15.56, +7.13 | +18.28, +6.71 | +20.37, +11.06 | +12.91, +5.90 | |
-| la_trim range at the pad (ps) | -14.2, +19.2 | -20.3, +26.6 | -16.2, +30.8 | -10.2, +13.2 | |
-| model PRBS7 eye over low-frequency Imod (model) | 0.583 | 0.576 | 0.607 | 0.580 | at least 0.5 |
-| model eye at BER 1e-12 (model, stretch) | 0.562 | 0.541 | 0.585 | 0.558 | at least 0.5 |
-| model total jitter at 1e-12 (UI, model, stretch) | 0.295 | 0.289 | 0.259 | 0.312 | at most 0.3 |
+| highest VCSEL current while the supplies come up in any order (mA) | 10.21 | 9.75 | 9.47 | 10.71 | at most 12.6 |
+| least stress margin while the supplies come up in any order (V) | -0.784 | -0.656 | -0.830 | -0.848 | at least 0 |
+| highest pad voltage while the supplies come up in any order (V) | 1.883 | 1.760 | 1.701 | 2.014 | |
+| DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 8.89 | 8.71 | 3.80 | 9.83 | at most 1.875 |
+| 1010 and 0101 at the VCSEL current about its mid-level (ps) | +8.89, +3.09 | +8.71, +0.73 | +3.80, +2.98 | +9.83, +4.69 | |
+| 1010 and 0101 at the VCSEL current about its own mean (ps) | +2.45, -1.03 | +0.29, -3.94 | -2.88, -3.50 | +4.57, +1.40 | |
+| 1010 and 0101 at the pad about its mid-level (ps) | +6.11, +0.51 | +5.54, -1.80 | -0.27, -1.14 | +7.66, +2.49 | |
+| VCSEL current rise and fall, 20 to 80%, 1010 (ps) | 18.0, 45.0 | 20.5, 46.4 | 17.9, 45.3 | 26.2, 40.8 | |
+| 1010 and 0101 at the limiting_amp output (ps) | +14.43, +8.99 | +16.34, +9.31 | +13.98, +13.09 | +12.76, +7.55 | |
+| la_trim range at the pad (ps) | -12.3, +13.1 | -17.9, +17.4 | -15.0, +15.6 | -9.4, +9.3 | |
+| model PRBS7 eye over low-frequency Imod (model) | 0.584 | 0.574 | 0.606 | 0.588 | at least 0.5 |
+| model eye at BER 1e-12 (model, stretch) | 0.554 | 0.533 | 0.578 | 0.562 | at least 0.5 |
+| model total jitter at 1e-12 (UI, model, stretch) | 0.199 | 0.226 | 0.208 | 0.214 | at most 0.3 |
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
 The DAC, powerup, duty, model and mux8 figures and the la_trim ranges come from the same
-clean-clone run. The powerup rows read every kit device of bias_gen, limiting_amp,
-output_stage, both DACs and cal_comparator while vanode, vcc and vdd ramp in all six orders,
-with enable from reset and then written low. No collector on the pad comes within 0.13 V of
-its 2.2 V, but lv MOS of dac_bias and limiting_amp in the vcc domain do not hold their
-1.32 V (design notes, Power-up). The duty detector slices the pad against a reference held
-from the pad's own levels, and the DCD row reads the VCSEL current about the mid-level of
-its held levels. The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80%
-of its held levels), so a width nulled at the pad's mid-level still leaves several ps at the
-current's (design notes, Duty correction at the data threshold). In five mismatch samples at
-tt the duty bench gave 8.30, 5.22, 10.49, 11.06 and 11.40 ps, the 1010 phase the worse in
-each. The dac bench's five samples gave 0.28 to 1.54% of Imod error and 0.89 to 4.38% of
-Ibias error. The model assumes 1.875 ps of DCD and
+clean-clone run. The powerup rows read every kit device of bias_gen, the clock buffers, the
+serialiser, limiting_amp, output_stage, both DACs, cal_comparator and the duty detector
+while vanode, vcc and vdd ramp in all six orders, with enable from reset and then written
+low. No collector on the pad comes within 0.13 V of its 2.2 V, but lv MOS of dac_bias and
+the lv tail sinks of the CML blocks in the vcc domain do not hold their 1.32 V (design
+notes, Power-up). The duty detector slices the pad against a reference held from the pad's
+own levels, and the DCD row reads the VCSEL current about the mid-level of its held levels.
+The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80% of its held
+levels), so a width nulled at the pad's mid-level still leaves several ps at the current's
+(design notes, Duty correction at the data threshold). In mismatch samples 1 to 3 at tt the
+duty bench gave 9.59, 10.24 and 7.00 ps, the 1010 phase the worse in each, and every sample
+trained without duty_fail. The dac bench's five samples gave 0.59 to 2.02% of Imod error and
+0.98 to 3.84% of Ibias error. The model assumes 1.875 ps of DCD and
 random jitter from .noise of the blocks, with bench clocks free of jitter; the model's
 figures are estimates.
 
