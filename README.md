@@ -121,9 +121,9 @@ notes, Power-up). The duty detector slices the pad against a reference held from
 own levels, and the DCD row reads the VCSEL current about the mid-level of its held levels.
 The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80% of its held
 levels), so a width nulled at the pad's mid-level still leaves several ps at the current's
-(design notes, Duty correction at the data threshold). In mismatch samples 1 to 3 at tt the
-duty bench gave 9.59, 10.24 and 7.00 ps, the 1010 phase the worse in each, and every sample
-trained without duty_fail. The dac bench's five samples gave 0.59 to 2.02% of Imod error and
+(design notes, Duty correction at the data threshold). In five mismatch samples at tt the duty
+bench gave 9.59, 10.24, 7.00, 11.39 and 10.59 ps, the 1010 phase the worse in each, and every
+sample trained without duty_fail. The dac bench's five samples gave 0.59 to 2.02% of Imod error and
 0.98 to 3.84% of Ibias error. The model assumes 1.875 ps of DCD and
 random jitter from .noise of the blocks, with bench clocks free of jitter; the model's
 figures are estimates.
@@ -180,13 +180,14 @@ not built yet: final_mux's layout, the lane on extracted layout, the OpenROAD fl
 IBIS-AMI model and the second circuit fault. DCD and the stress margin while the supplies
 come up are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
-The `.ci/run` on a clean clone with an empty HOME of 2026-12-21 (commit 54857e6) took 53
-minutes of wall time on 8 cores (2952 s in the spec check, 204 s in the faults) and 333 CPU
-minutes (user and system), against the plan's 200. It ended SIGNOFF OPEN, with 31 of 42
-spec items and both faults passed; every failed item is on the list of open items. The
-lane took 787 to 967 CPU seconds a corner. The run of commit 811ec59, before the duty
-bench's sinks and the detector's held reference, took 62 minutes and 430 CPU minutes on
-the same kind of machine (design notes, CPU time of CI).
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-22 (commit 6d672ab) ended both
+output_stage configurations SIGNOFF OPEN and the lane's spec check OPEN, with 32 of 42 spec
+items passed in 3434 s on 8 cores and every failed item on the list of open items. Its
+logic fault was caught, and its circuit fault was still running when these tables were
+written, so that run's last line is not recorded here. The commits after 6d672ab change
+only the README, the datasheet, the design notes and the open items' text. The run of
+commit 54857e6 took 53 minutes of wall time and 333 CPU minutes, against the plan's 200
+(design notes, CPU time of CI).
 
 output_stage is drawn in Magic by `layout/output_stage.tcl` from the kit's PCells and ESD
 cells (4,630 um2). The kit's DRC deck finds no error. LVS matches the block without its two
