@@ -180,13 +180,13 @@ not built yet: final_mux's layout, the lane on extracted layout, the OpenROAD fl
 IBIS-AMI model and the second circuit fault. DCD and the stress margin while the supplies
 come up are not met, and the lane's and CI's CPU times are over the plan's budgets.
 
-The `.ci/run` on a clean clone with an empty HOME of 2026-12-22 (commit 6d672ab) ended both
-output_stage configurations SIGNOFF OPEN and the lane's spec check OPEN, with 32 of 42 spec
-items passed in 3434 s on 8 cores and every failed item on the list of open items. Its
-logic fault was caught, and its circuit fault was still running when these tables were
-written, so that run's last line is not recorded here. The commits after 6d672ab change
-only the README, the datasheet, the design notes and the open items' text. The run of
-commit 54857e6 took 53 minutes of wall time and 333 CPU minutes, against the plan's 200
+The `.ci/run` on a clean clone with an empty HOME of 2026-12-22 (commit 6d672ab) exited 0
+after 71 minutes of wall time on 8 cores and 403 CPU minutes (401 user, 1.5 system). Every
+configuration ended SIGNOFF OPEN: suilo with 32 of 42 spec items passed in 3434 s and both
+faults caught (778 s), output_stage and output_stage_core with DRC clean and every failed
+item on the list of open items, and the core's layout fault caught. The commits after
+6d672ab change only the README, the datasheet, the design notes and the open items' text.
+The run of commit 54857e6 took 53 minutes and 333 CPU minutes, against the plan's 200
 (design notes, CPU time of CI).
 
 output_stage is drawn in Magic by `layout/output_stage.tcl` from the kit's PCells and ESD
