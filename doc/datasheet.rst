@@ -110,9 +110,12 @@ them as below.
      - CMOS at vdd
      - logic bench, rising edges on every other rising edge of ph0
 
-The falling edge of each CML clock must lie inside its clock window, timed at the lane's
-pins after a rising edge of any ph. The window is common to the four corners, and it is
-given with its centre, where the lane runs, in the clock window table of the README's
+The falling edge of each CML clock must lie inside its clock window, timed after a rising
+edge of any ph between the mid-points of the benches' source edges, ahead of the phases'
+100 Ohm and the clocks' 50 Ohm. The window is not timed at the lane's pins: a phase
+reaches its pin later than its source through its 100 Ohm, so clocks timed at the pins lie
+earlier after ph than the window gives. The window is common to the four corners, and it
+is given with its centre, where the lane runs, in the clock window table of the README's
 Results section. The 8 GHz window holds with clkbuf_8g at duty code 32, and a trained duty
 code moves the 8 GHz edge as well. The lane and window benches feed the CML clocks at 50%
 duty. The duty bench feeds the 8 GHz clock at 45%, the duty that the specification names
@@ -123,13 +126,16 @@ alone. bias_gen copies it to both DACs and to the calibration reference, so the 
 currents follow iref.
 
 The VCSEL and the channel are those of the specification. The channel is a 50 Ohm package
-trace with 4 dB of loss at 8 GHz, modelled as an RLGC ladder with skin and dielectric loss,
-behind 150 fF of pad and ESD capacitance. The IP's own devices give most of that
-capacitance, and the benches add the rest with the kit's cparasitic. The VCSEL has its
-anode on vanode and is modelled as a 1.5 V threshold, 50 Ohm in series and a 250 fF
-junction, and its current is read through that resistance. The pad is not terminated on
-chip, so the trace is matched only at its VCSEL end. These parts belong to the benches
-(``benches/parts``) and are not part of the IP.
+trace with 4 dB of loss at 8 GHz, modelled as an RLGC ladder with skin and dielectric
+loss, behind 150 fF of pad and ESD capacitance. On the schematics the IP's own devices
+give all but 1 fF of it at 1 GHz and tt, and the benches add that 1 fF with the kit's
+cparasitic. With the drawn output stage's extracted netlist in place of its schematic the
+IP alone puts more than 150 fF on the pad at tt (README, Blocks), so a package budget
+taken from the schematic's figure falls short. The VCSEL has its anode on vanode and is
+modelled as a 1.5 V threshold, 50 Ohm in series and a 250 fF junction, and its current is
+read through that resistance. The pad is not terminated on chip, so the trace is matched
+only at its VCSEL end. These parts belong to the benches (``benches/parts``) and are not
+part of the IP.
 
 Ports
 -----
@@ -647,7 +653,8 @@ met stands in ``signoff/pending`` with its reason.
      - no device beyond its voltage limit in the lane's run and over every code
      - met, schematic
    * - powerup_current
-     - at most 12.6 mA while the supplies come up in any order
+     - at most 12.6 mA while the supplies come up in any order, each ramped in 0.5 us,
+       0.3 us apart
      - met, schematic
    * - powerup_stress
      - no device beyond its voltage limit while the supplies come up in any order
@@ -689,13 +696,16 @@ Known limits
 
 The limits below stand in ``signoff/pending``, where each carries its figures and run.
 
-- DCD at the VCSEL current is several times its limit at every corner. The detector nulls
-  the width at the pad, but the VCSEL current rises in about 18 ps and falls in about 45 ps,
-  so a width nulled at the pad's mid-level leaves several ps at the current's, and the
-  final runs leave 4 to 7 ps between the two phases at the pad.
+- DCD at the VCSEL current is two to five times its limit at the four corners. The
+  detector nulls the width at the pad, but the VCSEL current rises in about 18 ps and
+  falls in about 45 ps, so a width nulled at the pad's mid-level leaves several ps at the
+  current's, and the final runs leave 4 to 7 ps between the two phases at the pad.
 - While a supply is down or the reference loops start, lv MOS in the vcc domain and the
   duty detector's npn13G2 input pair leave their voltage limits. No collector on the pad
-  leaves its limit, and the VCSEL current stays within 12.6 mA.
+  leaves its limit, and with each supply ramped in 0.5 us, 0.3 us apart, the VCSEL current
+  stays within 12.6 mA. A vcc ramp of 100 ns or faster after vdd and vanode, with iref
+  already flowing, can overshoot 12.6 mA for tens of nanoseconds (design notes, Power-up);
+  the specification's cap is on the sum of the set currents, which the logic's clamp keeps.
 - final_mux is not drawn yet. output_stage is drawn, clean in DRC and matched in LVS
   without its ESD diodes and wire loads, but the lane still runs on the schematic, so
   eye_height is not yet shown after extraction.

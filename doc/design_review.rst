@@ -1,5 +1,5 @@
 Design review
-======
+=============
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, and a second set of cases was later found by reading the plan. Each finding is
 kept below with the test or run that covers it. A part that is not built yet is named,
@@ -503,7 +503,6 @@ correction at the data threshold).
        run); ``tests/test_window.py`` and ``tests/test_held.py`` (drift on either side of
        1 mV in both signs and orders, a node not saved); the lane at ss_hot at the new
        centre (no error in 256 bits, eye 0.547).
-=======
    * - R50
      - The stress reading cannot read hv MOS, and lv MOS sit on the 2.5 V rail. lv MOS of
        dac_bias's replica path and PMOS mirrors on vcc and limiting_amp's tail sinks see
@@ -555,3 +554,9 @@ correction at the data threshold).
        clock, code steps and drift); dac bench runs at four corners before and after, with
        the same trims and row figures in 349 to 506 CPU seconds against 604 to 709 (design
        notes, CPU time of CI, second cut).
+   * - R53
+     - Documents overstate three figures: powerup current without its ramps, pad
+       capacitance from the schematic alone, clock window "at the pins".
+     - minor
+     - Ramps, extracted 171.7 fF and source timing stated.
+     - ``tests/test_pad.py`` deck; powerup bench copies at tt.

@@ -8,7 +8,8 @@ CLOCK_PERIOD = {2: 500e-12, 4: 250e-12, 8: 125e-12}
 CLOCK_EDGE = {2: 60e-12, 4: 40e-12, 8: 25e-12}
 CML_SWING = 0.3
 
-# falling edge of each cml clock after a rising ph edge, at the bench pins: the window common to every
+# falling edge of each cml clock after a rising ph edge, between the mid-points of the sources' edges
+# ahead of the phases' 100 ohm and the clocks' 50 ohm, not at the lane's pins: the window common to every
 # corner, in which every clock may lie anywhere while each stage's inputs keep their setup and hold,
 # from the serialiser bench's margins at four corners on the settled bias (design notes, Clock window)
 WINDOW = {2: (0.605e-9, 0.6979e-9), 4: (0.81655e-9, 0.83055e-9), 8: (0.86855e-9, 0.88255e-9)}

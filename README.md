@@ -33,21 +33,24 @@ codes that the logic found. The words enter through 500 Ohm register drivers wit
 edges (slots 0 to 3 launched on the rising edge of ph0, slots 4 to 7 on its falling edge,
 120 ps after each edge), the phases through 100 Ohm, and the CML clocks from 50 Ohm
 sources, with their falling edges at the centre of the published clock window at every
-corner.
+corner, timed at the sources.
 
 The clock window is where each CML clock's falling edge may lie after a rising ph edge,
-at the bench pins, common to the four corners. The window bench (`python3 -m suilo.window`)
-starts from bias_gen's settled operating point, fails a run whose bias nets drift by more
-than 1 mV, and times every latch and selector input of the seven 2:1 stages against the
-edges that take it. Its runs at both ends of the window hold at least 12.5 ps of setup and
-hold for every input whose timing the clocks' placement sets (row `serialiser_timing`, 2.5
-to 39.7 ps beyond that), and every latch output holds against the edge that stops its
-reader (row `serialiser_races`, 2.7 to 6.1 ps), with no error and a serialiser eye of 594
-to 636 mV (`signoff sim signoff/suilo.toml window` at four corners, schematic). The bias
-nets drift by at most 0.16 mV over a run. The window's ends are set by b1 and a0's setup
-at ss_hot and ss_cold, by the inputs' hold at ff_cold and, for the 8 GHz edge's spacing
-from the 4 GHz edge, by the 66 ps up to which the races were run (design notes, Clock
-window).
+common to the four corners. It is timed between the mid-points of the bench sources'
+edges, ahead of the phases' 100 Ohm and the clocks' 50 Ohm, and not at the lane's pins:
+through its 100 Ohm a phase reaches its pin later than its source, so the same clocks
+timed at the pins lie earlier after ph than the window says. The window bench (`python3 -m
+suilo.window`) starts from bias_gen's settled operating point, fails a run whose bias nets
+drift by more than 1 mV, and times every latch and selector input of the seven 2:1 stages
+against the edges that take it. Its runs at both ends of the window hold at least 12.5 ps
+of setup and hold for every input whose timing the clocks' placement sets (row
+`serialiser_timing`, 2.5 to 39.7 ps beyond that), and every latch output holds against the
+edge that stops its reader (row `serialiser_races`, 2.7 to 6.1 ps), with no error and a
+serialiser eye of 594 to 636 mV (`signoff sim signoff/suilo.toml window` at four corners,
+schematic). The bias nets drift by at most 0.16 mV over a run. The window's ends are set
+by b1 and a0's setup at ss_hot and ss_cold, by the inputs' hold at ff_cold and, for the 8
+GHz edge's spacing from the 4 GHz edge, by the 66 ps up to which the races were run
+(design notes, Clock window).
 
 | clock | falling edge after a rising ph edge (ps) | centre, where the lane runs (ps) |
 |---|---|---|
@@ -96,7 +99,7 @@ the first compared bit.
 | least stress margin over every code (V) | 0.12 | 0.18 | 0.18 | 0.06 | at least 0 |
 | trims' distance from a rail (codes) | 13 | 14 | 11 | 10 | at least 4 |
 | calibration comparator's wrong decisions, and compare settling (us) | 0, 0.54 | 0, 0.83 | 0, 0.64 | 0, 0.24 | 0, at most 2.052, the project's rows |
-| highest VCSEL current while the supplies come up in any order (mA) | 10.21 | 9.75 | 9.47 | 10.71 | at most 12.6 |
+| highest VCSEL current while the supplies come up in any order, each ramped in 0.5 us, 0.3 us apart (mA) | 10.21 | 9.75 | 9.47 | 10.71 | at most 12.6 |
 | least stress margin while the supplies come up in any order (V) | -0.784 | -0.656 | -0.830 | -0.848 | at least 0 |
 | highest pad voltage while the supplies come up in any order (V) | 1.883 | 1.760 | 1.701 | 2.014 | |
 | DCD at the VCSEL current, worse of 1010 and 0101 (ps) | 8.89 | 8.71 | 3.80 | 9.83 | at most 1.875 |
@@ -112,20 +115,26 @@ the first compared bit.
 | mux8_cmos wrong slots at launch delays of 0 and 1.6 ns, stress margin (V) | 0, 0.078 | 0, 0.132 | 0, 0.126 | 0, 0.021 | 0, at least 0 |
 
 The DAC, powerup, duty, model and mux8 figures and the la_trim ranges come from the same
-clean-clone run. The powerup rows read every kit device of bias_gen, the clock buffers, the
-serialiser, limiting_amp, output_stage, both DACs, cal_comparator and the duty detector
-while vanode, vcc and vdd ramp in all six orders, with enable from reset and then written
-low. No collector on the pad comes within 0.13 V of its 2.2 V, but lv MOS of dac_bias and
-the lv tail sinks of the CML blocks in the vcc domain do not hold their 1.32 V (design
-notes, Power-up). The duty detector slices the pad against a reference held from the pad's
-own levels, and the DCD row reads the VCSEL current about the mid-level of its held levels.
+clean-clone run. The powerup rows read every kit device of bias_gen, the clock buffers,
+the serialiser, limiting_amp, output_stage, both DACs, cal_comparator and the duty
+detector while vanode, vcc and vdd ramp in all six orders, each in 0.5 us and 0.3 us after
+the one before, with iref drawn from vcc and enable from reset and then written low. The
+current figure holds for these ramps only. With vcc ramped last in 100 ns and iref already
+flowing from vdd, a copy of the bench peaks at 11.89 mA at tt, outside CI, and a vcc ramp
+of 100 ns or faster after vdd and vanode overshoots 12.6 mA for tens of nanoseconds in a
+run of the output path without the clock buffers and serialiser (design notes, Power-up).
+The specification's cap is on the sum of the set currents, which the logic's clamp keeps.
+No collector on the pad comes within 0.13 V of its 2.2 V, but lv MOS of dac_bias and the
+lv tail sinks of the CML blocks in the vcc domain do not hold their 1.32 V (design notes,
+Power-up). The duty detector slices the pad against a reference held from the pad's own
+levels, and the DCD row reads the VCSEL current about the mid-level of its held levels.
 The VCSEL current rises in about 18 ps and falls in about 45 ps (20 to 80% of its held
 levels), so a width nulled at the pad's mid-level still leaves several ps at the current's
-(design notes, Duty correction at the data threshold). In five mismatch samples at tt the duty
-bench gave 9.59, 10.24, 7.00, 11.39 and 10.59 ps, the 1010 phase the worse in each, and every
-sample trained without duty_fail. The dac bench's five samples gave 0.59 to 2.02% of Imod error and
-0.98 to 3.84% of Ibias error. The model assumes 1.875 ps of DCD and
-random jitter from .noise of the blocks, with bench clocks free of jitter; the model's
+(design notes, Duty correction at the data threshold). In five mismatch samples at tt the
+duty bench gave 9.59, 10.24, 7.00, 11.39 and 10.59 ps, the 1010 phase the worse in each,
+and every sample trained without duty_fail. The dac bench's five samples gave 0.59 to
+2.02% of Imod error and 0.98 to 3.84% of Ibias error. The model assumes 1.875 ps of DCD
+and random jitter from .noise of the blocks, with bench clocks free of jitter; the model's
 figures are estimates.
 
 The logic bench (cocotb on Icarus, its loops closed around Python models of the replicas,
@@ -276,11 +285,15 @@ deck at tt on the schematic, or by the bench named.
 | bias_gen | vdd | DAC and calibration references copied from a 20/5 um diode that takes iref alone, tail bias from a copy | 11 | 0 | 100.2 uA to each DAC |
 
 The pad's 150 fF counts the output stage's ESD diodes, collectors and bleeder, the bias
-sink's collectors and the duty detector's input (147.2 fF in all at 1 GHz, from
-`tests/test_pad.py`); the bench adds the remaining 3 fF with the kit's cparasitic.
+sink's collectors and the duty detector's input. On the schematics they put 149.0 fF on it
+at 1 GHz and tt (the deck of `tests/test_pad.py`), and `benches/parts/pad.spice` adds the
+remaining 1 fF with the kit's cparasitic. The same deck, run outside CI with
+output_stage's extracted netlist (`make layout`) in place of its schematic, reads 171.7
+fF: the drawn output stage alone takes the IP above the 150 fF of pad and ESD capacitance,
+by about 22 fF at tt.
 
 Known limits, each in `signoff/pending` or `doc/design_notes.rst`: DCD at the VCSEL
-current about the mid-level of its held levels is about 9 to 12 ps, since the VCSEL current
+current about the mid-level of its held levels is 3.8 to 9.8 ps, since the VCSEL current
 rises in about 18 ps and falls in about 45 ps, so a width nulled at the pad's mid-level
 leaves several ps at the current's, and the final runs leave 4 to 7 ps between the two
 phases at the pad where the tables predict none; la_trim's step near the null is about
