@@ -120,9 +120,10 @@ the serialiser, limiting_amp, output_stage, both DACs, cal_comparator and the du
 detector while vanode, vcc and vdd ramp in all six orders, each in 0.5 us and 0.3 us after
 the one before, with iref drawn from vcc and enable from reset and then written low. The
 current figure holds for these ramps only. With vcc ramped last in 100 ns and iref already
-flowing from vdd, a copy of the bench peaks at 11.89 mA at tt, outside CI, and a vcc ramp
-of 100 ns or faster after vdd and vanode overshoots 12.6 mA for tens of nanoseconds in a
-run of the output path without the clock buffers and serialiser (design notes, Power-up).
+flowing from vdd, a copy of the bench peaks at 11.89 mA at tt, outside CI. A run of the
+output path without the clock buffers and serialiser, not repeated here, read more than
+12.6 mA for tens of nanoseconds with a vcc ramp of 100 ns or faster after vdd and vanode
+(design notes, Power-up).
 The specification's cap is on the sum of the set currents, which the logic's clamp keeps.
 No collector on the pad comes within 0.13 V of its 2.2 V, but lv MOS of dac_bias and the
 lv tail sinks of the CML blocks in the vcc domain do not hold their 1.32 V (design notes,
