@@ -197,12 +197,12 @@ faults caught (778 s), output_stage and output_stage_core with DRC clean and eve
 item on the list of open items, and the core's layout fault caught. The commits after
 6d672ab change only the README, the datasheet, the design notes and the open items' text.
 The run of commit 54857e6 took 53 minutes and 333 CPU minutes, against the plan's 200
-(design notes, CPU time of CI). The same run on commit e8da057, which changed only the
-documents and a comment, exited 0 after 55 minutes and 316 CPU minutes (314.7 user, 1.6
-system) on 8 cores, every configuration SIGNOFF OPEN as above; its lane eye, model eye,
-agreement and DCD figures read as in the table, and its lane took 825, 936, 897 and 938
-CPU seconds at tt, ss_hot, ss_cold and ff_cold, which shows how much of the CPU figures
-comes from the machine's load.
+(design notes, CPU time of CI). The same run on commits e8da057 and 49b42d4, which changed
+only the documents and a comment, exited 0 after 55 and 51 minutes and 316 and 297 CPU
+minutes (314.7 and 295.9 user, 1.6 and 1.5 system) on 8 cores, every configuration SIGNOFF
+OPEN as above; their lane eye and DCD figures read as in the table, and their lane took
+825, 936, 897 and 938 and then 746, 844, 799 and 859 CPU seconds at tt, ss_hot, ss_cold and
+ff_cold, which shows how much of the CPU figures comes from the machine's load.
 
 output_stage is drawn in Magic by `layout/output_stage.tcl` from the kit's PCells and ESD
 cells (4,630 um2). The kit's DRC deck finds no error. LVS matches the block without its two
